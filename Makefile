@@ -1,0 +1,36 @@
+# Lirac: `make run` characterises the default study, `make test` is what CI runs.
+PYTHON ?= python3
+VENV := .venv
+LIRAC := $(VENV)/bin/lirac
+STUDY ?= studies/release.toml
+JOBS ?= 2
+
+export PDK := ihp-sg13g2
+
+.PHONY: run test venv characterise signoff clean
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e ".[test]"
+	touch $@
+
+venv: $(VENV)/installed
+
+run: venv
+	$(LIRAC) run $(STUDY) --jobs $(JOBS)
+
+characterise: venv
+	$(LIRAC) characterise $(STUDY) --jobs $(JOBS)
+
+signoff:
+	signoff run signoff/lirac.toml
+
+test: venv
+	$(VENV)/bin/python -m pytest -q
+	$(LIRAC) characterise $(STUDY) --jobs $(JOBS)
+	signoff run signoff/lirac.toml
+	$(LIRAC) pending --check
+
+clean:
+	rm -rf build reports

@@ -1,0 +1,1 @@
+"""Ladder and Interconnect RC Correlator."""

@@ -1,0 +1,20 @@
+* lirac transition run: $cell, related pin $pin, input slew $slew_ns ns, corner $corner
+.lib "$models" $section
+.include "$cells"
+.options num_threads=1 reltol=1e-4 trtol=1
+.temp $temp
+.param vdd=$vdd
+
+vsupply vdd 0 {vdd}
+vinput in 0 pwl($input_wave)
+
+$instances
+
+.tran 1p $stop $start $max_step
+.control
+run
+$measures
+echo $done
+quit
+.endc
+.end

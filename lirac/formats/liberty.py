@@ -1,0 +1,393 @@
+"""Liberty writer and reader, on liberty-parser's own groups."""
+
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+from liberty.types import Attribute, EscapedString, Group
+
+DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+
+CAPACITANCE_UNITS = {1e-12: "pf", 1e-15: "ff"}
+VOLTAGE_UNITS = {1.0: "1V", 1e-3: "1mV"}
+
+THRESHOLDS = (
+    ("input_threshold_pct_rise", "input_rise"),
+    ("input_threshold_pct_fall", "input_fall"),
+    ("output_threshold_pct_rise", "output_rise"),
+    ("output_threshold_pct_fall", "output_fall"),
+    ("slew_lower_threshold_pct_rise", "slew_lower_rise"),
+    ("slew_lower_threshold_pct_fall", "slew_lower_fall"),
+    ("slew_upper_threshold_pct_rise", "slew_upper_rise"),
+    ("slew_upper_threshold_pct_fall", "slew_upper_fall"),
+)
+
+SIGNIFICANT_DIGITS = 6
+
+
+class LibertyWriteError(Exception):
+    pass
+
+
+def number(value):
+    """Six significant digits, never in exponent form."""
+    value = float(value)
+    if not math.isfinite(value):
+        raise LibertyWriteError(f"{value} is not a finite number")
+    if value == 0:
+        return "0"
+    return np.format_float_positional(value, precision=SIGNIFICANT_DIGITS, unique=False, fractional=False, trim="-")
+
+
+def row(values):
+    return ", ".join(number(value) for value in values)
+
+
+def quoted(text):
+    # A plain quoted string keeps an index on one line; liberty-parser puts a
+    # list holding an EscapedString onto continuation lines.
+    return f'"{text}"'
+
+
+def unit_text(value, units, what):
+    for unit, text in units.items():
+        if math.isclose(value, unit, rel_tol=1e-9):
+            return text
+    raise LibertyWriteError(f"no Liberty text for a {what} unit of {value}")
+
+
+def sdf_condition(when):
+    """'A&!B' as 'A == 1'b1 && B == 1'b0'."""
+    terms = []
+    for literal in when.replace(" ", "").split("&"):
+        name = literal.lstrip("!")
+        if not name.isidentifier() or len(literal) - len(name) > 1:
+            raise LibertyWriteError(f"when {when!r} is not a product of pins")
+        terms.append(f"{name} == 1'b{0 if literal.startswith('!') else 1}")
+    return " && ".join(terms)
+
+
+def arc_tables(arc, names):
+    return [(name, getattr(arc, name)) for name in names]
+
+
+def checked(table, where):
+    values = np.asarray(table.values, dtype=float)
+    shape = (len(table.index_1), len(table.index_2))
+    if values.shape != shape:
+        raise LibertyWriteError(f"{where}: values of shape {values.shape} on a {shape[0]} x {shape[1]} index")
+    if not np.all(np.isfinite(values)):
+        raise LibertyWriteError(f"{where}: a value is not finite")
+    return values
+
+
+def table_shape(table):
+    return len(table.index_1), len(table.index_2)
+
+
+# Groups
+
+def template_tables(library):
+    """The first delay and the first power table of every table shape."""
+    delay, power = {}, {}
+    for cell in library.cells:
+        for arc in cell.arcs:
+            for _, table in arc_tables(arc, DELAY_TABLES):
+                delay.setdefault(table_shape(table), table)
+            for _, table in arc_tables(arc, POWER_TABLES):
+                power.setdefault(table_shape(table), table)
+    return delay, power
+
+
+def template_group(kind, name, variable_1, table):
+    return Group(kind, [name], attributes=[
+        Attribute("variable_1", variable_1),
+        Attribute("variable_2", "total_output_net_capacitance"),
+        Attribute("index_1", [quoted(row(table.index_1))]),
+        Attribute("index_2", [quoted(row(table.index_2))]),
+    ])
+
+
+def delay_template(shape):
+    return f"delay_{shape[0]}x{shape[1]}"
+
+
+def energy_template(shape):
+    return f"energy_{shape[0]}x{shape[1]}"
+
+
+def table_group(kind, template, table, where):
+    values = checked(table, where)
+
+    # Rows are formatted here, not by Group.set_array, which writes six
+    # decimal places and so drops the digits of a femtojoule entry.
+    return Group(kind, [template], attributes=[
+        Attribute("index_1", [quoted(row(table.index_1))]),
+        Attribute("index_2", [quoted(row(table.index_2))]),
+        Attribute("values", [EscapedString(row(line)) for line in values]),
+    ])
+
+
+def timing_group(arc, where):
+    attributes = [
+        Attribute("related_pin", EscapedString(arc.related_pin)),
+        Attribute("timing_sense", arc.sense),
+        Attribute("timing_type", "combinational"),
+    ]
+    if arc.when:
+        attributes += [
+            Attribute("when", EscapedString(arc.when)),
+            Attribute("sdf_cond", EscapedString(sdf_condition(arc.when))),
+        ]
+    tables = [table_group(name, delay_template(table_shape(table)), table, f"{where}/{name}")
+              for name, table in arc_tables(arc, DELAY_TABLES)]
+    return Group("timing", [], attributes=attributes, groups=tables)
+
+
+def power_group(arc, where):
+    attributes = [Attribute("related_pin", EscapedString(arc.related_pin))]
+    if arc.when:
+        attributes.append(Attribute("when", EscapedString(arc.when)))
+    tables = [table_group(name, energy_template(table_shape(table)), table, f"{where}/{name}")
+              for name, table in arc_tables(arc, POWER_TABLES)]
+    return Group("internal_power", [], attributes=attributes, groups=tables)
+
+
+def pin_group(cell, pin):
+    attributes = [Attribute("direction", pin.direction)]
+    groups = []
+
+    if pin.direction == "input":
+        if pin.rise_capacitance is not None and pin.fall_capacitance is not None:
+            attributes.append(Attribute("capacitance", number(pin.capacitance)))
+        for key in ("rise_capacitance", "fall_capacitance", "max_transition"):
+            if getattr(pin, key) is not None:
+                attributes.append(Attribute(key, number(getattr(pin, key))))
+
+    else:
+        if pin.function is not None:
+            attributes.append(Attribute("function", EscapedString(pin.function)))
+        if pin.max_capacitance is not None:
+            attributes.append(Attribute("max_capacitance", number(pin.max_capacitance)))
+        arcs = [arc for arc in cell.arcs if arc.output == pin.name]
+        for position, arc in enumerate(arcs):
+            groups.append(timing_group(arc, f"{cell.name}/{pin.name}/timing {position}"))
+        for position, arc in enumerate(arcs):
+            groups.append(power_group(arc, f"{cell.name}/{pin.name}/internal_power {position}"))
+
+    return Group("pin", [pin.name], attributes=attributes, groups=groups)
+
+
+def cell_group(cell):
+    outputs = {pin.name for pin in cell.pins if pin.direction == "output"}
+    for arc in cell.arcs:
+        if arc.output not in outputs:
+            raise LibertyWriteError(f"{cell.name}: arc from {arc.related_pin} ends on {arc.output}, not an output pin")
+
+    attributes = [Attribute("area", number(cell.area))]
+    if cell.leakage:
+        attributes.append(Attribute("cell_leakage_power", number(cell.cell_leakage_power)))
+    groups = [Group("leakage_power", [], attributes=[
+        Attribute("when", EscapedString(state.when)),
+        Attribute("value", number(state.value)),
+    ]) for state in cell.leakage]
+    groups += [pin_group(cell, pin) for pin in cell.pins]
+    return Group("cell", [cell.name], attributes=attributes, groups=groups)
+
+
+def build_groups(library) -> Group:
+    header, corner = library.header, library.corner
+    voltage_text = unit_text(header.voltage_unit, VOLTAGE_UNITS, "voltage")
+    capacitance_text = unit_text(header.capacitance_unit, CAPACITANCE_UNITS, "capacitance")
+    nominal_voltage = number(corner.vdd / header.voltage_unit)
+
+    # header
+    attributes = [
+        Attribute("delay_model", "table_lookup"),
+        Attribute("time_unit", EscapedString(header.time_unit_text)),
+        Attribute("voltage_unit", EscapedString(voltage_text)),
+        Attribute("current_unit", EscapedString("1uA")),
+        Attribute("leakage_power_unit", EscapedString(header.leakage_power_unit_text)),
+        Attribute("capacitive_load_unit", [1, capacitance_text]),
+        Attribute("pulling_resistance_unit", EscapedString("1kohm")),
+    ]
+    attributes += [Attribute(key, number(100.0 * getattr(header, field))) for key, field in THRESHOLDS]
+    attributes += [
+        Attribute("slew_derate_from_library", number(header.slew_derate)),
+        Attribute("nom_process", 1),
+        Attribute("nom_voltage", nominal_voltage),
+        Attribute("nom_temperature", number(corner.temp)),
+        Attribute("default_operating_conditions", library.name),
+    ]
+
+    # operating conditions and templates
+    groups = [Group("operating_conditions", [library.name], attributes=[
+        Attribute("process", 1),
+        Attribute("voltage", nominal_voltage),
+        Attribute("temperature", number(corner.temp)),
+    ])]
+    delay, power = template_tables(library)
+    groups += [template_group("lu_table_template", delay_template(shape), "input_net_transition", table)
+               for shape, table in delay.items()]
+    groups += [template_group("power_lut_template", energy_template(shape), "input_transition_time", table)
+               for shape, table in power.items()]
+
+    groups += [cell_group(cell) for cell in library.cells]
+    return Group("library", [library.name], attributes=attributes, groups=groups)
+
+
+def format_library(groups, generated_by):
+    if "*/" in generated_by:
+        raise LibertyWriteError("the generated-by line must not close a comment")
+    return f"/* {generated_by} */\n{groups}\n"
+
+
+# Read-back check
+
+def text_of(value):
+    return value.value if isinstance(value, EscapedString) else str(value)
+
+
+def array_of(value, where):
+    try:
+        rows = [[float(item) for item in text_of(line).split(",")] for line in value]
+    except (TypeError, ValueError) as error:
+        raise LibertyWriteError(f"{where}: {error}") from None
+    if len({len(line) for line in rows}) != 1:
+        raise LibertyWriteError(f"{where}: rows of {[len(line) for line in rows]} values")
+    return np.array(rows)
+
+
+def expected(values):
+    """The model's values as written, rounded independently of number()."""
+    return np.vectorize(lambda value: float(f"{value:.{SIGNIFICANT_DIGITS}g}"))(np.asarray(values, dtype=float))
+
+
+def compare_numbers(where, written, model):
+    if any(value is None for value in np.ravel(np.asarray(written, dtype=object))):
+        raise LibertyWriteError(f"{where}: missing on read-back")
+    try:
+        written = np.asarray(written, dtype=float)
+    except (TypeError, ValueError):
+        raise LibertyWriteError(f"{where}: read back {written!r}, not a number") from None
+    model = expected(model)
+    if written.shape != model.shape:
+        raise LibertyWriteError(f"{where}: read back {written.shape}, model {model.shape}")
+    if not np.allclose(written, model, rtol=1e-6, atol=0):
+        worst = np.unravel_index(np.argmax(np.abs(written - model)), model.shape)
+        raise LibertyWriteError(f"{where}: read back {written[worst]}, model {model[worst]} at {tuple(map(int, worst))}")
+
+
+def compare_text(where, written, model):
+    written = None if written is None else text_of(written)
+    if written != model:
+        raise LibertyWriteError(f"{where}: read back {written!r}, model {model!r}")
+
+
+def one_group(parent, kind, name, where):
+    found = [group for group in parent.get_groups(kind) if group.args and text_of(group.args[0]) == name]
+    if len(found) != 1:
+        raise LibertyWriteError(f"{where}: {len(found)} {kind} groups named {name}")
+    return found[0]
+
+
+def check_table(where, group, table, templates):
+    if not group.args or text_of(group.args[0]) not in templates:
+        raise LibertyWriteError(f"{where}: template {group.args} is not in the library")
+    for key, model in (("index_1", [table.index_1]), ("index_2", [table.index_2]), ("values", table.values)):
+        compare_numbers(f"{where}/{key}", array_of(group.get(key), f"{where}/{key}"), model)
+
+
+def check_arcs(where, pin, arcs, kind, names, templates):
+    groups = pin.get_groups(kind)
+    if len(groups) != len(arcs):
+        raise LibertyWriteError(f"{where}: {len(groups)} {kind} groups, model {len(arcs)} arcs")
+    for position, (group, arc) in enumerate(zip(groups, arcs)):
+        place = f"{where}/{kind} {position}"
+        compare_text(f"{place}/related_pin", group.get("related_pin"), arc.related_pin)
+        compare_text(f"{place}/when", group.get("when"), arc.when)
+        if kind == "timing":
+            compare_text(f"{place}/timing_sense", group.get("timing_sense"), arc.sense)
+        for name, table in arc_tables(arc, names):
+            tables = group.get_groups(name)
+            if len(tables) != 1:
+                raise LibertyWriteError(f"{place}: {len(tables)} {name} tables")
+            check_table(f"{place}/{name}", tables[0], table, templates)
+
+
+def check_pin(where, group, cell, pin, templates):
+    compare_text(f"{where}/direction", group.get("direction"), pin.direction)
+    if pin.direction == "input":
+        if pin.rise_capacitance is not None and pin.fall_capacitance is not None:
+            compare_numbers(f"{where}/capacitance", [group.get("capacitance")], [pin.capacitance])
+        for key in ("rise_capacitance", "fall_capacitance", "max_transition"):
+            if getattr(pin, key) is not None:
+                compare_numbers(f"{where}/{key}", [group.get(key)], [getattr(pin, key)])
+        return
+
+    compare_text(f"{where}/function", group.get("function"), pin.function)
+    if pin.max_capacitance is not None:
+        compare_numbers(f"{where}/max_capacitance", [group.get("max_capacitance")], [pin.max_capacitance])
+    arcs = [arc for arc in cell.arcs if arc.output == pin.name]
+    check_arcs(where, group, arcs, "timing", DELAY_TABLES, templates["lu_table_template"])
+    check_arcs(where, group, arcs, "internal_power", POWER_TABLES, templates["power_lut_template"])
+
+
+def check_library(parsed, library):
+    compare_text("library", parsed.args[0] if parsed.args else None, library.name)
+    names = [text_of(group.args[0]) for group in parsed.get_groups("cell")]
+    if names != [cell.name for cell in library.cells]:
+        raise LibertyWriteError(f"read back cells {names}, model {[cell.name for cell in library.cells]}")
+    templates = {kind: {text_of(group.args[0]) for group in parsed.get_groups(kind)}
+                 for kind in ("lu_table_template", "power_lut_template")}
+
+    for cell in library.cells:
+        group = one_group(parsed, "cell", cell.name, "library")
+        compare_numbers(f"{cell.name}/area", [group.get("area")], [cell.area])
+        if cell.leakage:
+            compare_numbers(f"{cell.name}/cell_leakage_power", [group.get("cell_leakage_power")],
+                            [cell.cell_leakage_power])
+
+        states = group.get_groups("leakage_power")
+        if len(states) != len(cell.leakage):
+            raise LibertyWriteError(f"{cell.name}: {len(states)} leakage_power groups, model {len(cell.leakage)}")
+        for state_group, state in zip(states, cell.leakage):
+            compare_text(f"{cell.name}/leakage_power/when", state_group.get("when"), state.when)
+            compare_numbers(f"{cell.name}/leakage_power {state.when}", [state_group.get("value")], [state.value])
+
+        pins = [text_of(pin.args[0]) for pin in group.get_groups("pin")]
+        if pins != [pin.name for pin in cell.pins]:
+            raise LibertyWriteError(f"{cell.name}: read back pins {pins}, model {[pin.name for pin in cell.pins]}")
+        for pin in cell.pins:
+            check_pin(f"{cell.name}/{pin.name}", one_group(group, "pin", pin.name, cell.name), cell, pin, templates)
+
+
+# Files
+
+def read_library(path) -> Group:
+    return parse_liberty(Path(path).read_text())
+
+
+def write_library(library, path, generated_by) -> Path:
+    path = Path(path)
+    text = format_library(build_groups(library), generated_by)
+
+    try:
+        parsed = parse_liberty(text)
+    except Exception as error:
+        raise LibertyWriteError(f"{path.name} does not parse back: {error}") from None
+    check_library(parsed, library)
+
+    # same folder, so that the rename cannot cross a filesystem
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    try:
+        temporary.write_text(text)
+        os.replace(temporary, path)
+    except BaseException:
+        temporary.unlink(missing_ok=True)
+        raise
+    return path

@@ -1,0 +1,218 @@
+"""ngspice runs: deck templates, run folders, the result cache and the worker pool."""
+
+import hashlib
+import math
+import os
+import re
+import shutil
+import subprocess
+from functools import lru_cache
+from importlib import resources
+from pathlib import Path
+from string import Template
+
+from joblib import Parallel, delayed
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+from tqdm import tqdm
+
+DONE_MARK = "lirac_done"
+LOG_NAME = "deck.log"
+DECK_NAME = "deck.sp"
+
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?(?:nan|inf)"
+_VALUE_LINE = re.compile(r"^(\w+)\s+=\s+(\S+)(.*)$")
+_ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\bfailed!?\s*$|^\s*\S+ +: *no such|singular matrix|timestep too small", re.I)
+
+
+class SpiceError(Exception):
+    pass
+
+
+def template(name):
+    return Template(resources.files("lirac.decks").joinpath(f"{name}.sp").read_text())
+
+
+def render(name, **fields):
+    return template(name).substitute(**fields)
+
+
+def require_tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise SpiceError(f"{name} is not on PATH")
+    return path
+
+
+@lru_cache(maxsize=1)
+def ngspice_version():
+    require_tool("ngspice")
+    result = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, check=False)
+    lines = [line for line in result.stdout.splitlines() if "ngspice" in line.lower()]
+    if result.returncode != 0 or not lines:
+        raise SpiceError("ngspice --version gave no version")
+    return lines[0].strip()
+
+
+def _expand(text, environment):
+    return re.sub(r"\$(\w+)|\$\{(\w+)\}", lambda m: environment.get(m.group(1) or m.group(2), m.group(0)), text)
+
+
+def spiceinit_files(spiceinit, environment):
+    """Search path and OSDI files that the kit's .spiceinit names."""
+    search, osdi = [], []
+    for line in Path(spiceinit).read_text().splitlines():
+        line = _expand(line.strip(), environment)
+        if line.startswith("*") or not line:
+            continue
+        if line.startswith("setcs sourcepath"):
+            inside = line[line.index("(") + 1:line.rindex(")")]
+            search += [Path(word) for word in inside.split() if not word.startswith("$")]
+        elif line.startswith("osdi"):
+            osdi.append(Path(line.split(None, 1)[1].strip("'\"")))
+    return search, osdi
+
+
+def loaded_files(deck_text, search=()):
+    """Every file a deck loads through .lib and .include, followed recursively."""
+    seen = []
+
+    def visit(text, folder):
+        for line in text.splitlines():
+            words = line.split()
+            if not words or words[0].lower() not in (".lib", ".include", ".inc"):
+                continue
+            if len(words) < 2 or (words[0].lower() == ".lib" and len(words) == 2 and not _looks_like_file(words[1])):
+                continue
+            name = words[1].strip("'\"")
+            path = _resolve(name, folder, search)
+            if path in seen:
+                continue
+            seen.append(path)
+            visit(path.read_text(errors="replace"), path.parent)
+
+    visit(deck_text, Path.cwd())
+    return seen
+
+
+def _looks_like_file(word):
+    return "/" in word or "." in word
+
+
+def _resolve(name, folder, search):
+    candidate = Path(name)
+    if candidate.is_absolute():
+        if not candidate.is_file():
+            raise SpiceError(f"deck loads {name}, which does not exist")
+        return candidate
+    for base in (folder, *search):
+        if (Path(base) / name).is_file():
+            return (Path(base) / name).resolve()
+    raise SpiceError(f"deck loads {name}, which is found in neither {folder} nor the search path")
+
+
+def cache_key(deck_text, kit):
+    environment = {**os.environ, **kit.environment()}
+    search, osdi = spiceinit_files(kit.spiceinit, environment)
+    digest = hashlib.sha256()
+    digest.update(deck_text.encode())
+    for path in loaded_files(deck_text, search):
+        digest.update(str(path).encode())
+        digest.update(path.read_bytes())
+    digest.update(kit.spiceinit.read_bytes())
+    for path in osdi:
+        if not path.is_file():
+            raise SpiceError(f".spiceinit names {path}, which does not exist")
+        digest.update(path.read_bytes())
+    digest.update(ngspice_version().encode())
+    return digest.hexdigest()
+
+
+def parse_log(text, folder="log"):
+    """Values printed as 'name = number'; an error, a failed measure or a non-finite value raises."""
+    values = {}
+    for line in text.splitlines():
+        if _ERROR_LINE.search(line):
+            raise SpiceError(f"{folder}: ngspice says: {line.strip()}")
+        match = _VALUE_LINE.match(line.strip())
+        if not match:
+            continue
+        name, number = match.group(1), match.group(2)
+        if not re.fullmatch(_NUMBER, number):
+            raise SpiceError(f"{folder}: cannot read the value of {name}: {line.strip()}")
+        value = float(number)
+        if not math.isfinite(value):
+            raise SpiceError(f"{folder}: {name} is not a finite number: {line.strip()}")
+        values[name] = value
+    if DONE_MARK not in text:
+        raise SpiceError(f"{folder}: the log ends before {DONE_MARK}")
+    return values
+
+
+class Run:
+    """One deck in its own folder under build/spice/<key>/."""
+
+    def __init__(self, deck_text, kit, root="build/spice", expect=()):
+        self.deck_text = deck_text
+        self.kit = kit
+        self.key = cache_key(deck_text, kit)
+        self.folder = Path(root) / self.key
+        self.expect = tuple(expect)
+
+    @property
+    def log(self):
+        return self.folder / LOG_NAME
+
+    def cached(self):
+        return self.log.is_file() and DONE_MARK in self.log.read_text(errors="replace")
+
+    def execute(self, keep_waveforms=False):
+        if not self.cached():
+            self._simulate(keep_waveforms)
+        values = parse_log(self.log.read_text(errors="replace"), self.folder)
+        missing = [name for name in self.expect if name not in values]
+        if missing:
+            raise SpiceError(f"{self.folder}: no value for {', '.join(missing[:5])}")
+        return values
+
+    def _simulate(self, keep_waveforms):
+        require_tool("ngspice")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        if self.log.exists():
+            self.log.unlink()
+        shutil.copyfile(self.kit.spiceinit, self.folder / ".spiceinit")
+        deck = self.folder / DECK_NAME
+        deck.write_text(self.deck_text)
+
+        # The default ngbehavior=kiltpsa reads '.lib file section' as an include.
+        NGspiceSimulator.set_compatibility_mode(None)
+        os.environ.update(self.kit.environment())
+        os.environ["OMP_NUM_THREADS"] = "1"
+        code = NGspiceSimulator.run(DECK_NAME, cwd=self.folder, stdout=subprocess.DEVNULL,
+                                    stderr=subprocess.STDOUT)
+        if not keep_waveforms:
+            for raw in self.folder.glob("*.raw"):
+                raw.unlink()
+        if code != 0:
+            raise SpiceError(f"{self.folder}: ngspice exited with {code}")
+        if not self.log.is_file():
+            raise SpiceError(f"{self.folder}: ngspice wrote no log")
+
+
+def _execute(run, keep_waveforms):
+    return run.execute(keep_waveforms)
+
+
+def run_all(runs, jobs=2, keep_waveforms=False, label="ngspice"):
+    """Results of every run, in order; the first failure stops the build."""
+    runs = list(runs)
+    if not runs:
+        return []
+    fresh = sum(not run.cached() for run in runs)
+    progress = tqdm(total=len(runs), desc=f"{label} ({fresh} to simulate)", unit="run", leave=False)
+    results = []
+    pool = Parallel(n_jobs=jobs, return_as="generator")
+    for values in pool(delayed(_execute)(run, keep_waveforms) for run in runs):
+        results.append(values)
+        progress.update()
+    progress.close()
+    return results
