@@ -72,7 +72,8 @@ _PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k"
 
 def parse_unit(text, base):
     """'1ns' with base 's' gives 1e-9; a text that is not a unit of base raises."""
-    match = re.fullmatch(r"\s*([0-9.eE+-]+)\s*([fpnumk]?)" + base + r"\s*", str(text).strip('"'), re.I)
+    number = r"(\d+\.?\d*(?:[eE][-+]?\d+)?|\.\d+(?:[eE][-+]?\d+)?)"
+    match = re.fullmatch(r"\s*" + number + r"\s*([fpnumk]?)" + base + r"\s*", str(text).strip('"'), re.I)
     if not match:
         raise HeaderError(f"unit {text!r} is not a unit of {base}")
     prefix = match.group(2)

@@ -60,7 +60,11 @@ def check(pending_path, left_out_path, study_cells, limits_path):
     rows = read_rows(pending_path)
     if not Path(left_out_path).is_file():
         raise PendingError(f"{left_out_path} does not exist; run lirac characterise first")
-    left_out = json.loads(Path(left_out_path).read_text())
-    if not isinstance(left_out, list) or any(not {"cell", "corner"} <= set(entry) for entry in left_out):
+    try:
+        left_out = json.loads(Path(left_out_path).read_text())
+    except json.JSONDecodeError as error:
+        raise PendingError(f"{left_out_path} cannot be read: {error}") from error
+    if not isinstance(left_out, list) or any(not isinstance(entry, dict) or not {"cell", "corner"} <= set(entry)
+                                             for entry in left_out):
         raise PendingError(f"{left_out_path} is not a list of left-out cells")
     return rows, problems(rows, left_out, study_cells, locked_cells(limits_path))

@@ -1,0 +1,58 @@
+import shutil
+
+import pytest
+
+from lirac.kit import Kit
+from lirac.spice import SpiceError, cache_key
+
+SPICEINIT = """* fake kit
+setcs sourcepath = ( $sourcepath $PDK_ROOT/$PDK/libs.tech/ngspice/models )
+osdi '$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/a.osdi'
+"""
+
+
+@pytest.fixture
+def kit(tmp_path):
+    assert shutil.which("ngspice"), "ngspice must be on PATH"
+    root = tmp_path / "pdk/ihp-sg13g2"
+    files = {
+        "libs.tech/ngspice/.spiceinit": SPICEINIT,
+        "libs.tech/ngspice/osdi/a.osdi": "osdi 1\n",
+        "libs.tech/ngspice/models/cornerMOSlv.lib": ".lib mos_tt\n.include inner.lib\n.endl mos_tt\n",
+        "libs.tech/ngspice/models/inner.lib": ".param vth0 = 0.41\n",
+        "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice": ".subckt sg13g2_inv_4 Y A VDD VSS\n.ends\n",
+    }
+    for name, text in files.items():
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text(text)
+    return Kit(pdk_root=tmp_path / "pdk")
+
+
+def deck(kit):
+    return f".lib {kit.models} mos_tt\n.include {kit.cell_netlist}\nx0 y a vdd 0 sg13g2_inv_4\n.end\n"
+
+
+def add_byte(path):
+    path.write_bytes(path.read_bytes() + b" ")
+
+
+def test_key_is_stable(kit):
+    assert cache_key(deck(kit), kit) == cache_key(deck(kit), kit)
+
+
+@pytest.mark.parametrize("name", [
+    "libs.tech/ngspice/models/inner.lib",
+    "libs.tech/ngspice/.spiceinit",
+    "libs.tech/ngspice/osdi/a.osdi",
+], ids=["nested_include", "spiceinit", "osdi"])
+def test_key_follows_a_one_byte_change(kit, name):
+    before = cache_key(deck(kit), kit)
+    add_byte(kit.root / name)
+
+    assert cache_key(deck(kit), kit) != before
+
+
+def test_deck_loading_a_missing_file_is_refused(kit):
+    text = deck(kit) + f".include {kit.root}/libs.ref/sg13g2_stdcell/spice/missing.spice\n"
+    with pytest.raises(SpiceError):
+        cache_key(text, kit)

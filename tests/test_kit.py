@@ -1,0 +1,131 @@
+import os
+from pathlib import Path
+
+import pytest
+
+from lirac.kit import HeaderError, Kit, KitError, parse_liberty_text, parse_unit, read_header
+from lirac.study import StudyError, read_study
+
+ROOT = Path(__file__).resolve().parents[1]
+
+HEADER = {
+    "time_unit": 'time_unit : "1ns";',
+    "voltage_unit": 'voltage_unit : "1V";',
+    "leakage_power_unit": 'leakage_power_unit : "1pW";',
+    "capacitive_load_unit": "capacitive_load_unit (1,pf);",
+    "input_threshold_pct_rise": "input_threshold_pct_rise : 50;",
+    "input_threshold_pct_fall": "input_threshold_pct_fall : 40;",
+    "output_threshold_pct_rise": "output_threshold_pct_rise : 60;",
+    "output_threshold_pct_fall": "output_threshold_pct_fall : 45;",
+    "slew_lower_threshold_pct_rise": "slew_lower_threshold_pct_rise : 20;",
+    "slew_upper_threshold_pct_rise": "slew_upper_threshold_pct_rise : 80;",
+    "slew_lower_threshold_pct_fall": "slew_lower_threshold_pct_fall : 10;",
+    "slew_upper_threshold_pct_fall": "slew_upper_threshold_pct_fall : 90;",
+    "slew_derate_from_library": "slew_derate_from_library : 0.5;",
+}
+
+
+def liberty_text(leave_out=None):
+    lines = [line for key, line in HEADER.items() if key != leave_out]
+    return "library (x) {\n  " + "\n  ".join(lines) + "\n}\n"
+
+
+def write_study(tmp_path, text):
+    path = tmp_path / "study.toml"
+    path.write_text(text)
+    return path
+
+
+# Liberty header
+
+def test_header_reads_fractions_and_si_units():
+    header = read_header(parse_liberty_text(liberty_text()))
+
+    assert (header.input_rise, header.input_fall) == pytest.approx((0.5, 0.4))
+    assert (header.output_rise, header.output_fall) == pytest.approx((0.6, 0.45))
+    assert (header.slew_lower_rise, header.slew_upper_rise) == pytest.approx((0.2, 0.8))
+    assert (header.slew_lower_fall, header.slew_upper_fall) == pytest.approx((0.1, 0.9))
+    assert header.slew_derate == 0.5
+    assert header.time_unit == pytest.approx(1e-9)
+    assert header.capacitance_unit == pytest.approx(1e-12)
+    assert header.voltage_unit == 1.0
+    assert header.leakage_power_unit == pytest.approx(1e-12)
+    assert (header.time_unit_text, header.leakage_power_unit_text) == ("1ns", "1pW")
+
+
+@pytest.mark.parametrize("key", list(HEADER))
+def test_header_without_a_key_is_refused(key):
+    library = parse_liberty_text(liberty_text(leave_out=key))
+    with pytest.raises(HeaderError, match=key):
+        read_header(library)
+
+
+# Units
+
+def test_unit_in_seconds():
+    assert parse_unit("1ns", "s") == pytest.approx(1e-9)
+    assert parse_unit('"10ps"', "s") == pytest.approx(1e-11)
+
+
+@pytest.mark.parametrize("text", ["1 furlong", "ns", "1nV", "1..ns"])
+def test_garbled_unit_is_refused(text):
+    with pytest.raises(HeaderError):
+        parse_unit(text, "s")
+
+
+# Kit and study names
+
+def test_unknown_kit_is_refused():
+    with pytest.raises(KitError):
+        Kit("nokit")
+
+
+def test_release_study_reads():
+    study = read_study(ROOT / "studies/release.toml")
+
+    assert study.corners == ("tt", "ss")
+    assert study.cells == ("sg13g2_inv_4", "sg13g2_buf_8")
+
+
+def test_study_on_unknown_kit_is_refused(tmp_path):
+    path = write_study(tmp_path, 'kit = "nokit"\ncorners = ["tt"]\ncells = ["sg13g2_inv_4"]\n')
+    with pytest.raises(KitError):
+        read_study(path)
+
+
+@pytest.mark.parametrize("text", [
+    'kit = "ihp-sg13g2"\ncorners = ["tt", "zz"]\ncells = ["sg13g2_inv_4"]\n',
+    'kit = "ihp-sg13g2"\ncorners = ["tt"]\ncells = ["sg13g2_inv_4"]\nvoltage = 1.2\n',
+    'kit = "ihp-sg13g2"\ncorners = ["tt"]\n',
+], ids=["unknown_corner", "unknown_key", "no_cells"])
+def test_bad_study_is_refused(tmp_path, text):
+    with pytest.raises(StudyError):
+        read_study(write_study(tmp_path, text))
+
+
+# Installed kit
+
+@pytest.fixture(scope="module")
+def kit():
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT must name the folder that holds ihp-sg13g2"
+    return Kit()
+
+
+def test_kit_header(kit):
+    header = kit.header("tt")
+
+    for value in (header.input_rise, header.input_fall, header.output_rise, header.output_fall):
+        assert value == pytest.approx(0.5)
+    assert (header.slew_lower_rise, header.slew_lower_fall) == pytest.approx((0.2, 0.2))
+    assert (header.slew_upper_rise, header.slew_upper_fall) == pytest.approx((0.8, 0.8))
+    assert header.slew_derate == 1.0
+    assert header.time_unit == pytest.approx(1e-9)
+    assert header.capacitance_unit == pytest.approx(1e-12)
+
+
+def test_kit_ports(kit):
+    assert kit.ports("sg13g2_inv_4") == ["Y", "A", "VDD", "VSS"]
+
+
+def test_kit_area(kit):
+    assert kit.area("sg13g2_inv_4") == pytest.approx(2.88 * 3.78, abs=1e-6)
