@@ -58,8 +58,8 @@ transition at that point. Where an output has not come within 1% of its rail by
 the end of a half, the window is doubled, at most three times, and a run that
 still has not settled fails.
 
-Every deck carries ``.options num_threads=1 reltol=1e-4 trtol=1`` and
-``.tran 1p <stop> 0 100p``, so ngspice's error control picks the step. The
+Every deck carries ``.options num_threads=1 reltol=1e-4 trtol=1``, and every
+transient ``.tran 1p <stop> 0 100p``, so ngspice's error control picks the step. The
 measures are control-language ``meas`` lines after ``run``, because ngspice
 refuses ``.meas`` in batch mode when a raw file is requested, and spicelib always
 asks for one.

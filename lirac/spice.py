@@ -155,7 +155,8 @@ class Run:
         self.deck_text = deck_text
         self.kit = kit
         self.key = cache_key(deck_text, kit)
-        self.folder = Path(root) / self.key
+        # absolute, because pool workers keep the folder they started in
+        self.folder = Path(root).resolve() / self.key
         self.expect = tuple(expect)
 
     @property

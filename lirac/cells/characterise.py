@@ -83,6 +83,7 @@ class TransitionRun:
         self.pin = pin
         self.slew = slew
         self.loads = list(loads)
+        self.max_step = max_step
         self.instances = [(state, load) for state in cell.states[pin] for load in self.loads]
         header, corner = cell.header, cell.corner
         vdd = corner.vdd
@@ -220,7 +221,8 @@ def execute_transitions(plans, jobs, stats):
                                    f"{WINDOW_DOUBLINGS} window doublings")
         for i in late:
             old = plans[i]
-            plans[i] = TransitionRun(old.cell, old.pin, old.slew, old.loads, window_scale=2 ** (doubling + 1))
+            plans[i] = TransitionRun(old.cell, old.pin, old.slew, old.loads, window_scale=2 ** (doubling + 1),
+                                     max_step=old.max_step)
         pending = late
     return results
 
@@ -345,18 +347,15 @@ class CellCharacteriser:
     # results
 
     def capacitance(self, pin):
+        """Rise and fall input capacitance, the largest over side states, at the middle slew and load."""
         slew = self.index_1[len(self.index_1) // 2]
         load = self.index_2[len(self.index_2) // 2]
-        key = ("rise", "fall")
-        charges = {edge: [] for edge in key}
-        for state in self.states[pin]:
-            point = self.points.get((state, slew, load))
-            if point is None:
-                raise ValueError(f"{self.name}: no point at the middle slew and load")
-            charges["rise"].append(point.charge_input_rise)
-            charges["fall"].append(point.charge_input_fall)
+        points = [self.points.get((state, slew, load)) for state in self.states[pin]]
+        if None in points:
+            raise ValueError(f"{self.name}: no point at the middle slew and load")
         scale = self.corner.vdd * self.header.capacitance_unit
-        return max(charges["rise"]) / scale, max(charges["fall"]) / scale
+        return (max(point.charge_input_rise for point in points) / scale,
+                max(point.charge_input_fall for point in points) / scale)
 
     def leakage(self):
         """Static power in every input state: the supply's and that of each input held high."""
