@@ -64,19 +64,19 @@ measures are control-language ``meas`` lines after ``run``, because ngspice
 refuses ``.meas`` in batch mode when a raw file is requested, and spicelib always
 asks for one.
 
-============================  ==========================================================================
-Figure                        Measurement
-============================  ==========================================================================
-``cell_rise``, ``cell_fall``  input crossing at the input threshold to output crossing at the output threshold
-transitions                   20 to 80% time of the output, divided by ``slew_derate_from_library``
-input capacitance             charge through the input sense source over one swing, divided by VDD, at the
-                              middle slew and middle load, the largest over side states
-``rise_power``, ``fall_power`` VDD times the charge through the supply sense source over that output edge's
-                              half, less the operating-point supply leakage times the half's length, less
-                              C\ :sub:`load` VDD\ :sup:`2` where the supply charges the load
-leakage                       static power in every input state from an ``.op`` run: the supply and every
-                              input held high
-============================  ==========================================================================
+================================  ==========================================================================
+Figure                            Measurement
+================================  ==========================================================================
+``cell_rise``, ``cell_fall``      input crossing at the input threshold to output crossing at the output threshold
+transitions                       20 to 80% time of the output, divided by ``slew_derate_from_library``
+input capacitance                 charge through the input sense source over one swing, divided by VDD, at the
+                                  middle slew and middle load, the largest over side states
+``rise_power``, ``fall_power``    VDD times the charge through the supply sense source over that output edge's
+                                  half, less the operating-point supply leakage times the half's length, less
+                                  C\ :sub:`load` VDD\ :sup:`2` where the supply charges the load
+leakage                           static power in every input state from an ``.op`` run: the supply and every
+                                  input held high
+================================  ==========================================================================
 
 The leakage taken off the energy comes from the operating point, not from the
 supply current found at the end of the window. Under ``trtol=1`` that current
