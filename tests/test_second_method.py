@@ -5,11 +5,9 @@ from string import Template
 import pytest
 
 from lirac import spice
-from lirac.cells.characterise import CellCharacteriser, TransitionRun, spice_number
-from lirac.kit import Kit
+from lirac.cells.characterise import TransitionRun, spice_number
 
 CASES = Path(__file__).resolve().parent / "cases"
-CELL = "sg13g2_inv_4"
 EDGE = 1e-12
 BANK = 100e-12
 
@@ -25,11 +23,8 @@ ENERGY_SLEW = 0.0186
 
 
 @pytest.fixture(scope="module")
-def characteriser(tmp_path_factory):
-    spice.require_tool("ngspice")
-    kit = Kit()
-    result = CellCharacteriser(kit, kit.corner("tt"), kit.header("tt"), kit.shipped("tt", cells=[CELL]), CELL,
-                               spice_root=str(tmp_path_factory.mktemp("spice")), jobs=2)
+def characteriser(inv_4_at_tt):
+    result = inv_4_at_tt(jobs=2)
     result.characterise()
     return result
 

@@ -3,16 +3,13 @@ import re
 import pytest
 
 from lirac import cli, spice
-from lirac.cells.characterise import LEAD_TIME, CellCharacteriser, TransitionRun, spice_number
-from lirac.kit import Kit
+from lirac.cells.characterise import LEAD_TIME, TransitionRun, spice_number
 
 CELL = "sg13g2_inv_4"
 OPTIONS = ".options num_threads=1 reltol=1e-4 trtol=1"
 MISSING_CELL = "xmissing in out0 sg13g2_no_such_cell"
 STEP_BOUND_PS = 0.2
 
-# jobs = 1 keeps the runs in this process: pool workers started by earlier tests keep
-# the working directory they started in, and build/spice is relative to it
 STUDY = f"""\
 # One cell at one corner, for the failure test
 kit = "ihp-sg13g2"
@@ -25,11 +22,8 @@ jobs = 1
 
 
 @pytest.fixture(scope="module")
-def characteriser(tmp_path_factory):
-    spice.require_tool("ngspice")
-    kit = Kit()
-    result = CellCharacteriser(kit, kit.corner("tt"), kit.header("tt"), kit.shipped("tt", cells=[CELL]), CELL,
-                               spice_root=str(tmp_path_factory.mktemp("spice")), jobs=1)
+def characteriser(inv_4_at_tt):
+    result = inv_4_at_tt(jobs=1)
     result.leakage()
     return result
 
