@@ -209,7 +209,8 @@ def run_all(runs, jobs=2, keep_waveforms=False, label="ngspice"):
     if not runs:
         return []
     fresh = sum(not run.cached() for run in runs)
-    progress = tqdm(total=len(runs), desc=f"{label} ({fresh} to simulate)", unit="run", leave=False)
+    # no bar where the output is not a terminal, as in CI logs
+    progress = tqdm(total=len(runs), desc=f"{label} ({fresh} to simulate)", unit="run", leave=False, disable=None)
     results = []
     pool = Parallel(n_jobs=jobs, return_as="generator")
     for values in pool(delayed(_execute)(run, keep_waveforms) for run in runs):
