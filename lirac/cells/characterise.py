@@ -109,7 +109,7 @@ class TransitionRun:
             measures="\n".join(self._measures(k, state) for k, (state, _) in enumerate(self.instances)),
             done=spice.DONE_MARK,
         )
-        self.run = spice.Run(self.deck, cell.kit, root=cell.spice_root)
+        self.run = spice.Run(self.deck, cell.kit, root=cell.spice_root, expect=self.expected())
 
     def _instance(self, k, state, load):
         cell = self.cell
@@ -206,9 +206,6 @@ def execute_transitions(plans, jobs, stats):
         outputs = spice.run_all(runs, jobs=jobs)
         late = []
         for i, values in zip(pending, outputs):
-            missing = [name for name in plans[i].expected() if name not in values]
-            if missing:
-                raise spice.SpiceError(f"{plans[i].run.folder}: no value for {', '.join(missing[:4])}")
             if plans[i].unsettled(values):
                 late.append(i)
             else:
