@@ -72,13 +72,14 @@ _PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k"
 
 def parse_unit(text, base):
     """'1ns' with base 's' gives 1e-9; a text that is not a unit of base raises."""
+    # Liberty prefixes are lower case, so 1MV is refused rather than read as millivolts. The base
+    # letter may be either case because capacitive_load_unit is written (1,pf) as well as (1,pF).
     number = r"(\d+\.?\d*(?:[eE][-+]?\d+)?|\.\d+(?:[eE][-+]?\d+)?)"
-    match = re.fullmatch(r"\s*" + number + r"\s*([fpnumk]?)" + base + r"\s*", str(text).strip('"'), re.I)
+    pattern = r"\s*" + number + r"\s*([fpnumk]?)(?i:" + re.escape(base) + r")\s*"
+    match = re.fullmatch(pattern, str(text).strip('"'))
     if not match:
         raise HeaderError(f"unit {text!r} is not a unit of {base}")
-    prefix = match.group(2)
-    prefix = prefix if prefix in _PREFIX else prefix.lower()
-    return float(match.group(1)) * _PREFIX[prefix]
+    return float(match.group(1)) * _PREFIX[match.group(2)]
 
 
 def read_header(library):
@@ -179,6 +180,11 @@ class Kit:
 
     def header(self, corner):
         return read_header(self.shipped(corner, cells=()))
+
+    @property
+    def cells(self):
+        """Cell names, from the subcircuits of the kit netlist."""
+        return frozenset(_subckt_ports(str(self.cell_netlist)))
 
     def ports(self, cell):
         """Port order of the cell's subcircuit in the kit netlist."""

@@ -1,12 +1,8 @@
 import os
-from pathlib import Path
 
 import pytest
 
 from lirac.kit import HeaderError, Kit, KitError, parse_liberty_text, parse_unit, read_header
-from lirac.study import StudyError, read_study
-
-ROOT = Path(__file__).resolve().parents[1]
 
 HEADER = {
     "time_unit": 'time_unit : "1ns";',
@@ -28,12 +24,6 @@ HEADER = {
 def liberty_text(leave_out=None):
     lines = [line for key, line in HEADER.items() if key != leave_out]
     return "library (x) {\n  " + "\n  ".join(lines) + "\n}\n"
-
-
-def write_study(tmp_path, text):
-    path = tmp_path / "study.toml"
-    path.write_text(text)
-    return path
 
 
 # Liberty header
@@ -73,34 +63,32 @@ def test_garbled_unit_is_refused(text):
         parse_unit(text, "s")
 
 
-# Kit and study names
+@pytest.mark.parametrize("text, base, value", [
+    ("1V", "V", 1.0),
+    ("1mV", "V", 1e-3),
+    ("1pf", "f", 1e-12),
+    ("1pF", "f", 1e-12),
+    ("1ff", "f", 1e-15),
+    ("1pW", "W", 1e-12),
+    ("1uW", "W", 1e-6),
+    ("1kohm", "ohm", 1e3),
+])
+def test_unit_prefix(text, base, value):
+    assert parse_unit(text, base) == pytest.approx(value)
+
+
+# Liberty prefixes are lower case; M is mega, never milli
+@pytest.mark.parametrize("text, base", [("1MV", "V"), ("1Mns", "s"), ("1xV", "V"), ("1NS", "s"), ("1Ff", "f")])
+def test_prefix_outside_the_table_is_refused(text, base):
+    with pytest.raises(HeaderError):
+        parse_unit(text, base)
+
+
+# Kit name
 
 def test_unknown_kit_is_refused():
     with pytest.raises(KitError):
         Kit("nokit")
-
-
-def test_release_study_reads():
-    study = read_study(ROOT / "studies/release.toml")
-
-    assert study.corners == ("tt", "ss")
-    assert study.cells == ("sg13g2_inv_4", "sg13g2_buf_8")
-
-
-def test_study_on_unknown_kit_is_refused(tmp_path):
-    path = write_study(tmp_path, 'kit = "nokit"\ncorners = ["tt"]\ncells = ["sg13g2_inv_4"]\n')
-    with pytest.raises(KitError):
-        read_study(path)
-
-
-@pytest.mark.parametrize("text", [
-    'kit = "ihp-sg13g2"\ncorners = ["tt", "zz"]\ncells = ["sg13g2_inv_4"]\n',
-    'kit = "ihp-sg13g2"\ncorners = ["tt"]\ncells = ["sg13g2_inv_4"]\nvoltage = 1.2\n',
-    'kit = "ihp-sg13g2"\ncorners = ["tt"]\n',
-], ids=["unknown_corner", "unknown_key", "no_cells"])
-def test_bad_study_is_refused(tmp_path, text):
-    with pytest.raises(StudyError):
-        read_study(write_study(tmp_path, text))
 
 
 # Installed kit
@@ -129,3 +117,8 @@ def test_kit_ports(kit):
 
 def test_kit_area(kit):
     assert kit.area("sg13g2_inv_4") == pytest.approx(2.88 * 3.78, abs=1e-6)
+
+
+def test_kit_cells(kit):
+    assert {"sg13g2_inv_4", "sg13g2_buf_8"} <= kit.cells
+    assert "sg13g2_inv_99" not in kit.cells
