@@ -22,6 +22,7 @@ DECK_NAME = "deck.sp"
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?(?:nan|inf)"
 _VALUE_LINE = re.compile(r"^(\w+)\s+=\s+(\S+)(.*)$")
 _ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\bfailed!?\s*$|^\s*\S+ +: *no such|singular matrix|timestep too small", re.I)
+_MISSED_MEASURE = re.compile(r"^\s*Error: measure\s+(\w+)\s|^\s*meas\s+\w+\s+(\w+)\s.*\bfailed!?\s*$")
 
 
 class SpiceError(Exception):
@@ -127,10 +128,20 @@ def cache_key(deck_text, kit):
     return digest.hexdigest()
 
 
-def parse_log(text, folder="log"):
-    """Values printed as 'name = number'; an error, a failed measure or a non-finite value raises."""
+def parse_log(text, folder="log", missed=None):
+    """Values printed as 'name = number'; an error, a failed measure or a non-finite value raises.
+
+    Where missed is a list, a failed measure is added to it by name instead of raising, so that
+    the caller can tell a window too short for its edges from a failed run.
+    """
     values = {}
     for line in text.splitlines():
+        measure = _MISSED_MEASURE.match(line)
+        if measure and missed is not None:
+            name = measure.group(1) or measure.group(2)
+            if name not in missed:
+                missed.append(name)
+            continue
         if _ERROR_LINE.search(line):
             raise SpiceError(f"{folder}: ngspice says: {line.strip()}")
         match = _VALUE_LINE.match(line.strip())
@@ -166,11 +177,12 @@ class Run:
     def cached(self):
         return self.log.is_file() and DONE_MARK in self.log.read_text(errors="replace")
 
-    def execute(self, keep_waveforms=False):
+    def execute(self, keep_waveforms=False, missed=None):
+        """The run's values; a failed measure raises, or goes into missed when that is a list."""
         if not self.cached():
             self._simulate(keep_waveforms)
-        values = parse_log(self.log.read_text(errors="replace"), self.folder)
-        missing = [name for name in self.expect if name not in values]
+        values = parse_log(self.log.read_text(errors="replace"), self.folder, missed)
+        missing = [name for name in self.expect if name not in values and name not in (missed or ())]
         if missing:
             raise SpiceError(f"{self.folder}: no value for {', '.join(missing[:5])}")
         return values
@@ -199,12 +211,20 @@ class Run:
             raise SpiceError(f"{self.folder}: ngspice wrote no log")
 
 
-def _execute(run, keep_waveforms):
-    return run.execute(keep_waveforms)
+def _execute(run, keep_waveforms, with_missed):
+    if not with_missed:
+        return run.execute(keep_waveforms)
+    missed = []
+    values = run.execute(keep_waveforms, missed)
+    return values, missed
 
 
-def run_all(runs, jobs=2, keep_waveforms=False, label="ngspice"):
-    """Results of every run, in order; the first failure stops the build."""
+def run_all(runs, jobs=2, keep_waveforms=False, label="ngspice", with_missed=False):
+    """Results of every run, in order; the first failure stops the build.
+
+    With with_missed, each result is (values, names of failed measures) and a failed measure
+    does not raise.
+    """
     runs = list(runs)
     if not runs:
         return []
@@ -213,7 +233,7 @@ def run_all(runs, jobs=2, keep_waveforms=False, label="ngspice"):
     progress = tqdm(total=len(runs), desc=f"{label} ({fresh} to simulate)", unit="run", leave=False, disable=None)
     results = []
     pool = Parallel(n_jobs=jobs, return_as="generator")
-    for values in pool(delayed(_execute)(run, keep_waveforms) for run in runs):
+    for values in pool(delayed(_execute)(run, keep_waveforms, with_missed) for run in runs):
         results.append(values)
         progress.update()
     progress.close()

@@ -63,24 +63,36 @@ def test_unseen_points_on_the_kit_grid():
     index_2 = grid.with_midpoints(LOADS_7)
     unseen = grid.unseen_points(index_1, index_2)
 
-    # 24 on the diagonal, 24 in the last row, 24 in the last column
-    assert len(unseen) == 72
+    # 12 on the diagonal, 12 in the last row, 12 in the last column
+    assert len(unseen) == 36
     for (x, y), axes in unseen.items():
         assert not (x in index_1 and y in index_2)
         assert index_1[0] < x <= index_1[-1] and index_2[0] < y <= index_2[-1]
         for axis, index, value in ((1, index_1, x), (2, index_2, y)):
             if axis in axes:
                 k = axes[axis]
-                assert index[k] < value < index[k + 1]
+                assert value == pytest.approx(0.5 * (index[k] + index[k + 1]), abs=1e-9)
             else:
                 assert value in index
 
-    quarters_1 = [x for x, _ in grid.quarter_points(index_1)]
-    quarters_2 = [y for y, _ in grid.quarter_points(index_2)]
-    assert all((index_1[-1], y) in unseen for y in quarters_2)
-    assert all((x, index_2[-1]) in unseen for x in quarters_1)
-    assert unseen[(index_1[-1], quarters_2[-1])] == {2: 11}
-    assert unseen[(quarters_1[0], index_2[-1])] == {1: 0}
+    middles_1 = [x for x, _ in grid.midpoints(index_1)]
+    middles_2 = [y for y, _ in grid.midpoints(index_2)]
+    assert all((index_1[-1], y) in unseen for y in middles_2)
+    assert all((x, index_2[-1]) in unseen for x in middles_1)
+    assert all((x, y) in unseen for x, y in zip(middles_1, middles_2))
+    assert unseen[(index_1[-1], middles_2[-1])] == {2: 11}
+    assert unseen[(middles_1[0], index_2[-1])] == {1: 0}
+
+
+def test_split_lands_on_the_unseen_point():
+    index_1 = grid.with_midpoints(SLEWS_7)
+    index_2 = grid.with_midpoints(LOADS_7)
+    (x, y), axes = next(iter(grid.unseen_points(index_1, index_2).items()))
+
+    new_1, added_1 = grid.split(index_1, [axes[1]])
+    new_2, added_2 = grid.split(index_2, [axes[2]])
+    assert (added_1, added_2) == ([x], [y])
+    assert x in new_1 and y in new_2
 
 
 # Split rule

@@ -8,7 +8,7 @@ from lirac import pending
 from lirac.cli import main
 
 ROOT = Path(__file__).resolve().parents[1]
-STUDY_CELLS = ("sg13g2_inv_4", "sg13g2_buf_8")
+STUDY_CELLS = ("sg13g2_inv_4", "sg13g2_buf_8", "sg13g2_nand3_1", "sg13g2_a21oi_2", "sg13g2_mux2_1", "sg13g2_xor2_1")
 BUF_8_SS = [{"cell": "sg13g2_buf_8", "corner": "ss", "pin": "A", "table": "cell_rise", "error_pct": 5.4}]
 
 
@@ -39,7 +39,8 @@ def test_committed_list_passes(files, capsys):
                                 files / "lirac.limits.toml")
 
     assert found == []
-    assert any(key == "lirac:liberty:sg13g2_xor2_1/*/present" for key, _ in rows)
+    assert not any(key.endswith("/present") for key, _ in rows)
+    assert any(key == "unbuilt:paths" for key, _ in rows)
     assert run_check(files) == 0
     assert capsys.readouterr().err == ""
 
@@ -71,6 +72,16 @@ def test_left_out_cell_without_a_row_fails(files, capsys):
     assert found == ["lirac:liberty:sg13g2_buf_8/ss/present: left out of the Liberty but not on the list"]
     assert run_check(files) != 0
     assert "sg13g2_buf_8/ss/present" in capsys.readouterr().err
+
+
+def test_cell_outside_the_study_needs_a_row(files):
+    rows = pending.read_rows(files / "pending")
+    cells = pending.locked_cells(files / "lirac.limits.toml")
+
+    found = pending.problems(rows, [], STUDY_CELLS[:5], cells)
+    assert found == ["lirac:liberty:sg13g2_xor2_1/*/present: left out of the Liberty but not on the list"]
+    rows.append(("lirac:liberty:sg13g2_xor2_1/*/present", "not in this study"))
+    assert pending.problems(rows, [], STUDY_CELLS[:5], cells) == []
 
 
 def test_left_out_cell_with_its_row_passes(files):

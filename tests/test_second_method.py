@@ -104,7 +104,7 @@ def test_energy_matches_bank_droop(characteriser):
     vdd = characteriser.corner.vdd
     header = characteriser.header
     loads = [characteriser.index_2[0], characteriser.index_2[-1]]
-    plan = TransitionRun(characteriser, "A", ENERGY_SLEW, loads)
+    plan = TransitionRun(characteriser, ENERGY_SLEW, characteriser.instances(loads))
     state, = characteriser.states["A"]
 
     # same edges and windows as the characteriser's run
@@ -132,7 +132,7 @@ def test_energy_matches_bank_droop(characteriser):
     # The bank sags under a large load, so the output ends below VDD: the load's own
     # charge is taken at the level it reached, and the rest is the cell's.
     window = plan.middle - plan.start
-    leakage = (characteriser.supply_current(state, "A", 1) + characteriser.supply_current(state, "A", 0)) * window
+    leakage = (characteriser.supply_current(state, 1) + characteriser.supply_current(state, 0)) * window
     rise = characteriser.table(state, "rise_power")
     fall = characteriser.table(state, "fall_power")
     i = rise.index_1.index(ENERGY_SLEW)

@@ -31,3 +31,23 @@ def test_good_log_gives_values():
 def test_bad_log_is_refused(text):
     with pytest.raises(SpiceError):
         parse_log(text)
+
+
+# Failed measures collected for the window check
+
+def test_failed_measure_goes_to_the_missed_list():
+    missed = []
+    values = parse_log(log(DELAY, MEASURE_ERROR, MEASURE_FAILED, LEAKAGE), missed=missed)
+    assert values == {"d0r": 2.811426e-11, "il0": 1.340968e-10}
+    assert missed == ["bad"]
+
+
+@pytest.mark.parametrize("text", [
+    log(DELAY, "Error: no such vector v(out9)"),
+    log(DELAY, "doAnalyses: TRAN:  Timestep too small; time = 2e-11, timestep = 1.22e-23"),
+    log("d0r = nan"),
+    log(DELAY, MEASURE_ERROR, done=False),
+], ids=["other_error", "timestep_too_small", "nan", "cut_off"])
+def test_other_failures_still_raise_with_a_missed_list(text):
+    with pytest.raises(SpiceError):
+        parse_log(text, missed=[])

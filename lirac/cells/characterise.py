@@ -1,5 +1,6 @@
 """Characterisation of combinational cells into delay, slew, capacitance, energy and leakage tables."""
 
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -10,6 +11,10 @@ from lirac.cells import arcs, grid, model
 SETTLE_FRACTION = 0.01
 WINDOW_DOUBLINGS = 3
 LEAD_TIME = 20e-12
+CROSSING_ERROR = 0.05e-12
+SHORTEST_STEP, LONGEST_STEP = 0.5e-12, 100e-12
+BAND_RATIO = 2.0
+SETTLE_FACTOR = 2.0
 BOUND_PCT, BOUND_PS = 5.0, 2.0
 SPLIT_PCT, SPLIT_PS = 2.5, 1.0
 SPLIT_ROUNDS = 3
@@ -75,37 +80,52 @@ class Unseen:
         return grid.misses(self.error, self.ngspice_value, pct, floor_ps * 1e-12 / time_unit)
 
 
-class TransitionRun:
-    """One related pin at one input slew, every side state at every load, both edges."""
+def step_for_edge(edge):
+    """Longest time step that places a threshold crossing on an edge of this 20-80% time within CROSSING_ERROR.
 
-    def __init__(self, cell, pin, slew, loads, window_scale=1, max_step="100p"):
+    ngspice's meas interpolates linearly between time points, which misplaces a crossing on an
+    exponential edge of time constant tau by up to h^2 / (8 tau); the 20-80% time is tau ln 4.
+    """
+    tau = edge / math.log(4.0)
+    return min(LONGEST_STEP, max(SHORTEST_STEP, math.sqrt(8.0 * tau * CROSSING_ERROR)))
+
+
+class TransitionRun:
+    """One input slew driving every instance given, each a (side state, load), on both edges."""
+
+    def __init__(self, cell, slew, instances, window_scale=1, max_step=None):
         self.cell = cell
-        self.pin = pin
         self.slew = slew
-        self.loads = list(loads)
-        self.max_step = max_step
-        self.instances = [(state, load) for state in cell.states[pin] for load in self.loads]
+        self.instances = list(instances)
+        self.pins = list(dict.fromkeys(state.pin for state, _ in self.instances))
+        self.loads = sorted({load for _, load in self.instances})
         header, corner = cell.header, cell.corner
         vdd = corner.vdd
 
         self.ramp_rise = slew * header.time_unit * header.slew_derate / (header.slew_upper_rise - header.slew_lower_rise)
         self.ramp_fall = slew * header.time_unit * header.slew_derate / (header.slew_upper_fall - header.slew_lower_fall)
-        settle = max(cell.shipped_settle(pin, slew, load) for load in self.loads)
-        self.window = window_scale * (max(self.ramp_rise, self.ramp_fall) + 4.0 * settle)
+        settle = max(cell.shipped_settle(state.pin, slew, load) for state, load in self.instances)
+        self.window = window_scale * (max(self.ramp_rise, self.ramp_fall) + SETTLE_FACTOR * settle)
         self.start = LEAD_TIME
         self.middle = self.start + self.window
         self.stop = self.middle + self.window
+
+        # The input ramp is straight, so its crossings need no step of their own, and ngspice
+        # lands on its corners as breakpoints. The step follows the quickest output edge.
+        edge = min(min(cell.shipped_transitions(state.pin, slew, load)) for state, load in self.instances)
+        self.max_step = step_for_edge(edge) if max_step is None else max_step
+        self.cost = len(self.instances) * (self.stop + LEAD_TIME) / self.max_step
 
         wave = [(0, 0), (self.start, 0), (self.start + self.ramp_rise, vdd),
                 (self.middle, vdd), (self.middle + self.ramp_fall, 0), (self.stop, 0)]
         self.deck = spice.render(
             "transition",
-            cell=cell.name, pin=pin, slew_ns=spice_number(slew * header.time_unit * 1e9), corner=corner.name,
-            models=cell.kit.models, section=corner.section, cells=cell.kit.cell_netlist,
+            cell=cell.name, pins=" ".join(self.pins), slew_ns=spice_number(slew * header.time_unit * 1e9),
+            corner=corner.name, models=cell.kit.models, section=corner.section, cells=cell.kit.cell_netlist,
             temp=spice_number(corner.temp), vdd=spice_number(vdd),
             input_wave=" ".join(f"{spice_number(t)} {spice_number(v)}" for t, v in wave),
             instances="\n".join(self._instance(k, state, load) for k, (state, load) in enumerate(self.instances)),
-            stop=spice_number(self.stop + LEAD_TIME), start=0, max_step=max_step,
+            stop=spice_number(self.stop + LEAD_TIME), start=0, max_step=spice_number(self.max_step),
             measures="\n".join(self._measures(k, state) for k, (state, _) in enumerate(self.instances)),
             done=spice.DONE_MARK,
         )
@@ -113,7 +133,7 @@ class TransitionRun:
 
     def _instance(self, k, state, load):
         cell = self.cell
-        nets = {cell.function.output: f"out{k}", self.pin: f"in{k}", "VDD": f"vdd{k}", "VSS": "0"}
+        nets = {cell.function.output: f"out{k}", state.pin: f"in{k}", "VDD": f"vdd{k}", "VSS": "0"}
         for name, value in state.values:
             nets[name] = "vdd" if value else "0"
         ports = " ".join(nets[port] for port in cell.kit.ports(cell.name))
@@ -158,6 +178,8 @@ class TransitionRun:
         for k, (state, load) in enumerate(self.instances):
             rails = (vdd, 0.0) if state.output_rises_with_input() else (0.0, vdd)
             for window, rail in zip("ab", rails):
+                if f"vo{k}{window}" not in values:
+                    raise spice.SpiceError(f"{self.run.folder}: no output level vo{k}{window}")
                 if abs(values[f"vo{k}{window}"] - rail) > SETTLE_FRACTION * vdd:
                     late.append((state.when, load, window))
         return late
@@ -175,17 +197,31 @@ class TransitionRun:
 
             # The supply current found at a window's end rings under trtol=1, so the leakage
             # taken off is the operating point's, in the state the window ends in.
-            leak = {"a": self.cell.supply_current(state, self.pin, 1), "b": self.cell.supply_current(state, self.pin, 0)}
+            leak = {"a": self.cell.supply_current(state, 1), "b": self.cell.supply_current(state, 0)}
             energy = {w: vdd * (supply[w] - leak[w] * window) for w in "ab"}
             rise_window, fall_window = ("a", "b") if rises_first else ("b", "a")
+
+            # The load's charge comes off the rising half as the swing it really made: a window
+            # may end with the output up to 1% short of VDD, and 1% of C VDD^2 at the largest
+            # load is more than the cell's own energy. The output starts the run at 0 V.
+            swing = values[f"vo{k}{rise_window}"] - (values[f"vo{k}a"] if rise_window == "b" else 0.0)
             result[(state, load)] = Point(
                 delay_rise=values[f"d{k}r"], delay_fall=values[f"d{k}f"],
                 slew_rise=values[f"s{k}r"] / derate, slew_fall=values[f"s{k}f"] / derate,
-                energy_rise=energy[rise_window] - farads * vdd * vdd,
+                energy_rise=energy[rise_window] - farads * vdd * swing,
                 energy_fall=energy[fall_window],
                 charge_input_rise=values[f"qi{k}a"], charge_input_fall=-values[f"qi{k}b"],
             )
         return result
+
+
+def slowest(tables):
+    """Entry by entry, the largest value of the side states' tables, for the arc without when."""
+    first = tables[0]
+    for table in tables[1:]:
+        if list(table.index_1) != list(first.index_1) or list(table.index_2) != list(first.index_2):
+            raise ValueError("side-state tables on different indexes")
+    return model.Table(list(first.index_1), list(first.index_2), np.max([table.values for table in tables], axis=0))
 
 
 def split_plan(errors, index_1, index_2, time_unit):
@@ -203,11 +239,15 @@ def execute_transitions(plans, jobs, stats):
     for doubling in range(WINDOW_DOUBLINGS + 1):
         runs = [plans[i].run for i in pending]
         stats.add(runs, [len(plans[i].instances) for i in pending])
-        outputs = spice.run_all(runs, jobs=jobs)
+        outputs = spice.run_all(runs, jobs=jobs, with_missed=True)
         late = []
-        for i, values in zip(pending, outputs):
+        for i, (values, missed) in zip(pending, outputs):
+            # an output that has not crossed its thresholds in the window fails its measures too
             if plans[i].unsettled(values):
                 late.append(i)
+            elif missed:
+                raise spice.SpiceError(f"{plans[i].run.folder}: measure {', '.join(missed[:5])} failed "
+                                       f"in a settled window")
             else:
                 results[i] = plans[i].points(values)
         if not late:
@@ -218,7 +258,7 @@ def execute_transitions(plans, jobs, stats):
                                    f"{WINDOW_DOUBLINGS} window doublings")
         for i in late:
             old = plans[i]
-            plans[i] = TransitionRun(old.cell, old.pin, old.slew, old.loads, window_scale=2 ** (doubling + 1),
+            plans[i] = TransitionRun(old.cell, old.slew, old.instances, window_scale=2 ** (doubling + 1),
                                      max_step=old.max_step)
         pending = late
     return results
@@ -235,6 +275,7 @@ class CellCharacteriser:
         self.shipped_cell = shipped_library.get_group("cell", name)
         if self.shipped_cell is None:
             raise ValueError(f"{name} is not in the shipped Liberty {corner.shipped}")
+        self._shipped_cache = {}
         self.function = arcs.from_liberty(self.shipped_cell)
         self.states = {pin: self.function.side_states(pin) for pin in self.function.inputs}
         first = self._shipped_tables(self.function.inputs[0])["cell_rise"]
@@ -245,6 +286,11 @@ class CellCharacteriser:
         self.stats = Stats()
 
     def _shipped_tables(self, pin):
+        if pin not in self._shipped_cache:
+            self._shipped_cache[pin] = self._read_shipped_tables(pin)
+        return self._shipped_cache[pin]
+
+    def _read_shipped_tables(self, pin):
         output = self.shipped_cell.get_group("pin", self.function.output)
         for timing in output.get_groups("timing"):
             if str(timing.get("related_pin")).strip('"') == pin:
@@ -256,31 +302,74 @@ class CellCharacteriser:
                 return tables
         raise ValueError(f"{self.name}: the shipped Liberty has no timing from {pin}")
 
+    def _shipped(self, pin, kind, slew, load):
+        """A shipped table entry in seconds, clamped to the table's range; used only to size runs."""
+        index_1, index_2, values = self._shipped_tables(pin)[kind]
+        x = min(max(slew, index_1[0]), index_1[-1])
+        y = min(max(load, index_2[0]), index_2[-1])
+        return grid.bilinear(list(index_1), list(index_2), values, x, y) * self.header.time_unit
+
     def shipped_settle(self, pin, slew, load):
         """Delay plus transition from the shipped tables, in seconds, for sizing the window."""
-        tables = self._shipped_tables(pin)
-        worst = 0.0
-        for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
-            total = 0.0
-            for kind in (delay, transition):
-                index_1, index_2, values = tables[kind]
-                x = min(max(slew, index_1[0]), index_1[-1])
-                y = min(max(load, index_2[0]), index_2[-1])
-                total += grid.bilinear(list(index_1), list(index_2), values, x, y)
-            worst = max(worst, total)
-        return worst * self.header.time_unit
+        return max(self._shipped(pin, delay, slew, load) + self._shipped(pin, transition, slew, load)
+                   for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")))
+
+    def shipped_transitions(self, pin, slew, load):
+        return self._shipped(pin, "rise_transition", slew, load), self._shipped(pin, "fall_transition", slew, load)
 
     # measurement
 
-    def measure(self, pairs):
-        """Simulate (pin, slew, loads) runs and keep their points."""
-        plans = [TransitionRun(self, pin, slew, loads) for pin, slew, loads in pairs]
+    def instances(self, loads, pins=None):
+        """(side state, load) of every state of the pins at every load."""
+        return [(state, load) for pin in (pins or self.function.inputs) for state in self.states[pin]
+                for load in loads]
+
+    def bands(self, slew, loads):
+        """Loads split into runs whose expected output transitions span at most BAND_RATIO.
+
+        A run shares one time step between its instances, and its step follows its fastest edge
+        while its window follows its slowest, so light and heavy loads go in runs of their own.
+        """
+        def fastest(load):
+            return min(min(self.shipped_transitions(pin, slew, load)) for pin in self.function.inputs)
+
+        def slowest(load):
+            return max(max(self.shipped_transitions(pin, slew, load)) for pin in self.function.inputs)
+
+        groups = []
+        for load in sorted(loads):
+            if groups and slowest(load) <= BAND_RATIO * fastest(groups[-1][0]):
+                groups[-1].append(load)
+            else:
+                groups.append([load])
+        return groups
+
+    def plan(self, slew, loads):
+        return [TransitionRun(self, slew, self.instances(band)) for band in self.bands(slew, loads)]
+
+    def measure(self, requests):
+        """Simulate every pin and side state at each (slew, loads) request and keep the points.
+
+        Points already simulated, such as an unseen point that a split has made a grid point,
+        are not run again.
+        """
+        plans = []
+        for slew, loads in requests:
+            fresh = [load for load in loads if not self.measured(slew, load)]
+            if fresh:
+                plans += self.plan(slew, fresh)
+
+        # longest first, so that the pool does not wait on one long run at the end
+        plans.sort(key=lambda plan: -plan.cost)
         for plan, result in zip(plans, execute_transitions(plans, self.jobs, self.stats)):
             for (state, load), point in result.items():
                 self.points[(state, plan.slew, load)] = point
 
+    def measured(self, slew, load):
+        return all((state, slew, load) in self.points for states in self.states.values() for state in states)
+
     def measure_grid(self, slews, loads):
-        self.measure([(pin, slew, loads) for pin in self.function.inputs for slew in slews])
+        self.measure([(slew, loads) for slew in slews])
 
     def table(self, state, kind, index_1=None, index_2=None):
         index_1 = index_1 or self.index_1
@@ -310,9 +399,8 @@ class CellCharacteriser:
     def measure_unseen(self, unseen):
         by_slew = {}
         for x, y in unseen:
-            if not any((state, x, y) in self.points for states in self.states.values() for state in states):
-                by_slew.setdefault(x, []).append(y)
-        self.measure([(pin, x, sorted(ys)) for pin in self.function.inputs for x, ys in sorted(by_slew.items())])
+            by_slew.setdefault(x, []).append(y)
+        self.measure([(x, sorted(ys)) for x, ys in sorted(by_slew.items())])
 
     def characterise(self):
         """Grid, unseen points and up to SPLIT_ROUNDS rounds of splits; returns the final unseen errors."""
@@ -331,10 +419,10 @@ class CellCharacteriser:
                 break
 
             # new rows and columns go in runs of their own, so the runs done stay cached
-            pairs = [(pin, x, new_2) for pin in self.function.inputs for x in added_1]
+            requests = [(x, new_2) for x in added_1]
             if added_2:
-                pairs += [(pin, x, added_2) for pin in self.function.inputs for x in self.index_1]
-            self.measure(pairs)
+                requests += [(x, added_2) for x in self.index_1]
+            self.measure(requests)
             self.index_1, self.index_2 = new_1, new_2
             self.split["index_1"] += added_1
             self.split["index_2"] += added_2
@@ -388,9 +476,9 @@ class CellCharacteriser:
         self.leakage_states = result
         return result
 
-    def supply_current(self, state, pin, value):
+    def supply_current(self, state, value):
         """Supply leakage current with the related pin at value and the side inputs at state."""
-        return self.supply_leakage[tuple(sorted({**dict(state.values), pin: value}.items()))]
+        return self.supply_leakage[tuple(sorted({**dict(state.values), state.pin: value}.items()))]
 
     def cell(self):
         """The characterised cell, with a default arc per pin that takes the slowest side state."""
@@ -405,10 +493,9 @@ class CellCharacteriser:
             if len(states) > 1:
                 for state in states:
                     cell_arcs.append(model.Arc(pin, self.function.output, state.sense, state.when, **tables[state]))
-            slowest = {kind: model.Table(self.index_1, self.index_2,
-                                         np.max([tables[state][kind].values for state in states], axis=0))
+            default = {kind: slowest([tables[state][kind] for state in states])
                        for kind in TIMING + ("rise_power", "fall_power")}
-            cell_arcs.append(model.Arc(pin, self.function.output, arcs.combined_sense(states), None, **slowest))
+            cell_arcs.append(model.Arc(pin, self.function.output, arcs.combined_sense(states), None, **default))
         pins.append(model.Pin(self.function.output, "output", function=self.function.function,
                               max_capacitance=self.index_2[-1]))
         return model.Cell(self.name, self.kit.area(self.name), pins, cell_arcs, self.leakage_states)

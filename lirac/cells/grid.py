@@ -34,35 +34,30 @@ def bilinear(index_1, index_2, values, x, y):
             + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
 
 
-def quarter_points(index):
-    """The quarter and three-quarter point of every interval, with the interval's number."""
-    points = []
-    for number, (a, b) in enumerate(zip(index, index[1:])):
-        points += [(round(a + 0.25 * (b - a), 9), number), (round(a + 0.75 * (b - a), 9), number)]
-    return points
+def midpoints(index):
+    """The midpoint of every interval, with the interval's number."""
+    return [(round(0.5 * (a + b), 9), number) for number, (a, b) in enumerate(zip(index, index[1:]))]
 
 
 def unseen_points(index_1, index_2):
-    """Points off the grid: its diagonal, its last row and its last column.
+    """Points off the grid: the midpoints of its diagonal, its last row and its last column.
 
     Each point carries the axes in which it lies between grid points, with the
-    interval it lies in, so that a miss knows which interval to split.
+    interval it lies in, so that a miss knows which interval to split. A split
+    cuts that interval at the same midpoint, so the point's run is used again.
     """
     points = {}
-    quarters_1 = quarter_points(index_1)
-    quarters_2 = quarter_points(index_2)
+    middles_1 = midpoints(index_1)
+    middles_2 = midpoints(index_2)
 
-    # diagonal: the same share of interval k in both axes
-    for k in range(min(len(index_1), len(index_2)) - 1):
-        for share in (0.25, 0.75):
-            x = round(index_1[k] + share * (index_1[k + 1] - index_1[k]), 9)
-            y = round(index_2[k] + share * (index_2[k + 1] - index_2[k]), 9)
-            points[(x, y)] = {1: k, 2: k}
+    # diagonal: the middle of interval k in both axes
+    for (x, k), (y, _) in zip(middles_1, middles_2):
+        points[(x, y)] = {1: k, 2: k}
 
     # last row and last column
-    for y, number in quarters_2:
+    for y, number in middles_2:
         points.setdefault((index_1[-1], y), {2: number})
-    for x, number in quarters_1:
+    for x, number in middles_1:
         points.setdefault((x, index_2[-1]), {1: number})
     return points
 

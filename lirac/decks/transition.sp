@@ -1,7 +1,10 @@
-* lirac transition run: $cell, related pin $pin, input slew $slew_ns ns, corner $corner
+* lirac transition run: $cell, pins $pins, input slew $slew_ns ns, corner $corner
 .lib "$models" $section
 .include "$cells"
 .options num_threads=1 reltol=1e-4 trtol=1
+* ngspice can stop at a ramp corner with 'Timestep too small' under its default minbreak;
+* a corner within 10 fs then counts as reached, which moves no measure
+.options minbreak=10f
 .temp $temp
 .param vdd=$vdd
 
