@@ -39,30 +39,81 @@ the assignments of the other inputs under which the output follows that input,
 each with its own unateness. A pin with several side states gets one arc per
 state with its ``when`` and ``sdf_cond``, and one arc without ``when`` whose
 every entry is the slowest of its states, so that a tool that ignores conditions
-stays pessimistic. sg13g2_inv_4 and sg13g2_buf_8 have one input and so one arc
-each.
+stays pessimistic. Where a pin's states differ in sense, that arc is
+``non_unate``. A pin with one side state gets the arc without ``when`` only,
+since its ``when`` arc would be the same.
+
+==============  =====  ===========================================  ==================
+Cell            Pin    Side states                                  Arc without when
+==============  =====  ===========================================  ==================
+sg13g2_inv_4    A      none                                         negative_unate
+sg13g2_buf_8    A      none                                         positive_unate
+sg13g2_nand3_1  A      B & C, negative (likewise B and C)           negative_unate
+sg13g2_a21oi_2  A1     A2 & !B1, negative (likewise A2)             negative_unate
+sg13g2_a21oi_2  B1     !A1 & !A2, !A1 & A2, A1 & !A2, all negative  negative_unate
+sg13g2_mux2_1   A0     !A1 & !S, A1 & !S, positive (likewise A1)    positive_unate
+sg13g2_mux2_1   S      !A0 & A1 positive, A0 & !A1 negative         non_unate
+sg13g2_xor2_1   A      !B positive, B negative (likewise B)         non_unate
+==============  =====  ===========================================  ==================
+
+The input capacitance of a pin, rise and fall, is the largest over its side
+states, each read at the middle slew and middle load. Leakage is written for
+every input state with its ``when``, and internal energy for every arc, the arc
+without ``when`` taking the largest over the states as its delays do.
 
 Transition runs
 ---------------
 
-One ngspice run covers one cell, one related pin and one input slew. It holds
-an instance for every side state and every load of the run, all driven by one
-ideal source. The source rises, holds and falls, so both edges are measured in
-the same run. The input is a straight ramp whose 20 to 80% time is the slew, so
-the full swing takes slew / 0.6. Each instance has its own 0 V sense sources in
-series with its input and its supply, so charge and energy are read for that
-instance alone.
+One ngspice run covers one cell and one input slew. It holds an instance for
+every related pin, every side state of that pin and every load of one load band,
+all driven by one ideal source. The source rises, holds and falls, so both edges
+are measured in the same run. The input is a straight ramp whose 20 to 80% time
+is the slew, so the full swing takes slew / 0.6. Each instance has its related
+pin on the ramp, its other inputs tied to the rails of its side state, and its
+own 0 V sense sources in series with its input and its supply, so charge and
+energy are read for that instance alone. sg13g2_a21oi_2 at one slew and one load,
+for example, is five instances: A1, A2 and the three states of B1.
 
-Each half of the run lasts the full ramp plus four times the shipped delay plus
-transition at that point. Where an output has not come within 1% of its rail by
-the end of a half, the window is doubled, at most three times, and a run that
-still has not settled fails.
+All instances of a run share its time points, so the step must suit its fastest
+edge and the window its slowest. The loads of a slew are therefore cut into
+bands. Going up the load index, a load joins the band of the loads before it
+while its slowest expected output transition is at most twice the fastest
+expected transition of the band's first load. Otherwise it starts a band of its
+own. The expected transitions are read from the shipped tables at that slew,
+over every pin, and are used for nothing else.
+
+Each half of the run lasts the full ramp plus twice the shipped delay plus
+transition of its slowest instance. Where an output has not come within 1% of
+its rail by the end of a half, the window is doubled, at most three times, and a
+run that still has not settled fails.
+
+Time step
+---------
+
+ngspice's ``meas`` finds a crossing by straight-line interpolation between time
+points. On an exponential edge of time constant τ, points h apart put a crossing
+up to h²/(8τ) late or early. ngspice's error control keeps its points close on
+a sharp edge, but on an output that follows a slow input ramp it takes the
+maximum step all the way through the edge. With the fixed 100 ps maximum step
+of the first release, an output edge of 200 ps got two or three points, and
+every transition read long (N4 in ``doc/design_review.rst``).
+
+Each run therefore sets its own maximum step from the quickest output edge it
+expects, the smallest 20 to 80% transition of its instances in the shipped
+tables, t. With τ = t / ln 4 and a crossing error of 0.05 ps,
+
+   h = √(8 · 0.05 ps · τ) = 0.537 √(t · 1 ps),
+
+bounded to 0.5 ps to 100 ps. A 10 ps edge gets 1.7 ps, a 100 ps edge 5.4 ps and
+a 1 ns edge 17 ps. The input ramp sets no step of its own, because it is
+straight and ngspice lands on its corners as breakpoints. The rule is held by
+a test that repeats one run at half its step and requires every delay and slew
+to agree within 0.2 ps, at three corners of the grid of inv_4 at tt.
 
 Every deck carries ``.options num_threads=1 reltol=1e-4 trtol=1``, and every
-transient ``.tran 1p <stop> 0 100p``, so ngspice's error control picks the step. The
-measures are control-language ``meas`` lines after ``run``, because ngspice
-refuses ``.meas`` in batch mode when a raw file is requested, and spicelib always
-asks for one.
+transient ``.tran 1p <stop> 0 <h>``. The measures are control-language ``meas``
+lines after ``run``, because ngspice refuses ``.meas`` in batch mode when a raw
+file is requested, and spicelib always asks for one.
 
 ================================  ==========================================================================
 Figure                            Measurement
@@ -73,10 +124,15 @@ input capacitance                 charge through the input sense source over one
                                   middle slew and middle load, the largest over side states
 ``rise_power``, ``fall_power``    VDD times the charge through the supply sense source over that output edge's
                                   half, less the operating-point supply leakage times the half's length, less
-                                  C\ :sub:`load` VDD\ :sup:`2` where the supply charges the load
+                                  C\ :sub:`load` VDD times the output's swing in that half where the supply
+                                  charges the load
 leakage                           static power in every input state from an ``.op`` run: the supply and every
                                   input held high
 ================================  ==========================================================================
+
+The load's charge is taken off as the swing the output really made, not as a
+full C\ :sub:`load` VDD\ :sup:`2`. A half may end with the output up to 1% short of
+its rail, and at 1.2 pF that 1% is more than the cell's own energy.
 
 The leakage taken off the energy comes from the operating point, not from the
 supply current found at the end of the window. Under ``trtol=1`` that current
@@ -93,15 +149,16 @@ Grid and refinement
 
 Both axes start from the cell's own index in the shipped Liberty, with the
 midpoint of every interval added, so the kit's 7 points become 13. After the
-grid is simulated, Lirac simulates its unseen points: the quarter and
-three-quarter points of every interval along the grid's diagonal, its last row
-(the largest slew) and its last column (the largest load). Where an unseen point
-misses half the bound, 2.5% and 1 ps, the interval that holds it is split at its
+grid is simulated, Lirac simulates its unseen points: the midpoint of every
+interval along the grid's diagonal, its last row (the largest slew) and its last
+column (the largest load), 36 points on a 13 by 13 grid. The midpoint is where
+bilinear interpolation misses a smooth table most. Where an unseen point misses
+half the bound, 2.5% and 1 ps, the interval that holds it is split at that same
 midpoint, in each axis in which the point lies between grid points, worst miss
-first. The unseen points of the new grid are then simulated and checked again.
-There are at most three such rounds, and an axis never holds more than 16
-points. Added points go in runs of their own, so the runs already done stay in
-the cache.
+first, so the point's run serves the new grid too. The unseen points of the new
+grid are then simulated and checked again. There are at most three such rounds,
+and an axis never holds more than 16 points. Added points go in runs of their
+own, so the runs already done stay in the cache.
 
 A cell is left out of the Liberty only for a measured reason: after the last
 round an unseen point still misses the bound of 5% and 2 ps. The cell, corner,

@@ -2,7 +2,7 @@
 
 Lirac (Ladder and Interconnect RC Correlator) is the kit our library team runs before each IHP sg13g2_stdcell release. It characterises cells of the ihp-sg13g2 kit into Liberty from its own ngspice runs, and will go on to ask whether OpenSTA's path delays through real RC nets agree with ngspice at transistor level.
 
-This release characterises sg13g2_inv_4 and sg13g2_buf_8 at the tt and ss corners. The written libraries are committed under `liberty/`, and their figures are in `doc/results.rst`. What is not built yet stands in `signoff/pending`.
+This release characterises six cells at the tt and ss corners: sg13g2_inv_4, sg13g2_buf_8, sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_mux2_1 and sg13g2_xor2_1, with a conditional arc for every side state of the multi-input cells. Yosys maps a 4-bit ALU onto each written library and proves it equal to its source. The written libraries are committed under `liberty/`, and their figures are in `doc/results.rst`. What is not built yet stands in `signoff/pending`.
 
 ## Set-up
 
