@@ -197,4 +197,14 @@ reported) or *cost* (time or cores beyond the budget).
      - blocks
      - ``.options minbreak=10f`` in the transition deck.
      - ``tests/test_simulation.py``: the mux2_1 deck runs, and fails as before without the option.
+   * - R21
+     - The rising half's internal energy took off the load's C VDD² as if the output had reached VDD. The
+       settle check lets a half end 1% short of the rail, and with the shorter windows of R18 inv_4 at tt,
+       18.6 ps and 1.2 pF, read 9.968 fJ for rise plus fall against 12.583 fJ from the droop of a supply
+       capacitor. At that load 1% of C VDD² is 17 fJ.
+     - wrong
+     - The load's charge taken off is C VDD times the swing the output made in that half, from the output
+       levels the deck already measures at the ends of the halves.
+     - ``tests/test_second_method.py``: rise plus fall energy against the supply capacitor's droop, within
+       15%, now 12.573 against 12.583 fJ.
 
