@@ -166,8 +166,8 @@ reported) or *cost* (time or cores beyond the budget).
        against a hand calculation and its two bounds.
    * - R17
      - With the step from the quickest edge, a run that holds every load of a slew takes the step of the
-       lightest load over the window of the heaviest. mux2_1 at tt, one run per pin and slew, cost
-       {R17_STEP} against {R17_OLD} with the fixed step.
+       lightest load over the window of the heaviest. mux2_1 at tt, one run per pin and slew, took 895 s on 2
+       workers against 105 s with the fixed step (the lever study in ``doc/results.rst``).
      - cost
      - One run holds every pin and side state at one slew, and the loads of that slew are cut into bands whose
        expected transitions span at most a factor of 2, each band a run of its own (``doc/method.rst``,

@@ -15,7 +15,7 @@ Both create `.venv` and install Lirac into it. They need `PDK_ROOT` to hold ihp-
 
 ## Sign-off
 
-`signoff` is a tool the project needs: `make test` runs `signoff run signoff/lirac.toml` on what it has just built. Only a last line of `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows, the run ends `SIGNOFF OPEN`, and no release is cut.
+`signoff` is a tool the project needs: `make test` runs `signoff run signoff/lirac.toml` on what it has just built. Only a last line of `SIGNOFF PASS` is signed off. Its verdict covers the checks it makes. The parts not built yet stand in `signoff/pending` under keys of the project's own, and while that list holds a row no release is cut.
 
 ## Documents
 
