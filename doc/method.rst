@@ -111,7 +111,9 @@ a test that repeats one run at half its step and requires every delay and slew
 to agree within 0.2 ps, at three corners of the grid of inv_4 at tt.
 
 Every deck carries ``.options num_threads=1 reltol=1e-4 trtol=1``, and every
-transient ``.tran 1p <stop> 0 <h>``. The measures are control-language ``meas``
+transient ``.tran 1p <stop> 0 <h>``. The transition deck also sets
+``minbreak=10f``, because ngspice otherwise stopped two runs with "Timestep too
+small" exactly at a ramp corner (R20). The measures are control-language ``meas``
 lines after ``run``, because ngspice refuses ``.meas`` in batch mode when a raw
 file is requested, and spicelib always asks for one.
 

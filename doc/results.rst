@@ -145,10 +145,14 @@ Cost
 
 The cost of the step rule and of each measure taken against it was measured on
 sg13g2_mux2_1 at tt, the costliest cell, with 2 workers, each step added to the
-one before. These runs were made with the characteriser at commit ``c832281``
-and later, by setting one constant or method of
-``lirac/cells/characterise.py`` in a scratch script, two runs at a time on an
-8-core machine, so their seconds are only roughly comparable.
+one before. The runs of the bands a run per pin and of the midpoints were made
+with the characteriser of commit ``2ae6e78``, and the other four with the
+working tree just before it, which differed only
+in the energy formula of R21 and in how a failed measure is read, neither of
+which changes a run. Each earlier method was set by overriding one constant or
+method of ``lirac/cells/characterise.py`` in a scratch script, two runs at a
+time on an 8-core machine, so the seconds are only roughly comparable, while
+the runs and instance transients are exact.
 
 ==================================================  =====  ===================  =======  =========================
 Method                                              Runs   Instance transients  Seconds  Worst unseen error
