@@ -7,7 +7,7 @@ JOBS ?= 2
 
 export PDK := ihp-sg13g2
 
-.PHONY: run test venv characterise signoff clean
+.PHONY: run test venv characterise paths wires report signoff clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -23,14 +23,26 @@ run: venv
 characterise: venv
 	$(LIRAC) characterise $(STUDY) --jobs $(JOBS)
 
+paths: venv
+	$(LIRAC) paths $(STUDY) --jobs $(JOBS)
+
+wires: venv
+	$(LIRAC) wires $(STUDY) --jobs $(JOBS)
+
+report: venv
+	$(LIRAC) report
+
 signoff:
 	signoff run signoff/lirac.toml
 
 test: venv
 	$(VENV)/bin/python -m pytest -q
 	$(LIRAC) characterise $(STUDY) --jobs $(JOBS)
-	signoff run signoff/lirac.toml
-	$(LIRAC) pending --check
+	$(LIRAC) paths $(STUDY) --jobs $(JOBS)
+	$(LIRAC) wires $(STUDY) --jobs $(JOBS)
+	# the report and the pending check run whatever signoff's verdict, and its exit status is kept
+	signoff run signoff/lirac.toml; verdict=$$?; \
+	$(LIRAC) report && $(LIRAC) pending --check && exit $$verdict
 
 clean:
 	rm -rf build reports

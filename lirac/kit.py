@@ -61,6 +61,8 @@ class Header:
     leakage_power_unit: float
     time_unit_text: str
     leakage_power_unit_text: str
+    resistance_unit: float
+    resistance_unit_text: str
 
     @property
     def energy_unit(self):
@@ -100,7 +102,7 @@ def read_header(library):
     amount, unit = load[0]
     capacitance = float(amount) * parse_unit(f"1{unit}", "f")
 
-    for key in ("time_unit", "voltage_unit", "leakage_power_unit"):
+    for key in ("time_unit", "voltage_unit", "leakage_power_unit", "pulling_resistance_unit"):
         if library.get(key) is None:
             raise HeaderError(f"{library.args[0]}: the header has no {key}")
 
@@ -120,6 +122,8 @@ def read_header(library):
         leakage_power_unit=parse_unit(library["leakage_power_unit"], "W"),
         time_unit_text=str(library["time_unit"]).strip('"'),
         leakage_power_unit_text=str(library["leakage_power_unit"]).strip('"'),
+        resistance_unit=parse_unit(library["pulling_resistance_unit"], "ohm"),
+        resistance_unit_text=str(library["pulling_resistance_unit"]).strip('"'),
     )
 
 

@@ -9,6 +9,9 @@ NAME = "lirac"
 GATED_CHECKS = ("arcs", "reference")
 ACCURACY_SPECS = ("path_error_pct", "elmore_moment_error_pct", "t50_over_elmore_count")
 _PRESENT = re.compile(rf"^{NAME}:liberty:([^/]+)/([^/]+)/present$")
+KIT = "kit"
+_KIT_PATH = re.compile(r"^kit:path:([A-Za-z_]\w*)$")
+_KIT_SLEW = re.compile(r"^kit:slew:([A-Za-z_]\w*):(\w+/\w+)$")
 
 
 class PendingError(Exception):
@@ -56,7 +59,57 @@ def problems(rows, left_out, study_cells, all_cells):
     return found
 
 
-def check(pending_path, left_out_path, study_cells, limits_path):
+def kit_keys(run):
+    """The kit: rows that the last path run asks for, each with the lines of its misses."""
+    expected = {}
+    for miss in run["kit_misses"]:
+        expected.setdefault(f"{KIT}:path:{miss['path']}", []).append(
+            f"{miss['corner']} {miss['edge']} {miss['error_pct']:+.2f}%")
+    for miss in run["kit_slew_misses"]:
+        expected.setdefault(f"{KIT}:slew:{miss['path']}:{miss['pin']}", []).append(
+            f"{miss['corner']} {miss['edge']} {miss['kit_slew_ps']:.1f} ps against {miss['ngspice_slew_ps']:.1f} ps")
+    return expected
+
+
+def kit_problems(rows, run):
+    """kit: rows against the misses of the shipped Liberty in the last path run, both ways."""
+    found = []
+    expected = kit_keys(run)
+    listed = set()
+    for key, _ in rows:
+        if not key.startswith(f"{KIT}:"):
+            continue
+        if not (_KIT_PATH.match(key) or _KIT_SLEW.match(key)):
+            found.append(f"{key}: not a kit row; the keys are kit:path:<path> and kit:slew:<path>:<pin>")
+            continue
+        listed.add(key)
+        if key not in expected:
+            found.append(f"{key}: the shipped Liberty no longer misses here at any corner, so the row must go")
+    for key in sorted(set(expected) - listed):
+        found.append(f"{key}: the shipped Liberty misses ({'; '.join(expected[key])}) but the row is not on the list")
+    return found
+
+
+def read_path_run(path):
+    """The kit's misses from run.json of lirac paths; a missing or garbled file fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise PendingError(f"{path} does not exist; run lirac paths first")
+    try:
+        run = json.loads(path.read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise PendingError(f"{path} cannot be read: {error}") from error
+    fields = {"kit_misses": ("path", "corner", "edge", "error_pct"),
+              "kit_slew_misses": ("path", "pin", "corner", "edge", "kit_slew_ps", "ngspice_slew_ps")}
+    for key, needed in fields.items():
+        entries = run.get(key) if isinstance(run, dict) else None
+        if not isinstance(entries, list) or any(not isinstance(entry, dict) or not set(needed) <= set(entry)
+                                                for entry in entries):
+            raise PendingError(f"{path}: {key} is not a list of misses with {', '.join(needed)}")
+    return run
+
+
+def check(pending_path, left_out_path, study_cells, limits_path, paths_run_path):
     rows = read_rows(pending_path)
     if not Path(left_out_path).is_file():
         raise PendingError(f"{left_out_path} does not exist; run lirac characterise first")
@@ -67,4 +120,5 @@ def check(pending_path, left_out_path, study_cells, limits_path):
     if not isinstance(left_out, list) or any(not isinstance(entry, dict) or not {"cell", "corner"} <= set(entry)
                                              for entry in left_out):
         raise PendingError(f"{left_out_path} is not a list of left-out cells")
-    return rows, problems(rows, left_out, study_cells, locked_cells(limits_path))
+    run = read_path_run(paths_run_path)
+    return rows, problems(rows, left_out, study_cells, locked_cells(limits_path)) + kit_problems(rows, run)

@@ -73,8 +73,11 @@ def spiceinit_files(spiceinit, environment):
     return search, osdi
 
 
-def loaded_files(deck_text, search=()):
-    """Every file a deck loads through .lib and .include, followed recursively."""
+def loaded_files(deck_text, search=(), root="build/spice"):
+    """Every file a deck loads through .lib and .include, found where ngspice finds it."""
+    # The run folder is named by the key, so it stands in here under a name that is never made and
+    # nothing is read from inside it.
+    run_folder = Path(root).resolve() / "(key)"
     seen = []
 
     def visit(text, folder):
@@ -85,13 +88,13 @@ def loaded_files(deck_text, search=()):
             if len(words) < 2 or (words[0].lower() == ".lib" and len(words) == 2 and not _looks_like_file(words[1])):
                 continue
             name = words[1].strip("'\"")
-            path = _resolve(name, folder, search)
+            where, path = _resolve(name, folder, search, run_folder)
             if path in seen:
                 continue
             seen.append(path)
-            visit(path.read_text(errors="replace"), path.parent)
+            visit(path.read_text(errors="replace"), where.parent)
 
-    visit(deck_text, Path.cwd())
+    visit(deck_text, Path("."))
     return seen
 
 
@@ -99,24 +102,32 @@ def _looks_like_file(word):
     return "/" in word or "." in word
 
 
-def _resolve(name, folder, search):
+def _resolve(name, folder, search, run_folder):
+    """The name as ngspice would open it (relative to the run folder) and the file it reaches."""
     candidate = Path(name)
     if candidate.is_absolute():
         if not candidate.is_file():
             raise SpiceError(f"deck loads {name}, which does not exist")
-        return candidate
-    for base in (folder, *search):
-        if (Path(base) / name).is_file():
-            return (Path(base) / name).resolve()
-    raise SpiceError(f"deck loads {name}, which is found in neither {folder} nor the search path")
+        return candidate, candidate
+
+    # ngspice 45 tries the run folder and the sourcepath before the folder of the including file,
+    # and takes that folder along the sourcepath too while it is relative.
+    tries = [candidate, *(Path(base) / name for base in search), folder / name]
+    if not folder.is_absolute():
+        tries += [Path(base) / folder / name for base in search]
+    for where in tries:
+        path = Path(os.path.normpath(run_folder / where))
+        if run_folder not in path.parents and path.is_file():
+            return where, path.resolve()
+    raise SpiceError(f"deck loads {name}, which is found neither from the run folder nor on the search path")
 
 
-def cache_key(deck_text, kit):
+def cache_key(deck_text, kit, root="build/spice"):
     environment = {**os.environ, **kit.environment()}
     search, osdi = spiceinit_files(kit.spiceinit, environment)
     digest = hashlib.sha256()
     digest.update(deck_text.encode())
-    for path in loaded_files(deck_text, search):
+    for path in loaded_files(deck_text, search, root):
         digest.update(str(path).encode())
         digest.update(path.read_bytes())
     digest.update(kit.spiceinit.read_bytes())
@@ -165,7 +176,7 @@ class Run:
     def __init__(self, deck_text, kit, root="build/spice", expect=()):
         self.deck_text = deck_text
         self.kit = kit
-        self.key = cache_key(deck_text, kit)
+        self.key = cache_key(deck_text, kit, root)
         # absolute, because pool workers keep the folder they started in
         self.folder = Path(root).resolve() / self.key
         self.expect = tuple(expect)

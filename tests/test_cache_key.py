@@ -56,3 +56,36 @@ def test_deck_loading_a_missing_file_is_refused(kit):
     text = deck(kit) + f".include {kit.root}/libs.ref/sg13g2_stdcell/spice/missing.spice\n"
     with pytest.raises(SpiceError):
         cache_key(text, kit)
+
+
+def test_relative_name_is_found_from_the_run_folder(kit, tmp_path):
+    root = tmp_path / "spice"
+    root.mkdir()
+    (root / "shared.lib").write_text(".param wire = 1\n")
+    text = deck(kit) + ".include ../shared.lib\n"
+    before = cache_key(text, kit, root)
+    add_byte(root / "shared.lib")
+
+    assert cache_key(text, kit, root) != before
+
+
+def test_working_folder_is_not_searched(kit, tmp_path, monkeypatch):
+    text = ".include inner.lib\n.end\n"
+    monkeypatch.chdir(tmp_path)
+    before = cache_key(text, kit)
+    (tmp_path / "inner.lib").write_text(".param vth0 = 0.5\n")
+
+    assert cache_key(text, kit) == before
+
+
+def test_relative_name_is_followed_on_the_sourcepath(kit):
+    text = ".include inner.lib\n.end\n"
+    before = cache_key(text, kit)
+    add_byte(kit.root / "libs.tech/ngspice/models/inner.lib")
+
+    assert cache_key(text, kit) != before
+
+
+def test_relative_name_found_nowhere_is_refused(kit):
+    with pytest.raises(SpiceError):
+        cache_key(deck(kit) + ".include nowhere.lib\n", kit)

@@ -9,6 +9,7 @@ HEADER = {
     "voltage_unit": 'voltage_unit : "1V";',
     "leakage_power_unit": 'leakage_power_unit : "1pW";',
     "capacitive_load_unit": "capacitive_load_unit (1,pf);",
+    "pulling_resistance_unit": 'pulling_resistance_unit : "1kohm";',
     "input_threshold_pct_rise": "input_threshold_pct_rise : 50;",
     "input_threshold_pct_fall": "input_threshold_pct_fall : 40;",
     "output_threshold_pct_rise": "output_threshold_pct_rise : 60;",
@@ -41,6 +42,7 @@ def test_header_reads_fractions_and_si_units():
     assert header.voltage_unit == 1.0
     assert header.leakage_power_unit == pytest.approx(1e-12)
     assert (header.time_unit_text, header.leakage_power_unit_text) == ("1ns", "1pW")
+    assert (header.resistance_unit, header.resistance_unit_text) == (pytest.approx(1e3), "1kohm")
 
 
 @pytest.mark.parametrize("key", list(HEADER))

@@ -46,7 +46,8 @@ def make_library():
         input_rise=0.5, input_fall=0.5, output_rise=0.5, output_fall=0.5,
         slew_lower_rise=0.2, slew_upper_rise=0.8, slew_lower_fall=0.2, slew_upper_fall=0.8,
         slew_derate=1.0, time_unit=1e-9, capacitance_unit=1e-12, voltage_unit=1.0,
-        leakage_power_unit=1e-12, time_unit_text="1ns", leakage_power_unit_text="1pW",
+        leakage_power_unit=1e-12, time_unit_text="1ns", leakage_power_unit_text="1pW", resistance_unit=1e3,
+        resistance_unit_text="1kohm",
     )
     inverter = Cell(
         name="sg13g2_inv_4",

@@ -12,11 +12,30 @@ STUDY_CELLS = ("sg13g2_inv_4", "sg13g2_buf_8", "sg13g2_nand3_1", "sg13g2_a21oi_2
 BUF_8_SS = [{"cell": "sg13g2_buf_8", "corner": "ss", "pin": "A", "table": "cell_rise", "error_pct": 5.4}]
 
 
+def path_miss(path, error_pct, corner="tt", edge="rise"):
+    return {"path": path, "corner": corner, "edge": edge, "error_pct": error_pct}
+
+
+def slew_miss(path, pin, kit_ps, spice_ps, corner="tt", edge="rise"):
+    return {"path": path, "pin": pin, "corner": corner, "edge": edge, "kit_slew_ps": kit_ps, "ngspice_slew_ps": spice_ps}
+
+
+# What the last release path run found: the shipped Liberty misses on p09 at both corners, and its
+# a21oi_2 B1 fall slew on the N5 case at tt.
+RELEASE_RUN = {"kit_misses": [path_miss("p09", 12.25, "tt"), path_miss("p09", 12.54, "ss")],
+               "kit_slew_misses": [slew_miss("n5_a21oi_xor2_nand3", "u0/Y", 111.2, 97.1)]}
+
+
+def write_run(folder, run):
+    (folder / "run.json").write_text(json.dumps(run))
+
+
 @pytest.fixture
 def files(tmp_path):
     for name in ("signoff/pending", "signoff/lirac.limits.toml", "studies/release.toml"):
         shutil.copyfile(ROOT / name, tmp_path / Path(name).name)
     (tmp_path / "left_out.json").write_text("[]\n")
+    write_run(tmp_path, RELEASE_RUN)
     return tmp_path
 
 
@@ -24,7 +43,8 @@ def run_check(folder):
     return main(["pending", "--check", "--file", str(folder / "pending"),
                  "--left-out", str(folder / "left_out.json"),
                  "--study", str(folder / "release.toml"),
-                 "--limits", str(folder / "lirac.limits.toml")])
+                 "--limits", str(folder / "lirac.limits.toml"),
+                 "--paths-run", str(folder / "run.json")])
 
 
 def add_row(folder, row):
@@ -36,11 +56,11 @@ def add_row(folder, row):
 
 def test_committed_list_passes(files, capsys):
     rows, found = pending.check(files / "pending", files / "left_out.json", STUDY_CELLS,
-                                files / "lirac.limits.toml")
+                                files / "lirac.limits.toml", files / "run.json")
 
     assert found == []
     assert not any(key.endswith("/present") for key, _ in rows)
-    assert any(key == "unbuilt:paths" for key, _ in rows)
+    assert any(key == "unbuilt:corner:ff" for key, _ in rows)
     assert run_check(files) == 0
     assert capsys.readouterr().err == ""
 
@@ -67,7 +87,7 @@ def test_forbidden_row_fails(files, capsys, key):
 def test_left_out_cell_without_a_row_fails(files, capsys):
     (files / "left_out.json").write_text(json.dumps(BUF_8_SS))
     _, found = pending.check(files / "pending", files / "left_out.json", STUDY_CELLS,
-                             files / "lirac.limits.toml")
+                             files / "lirac.limits.toml", files / "run.json")
 
     assert found == ["lirac:liberty:sg13g2_buf_8/ss/present: left out of the Liberty but not on the list"]
     assert run_check(files) != 0
@@ -105,7 +125,8 @@ def test_row_without_a_reason_fails(files, capsys):
 def test_missing_left_out_fails(files, capsys):
     (files / "left_out.json").unlink()
     with pytest.raises(pending.PendingError):
-        pending.check(files / "pending", files / "left_out.json", STUDY_CELLS, files / "lirac.limits.toml")
+        pending.check(files / "pending", files / "left_out.json", STUDY_CELLS, files / "lirac.limits.toml",
+                      files / "run.json")
 
     assert run_check(files) != 0
     assert "left_out.json" in capsys.readouterr().err
@@ -122,3 +143,63 @@ def test_garbled_left_out_fails(files, capsys, text):
 
     assert run_check(files) != 0
     assert "left_out.json" in capsys.readouterr().err
+
+
+# The kit's misses
+
+def without_kit_rows(folder):
+    lines = (folder / "pending").read_text().splitlines(keepends=True)
+    (folder / "pending").write_text("".join(line for line in lines if not line.startswith("kit:")))
+
+
+@pytest.mark.parametrize("run, key", [
+    ({"kit_misses": [path_miss("p03", 10.01)], "kit_slew_misses": []}, "kit:path:p03"),
+    ({"kit_misses": [path_miss("p03", -10.01, "ss", "fall")], "kit_slew_misses": []}, "kit:path:p03"),
+    ({"kit_misses": [], "kit_slew_misses": [slew_miss("n5", "u0/Y", 111.2, 97.1)]}, "kit:slew:n5:u0/Y"),
+], ids=["path", "path_fast_at_ss", "slew"])
+def test_kit_miss_without_its_row_fails_and_with_it_passes(files, capsys, run, key):
+    without_kit_rows(files)
+    write_run(files, run)
+
+    assert run_check(files) != 0
+    assert f"{key}: the shipped Liberty misses" in capsys.readouterr().err
+    add_row(files, f"{key}    the shipped tables miss")
+    assert run_check(files) == 0
+
+
+def test_kit_row_whose_path_no_longer_misses_fails(files, capsys):
+    # p09 at 9.99%: the run lists no miss, so the row must go
+    write_run(files, {"kit_misses": [], "kit_slew_misses": RELEASE_RUN["kit_slew_misses"]})
+
+    assert run_check(files) != 0
+    assert "kit:path:p09: the shipped Liberty no longer misses" in capsys.readouterr().err
+
+
+def test_kit_row_of_one_path_does_not_stand_for_another(files):
+    write_run(files, {**RELEASE_RUN, "kit_misses": [path_miss("p10", 12.0)]})
+    _, found = pending.check(files / "pending", files / "left_out.json", STUDY_CELLS,
+                             files / "lirac.limits.toml", files / "run.json")
+
+    assert sorted(problem.split(":", 3)[2] for problem in found) == ["p09", "p10"]
+
+
+@pytest.mark.parametrize("key", ["kit:path:", "kit:path:p09:u0/Y", "kit:paths:p09", "kit:slew:n5", "kit:slew:n5:Y",
+                                 "kit:p09"])
+def test_garbled_kit_row_fails(files, capsys, key):
+    add_row(files, f"{key}    the shipped tables miss")
+
+    assert run_check(files) != 0
+    assert f"{key}: not a kit row" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("run", [None, '{"kit_misses": [', {"kit_slew_misses": []}, {"kit_misses": [], "kit_slew_misses": [{"path": "n5"}]},
+                                 {"kit_misses": {"p09": 12.2}, "kit_slew_misses": []}, [1]],
+                         ids=["missing", "cut_off", "no_kit_misses", "slew_without_fields", "not_a_list", "not_a_table"])
+def test_missing_or_garbled_path_run_fails(files, capsys, run):
+    if run is None:
+        (files / "run.json").unlink()
+    else:
+        (files / "run.json").write_text(run if isinstance(run, str) else json.dumps(run))
+
+    assert run_check(files) != 0
+    assert "run.json" in capsys.readouterr().err

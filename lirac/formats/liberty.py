@@ -212,7 +212,7 @@ def build_groups(library) -> Group:
         Attribute("current_unit", EscapedString("1uA")),
         Attribute("leakage_power_unit", EscapedString(header.leakage_power_unit_text)),
         Attribute("capacitive_load_unit", [1, capacitance_text]),
-        Attribute("pulling_resistance_unit", EscapedString("1kohm")),
+        Attribute("pulling_resistance_unit", EscapedString(header.resistance_unit_text)),
     ]
     attributes += [Attribute(key, number(100.0 * getattr(header, field))) for key, field in THRESHOLDS]
     attributes += [

@@ -1,0 +1,59 @@
+# OpenSTA timing of one generated path; reports are written to the current folder.
+source path_design.tcl
+read_path_design
+
+# The paths have no clock, so report_checks finds them only as unconstrained.
+proc report_path {name} {
+    foreach edge {rise fall} {
+        report_checks -unconstrained -${edge}_from in -to out -format json -fields {slew cap input_pins} \
+            > $name.$edge.json
+    }
+}
+
+# case analysis alone
+report_path case_only
+
+# The gated runs. OpenSTA 3.1.0 would merge into an output's slew the slews of the arcs that the
+# tied side inputs switch off (its pull request 401), so those arcs are disabled first.
+disable_constant_arcs
+
+report_check_types -max_slew -max_capacitance -digits 4 > limits.txt
+
+# Wire delay from every cell output to each pin and port it drives, for the wire-estimate report.
+proc report_wires {file} {
+    set out [open $file w]
+    foreach net [get_nets *] {
+        set drivers {}
+        set loads {}
+        foreach pin [get_pins -of_objects $net] {
+            if {[get_property $pin direction] == "output"} {
+                lappend drivers $pin
+            } else {
+                lappend loads $pin
+            }
+        }
+        foreach port [get_ports -quiet -of_objects $net] {
+            if {[get_property $port direction] == "output"} {
+                lappend loads $port
+            }
+        }
+        if {[llength $drivers] != 1} {
+            continue
+        }
+        foreach load $loads {
+            sta::redirect_string_begin
+            report_edges -from [lindex $drivers 0] -to $load -digits 7
+            puts -nonewline $out [sta::redirect_string_end]
+        }
+    }
+    close $out
+}
+
+set_delay_calculator dmp_ceff_elmore
+report_wires wires.txt
+
+foreach calculator {dmp_ceff_elmore dmp_ceff_two_pole arnoldi} {
+    set_delay_calculator $calculator
+    report_path $calculator
+}
+puts lirac_done

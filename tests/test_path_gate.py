@@ -1,0 +1,200 @@
+import pytest
+
+from lirac import cli
+from lirac.paths import correlate, timing
+from path_n5 import n5_path
+
+OWN, KIT = correlate.OWN, correlate.KIT
+
+
+def result_with(errors_pct, kit_pct=None):
+    """A path result whose own-Liberty rise and fall errors are the given percentages of a 1 ns ngspice
+    delay, and whose shipped-Liberty errors are kit_pct (the same where not given)."""
+    path = n5_path()
+    result = correlate.PathResult(path)
+    pins = path.pins()
+    for edge, error, kit in zip(timing.EDGES, errors_pct, kit_pct or errors_pct):
+        runs = {}
+        for run, value in ((OWN, error), (KIT, kit)):
+            if value is not None:
+                runs[run] = [(pin, k * 1e-10, k * 1e-10 * (1 + value / 100), 5e-11, 5e-11 * (1 + value / 100))
+                             for k, pin in enumerate(pins)]
+        sta = {run: 1e-9 * (1 + value / 100) for run, value in ((OWN, error), (KIT, kit)) if value is not None}
+        sta[timing.CASE_ONLY] = sta[KIT]
+        result.edges[edge] = correlate.EdgeResult(edge, 1e-9, sta, runs)
+    return result
+
+
+def test_path_just_past_the_gate_is_a_miss():
+    missed = correlate.misses([result_with([10.01, 9.99])], "tt")
+    assert len(missed) == 1
+    assert missed[0].startswith("n5 tt input rise: +10.01%")
+    assert correlate.misses([result_with([9.99, -9.99])], "tt") == []
+    assert len(correlate.misses([result_with([-10.01, 0.0])], "tt")) == 1
+
+
+@pytest.mark.parametrize("errors", [([3.0, -12.0], [5.0, 1.0]), ([5.0, 1.0], [3.0, -12.0])])
+def test_worst_path_over_the_set_in_both_orders(errors):
+    results = [result_with(pair) for pair in errors]
+    assert correlate.figures(results)["path_error_pct"] == pytest.approx(-12.0)
+
+
+@pytest.mark.parametrize("own, kit", [([4.0, -2.0], [12.0, 3.0]), ([12.0, 3.0], [4.0, -2.0])])
+def test_gate_reads_the_own_liberty_and_the_kit_figure_the_shipped(own, kit):
+    found = correlate.figures([result_with(own, kit)])
+    assert found["path_error_pct"] == pytest.approx(own[0])
+    assert found["kit_path_error_pct"] == pytest.approx(kit[0])
+    assert found["case_only_path_error_pct"] == pytest.approx(kit[0])
+
+
+def test_gate_figure_is_none_when_the_own_liberty_timed_no_path():
+    found = correlate.figures([result_with([None, None], [1.0, 2.0])])
+    assert found["path_error_pct"] is None
+    assert found["kit_path_error_pct"] == pytest.approx(2.0)
+
+
+def bench_found(own, kit):
+    return {"path_error_pct": own, "kit_path_error_pct": kit, "case_only_path_error_pct": 4.0,
+            "sdf_path_error_pct": 12.0, "d2m_path_error_pct": 3.0, "pi_path_error_pct": 9.0,
+            "pi_playback_delay_error_pct": None, "pi_playback_slew_error_pct": None}
+
+
+def printed_figure(lines, name):
+    return float(next(line for line in lines if line.startswith(f"{name} = ")).split("=")[1])
+
+
+@pytest.mark.parametrize("own, kit", [(4.0, 12.0), (12.0, 4.0)])
+def test_bench_prints_the_own_figure_as_the_gate(monkeypatch, capsys, own, kit):
+    monkeypatch.setattr(correlate, "bench", lambda *arguments: (bench_found(own, -kit), [], []))
+    assert cli.main(["bench", "paths", "--corner", "tt"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed_figure(printed, "path_error_pct") == own
+    assert printed_figure(printed, "kit_path_error_pct") == kit
+
+
+def test_bench_prints_a_figure_just_past_the_limit_above_it(monkeypatch, capsys):
+    monkeypatch.setattr(correlate, "bench", lambda *arguments: (bench_found(-10.001, 4.0), ["p01 (reason)"], []))
+    assert cli.main(["bench", "paths", "--corner", "tt"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed_figure(printed, "path_error_pct") > 10
+    assert "# not timed with the written Liberty: p01 (reason)" in printed
+
+
+def test_bench_that_timed_no_path_with_the_own_liberty_fails(monkeypatch, capsys):
+    monkeypatch.setattr(correlate, "bench", lambda *arguments: (bench_found(None, 4.0), ["p00 (reason)"], []))
+    assert cli.main(["bench", "paths", "--corner", "tt"]) != 0
+    captured = capsys.readouterr()
+    assert not any(line.startswith("path_error_pct =") for line in captured.out.splitlines())
+    assert "timed no path" in captured.err
+
+
+def test_bench_prints_the_sdf_figures(monkeypatch, capsys):
+    found = {**bench_found(4.0, 4.5), "sdf_path_error_pct": -13.28749, "d2m_path_error_pct": -1.49751,
+             "pi_path_error_pct": 0.57812, "pi_playback_delay_error_pct": 10.4781,
+             "pi_playback_slew_error_pct": -16.4412}
+    monkeypatch.setattr(correlate, "bench", lambda *arguments: (found, [], []))
+    assert cli.main(["bench", "paths", "--corner", "ss"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert "sdf_path_error_pct = 13.2875" in printed
+    assert "d2m_path_error_pct = 1.4975" in printed
+    assert "pi_path_error_pct = 0.5781" in printed
+    assert "# pi_playback_delay_error_pct = +10.478 %" in printed
+
+
+def test_sdf_misses_stand_apart_from_the_gated_ones():
+    result = result_with([2.0, -3.0])
+    for edge, error in zip(timing.EDGES, [13.3, 9.0]):
+        found = result.edges[edge]
+        found.sta[correlate.SDF] = found.ngspice * (1 + error / 100)
+        found.stages[correlate.SDF] = found.stages[OWN]
+
+    assert correlate.misses([result], "ss") == []
+    missed = correlate.misses([result], "ss", run=correlate.SDF)
+    assert len(missed) == 1 and missed[0].startswith("n5 ss input rise: +13.30%")
+    assert correlate.figures([result])["sdf_path_error_pct"] == pytest.approx(13.3)
+
+
+# The kit's misses
+
+def test_kit_miss_just_past_the_limit_is_listed_with_its_worst_stage():
+    result = result_with([2.0, -3.0], [10.01, -9.99])
+    found = correlate.kit_misses([result], "tt")
+    assert [(miss["path"], miss["edge"], miss["error_pct"]) for miss in found] == [("n5", "rise", 10.01)]
+    assert found[0]["own_error_pct"] == pytest.approx(2.0)
+    assert correlate.kit_misses([result_with([2.0, -3.0], [9.99, -10.0])], "tt") == []
+
+
+def test_kit_miss_gives_the_worst_stage_from_every_source():
+    # the shipped u3 cell delay reads 30 ps slow and the own 5 ps fast, on a 100 ps ngspice stage
+    path = n5_path()
+    pins = path.pins()
+    spice = [k * 1e-10 for k in range(len(pins))]
+    kit, own = list(spice), list(spice)
+    start = pins.index("u3/Y")
+    for k in range(start, len(pins)):
+        kit[k] += 30e-12
+        own[k] -= 5e-12
+    stages = {run: [(pin, spice[k], values[k], 5e-11, 6e-11 if run == KIT else 5.1e-11) for k, pin in enumerate(pins)]
+              for run, values in ((KIT, kit), (OWN, own))}
+    result = correlate.PathResult(path)
+    ngspice = spice[-1]
+    result.edges["rise"] = correlate.EdgeResult("rise", ngspice, {KIT: kit[-1], OWN: own[-1]}, stages)
+
+    [miss] = correlate.kit_misses([result], "ss", limit=1.0)
+    assert (miss["worst_stage"], miss["cell"], miss["pin"]) == ("u3", "sg13g2_a21oi_2", "A1")
+    assert (miss["ngspice_ps"], miss["kit_ps"], miss["own_ps"]) == (100.0, 130.0, 95.0)
+    assert (miss["ngspice_slew_ps"], miss["kit_slew_ps"], miss["own_slew_ps"]) == (50.0, 60.0, 51.0)
+    assert miss["stage_ps"] == 30.0
+
+
+def test_kit_miss_on_a_path_the_own_liberty_did_not_time():
+    [miss] = correlate.kit_misses([result_with([None, None], [12.0, 1.0])], "tt")
+    assert miss["own_error_pct"] is None and miss["own_ps"] is None
+
+
+@pytest.mark.parametrize("slews, listed", [((10.01, 0.0), ["rise"]), ((-10.01, 9.99), ["rise"]),
+                                           ((9.99, -9.99), []), ((0.0, 10.01), ["fall"])])
+def test_kit_slew_miss_just_past_the_limit(slews, listed):
+    result = result_with([1.0, 1.0], [1.0, 1.0])
+    for edge, error in zip(timing.EDGES, slews):
+        table = result.edges[edge].stages[KIT]
+        table[2] = (table[2][0], table[2][1], table[2][2], 5e-11, 5e-11 * (1 + error / 100))
+        table[4] = (table[4][0], table[4][1], table[4][2], 5e-11, 5e-11)
+    found = correlate.kit_slew_misses([result], "tt", {"n5": ("u0/Y", "u1/X")})
+    assert [miss["edge"] for miss in found] == listed
+    assert all(miss["pin"] == "u0/Y" and miss["cell"] == "sg13g2_a21oi_2" for miss in found)
+    assert correlate.kit_slew_misses([result], "tt", {"n5": ("u1/X",)}) == []
+    assert correlate.kit_slew_misses([result], "tt", {}) == []
+
+
+def test_bench_without_a_corner_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    assert cli.main(["bench", "paths"]) == 1
+    assert "needs --corner" in capsys.readouterr().err
+
+
+def test_bench_refuses_a_corner_whose_voltage_differs(monkeypatch):
+    from lirac.kit import Kit
+    monkeypatch.setenv("SIGNOFF_VDD", "1.3")
+    with pytest.raises(ValueError, match="SIGNOFF_VDD"):
+        correlate.check_signoff_corner(Kit().corner("tt"))
+
+
+@pytest.mark.parametrize("differences, worst", [((4e-12, -9e-12, 1e-12), ("u1", -9e-12)),
+                                                ((-9e-12, 4e-12, 1e-12), ("u0", -9e-12)),
+                                                ((1e-12, 4e-12, 9e-12), ("u2", 9e-12))])
+def test_worst_stage_in_every_order(differences, worst):
+    pins = ["in", "u0/A", "u0/Y", "u1/A", "u1/Y", "u2/A", "u2/Y", "out"]
+    spice, sta = [0.0] * len(pins), [0.0] * len(pins)
+    for k, difference in enumerate(differences):
+        start, end = 1 + 2 * k, 3 + 2 * k
+        for index in range(start + 1, end + 1):
+            spice[index] = spice[start] + 1e-10
+            sta[index] = sta[start] + 1e-10 + difference
+        for index in range(end + 1, len(pins)):
+            spice[index], sta[index] = spice[end], sta[end]
+    stages = [(pin, spice[k], sta[k], 5e-11, 5e-11) for k, pin in enumerate(pins)]
+    edge = correlate.EdgeResult("rise", spice[-1], {timing.GATED: sta[-1]}, {timing.GATED: stages})
+    _, where, difference = edge.worst_stage(timing.GATED)
+    assert where == worst[0]
+    assert difference == pytest.approx(worst[1])
