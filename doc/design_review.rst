@@ -9,8 +9,12 @@ found while the characterisation was built. I1 and I2 come from a second reading
 of the plan, in which nothing was simulated. N1 to N6 come from the review of
 the side-state cells, path correlation and the wire check before they were
 built, and N4 also from a separate measurement of the first committed Liberty.
-R17 to R20 were found while the side-state cells were built. A part that is not
-built yet names the pending row that holds it, and its test comes with the part.
+R17 to R21 were found while the side-state cells were built, R22 to R25 while
+path correlation was built, R26 while the wire check was built, R27 while the
+wire-estimate report was built, R28 while D2M was built, R29 to R31 while
+the pi model was built, and R32 and R33 while the path gate was landed. A part that
+is not built yet names the pending row that holds it, and its test comes with
+the part.
 
 Severity is *blocks* (a use case or CI cannot work), *wrong* (a wrong result is
 reported) or *cost* (time or cores beyond the budget).
@@ -29,23 +33,31 @@ reported) or *cost* (time or cores beyond the budget).
        and the JSON is in seconds where the text report is in ns.
      - blocks
      - ``-unconstrained``, the JSON read in SI units, exactly one path per input edge.
-     - Path correlation, not built (``unbuilt:paths``).
+     - ``tests/test_sta_reports.py``: an empty ``checks`` list and a report with two paths each fail; the
+       ``out`` arrival of one path's JSON equals OpenSTA's text report to the rounding of both printouts.
    * - R2
      - Sink pin capacitance counted twice, in the tree and by the real gate in the path deck
        (5.4% at tt on a nand3_1, xor2_1, inv_4 path).
      - wrong
      - Tree nodes hold wire capacitance only; Elmore and the SDF add the pin's, SPEF and the path deck never do.
-     - Path correlation, not built (``unbuilt:paths``).
+     - ``tests/test_path_files.py``: the path deck's net capacitors add up to the SPEF's total, one net's
+       ``*D_NET`` total equals a hand sum of its ladder, and neither holds a pin capacitance.
+       ``tests/test_exact.py``: μ1 equals the engine's Elmore delay at every node of a tree with pin
+       capacitance. The SDF half is under R6.
    * - R3
      - The closed form without its load term, and the moment integrated from t = 0, fail correct trees.
      - blocks
      - RC N(N+1)/2 + N R C_L, and the first moment as the integral of v_root − v_node.
-     - Wire-model check, not built (``unbuilt:wires``).
+     - ``tests/test_wire_check.py``: a loaded and an unloaded 10-section Metal2 ladder in ngspice against the
+       closed form and the engine within 0.1%; on 200 µm of Metal4 into 5 fF the cancelled integral is within
+       1% of Elmore and the integral of 1 − v from t = 0 is not, by half the 1 ps ramp.
    * - R4
      - The wire-estimate report set 0.38 r c L² beside a driven, loaded net, so every row read unsafe.
      - wrong
      - Each estimate beside the quantity it estimates.
-     - Wire-estimate report, not built (``unbuilt:wire_report``).
+     - ``tests/test_wire_estimate.py``: the lesson's 1 mm and 5 mm wires against their exact lines, and one
+       row of a ladder net by hand; run ``20261220T124343Z-a153732`` of ``lirac paths studies/release.toml``,
+       whose ``wires.csv`` is summarised in ``doc/results.rst``.
    * - R5
      - Input charge read from the one source that drives every instance gave 21 times the pin's capacitance.
      - wrong
@@ -55,7 +67,9 @@ reported) or *cost* (time or cores beyond the budget).
      - The SDF run cannot meet 10% on legal long nets (13 to 15% slow at ss on 2000 µm of Metal2).
      - blocks
      - The 10% gate holds the SPEF run; the SDF run is reported with a stretch row.
-     - Path correlation, not built (``unbuilt:paths:sdf_run``).
+     - ``tests/test_sdf.py``: an SDF entry of a two-section ladder equals a hand sum that counts the pin once,
+       and OpenSTA reads a written SDF without warning and takes its wire delays. The case
+       ``tests/cases/r6_buf8_metal2_2000um.toml`` runs with every ``lirac paths`` and stands in the report.
    * - R7
      - A failed run would have left its cell out, so a crash passed and a measured miss failed.
      - wrong
@@ -131,7 +145,8 @@ reported) or *cost* (time or cores beyond the budget).
      - wrong
      - ``-to out`` on both reports, and a run fails unless its path ends at ``out`` through the pins of the
        generated path.
-     - Path correlation, not built (``unbuilt:paths:endpoint_out``).
+     - ``tests/test_sta_reports.py``: a report whose one path ends at ``l1_0/A``, and one through other pins,
+       each fail.
    * - I2
      - The wire-estimate report's exact t50 came from a ladder with each section's capacitance at its far end,
        which reads slow (the lesson's 3-section line gives 4.50 µs against 0.38 R_t C_t = 3.42 µs, and 10
@@ -139,7 +154,8 @@ reported) or *cost* (time or cores beyond the budget).
      - wrong
      - The two t50 reference columns solve the line as at least 10 pi sections, half of each section's
        capacitance at each end.
-     - Wire-estimate report, not built (``unbuilt:wire_report:t50_reference``).
+     - ``tests/test_wire_estimate.py``: the reference of a 1 mm line is 0.3787 R C, and a 10-section ladder
+       with its capacitance at the far ends reads more than 5% above it.
    * - N1
      - ABC cannot map onto the six cells. The library has no two-input NAND or NOR, ``abc -liberty`` stops on an
        assertion in its ``&nf`` step (status 6) on a 4-bit adder, an 8-bit parity tree and a 4-bit comparator,
@@ -153,6 +169,25 @@ reported) or *cost* (time or cores beyond the budget).
      - ``tests/test_liberty_writer.py``: the ALU maps onto each committed Liberty with at least three cell
        types and no Yosys gate left, and is proven equal to its source; an xor2_1 whose function is inverted
        makes the proof fail.
+   * - N2
+     - A lumped-ladder fault planted in the ladder generator gives one section to every view, so the ngspice
+       moment, Elmore and the closed form with N = 1 all read R_t (C_t + C_L) and no item changes.
+     - blocks
+     - The fault lumps the closed form, and the closed form takes N, R, C and C_L from the study's ladder
+       (length, ``section_um``, layer, load), never from the tree. The lumped form then misses by
+       R_t C_t (N − 1) / 2N, which is (N − 1) / (N + 1) of the true moment on an unloaded ladder.
+     - ``tests/test_wire_check.py``: the figure with the patch past 1% and without it within, and each
+       ladder's lumped value against R_t (C_t + C_L) from the study; signoff's ``faults`` on
+       ``tests/faults/ladder_lumped.patch``.
+   * - N3
+     - OpenSTA given a Liberty without one of the path's cells warns "Creating black box" and reports
+       ``{"checks": []}``, so an own-Liberty run would fail, and with it the bench that prints the gated
+       figure.
+     - blocks
+     - The own-Liberty run times only the paths whose cells all stand in the corner's written Liberty and
+       names the others with the reason; the gated figure never depends on it.
+     - ``tests/test_path_simulation.py``: with xor2_1 cut out of the written Liberty, ``lirac bench paths``
+       still prints ``path_error_pct`` and names exactly the paths that hold an xor2_1.
    * - N4
      - The fixed 100 ps maximum step put two or three time points on a slow output edge, so every transition
        read 1.0 to 3.5 ps high against a 1 ps step. Signoff's arcs decks set their own step and tolerances after
@@ -164,6 +199,26 @@ reported) or *cost* (time or cores beyond the budget).
      - ``tests/test_simulation.py``: a run repeated at half its step agrees within 0.2 ps at the least slew
        and load, the largest slew and least load, and the largest slew and load of inv_4 at tt; the step rule
        against a hand calculation and its two bounds.
+   * - N5
+     - OpenSTA 3.1.0 keeps the largest slew over every arc into a pin, also of arcs that the tied side inputs
+       switch off (OpenSTA pull request 401). On the probe path a21oi_2 B1 (A1 = A2 = 0), xor2_1 B (A = 0),
+       nand3_1 A, a21oi_2 A1, a21oi_2 B1, the xor2_1 output fall slew read 0.341 ns against 0.178 ns.
+     - blocks
+     - After ``read_sdc``, ``set_disable_timing`` on every edge that OpenSTA flags ``is_disabled_constant``.
+       The run with case analysis alone is kept as a stretch row.
+     - ``tests/test_path_simulation.py``: on that path, the case ``tests/cases/n5_a21oi_xor2_nand3.toml``,
+       the gated run's a21oi_2 and xor2_1 output slews agree with ngspice within 10% at tt and ss for both
+       input edges, and so do the shipped run's but for the a21oi_2 at tt with in rising (R24); the
+       case-only run of the same path is 15.1% slow at tt.
+   * - N6
+     - A net within ``max_capacitance`` can break ``max_transition`` at ss: xor2_1 loaded with 290 of its
+       300 fF slewed 3.67 ns against 2.51 ns, so the next stage read beyond its tables.
+     - wrong
+     - A draw is legal only if OpenSTA's ``report_check_types -max_slew -max_capacitance`` is clean at every
+       corner; otherwise it is drawn again, at most 20 times, and a set that cannot be drawn fails.
+     - ``tests/test_path_set.py``: a path legal at tt (u1/X loaded with 291.5 fF, worst slew 2.383 ns) and
+       not at ss (3.634 ns) is refused with the ss max-slew breach named; a refused draw is drawn again, and
+       21 refusals stop the set.
    * - R17
      - With the step from the quickest edge, a run that holds every load of a slew takes the step of the
        lightest load over the window of the heaviest. mux2_1 at tt, one run per pin and slew, took 895 s on 2
@@ -207,4 +262,151 @@ reported) or *cost* (time or cores beyond the budget).
        levels the deck already measures at the ends of the halves.
      - ``tests/test_second_method.py``: rise plus fall energy against the supply capacitor's droop, within
        15%, now 12.573 against 12.583 fJ.
-
+   * - R22
+     - The gated figure, as first planned, held the kit's shipped Liberty, and it missed on one path of the
+       release set, p09 (buf_8 A, a21oi_2 B1 with A1 = 0 and A2 = 1, buf_8 A, on nets of 26 to 57 µm, input
+       slew 23.5 ps): +12.25% at tt and +12.54% at ss. Its worst stage is the first buf_8, 62.2 ps in OpenSTA
+       against 51.2 ps in ngspice at tt. The shipped buf_8 table gives 55.9 ps at its own first point
+       (18.6 ps, 1 fF), where the written Liberty gives 44.4 ps. The own-Liberty run of the same path is
+       −4.1% at tt. A probe put a C-only Magic extraction of the kit's layouts in place of the plain netlist,
+       characterised the six cells at tt and ran the path set with it (runs
+       ``20261220T110127Z-4379293-dirty`` and ``20261220T110457Z-4379293-dirty`` in a scratch clone; the
+       probe is not kept as code). The kit's buf_8 tables then came within 2% of the extracted cell, but its
+       mux2_1 tables read 19% fast against it at light loads, and 13 of the 24 paths missed 10%, worst
+       −15.45% (p14). The kit's tables follow neither netlist throughout (N7).
+     - blocks
+     - The gate ``path_error_pct`` holds OpenSTA with the Liberty that Lirac wrote for the corner, which we
+       make and can mend, and fails CI when it misses. The shipped Liberty's figure is the stretch row
+       ``kit_path_error_pct``, and each path on which it misses 10% at a corner stands on
+       ``signoff/pending`` as ``kit:path:<path>`` with its corners, edges, errors and worst stage, so no
+       release is cut while it stands. ``lirac pending --check`` holds the rows to the last path run both
+       ways.
+     - ``tests/test_path_gate.py``: the bench prints the own-Liberty figure as ``path_error_pct`` and the
+       shipped one as ``kit_path_error_pct`` in both orders of the two, and a run whose own Liberty timed no
+       path prints no figure and fails; a kit miss just past 10% is listed with its worst stage's three cell
+       delays. ``tests/test_pending.py``: a kit miss without its row fails, a row whose path no longer
+       misses fails, and a garbled ``kit:`` row fails. ``kit:path:p09`` stands on the list.
+   * - R23
+     - Found by reasoning before the deck was written: a deck that measured only the edge each pin is
+       expected to make would change with every change to the sense logic, missing the cache, and a wrong
+       sense would fail a measure and stop the run rather than give a wrong figure.
+     - wrong
+     - The deck measures both crossings and both slews of every pin, since each pin of a sensitised path
+       makes exactly one rise and one fall in the run, and the correlation picks the crossing that the
+       stages' senses give.
+     - ``tests/faults/xor2_path_edge_swap.patch``: with the xor2_1 stages' edges swapped the worst path
+       error reads about 150% from the same cached runs.
+   * - R24
+     - The shipped a21oi_2 B1 fall table (A1 = A2 = 0) reads 14.5% slow at tt on the N5 path: 111.2 ps of
+       output slew in OpenSTA against 97.1 ps in ngspice, where the written Liberty gives 97.35 ps on the
+       same net.
+     - wrong
+     - None on our side; it is the kit's table. The N5 path is the case ``tests/cases/n5_a21oi_xor2_nand3.toml``,
+       run at tt and ss by every ``lirac paths``. Its file names the a21oi_2 and xor2_1 outputs under
+       ``slews``, and a shipped slew beyond 10% of ngspice's at one of them stands on the list as
+       ``kit:slew:<path>:<pin>``, held both ways by ``lirac pending --check``.
+     - ``tests/test_path_simulation.py``: the gated run's slews at both pins, corners and edges within 10%;
+       the shipped run's the same, with tt input rise at u0/Y a strict expected failure.
+       ``kit:slew:n5_a21oi_xor2_nand3:u0/Y`` stands on the list.
+   * - R25
+     - Found by a probe of the 24 release paths at tt against OpenSTA's ``write_path_spice`` decks
+       (``lirac/paths/second.py``): every rising edge agreed within 0.015%, but the falling edges of
+       OpenSTA's decks, which start from the DC point, read 0 to 1.06% above ours (p20 +1.06%, p07 +0.77%).
+       Our deck runs the fall after the rise, and stack nodes inside xor2_1, mux2_1 and nand3_1 that the rise
+       left floating relax only through leakage: in p20, xu2.net6 stood at 0.567 V where its DC level is
+       1.157 V. A window four times longer moved p20's fall by 1.6 ps only.
+     - wrong
+     - None yet. The path deck keeps the fall after the rise, as the characteriser does, so that our Liberty
+       and our decks share one convention until both move every edge to its own DC start (N12, N13). The
+       figure is up to 1% of a falling path delay against a 10% gate.
+     - ``tests/test_write_path_spice.py``: p00 and p20 rising and p00 falling within 1% of OpenSTA's deck;
+       p20 falling a strict expected failure, listed as ``miss:r25:p20_fall``.
+   * - R26
+     - Found by reasoning while the wire check was built: the path nets are π ladders, half of each section's
+       capacitance at each end, and the Elmore delay at the end of N such sections is RC N²/2 + N R C_L, not
+       the closed form RC N(N+1)/2 + N R C_L. On 10 sections, unloaded, the closed form would read 10% above
+       a correct moment and fail the 1% gate.
+     - blocks
+     - The wire check's ladders are built as the lesson's ladder, N sections of R and then C to ground, from
+       the study's draw. The path nets keep their π sections, which I2 needs.
+     - ``tests/test_wire_check.py``: a loaded and an unloaded 10-section ladder against the closed form in
+       ngspice; run ``lirac wires studies/release.toml``, whose ten ladders agree with their closed form
+       within the gate.
+   * - R27
+     - Found by reasoning while the wire-estimate report was built: it needs the in-path delay and OpenSTA's
+       wire delay at every sink, but the path deck measured only the path's own pins and ``report_checks``
+       names only those, so the load inverters of a branched net had neither.
+     - blocks
+     - The path deck also measures each load inverter's input, and ``time_path.tcl`` writes OpenSTA's
+       ``report_edges`` from every driver pin to each pin it drives in the gated run.
+     - ``tests/test_path_files.py``: the load pins' measures follow the header, and ``report_edges`` names
+       every sink, equals the path report's step between the path's pins and lies within 10% of Elmore;
+       ``tests/test_write_path_spice.py``: every wire delay of our deck against OpenSTA's own deck of the
+       path within 1% and 0.05 ps.
+   * - R28
+     - D2M set beside the t50 that ngspice measures on the wire check's trees read 32.6% low at tree t04 sink
+       s0 (Metal3, 20 µm): 0.140 ps against 0.208 ps. The deck's 1 ps ramp is long against a tree of a few
+       tenths of a picosecond, and the measured t50 then moves toward μ1.
+     - wrong
+     - D2M is set beside the exact step response's t50, which is what it estimates. The ngspice t50 stays in
+       ``sinks.csv``.
+     - ``tests/test_wire_check.py``: D2M is judged against the exact t50 where the ngspice t50 differs, and
+       the worst sink is found in both orders.
+   * - R29
+     - Found by a probe while the π model was built: OpenSTA 3.1.0 reads a reduced SPEF's
+       ``*R_NET`` but keeps its π model under the rising edge only. With p13's net n1 written as
+       ``*C2_R1_C1`` and one ``*RC``, ``report_dcalc`` loaded xor2_1's rising output with the π (Ceff
+       94.5 fF) and its falling output with the pin alone (6.26 fF), and ``report_edges`` gave the falling
+       wire delay as 0.
+     - blocks
+     - The π run hands OpenSTA the π and the Elmore delays with ``sta::set_pi_model`` and
+       ``sta::set_elmore``, which set both edges. The reduced SPEF is still written, for other readers.
+     - ``tests/test_pi_model.py``: the commands load both edges with our π; the reduced SPEF loading both
+       edges is a strict expected failure, listed as ``miss:opensta:reduced_spef_fall``.
+   * - R30
+     - Found while the π model was checked against OpenSTA's own reduction of the SPEF: OpenSTA's max
+       analysis loads each pin with the top of its ``rise_capacitance_range`` and ``fall_capacitance_range``
+       (13.17 fF on inv_4 A at tt), where Lirac's trees carry the pin's ``capacitance`` (11.22 fF). On a
+       branched 300 µm Metal3 net the far capacitor of our π came out 5% below OpenSTA's.
+     - wrong
+     - None yet: every Lirac estimate of a wire (Elmore, SDF, D2M, π, the wire-estimate report) keeps the
+       ``capacitance`` attribute, the one value the kit gives for the whole swing, and the difference is
+       stated where the estimates are set beside OpenSTA's. With the range's top the two π models agree
+       within 0.5%.
+     - ``tests/test_pi_model.py``: our π against OpenSTA's own from the same SPEF, with the range's top.
+   * - R31
+     - Found while the π model was played back: a bench that drives a stage with a ramp of the 20 to 80% slew
+       its input had in the path read up to 30% off the path's own delay of that stage (p07 u2, inv_4 after
+       nand3_1 and three loads, 110.7 ps against 157.6 ps at tt), because the input edge in the path has the
+       long tail of an RC net.
+     - wrong
+     - The π is judged only against the whole net in the same bench, with the same ramp and the same
+       capacitors for the pins. The bench's delays are never set beside the path's.
+     - ``tests/test_playback.py``: the first stage, whose input is the same ideal ramp in both, within 5% of
+       the path; a one-section net equal to its own π; a 1500 µm Metal2 line apart from its π.
+   * - R32
+     - Found by reasoning while the path gate was landed: the cache key followed a relative ``.include`` of a
+       deck from the Python process's working folder, while ngspice opens it from the run folder and then
+       along the ``.spiceinit`` sourcepath. A file of that name in the working folder would have entered the
+       key though ngspice never reads it, and a change to the file ngspice reads would have left the key
+       alone and given a stale cache hit.
+     - wrong
+     - ``loaded_files`` follows ngspice 45's order, found by probing it: the run folder, then the
+       sourcepath, then the including file's folder. The run folder is named by the key, so it stands in
+       by name, with ``..`` taken lexically; absolute includes give the same key as before.
+     - ``tests/test_cache_key.py``: a one-byte change to a file included as ``../shared.lib`` from the run
+       folder changes the key; a file of the same name in the working folder does not enter it; a name
+       found only on the sourcepath is followed; a name found nowhere is refused.
+   * - R33
+     - Found while the N5 slews were made a held case: at 10% of ngspice, the driver-pin slews of the
+       release set miss on 82 of its 384 cell-output edges at tt and ss with the shipped Liberty, and on 143
+       with ours (p07 u2, inv_4 at tt with the input rising: ngspice 95.8 ps, shipped 53.2 ps, own 59.6 ps;
+       run ``20261220T161134Z-2f68b7d-dirty``). ngspice's 20 to 80% time at a driver pin carries the net's shielded tail and the
+       input's own tail, while OpenSTA's is that of its effective-capacitance model, so these misses are the
+       delay calculation's and not the tables'. Held on every path, they would have stood on the list as the
+       kit's.
+     - wrong
+     - Slews are held only at the cell outputs that a case file names under ``slews``. The whole-path
+       delays, which are gated, carry the effect of the tails.
+     - ``tests/test_case_files.py``: ``slews`` names cell outputs of the path once each, or the case is
+       refused; ``tests/test_path_gate.py``: a slew miss is listed only at a named pin.

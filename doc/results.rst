@@ -2,7 +2,8 @@ Results
 =======
 
 These are the figures of the second release: sg13g2_inv_4, sg13g2_buf_8,
-sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_mux2_1 and sg13g2_xor2_1 at tt and ss.
+sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_mux2_1 and sg13g2_xor2_1 at tt and ss,
+and the path set timed and simulated through them.
 Each names the run that made it. The characterisation run ``20261220T015702Z-84ece81`` and the
 sign-off after it come from one ``.ci/run`` on a fresh clone of commit
 ``84ece81``, with an empty HOME and pinned to 2 cores. ngspice runs are
@@ -202,4 +203,300 @@ cold characterisation, 2 workers       940.9 s (15 min 41 s), 2418 runs, 10564 i
                                        transients, run ``20261220T015702Z-84ece81``
 ``.ci/run`` on 2 cores, fresh clone,   1131 s (18 min 51 s), of which pytest took 68 s and
 empty HOME                             signoff's checks 86 s
+=====================================  ===========================================================
+
+Path correlation
+----------------
+
+The release path set of 24 paths, timed by OpenSTA and simulated by ngspice at
+tt and ss (``doc/paths.rst``), from run ``20261220T050623Z-7fafadf`` of ``lirac paths
+studies/release.toml`` in the ``.ci/run`` of commit ``7fafadf`` on a fresh clone.
+The error is (OpenSTA − ngspice) / ngspice of the in-to-out delay, over 48 path
+edges a corner. The own-Liberty run timed every path, since no cell was left
+out.
+
+=================================  ====================  =======  ====================  =======
+Run                                tt worst              median   ss worst              median
+=================================  ====================  =======  ====================  =======
+gated: shipped Liberty (max 10%)   +12.25% (p09 rise)    +2.17%   +12.54% (p09 rise)    +2.29%
+own Liberty                        −6.39% (p22 rise)     −1.86%   −6.25% (p22 rise)     −1.65%
+case analysis alone                +22.37% (p09 rise)    +3.09%   +23.66% (p09 rise)    +2.72%
+``dmp_ceff_two_pole``              −49.90% (p03 rise)    −6.46%   −39.84% (p03 rise)    −3.75%
+``arnoldi``                        +16.63% (p19 rise)    +4.34%   +13.71% (p19 rise)    +3.41%
+=================================  ====================  =======  ====================  =======
+
+The gate fails on one path, p09 (buf_8 A, a21oi_2 B1 with A1 = 0 and A2 = 1,
+buf_8 A, on nets of 26, 57 and 30 µm, input slew 23.5 ps, load 12 fF), on both
+edges at both corners: +12.25% and +10.99% at tt, +12.54% and +10.87% at ss.
+Every other path edge is within 7.3% (p19 at tt). The stages of p09 at tt, input rising,
+from ``build/paths/tt/stages.json``:
+
+=========  ============  ============  =============  ==============================
+Stage      ngspice (ps)  shipped (ps)  own Liberty    Note
+=========  ============  ============  =============  ==============================
+u0 buf_8   51.7          62.8          51.5           the shipped table, +11.1 ps
+u1 a21oi   38.1          42.4          38.6
+u2 buf_8   73.3          77.9          66.3
+whole      163.1         183.1         156.4
+=========  ============  ============  =============  ==============================
+
+The first buf_8 reads 11 ps slow in the shipped tables, against both our
+ngspice run and our own Liberty. At the kit's own first table point, 18.6 ps and
+1 fF, the shipped ``cell_rise`` is 55.9 ps where the written Liberty gives
+44.4 ps, and ``cell_fall`` 63.0 ps against 51.7 ps. The miss comes from the
+shipped tables themselves, so it stays in the set and fails the gate (R22 in
+``doc/design_review.rst``).
+
+A probe asked whether the kit's tables come from the extracted layout. It put
+a C-only Magic extraction of the six cells' layouts in place of the plain
+netlist, characterised them at tt and ran the path set (runs
+``20261220T110127Z-4379293-dirty`` and ``20261220T110457Z-4379293-dirty`` in a
+scratch clone; the probe is not kept as code). The table gives the median of
+(kit − ours) / ours over every ``cell_rise`` and ``cell_fall`` entry of the
+kit's tables at tt, ours interpolated at the kit's points, and the same over
+the two least slews at the least load. The plain column is the committed
+Liberty of ``liberty/``.
+
+==============  =============  =========  ==============  ==============
+Cell            plain netlist  extracted  plain, light    extracted,
+                                          corner          light corner
+==============  =============  =========  ==============  ==============
+sg13g2_inv_4    +6.8%          +3.9%      +11.2%          −7.0%
+sg13g2_buf_8    +7.2%          −1.5%      +21.1%          −1.6%
+sg13g2_nand3_1  +2.2%          +1.7%      −0.3%           −6.2%
+sg13g2_a21oi_2  +4.5%          +2.2%      +14.3%          −1.3%
+sg13g2_mux2_1   −0.4%          −7.7%      −2.6%           −19.4%
+sg13g2_xor2_1   +1.5%          −0.4%      +2.8%           −9.9%
+==============  =============  =========  ==============  ==============
+
+Against the extracted cells the kit's buf_8 tables came within 2%, but its
+mux2_1 tables read 19% fast at light loads, and with the extracted cells in
+the path decks the shipped-Liberty run missed the gate on 13 of the 24 paths,
+worst −15.45% (p14). The kit's tables follow neither netlist throughout.
+
+With case analysis alone, OpenSTA merges the slews of the switched-off arcs
+(N5), and the median error rises by 0.4 to 0.9 points. Of the other delay
+calculators, ``dmp_ceff_two_pole`` reads up to 50% fast on the longest
+resistive nets and ``arnoldi`` up to 17% slow. Neither is gated.
+
+=====================================  ===========================================================
+Item                                   Figure
+=====================================  ===========================================================
+path run, 2 workers                    62.2 s for 28 draws and 24 paths at two corners: 48 ngspice
+                                       runs, all simulated, and 152 OpenSTA runs, of which 48 ran
+                                       (pytest had already run the draws' own), run
+                                       ``20261220T050623Z-7fafadf``
+``.ci/run`` on 2 cores, fresh clone,   25 min 21 s at ``7fafadf``, ending ``SIGNOFF FAIL`` on
+empty HOME                             ``spec`` (``path_error_pct``) with ``faults`` open; pytest
+                                       162 s, characterisation 1082.5 s (run
+                                       ``20261220T050621Z-7fafadf``)
+=====================================  ===========================================================
+
+SDF run
+-------
+
+The same path set timed a second time with ``path.sdf`` read as well, so that
+OpenSTA takes our Elmore delays for every wire (``doc/paths.rst``, "The SDF
+run"), from run ``20261220T084222Z-2c9ba92`` of ``lirac paths studies/release.toml`` in the
+``.ci/run`` of commit ``2c9ba92`` on a fresh clone. The SDF run is not gated.
+
+======  ===========================  ==============  ===========================  ==============
+Corner  SPEF run worst               SPEF median     SDF run worst                SDF median
+======  ===========================  ==============  ===========================  ==============
+tt      +12.25% (p09 rise)           +2.17%          +12.19% (p09 rise)           +2.84%
+ss      +12.54% (p09 rise)           +2.29%          +12.54% (p09 rise)           +2.46%
+======  ===========================  ==============  ===========================  ==============
+
+The release set hardly tells the two runs apart, because its worst path misses
+through the shipped buf_8 tables in both, and its nets are at most 1500 µm. The
+largest move is on p03 (buf_8, inv_4, nand3_1, buf_8) at tt, from −0.28% to
++7.48% with the input rising and from +2.25% to +9.91% falling. The SDF run's
+misses beyond 10% are p09's four edges, as in the SPEF run.
+
+The R6 case, ``tests/cases/r6_buf8_metal2_2000um.toml``, is buf_8 driving
+2000 µm of Metal2 into xor2_1 A with B at 0, at ss, with a 0.1 ns input slew
+and a 0.01 pF load. It is a legal design by OpenSTA's max-slew and
+max-capacitance checks at tt and ss.
+
+=====  ============  ========  ========
+Edge   ngspice (ns)  SPEF run  SDF run
+=====  ============  ========  ========
+rise   1.4182        +0.27%    +13.52%
+fall   1.2965        +0.96%    +16.24%
+=====  ============  ========  ========
+
+The Elmore delay overstates the 50% point of the long resistive net, which is
+why the SDF run is reported and not gated (R6).
+
+Wire check
+----------
+
+The seeded set of 50 branched trees and 10 ladders (``doc/wires.rst``), from
+run ``20261220T084344Z-2c9ba92`` of ``lirac wires studies/release.toml`` in the same
+``.ci/run``: 163 sinks, each
+measured by ngspice, and 173 items with the ladders' closed form.
+
+==========================================  ===========================================
+Figure                                      Value
+==========================================  ===========================================
+``elmore_moment_error_pct`` (max 1)         +0.0010%, tree t07 sink s1 (Metal5,
+                                            1493 µm), 31.23 ps
+the same, the ten ladders by closed form    +0.0003% at most (l06)
+``t50_over_elmore_count`` (max 0)           0
+exact t50 over Elmore, every sink           0.2881 (t30 s0) to 0.7783 (t17 s2), median
+                                            0.700
+exact t50 over Elmore, the ladders          0.6931 (one section) to 0.7565
+first moments measured                      0.092 ps to 287 ps
+==========================================  ===========================================
+
+The planted faults move the figure far past its limit, each by a wrong value
+read from the same ngspice runs, as signoff's ``faults`` check of that
+``.ci/run`` printed them:
+
+=========================================  ===========================  ==========================================
+Patch                                      ``elmore_moment_error_pct``  Worst item
+=========================================  ===========================  ==========================================
+none                                       0.0010%                      tree t07 sink s1
+``tests/faults/elmore_full_path.patch``    222.69%                      tree t19 sink s0 (Metal2, 75 µm): 1.41 ps
+                                                                        against 0.437 ps
+``tests/faults/ladder_lumped.patch``       81.96%                       ladder l09 (Metal5, 741 µm, 15 sections):
+                                                                        33.46 ps against 18.39 ps
+=========================================  ===========================  ==========================================
+
+The lumped ladder misses by R_t C_t (N − 1) / 2N, so its error grows with the
+number of sections and shrinks with the load (N2).
+
+=====================================  ===========================================================
+Item                                   Figure
+=====================================  ===========================================================
+wire check, 2 workers                  3.7 s for 60 ngspice runs, all simulated, run
+                                       ``20261220T084344Z-2c9ba92``
+path run with the SDF run and the R6   79.3 s: 49 ngspice runs, all simulated, and 205 OpenSTA
+case, 2 workers                        runs, of which 98 ran (pytest had run the rest), run
+                                       ``20261220T084222Z-2c9ba92``
+``.ci/run`` on 2 cores, fresh clone,   37 min 50 s at ``2c9ba92``, ending ``SIGNOFF FAIL`` on
+empty HOME                             ``spec`` (``path_error_pct``) with ``faults`` open (3 of
+                                       4 caught); pytest 234 s (336 passed, 1 strict expected
+                                       failure), characterisation 1626.3 s (run
+                                       ``20261220T084218Z-2c9ba92``)
+=====================================  ===========================================================
+
+Wire estimates
+--------------
+
+Every sink of every net of the release path set, 181 sinks on 96 nets from
+9.3 µm to 1145 µm from their driver, each estimate beside its own reference
+(``doc/wires.rst``, "Wire-estimate report"), from run
+``20261220T124343Z-a153732`` of ``lirac paths studies/release.toml`` in the
+``.ci/run`` of commit ``a153732`` on a fresh clone. The margin is
+(estimate − reference) / reference, the lesser of the two edges where the
+reference is the path's.
+
+===============================  ==============  ==============================  ==============  ===============
+Estimate                         Unsafe, tt      Least margin at tt              Median at tt    Unsafe, ss
+===============================  ==============  ==============================  ==============  ===============
+0.38 r c L², bare line           0 of 181        +0.33% (p04 n2, 1108 µm)        +0.35%          0
+loaded line form                 181             −1.90% (p13 n3 l2_2/A)          −1.29%          181
+Elmore with the pins             126             −68.66% (p05 n2 l1_2/A, 21 µm)  −3.81%          112
+D2M with the pins                181             −78.26% (p05 n2 l1_1/A, 17 µm)  −31.40%         181
+OpenSTA, gated SPEF run          111             −64.05% (p05 n2 l1_2/A, 21 µm)  −2.21%          107
+===============================  ==============  ==============================  ==============  ===============
+
+0.38 r c L² is safe on every sink, since the exact 50% point of the line is
+0.3787 R C. The loaded form 0.38 R_w C_w + 0.69 R_w C_L leaves out the cross
+term of the loaded line and falls below it on every sink, by 0.03% to 1.90%.
+In the path, Elmore, D2M and OpenSTA all fall below the delay ngspice measures
+on most sinks. On the shortest nets the margin is large in percent and small
+in time: at p05 n2, 21 µm of Metal5 into an inv_4, Elmore gives 0.39 ps where
+ngspice measures 1.07 ps rising and 1.25 ps falling, because the receiving
+gate presents more than its Liberty capacitance while it switches. The wire
+delays of our deck agree with OpenSTA's own deck of the first path within
+0.04 ps (``tests/test_write_path_spice.py``). On the 49 sinks at 300 µm or
+more, Elmore is still below ngspice on 36, by up to 16.7% (p11 n1, 464 µm of
+Metal2 into an inv_4, 90.1 ps against 108.2 ps falling). The worst of these
+end at an inv_4 input, whose Liberty capacitance is 11.22 fF against the
+13.17 fF at the top of its range (R30).
+
+The shortest driver-to-sink length at which each estimate fell below its
+reference, at tt:
+
+======  ====  ===========  ===========  ============  ============  ============
+Layer   Rows  0.38 r c L²  loaded form  Elmore        D2M           OpenSTA
+======  ====  ===========  ===========  ============  ============  ============
+Metal2  55    none         14.9 µm      15.8 µm       14.9 µm       25.2 µm
+Metal3  45    none         17.8 µm      17.8 µm       17.8 µm       20.3 µm
+Metal4  26    none         15.3 µm      15.3 µm       15.3 µm       16.1 µm
+Metal5  55    none         9.3 µm       9.3 µm        9.3 µm        9.3 µm
+======  ====  ===========  ===========  ============  ============  ============
+
+D2M
+---
+
+D2M, ln 2 m1² / √m2, from run ``20261220T124557Z-a153732`` of ``lirac wires
+studies/release.toml`` and the path run above, both in the ``.ci/run`` of
+``a153732``. Neither is gated.
+
+==================================================  ==========================================
+Figure                                              Value
+==================================================  ==========================================
+``d2m_t50_error_pct``, D2M against the exact t50,   +84.19%, tree t30 sink s0 (Metal5,
+163 tree sinks                                      170 µm), 0.328 ps against 0.178 ps
+the same, median and range                          +0.41%, −2.67% to +84.19%; 130 of 163
+                                                    within 5%
+``d2m_path_error_pct``, the D2M SDF run             +11.70% (tt), +12.19% (ss), both p09
+R6 case at ss, D2M SDF run                          −1.50% rising, −0.19% falling
+R6 case at ss, Elmore SDF run                       +13.52% rising, +16.24% falling
+==================================================  ==========================================
+
+D2M holds the 50% point of the step response closely at far-end sinks and
+misses at sinks near a branch point, where t50 is a small fraction of Elmore
+(t30 s0 has the least ratio of the set, 0.288). On the R6 case it takes the
+SDF run from 13 to 16% slow to within 1.5%. In the release set the D2M run
+misses on p09 alone, through the shipped buf_8 tables as the other runs do.
+
+Pi model
+--------
+
+The pi model from three admittance moments, from the path run above.
+
+================================================  =============================================
+Figure                                            Value
+================================================  =============================================
+``pi_path_error_pct``, OpenSTA given our pi and   +11.27% (tt), +11.75% (ss), both p09
+Elmore delays
+R6 case at ss, pi run                             −0.09% rising, +0.58% falling
+played back, driver delay, worst of 192 stage     −1.39% (tt, p23 u3, inv_4 into out),
+edges a corner                                    −0.48% (ss, p19 u0)
+played back, driver slew, worst                   −9.64% (tt, p03 u0, buf_8 into a branched
+                                                  Metal2 net, 725 and 869 µm to its sinks),
+                                                  −5.20% (ss, same)
+played back, R6 case at ss                        delay +10.48% rising, +9.07% falling; slew
+                                                  −16.44% rising
+================================================  =============================================
+
+Where a weak cell drives a net, the pi holds the driver's delay to a few
+millionths, so 122 of the 192 stage edges at tt read the same to the seven
+digits ngspice prints. The pi loses accuracy where a strong driver meets a
+long resistive line, as on the R6 case and in the 1500 µm Metal2 case of
+``tests/test_playback.py`` (+11.5% rising), because three moments cannot hold
+the near end's fast first step. Our pi agrees with OpenSTA's own reduction of
+the same SPEF within 0.5% when the pins are taken at the top of their range
+(``tests/test_pi_model.py``). OpenSTA reads the reduced SPEF but keeps its pi
+for the rising edge only (R29), so the pi run goes through
+``sta::set_pi_model`` and ``sta::set_elmore``.
+
+=====================================  ===========================================================
+Item                                   Figure
+=====================================  ===========================================================
+path run with the SDF, D2M and pi      131.2 s: 249 ngspice runs, of which 200 play the pi back,
+runs, the playback and the R6 case,    all simulated, and 303 OpenSTA runs, of which 196 ran
+2 workers                              (pytest had run the rest), run
+                                       ``20261220T124343Z-a153732``
+wire check, 2 workers                  3.8 s for 60 ngspice runs, run
+                                       ``20261220T124557Z-a153732``
+``.ci/run`` on 2 cores, fresh clone,   37 min 49 s at ``a153732``, ending ``SIGNOFF FAIL`` on
+empty HOME                             ``spec`` (``path_error_pct``) with ``faults`` open (3 of
+                                       4 caught); pytest 268 s (396 passed, 2 strict expected
+                                       failures), characterisation 1520.4 s (run
+                                       ``20261220T124340Z-a153732``)
 =====================================  ===========================================================

@@ -1,0 +1,323 @@
+Path correlation
+================
+
+The path set asks whether OpenSTA, reading Liberty and the nets as SPEF,
+gives the same path delays as ngspice does with the kit's transistor netlists
+and the very same R and C. Every path is timed and simulated at tt and at ss,
+for the input rising and for it falling, and the error of a path is
+(OpenSTA − ngspice) / ngspice. The gate holds the models that Lirac writes:
+with the Liberty we characterised for the corner, the worst error over every
+path, edge and corner must be at most 10%. The same paths timed with the kit's
+shipped Liberty are the finding for the library team. Every path on which the
+shipped tables miss 10% stands on ``signoff/pending`` as a ``kit:`` row, so no
+release is cut while it stands, but it never fails CI.
+
+The path set
+------------
+
+A path is three to five stages drawn from the study's cells with a fixed seed
+(``[paths]`` in ``studies/release.toml``). Each stage names its cell, the input
+pin the path enters by and the values of its other inputs, one of the side
+states under which the output follows that pin. The set of 24 holds every cell,
+every input pin of every cell, and every side state of the pins whose states
+differ in sense (xor2_1 A and B, mux2_1 S). These 17 stages are dealt out to
+the paths first, and the other stages are drawn freely.
+
+After each stage there is a net, a ladder or, for half of the nets, a branched
+tree with one to three extra sinks. The extra sinks are sg13g2_inv_4 load
+instances whose outputs are left open. Each net takes a layer and a length
+drawn log-uniform between 20 µm and 1500 µm, and is cut into π sections of at
+most 50 µm. A branched net shares its length between a trunk and its
+branches, and a third or fourth branch taps the middle of an earlier one. The
+input slew is drawn between 20 ps and 400 ps and the output load between
+2 fF and 40 fF.
+
+=======  ============  =============  ======================================================
+Layer    R (Ω/µm)      C (fF/µm)      Source
+=======  ============  =============  ======================================================
+Metal2   2.535         0.169          the layer RC of the OpenROAD flow's ihp-sg13g2
+Metal3   1.543         0.183          platform (``set_layer_rc``), as stated in the study
+Metal4   0.631         0.166
+Metal5   0.684         0.086
+=======  ============  =============  ======================================================
+
+A draw is a legal design only if OpenSTA's own ``report_check_types
+-max_slew -max_capacitance`` is clean at every corner of the study, with the
+shipped Liberty and the constant-disabled arcs switched off as below. A net can
+be within ``max_capacitance`` and still slew far beyond ``max_transition`` at
+ss (N6). An illegal path is drawn again, at most 20 times, and a set that
+cannot be drawn stops the run. The release set took 28 draws for its 24 paths.
+
+One net, every view
+-------------------
+
+Each net is an ``RCTree``: a networkx graph rooted at the driver pin, with wire
+resistance on its edges and wire capacitance on its nodes. Each sink carries
+its pin's capacitance apart from the wire's. A tree is checked when it is
+built, and a net with a resistor loop, a node not reached from the driver, a
+resistance that is not above zero or a negative capacitance is refused with
+that element named. The SPEF writer and the path deck both write the tree's R
+and C and never a pin capacitance, because OpenSTA adds the Liberty's pin
+capacitance itself and ngspice has the real gate (R2).
+
+=====================  ==========================================================================
+File                   Contents (``build/paths/<corner>/<path>/``)
+=====================  ==========================================================================
+``path.v``             the netlist, with the input ``in``, the output ``out`` and a port for each
+                       side input
+``path.sdc``           ``set_input_transition`` on ``in``, ``set_load`` on ``out`` and
+                       ``set_case_analysis`` on every side port, in the Liberty header's units
+``path.spef``          every net as a ``*D_NET`` in the header's units (1 NS, 1 PF, 1 OHM)
+``path.sdf``           the Elmore delay from every net's driver to each of its sinks, as an
+                       ``INTERCONNECT`` in the header's time unit
+``path.d2m.sdf``       the same with the D2M delay
+``path.reduced.spef``  every net as a ``*R_NET``: its pi model and Elmore delays
+``path.pi.tcl``        the same as ``sta::set_pi_model`` and ``sta::set_elmore`` commands
+``path.sp``            the ngspice deck of the path
+``sta.*.json``         OpenSTA's report of each run and input edge
+=====================  ==========================================================================
+
+OpenSTA
+-------
+
+``lirac/tcl/time_path.tcl`` reads the Liberty, the Verilog, the SPEF and the
+SDC, and reports ``report_checks -unconstrained -rise_from in -to out`` and
+``-fall_from in -to out`` as JSON. The paths have no clock, and without
+``-unconstrained`` OpenSTA reports nothing and warns of nothing (R1). The JSON
+is in seconds, whatever the Liberty's units, and carries four significant
+digits. A report must hold exactly one path per input edge, and that path must
+run through the generated pins and end at ``out``: a branched last net
+otherwise lets OpenSTA end the path at a load inverter (I1). Any warning or
+error in OpenSTA's log fails the run.
+
+OpenSTA 3.1.0 merges into an output's slew the slews of every arc into it,
+also those that the tied side inputs switch off (OpenSTA pull request 401).
+Through xor2_1 with B = 0, for instance, it takes the slew of the arc that
+holds when B = 1. After ``read_sdc`` the script therefore disables with
+``set_disable_timing`` every timing edge that OpenSTA flags
+``is_disabled_constant`` (N5). The report with case analysis alone is kept
+beside it, since a designer's flow may time the paths that way. With those
+edges disabled the script also writes ``wires.txt``: ``report_edges`` from every
+driver pin to each pin and port it drives, the wire delay that OpenSTA puts on
+a path between them, for the wire-estimate report (R27).
+
+Two script runs give these reports, each for both input edges:
+
+================  ======================================================================
+Run               What it times
+================  ======================================================================
+gated             Lirac's written Liberty of the corner, SPEF, constant-disabled arcs
+                  off, ``dmp_ceff_elmore``
+shipped           the same with the kit's shipped Liberty
+case only         the shipped run with case analysis alone
+two-pole          the shipped run with ``dmp_ceff_two_pole``
+arnoldi           the shipped run with ``arnoldi``
+SDF               the shipped run with the wire delays of ``path.sdf``
+D2M SDF           the shipped run with the D2M wire delays of ``path.d2m.sdf``
+pi model          the shipped run with ``path.pi.tcl`` in place of the SPEF
+================  ======================================================================
+
+The gated run and the shipped run differ only in the Liberty, so a path that
+passes with ours and misses with the shipped one points at the kit's tables,
+and one that misses with both points at the delay calculation or at our decks.
+The gated run times only the paths whose cells all stand in the corner's
+written Liberty, and names the others with the reason, since OpenSTA would make
+a black box of a missing cell and report no path (N3). A run in which it times
+no path at all gives no gated figure and fails. OpenSTA runs go through run
+folders of their own, ``build/sta/<key>/``, keyed by the scripts, ``sta
+-version``, every Liberty file, the design files and the environment, so that
+the bench finds them again.
+
+The SDF run
+-----------
+
+A flow that writes SDF hands OpenSTA its own wire delays, and the cheapest of
+them is the Elmore delay. The SDF run asks how far that carries. It is a second
+run of the same script for every path and corner, with ``LIRAC_SDF`` naming
+``path.sdf``, which ``read_path_design`` then reads after the SDC. The cells
+still see the SPEF's load, so only the wire delays change. Each entry is the
+Elmore delay of the net's RC tree with the sink pins' capacitance added once
+(R2), written with rise and fall and min, typ and max all equal:
+
+.. code-block:: text
+
+   (INTERCONNECT u0/X u1/A (0.883777:0.883777:0.883777) (0.883777:0.883777:0.883777))
+
+The entries stand in one ``CELL`` of the top design with an empty
+``INSTANCE``. There OpenSTA 3.1.0 names each pin ``instance/pin`` and the port
+``out`` by its own name, and a name with the design's prefix (``p00/out``) is a
+pin it does not find. That is a warning, so the run fails. Every sink gets an
+entry, the load inverters and ``out`` included.
+
+The SDF run is reported like the shipped run, with its histogram and its
+misses listed by path, but it is not gated. Elmore is the first moment of the
+response, and on a long net the 50% point comes well before it, so the run
+reads slow on long nets at ss (R6).
+
+The D2M run is a third run of the script with ``path.d2m.sdf`` in place of
+``path.sdf``. Its entries are the D2M delay of each sink (``doc/wires.rst``),
+which follows the 50% point of a resistive net where Elmore overstates it. It
+is reported with its own stretch row, ``d2m_path_error_pct``.
+
+The pi run reads no SPEF. ``read_path_design`` sources ``path.pi.tcl`` in its
+place, which gives every driver its pi model and every sink its Elmore delay
+(``doc/wires.rst``, "Pi model"), so OpenSTA's delay calculation starts from
+our reduction rather than its own. It is reported with the stretch row
+``pi_path_error_pct``.
+
+ngspice
+-------
+
+The path deck instantiates the kit's cells from its schematic netlist, writes
+every resistor and capacitor of the SPEF as an element, ties each side port to
+its rail, puts the ``set_load`` capacitor on ``out`` and drives ``in`` with an
+ideal straight ramp whose 20 to 80% time is the SDC's transition. The input
+rises, the path settles and the input falls, all in one run.
+
+Every pin of a sensitised path makes exactly one rise and one fall in that run,
+so the deck measures both crossings of every pin at the header's thresholds
+(the output thresholds at driver pins, the input thresholds elsewhere) and both
+20 to 80% slews, and holds no expectation of which edge comes first. The
+inputs of the load inverters are measured the same way, for the wire-estimate
+report (``doc/wires.rst``). The
+correlation then takes, for each input edge, the crossing of each pin in the
+direction that the stages' senses give. Each half of the run lasts the full
+ramp plus twice the sum of OpenSTA's path delay and its slowest slew on the
+path. Where a pin misses a crossing, or has not come within 1% of a rail when
+the input turns or the run ends, the window is doubled, at most three times.
+The maximum step follows the quickest slew on the path by the rule of the
+characterisation (``doc/method.rst``, "Time step"). Runs go through the same
+run folders, cache and pool as the characterisation, and the runs with the most
+time points times cell instances are started first.
+
+Correlation and gate
+--------------------
+
+The whole-path delay is the time from ``in`` crossing to ``out`` crossing.
+For every path, edge and corner ``build/paths/<corner>/correlation.csv`` gives
+ngspice's delay, OpenSTA's in the gated and the shipped run, the error of
+every run, and the worst stage of the gated and the shipped run: the cell and
+the net after it whose own delay differs most from ngspice, in picoseconds.
+``stages.json`` holds the arrival and slew of every pin of the gated, shipped
+and SDF runs beside ngspice's, ``wires.csv`` holds the
+wire-estimate report, one row for each sink of every net, and
+``pi_playback.csv`` the pi model played back at every stage
+(``doc/wires.rst``).
+
+``lirac paths STUDY`` builds and runs the whole set and writes
+``build/paths/run.json`` with the run id, the figures, the cost and the misses
+beyond 10%: those of the gated run under ``misses``, those of the shipped run
+under ``kit_misses`` and those of the SDF run under ``sdf_misses``. It exits
+non-zero when the gated run timed no path at a corner. ``lirac bench paths``
+prints the figures of the corner that signoff names in ``SIGNOFF_CORNER``,
+after checking ``SIGNOFF_VDD`` and ``SIGNOFF_TEMP`` against the corner table:
+
+============================  =============================================  ==================
+Figure                        Worst absolute error over paths and edges of   Sign-off row
+============================  =============================================  ==================
+``path_error_pct``            the gated run, over the paths it timed         at most 10
+``kit_path_error_pct``        the shipped run                                stretch, 10
+``case_only_path_error_pct``  the case-only run                              stretch, 10
+``sdf_path_error_pct``        the SDF run                                    stretch, 10
+``d2m_path_error_pct``        the D2M SDF run                                stretch, 10
+``pi_path_error_pct``         the pi model run                               stretch, 10
+============================  =============================================  ==================
+
+The bench runs the same flow as ``lirac paths``, so ``make test`` runs the
+path set first and the bench finds every ngspice and OpenSTA run in its
+cache.
+
+The kit's misses
+----------------
+
+Each ``kit_misses`` entry of ``run.json`` is one path edge at one corner on
+which the shipped run lies beyond 10%, from the release set or a case. It
+names the worst stage of the shipped run and gives that stage's cell delay
+and output slew from ngspice, from the shipped tables and from ours. For p09
+at tt with the input rising, for example, the first buf_8 reads 62.2 ps
+shipped, 51.0 ps own and 51.2 ps in ngspice. A case file may also name cell
+outputs under ``slews``. Where the shipped run's slew at such a pin lies beyond
+10% of ngspice's, the pin goes to ``kit_slew_misses``. The N5 case names the
+a21oi_2 and xor2_1 outputs whose slews N5 was about.
+
+``lirac pending --check`` holds ``signoff/pending`` to the last run both
+ways. Every path with a kit miss at any corner needs a row
+``kit:path:<path>``, every slew miss a row ``kit:slew:<path>:<pin>``, and a
+row whose path or pin no longer misses at any corner fails the check, as does
+any other key that starts with ``kit:``. The reason of each row gives the
+corners, edges and errors, the worst stage and its three values, so that the
+list reads as the finding.
+
+The slews of the release set are not held this way. With a resistive net on a
+cell output, ngspice's 20 to 80% time at the driver pin carries the net's
+shielded tail, while OpenSTA's slew there is that of its effective-capacitance
+model, so at 10% they differ on most paths with either Liberty.
+
+Cases
+-----
+
+A case is a path drawn by hand to hold a finding in every run. The study names
+its case files, from the project's root, in ``cases`` under ``[paths]``.
+``lirac paths`` reads each one before the first run, checks that it is a legal
+design at every corner of the study as it does a draw, and times and simulates
+it at each of its own corners into ``build/paths/cases/<corner>/``, with the
+same files and tables as the set. The figures of each case, corner and edge go
+to ``cases`` in ``run.json`` and to the report's "Cases" section. Cases are not
+gated. The path takes the file's name, and its nets are cut into the study's
+sections:
+
+.. code-block:: toml
+
+   corner = "ss"
+   input_slew = 0.1  # ns
+   load = 0.01  # pF
+
+   [[stage]]
+   cell = "sg13g2_buf_8"
+   pin = "A"
+
+   [[stage]]
+   cell = "sg13g2_xor2_1"
+   pin = "A"
+   sides = { B = 0 }
+
+   # the net after each stage, the last one to out
+   [[net]]
+   layer = "Metal2"
+   length_um = 2000
+
+   [[net]]
+   layer = "Metal2"
+   length_um = 20
+
+A case gives either ``corner`` or a list of ``corners`` (``corners = ["tt",
+"ss"]``), never both. ``sides`` may be left out only where the pin has a single
+side state.
+
+A net is a ladder unless it gives ``shares``, the trunk's and each branch's
+part of ``length_um``, as in a drawn branched net. The first branch goes to the
+next stage (or out) and every further one to a load inverter, ``sg13g2_inv_4``
+input A, named ``l<k>_<j>`` for the k-th net (from 0) and its j-th load. Three
+to five shares are allowed, so a net has one to three loads. The first two
+branches start at the end of the trunk. With four or five shares, ``taps``
+gives where each further branch starts: 0 for the end of the trunk, or the
+number of an earlier branch (from 1) to start at its middle. For example, the
+N5 case has its second net branched to one load:
+
+.. code-block:: toml
+
+   [[net]]
+   layer = "Metal2"
+   length_um = 400
+   shares = [1.0, 0.8, 1.2]
+
+A file that cannot be read, a key that is not known, a stage, net or corner
+that the study does not hold, or shares and taps that do not fit stop the run
+before any case is timed. The release study holds two cases:
+
+==========================================  =================================
+case file                                   path
+==========================================  =================================
+``tests/cases/r6_buf8_metal2_2000um.toml``  the long Metal2 net of R6, at ss
+``tests/cases/n5_a21oi_xor2_nand3.toml``    the probe path of N5, at tt and ss
+==========================================  =================================

@@ -1,0 +1,211 @@
+Wire check
+==========
+
+The wire check asks whether our Elmore engine gives the first moment of the
+step response that ngspice measures on the same RC trees. The engine's values
+go into every SDF that Lirac writes, so they are held to a gate of their own:
+the worst error over every sink of a seeded set of trees and ladders must be at
+most 1%, and no sink may have an exact 50% time above its Elmore delay.
+
+Elmore engine
+-------------
+
+The Elmore delay at node i of an RC tree is the sum over every node k of C_k
+R_ik, where R_ik is the resistance that the paths from the driver to i and to
+k share. ``lirac/wire/elmore.py`` computes it in two passes over the tree. The
+first goes from the leaves inwards and sums the capacitance at and below each
+node. The second goes outwards from the driver and adds, for each resistor,
+its resistance times the capacitance below it. A sink's pin capacitance is
+added at its node once, on top of the wire's (R2).
+
+The closed forms sit beside the engine.
+
+=======================================================  ==============================
+Form                                                     Expression
+=======================================================  ==============================
+ladder of N sections of R then C, load C_L at the end    RC N(N+1)/2 + N R C_L
+distributed line, unloaded                               R_t C_t / 2
+50% point of an unloaded distributed line                0.38 r c L²
+50% point of a loaded line, wire part                    0.38 R_w C_w + 0.69 R_w C_L
+=======================================================  ==============================
+
+Exact solver
+------------
+
+``lirac/wire/exact.py`` solves a tree with the driver as an ideal unit step.
+It writes the node equations C dv/dt = −G v + b, eliminates the nodes that
+carry no capacitance by Kron reduction, and takes the eigenvalues of
+C^-1/2 G C^-1/2 with ``scipy.linalg.eigh``. Every node's step response is then
+one minus a sum of decaying exponentials, and the eliminated nodes follow from
+their neighbours. The 50% time is found with ``brentq`` on a bracket that
+starts at the node's Elmore delay and is doubled at most 60 times. The
+moments come straight from the matrices: μ1 = G^-1 C 1, which is the Elmore
+delay, and μ2 = 2 G^-1 C μ1.
+
+On the lesson's three-section ladder (1 kΩ and 1 nF a section, from "RC
+ladders and the Elmore delay", its first worked example) the solver gives
+4.5028 µs at the output against the lesson's 4.50 µs, and a dominant time
+constant of 5.0489 µs against 5.05 µs. A line of 0.2 Ω/µm and 0.2 fF/µm cut
+into 100 π sections gives 15.150 ps at 1 mm and, in 500 sections, 378.75 ps at
+5 mm, against the lesson's 15 ps and 380 ps (its second example).
+``tests/test_exact.py`` and ``tests/test_elmore.py`` hold these examples.
+
+The tree set
+------------
+
+The study's ``[wires.check]`` table draws 50 branched trees and 10 ladders,
+each from its own fixed seed. A tree has two to four sinks on one of the
+study's layers, with a length drawn log-uniform between 20 µm and 2000 µm and
+cut into π sections of at most 50 µm as the path nets are. A sink's pin
+capacitance is drawn between 1 fF and 20 fF, since these bare trees drive no
+real cell.
+
+A ladder is the lesson's ladder: N sections of R and then C to ground, with the
+load at the far end. N, R, C and C_L are taken from the study's draw (length,
+``section_um``, layer and load) for both the tree and the closed form, never
+read back from the tree. A fault that lumped the built ladder would then give
+one section to every view, and ngspice, Elmore and the closed form would all
+agree (N2). We use sections with their capacitance at the far end here, and not
+the π sections of the path nets, because only that ladder has the closed form
+above. A 10-section π ladder has RC N²/2, 9% below it (R26).
+
+Measuring the first moment
+--------------------------
+
+ngspice cannot apply an ideal step, so the deck (``lirac/decks/rc_tree.sp``)
+drives the root with a 1 ps ramp of 1 V and puts each sink's pin capacitance
+on its own capacitor. The first moment of each sink is the integral of
+v(root) − v(sink) over the window, in which the source edge cancels (R3). The
+integral of 1 − v(sink) from t = 0 would add half the ramp, which is more than
+1% of a 200 µm Metal4 net. The window is 25 of the tree's dominant time
+constants, taken from the exact solver, and a sink that has not reached
+1 − 10⁻⁶ V at its end fails the run. Each deck also measures the sink's 50%
+time from the ramp's midpoint, which is set beside the exact solver's.
+
+Every tree is one ngspice run in its own folder under ``build/spice/``, through
+the same cache and worker pool as the characterisation, and the largest trees
+are started first.
+
+Figures and gate
+----------------
+
+``lirac wires STUDY`` writes ``build/wires/sinks.csv``, one row a sink and
+estimate, and ``build/wires/run.json`` with the figures, the misses and the
+cost. ``lirac bench wires`` prints the figures for signoff.
+
+=========================  ====================================================  =====
+Figure                     Meaning                                               Limit
+=========================  ====================================================  =====
+elmore_moment_error_pct    worst \|estimate − ngspice first moment\| / first      1%
+                           moment over every sink of every tree by the engine,
+                           and of every ladder by the engine and by its closed
+                           form
+t50_over_elmore_count      sinks whose exact 50% time exceeds their Elmore       0
+                           delay, each listed by tree and sink
+=========================  ====================================================  =====
+
+Both rows are in ``signoff/lirac.toml`` with the bench marked ``no_corners``,
+since no transistor, model, supply or temperature bears on a bare RC tree. Two
+planted faults must each fail ``spec:elmore_moment_error_pct``:
+``tests/faults/elmore_full_path.patch`` weights each capacitor by its own full
+path resistance, and ``tests/faults/ladder_lumped.patch`` lumps the closed form
+into one section of R_t and C_t. ``doc/results.rst`` gives the figures with
+and without each.
+
+D2M
+---
+
+D2M is a delay metric from the first two moments of a sink's impulse
+response, ln 2 m1² / √m2, where m1 = μ1 and m2 = μ2 / 2 are the s and s²
+coefficients of H(s). A single pole of time constant RC gives exactly
+0.693 RC. ``lirac/wire/reduce.py`` takes μ1 and μ2 from the exact solver, so
+the pin capacitances count as they do in Elmore.
+
+The wire check sets D2M beside the exact t50 of every tree sink and prints the
+worst as ``d2m_t50_error_pct``, which is reported and not gated. The reference
+is the exact step response and not the t50 that ngspice measures on the same
+tree, because the deck's 1 ps ramp is long against a tree of a few tenths of
+a picosecond. There the measured t50 moves toward μ1, and D2M read 33% low on
+a 20 µm tree (R28). D2M also goes into a second SDF of every path, which
+OpenSTA reads in the D2M run (``doc/paths.rst``).
+
+Pi model
+--------
+
+The pi model stands in for a net at its driver: C1 at the driver pin, then R
+to C2. ``reduce.pi_model`` matches it to the first three moments of the
+driver's admittance Y(s) = y1 s + y2 s² + y3 s³, where each capacitor C_k
+draws C_k s H_k(s), so y1 is the total capacitance, y2 = −Σ C_k m1_k and
+y3 = Σ C_k m2_k. Then C2 = y2² / y3, C1 = y1 − C2 and R = −y3² / y2³. A
+uniform line gives C1 = C/6, R = 12R/25 and C2 = 5C/6, and a single RC is its
+own pi with C1 = 0. The pin capacitances are included, as in Elmore.
+
+Each path is written a second time as a reduced SPEF, ``path.reduced.spef``,
+with a ``*R_NET`` for every net: the pi as ``*C2_R1_C1`` with the driver's side
+first, as OpenSTA reads it, and the Elmore delay to each sink as ``*RC``.
+OpenSTA 3.1.0 reads that form but keeps the pi under the rising edge only, so a
+falling output sees the bare pins (R29). The pi run therefore hands the same
+values to OpenSTA as ``sta::set_pi_model`` and ``sta::set_elmore`` commands in
+``path.pi.tcl``, which set both edges (``doc/paths.rst``).
+
+OpenSTA makes its own pi from the SPEF by the same three moments. With each
+pin at the top of its Liberty capacitance range, as OpenSTA's max analysis
+takes it, our pi and OpenSTA's agree within 0.5% on a branched 300 µm Metal3
+net (``tests/test_pi_model.py``). Lirac's trees carry the pin's
+``capacitance`` attribute instead, 17% below that top on the inv_4 input at
+tt (R30).
+
+The pi is also played back in ngspice, stage by stage (``lirac/paths/playback.py``).
+Each stage's cell drives its whole net and, beside it in the same run, the
+net's pi, both from one ramp whose 20 to 80% times are the slews the stage's
+input had in the path run, with the side inputs tied as in the path. The sink
+pins are capacitors of their Liberty capacitance in both, so the two loads
+differ only by the reduction. The run gives the delay and slew at the driver
+pin for both input edges, and ``pi_playback.csv`` in each corner folder holds
+them with the error (pi − whole net) / whole net. A net of one section is its
+own pi, and there both drivers read the same to 10⁻⁴. Because the bench drives
+with a ramp and loads with capacitors, its whole-net delay is not the path's
+own: at the first stage, where both see the same ideal ramp, they agree within
+5%, and further down, where the path's input edge has the long tail of an RC
+net, the bench read up to 30% faster.
+
+Wire-estimate report
+--------------------
+
+The wire-estimate report (use case 3) sets each quick estimate of a path net's
+delay beside the quantity it estimates, for every sink of every net of the
+path set, at each corner. ``lirac paths`` writes it to
+``build/paths/<corner>/wires.csv``, one row a sink, from the same runs as the
+path correlation, and ``lirac report`` summarises it.
+
+====================================  ==========================================
+Estimate                              Reference
+====================================  ==========================================
+0.38 r c L², L the driver-to-sink     exact t50 of a bare uniform line of that
+length                                length
+0.38 R_w C_w + 0.69 R_w C_L, C_L the  exact t50 of the same line into C_L
+sink pin's Liberty capacitance
+Elmore with the pin capacitances      ngspice wire delay in the path, each edge
+D2M with the pin capacitances         ngspice wire delay in the path, each edge
+OpenSTA's wire delay, gated SPEF run  ngspice wire delay in the path, the same
+                                      edge
+====================================  ==========================================
+
+The first two estimates are forms for a uniform line, so their references are
+lines too. The driver-to-sink length is read from the tree as the resistance
+on the way to the sink over the layer's r, and the line is solved by the exact
+solver as at least 10 π sections, with half of each section's capacitance at
+each end. A ladder with each section's capacitance at its far end would read
+0.416 R C at 10 sections where the line gives 0.3787 R C, and nearly every row
+of 0.38 r c L² would then read unsafe (I2).
+
+The last three are set against the delay the path actually has. The path deck
+measures the 50% crossing of every pin, the load inverters' inputs included,
+and the wire delay is the sink's crossing less the driver pin's, for the
+rising and the falling edge. OpenSTA's wire delay is read with
+``report_edges`` from the driver pin to each sink in the gated run, so it is
+the step that ``report_checks`` puts on the path between those pins. An
+estimate below its reference marks the row unsafe for that estimate, with the
+margin (estimate − reference) / reference. Where two edges are compared, the
+lesser margin is kept. The report gives, by layer, the shortest driver-to-sink
+length at which each estimate was unsafe.

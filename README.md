@@ -1,27 +1,33 @@
 # Lirac
 
-Lirac (Ladder and Interconnect RC Correlator) is the kit our library team runs before each IHP sg13g2_stdcell release. It characterises cells of the ihp-sg13g2 kit into Liberty from its own ngspice runs, and will go on to ask whether OpenSTA's path delays through real RC nets agree with ngspice at transistor level.
+Lirac (Ladder and Interconnect RC Correlator) is the kit our library team runs before each IHP sg13g2_stdcell release. It characterises cells of the ihp-sg13g2 kit into Liberty from its own ngspice runs, and asks whether OpenSTA's path delays through real RC nets agree with ngspice at transistor level.
 
-This release characterises six cells at the tt and ss corners: sg13g2_inv_4, sg13g2_buf_8, sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_mux2_1 and sg13g2_xor2_1, with a conditional arc for every side state of the multi-input cells. Yosys maps a 4-bit ALU onto each written library and proves it equal to its source. The written libraries are committed under `liberty/`, and their figures are in `doc/results.rst`. What is not built yet stands in `signoff/pending`.
+This release characterises six cells at the tt and ss corners: sg13g2_inv_4, sg13g2_buf_8, sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_mux2_1 and sg13g2_xor2_1, with a conditional arc for every side state of the multi-input cells. Yosys maps a 4-bit ALU onto each written library and proves it equal to its source. The written libraries are committed under `liberty/`, and their figures are in `doc/results.rst`.
+
+A seeded set of 24 paths of three to five stages, with a ladder or branched RC net after every stage, and two hand-drawn cases are timed by OpenSTA from Liberty and SPEF and simulated by ngspice with the same R and C, at tt and ss (`doc/paths.rst`). With the Liberty that Lirac wrote, the worst whole-path error must be within 10%. The same paths are timed with the kit's shipped Liberty too, and each path on which the shipped tables miss 10% is a finding for the kit, listed in `signoff/pending` with its worst stage. The wire check holds our Elmore engine, which also writes the paths' SDF, to the first moment that ngspice measures on 50 seeded trees and 10 ladders, within 1% (`doc/wires.rst`). A second SDF carries the D2M delay of each sink, ln 2 m1² / √m2 from the first two moments, and a third run hands OpenSTA each net's pi model from three admittance moments, also written as reduced SPEF and played back in ngspice against the whole net at every driver. The wire-estimate report sets 0.38 r c L², the loaded-line form, Elmore, D2M and OpenSTA's own wire delay beside the delay each of them estimates, for every sink of the path nets, and names the shortest net on each layer where each estimate falls short. What is not built yet, and each figure not yet met, stands in `signoff/pending`.
 
 ## Set-up
 
 ```
-make run     # characterise the default study, studies/release.toml, into build/lib/
-make test    # pytest, the characterisation, the sign-off and the pending check, as CI runs them
+make run     # characterise the default study, studies/release.toml, into build/lib/, and run its path set and wire check
+make test    # pytest, the characterisation, the path set, the wire check, the sign-off, the report and the pending check, as CI runs them
 ```
 
-Both create `.venv` and install Lirac into it. They need `PDK_ROOT` to hold ihp-sg13g2, and ngspice, OpenSTA (`sta`), Yosys and `signoff` on PATH. `.ci/run` checks for these tools and stops with the missing tool's name.
+Both create `.venv` and install Lirac into it. They need `PDK_ROOT` to hold ihp-sg13g2, and ngspice, OpenSTA (`sta`), Yosys and `signoff` on PATH. Within the venv, `lirac paths STUDY` runs the path set alone, `lirac bench paths --corner tt` prints its sign-off figures, `lirac wires STUDY` and `lirac bench wires` do the same for the wire check, and `lirac report` writes `reports/<run-id>/` with a summary and histograms. `.ci/run` checks for these tools and stops with the missing tool's name.
 
 ## Sign-off
 
 `signoff` is a tool the project needs: `make test` runs `signoff run signoff/lirac.toml` on what it has just built. Only a last line of `SIGNOFF PASS` is signed off. Its verdict covers the checks it makes. The parts not built yet stand in `signoff/pending` under keys of the project's own, and while that list holds a row no release is cut.
+
+Use case 1's 10% is met with Lirac's own Liberty: the worst path reads −6.40% at tt and −6.25% at ss (run `20261220T161134Z-2f68b7d-dirty`, `doc/results.rst`). It is missed with the kit's shipped Liberty on one path, p09, at +12.25% at tt and +12.54% at ss, because the shipped sg13g2_buf_8 tables read 10 to 16 ps slower than the kit's own netlist (R22 in `doc/design_review.rst`). That miss stands on `signoff/pending` as `kit:path:p09`, and the shipped a21oi_2 B1 slew on the N5 case as a `kit:slew` row, so no library release is cut while they stand.
 
 ## Documents
 
 | File | Contents |
 |---|---|
 | `doc/method.rst` | the characterisation method |
+| `doc/paths.rst` | the path correlation: the path set, its files, the OpenSTA and ngspice runs and the gate |
+| `doc/wires.rst` | the wire check: the Elmore engine, the exact solver, the tree set and its gate; the wire-estimate report |
 | `doc/results.rst` | measured figures, each with the run that made it |
 | `doc/design_review.rst` | the review table: failing cases, their fixes and the tests that cover them |
 
