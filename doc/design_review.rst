@@ -56,7 +56,7 @@ reported) or *cost* (time or cores beyond the budget).
      - wrong
      - Each estimate beside the quantity it estimates.
      - ``tests/test_wire_estimate.py``: the lesson's 1 mm and 5 mm wires against their exact lines, and one
-       row of a ladder net by hand; run ``20261220T124343Z-a153732`` of ``lirac paths studies/release.toml``,
+       row of a ladder net by hand; run ``20261220T170147Z-fde7907`` of ``lirac paths studies/release.toml``,
        whose ``wires.csv`` is summarised in ``doc/results.rst``.
    * - R5
      - Input charge read from the one source that drives every instance gave 21 times the pin's capacitance.
@@ -401,7 +401,7 @@ reported) or *cost* (time or cores beyond the budget).
      - Found while the N5 slews were made a held case: at 10% of ngspice, the driver-pin slews of the
        release set miss on 82 of its 384 cell-output edges at tt and ss with the shipped Liberty, and on 143
        with ours (p07 u2, inv_4 at tt with the input rising: ngspice 95.8 ps, shipped 53.2 ps, own 59.6 ps;
-       run ``20261220T161134Z-2f68b7d-dirty``). ngspice's 20 to 80% time at a driver pin carries the net's shielded tail and the
+       run ``20261220T170147Z-fde7907``). ngspice's 20 to 80% time at a driver pin carries the net's shielded tail and the
        input's own tail, while OpenSTA's is that of its effective-capacitance model, so these misses are the
        delay calculation's and not the tables'. Held on every path, they would have stood on the list as the
        kit's.

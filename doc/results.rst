@@ -35,8 +35,10 @@ sg13g2_mux2_1   ss      14 x 15  rise_transition  2.5074     0.0024      −1.45
 sg13g2_xor2_1   ss      13 x 15  cell_rise        2.5074     0.0024      −1.12%   −3.93 ps
 ==============  ======  =======  ===============  =========  ==========  =======  ========
 
-The worst points sit at the light loads of the two smallest slews, where the
-output edge is a few picoseconds long, so most are far inside the 2 ps floor.
+Eight of the twelve worst points sit at the light loads of the two smallest
+slews, where the output edge is a few picoseconds long, so they are far inside
+the 2 ps floor. The two beyond 2 ps, mux2_1 and xor2_1 at ss, sit at the
+largest slew and the least load, and are within 1.5%.
 
 Sign-off
 --------
@@ -48,6 +50,11 @@ faults passed. lock had nothing to compare in that clone, which has no
 signoff's own checks only. The parts not built yet stand on ``signoff/pending``
 under keys of the project's own, so no release is cut. The kit median is the median error of our delays and slews
 against the kit's own tables at that corner.
+
+The ``.ci/run`` of commit ``fde7907`` characterised the same tables again
+(run ``20261220T170144Z-fde7907``, every unseen point and arc item as below)
+and ended ``SIGNOFF PASS`` with the path and wire rows of ``spec`` and all four
+planted faults as well.
 
 ==========================================  ====================  ====================
 Figure                                      tt                    ss
@@ -209,43 +216,62 @@ Path correlation
 ----------------
 
 The release path set of 24 paths, timed by OpenSTA and simulated by ngspice at
-tt and ss (``doc/paths.rst``), from run ``20261220T050623Z-7fafadf`` of ``lirac paths
-studies/release.toml`` in the ``.ci/run`` of commit ``7fafadf`` on a fresh clone.
-The error is (OpenSTA − ngspice) / ngspice of the in-to-out delay, over 48 path
-edges a corner. The own-Liberty run timed every path, since no cell was left
-out.
+tt and ss (``doc/paths.rst``), from run ``20261220T170147Z-fde7907`` of ``lirac paths
+studies/release.toml`` in the ``.ci/run`` of commit ``fde7907`` on a fresh
+clone. The error is (OpenSTA − ngspice) / ngspice of the in-to-out delay, over
+48 path edges a corner. The gated run reads the Liberty we wrote for the
+corner, and it timed every path, since no cell was left out. Every other run
+reads the kit's shipped Liberty.
 
 =================================  ====================  =======  ====================  =======
 Run                                tt worst              median   ss worst              median
 =================================  ====================  =======  ====================  =======
-gated: shipped Liberty (max 10%)   +12.25% (p09 rise)    +2.17%   +12.54% (p09 rise)    +2.29%
-own Liberty                        −6.39% (p22 rise)     −1.86%   −6.25% (p22 rise)     −1.65%
+gated: own Liberty (max 10%)       −6.40% (p22 rise)     −1.86%   −6.25% (p22 rise)     −1.65%
+shipped Liberty                    +12.25% (p09 rise)    +2.17%   +12.54% (p09 rise)    +2.29%
 case analysis alone                +22.37% (p09 rise)    +3.09%   +23.66% (p09 rise)    +2.72%
 ``dmp_ceff_two_pole``              −49.90% (p03 rise)    −6.46%   −39.84% (p03 rise)    −3.75%
 ``arnoldi``                        +16.63% (p19 rise)    +4.34%   +13.71% (p19 rise)    +3.41%
 =================================  ====================  =======  ====================  =======
 
-The gate fails on one path, p09 (buf_8 A, a21oi_2 B1 with A1 = 0 and A2 = 1,
-buf_8 A, on nets of 26, 57 and 30 µm, input slew 23.5 ps, load 12 fF), on both
-edges at both corners: +12.25% and +10.99% at tt, +12.54% and +10.87% at ss.
-Every other path edge is within 7.3% (p19 at tt). The stages of p09 at tt, input rising,
-from ``build/paths/tt/stages.json``:
+Use case 1's 10% is met with our own Liberty on every path edge at both
+corners, so ``spec:path_error_pct`` passes. The worst edge, p22 with the input
+rising, has its worst stage at u2, the first of three buf_8. Its input comes
+from a nand3_1 that also drives three load inverters, and it drives 290 µm of
+Metal2. That stage, cell and net, reads 47.5 ps faster than ngspice at tt and
+68.9 ps faster at ss.
+
+With the kit's shipped Liberty the 10% is missed on one path, p09 (buf_8 A,
+a21oi_2 B1 with A1 = 0 and A2 = 1, buf_8 A, on nets of 26, 57 and 30 µm, input
+slew 23.5 ps, load 12 fF), on both edges at both corners: +12.25% and +10.99%
+at tt, +12.54% and +10.87% at ss. Our own Liberty gives −4.12%, −1.82%, −3.10%
+and −1.49% on the same edges. Every other path edge is within 7.24% with the
+shipped Liberty (p19 at tt). p09 stands on ``signoff/pending`` as
+``kit:path:p09``. Its stages at tt, input rising, from
+``build/paths/tt/stages.json``, cell delay from input pin to output pin:
 
 =========  ============  ============  =============  ==============================
-Stage      ngspice (ps)  shipped (ps)  own Liberty    Note
+Stage      ngspice (ps)  shipped (ps)  own (ps)       Note
 =========  ============  ============  =============  ==============================
-u0 buf_8   51.7          62.8          51.5           the shipped table, +11.1 ps
-u1 a21oi   38.1          42.4          38.6
-u2 buf_8   73.3          77.9          66.3
-whole      163.1         183.1         156.4
+u0 buf_8   51.19         62.16         50.96          the shipped table, +11.0 ps
+u1 a21oi   37.00         41.15         37.22
+u2 buf_8   72.20         76.80         65.22
 =========  ============  ============  =============  ==============================
 
 The first buf_8 reads 11 ps slow in the shipped tables, against both our
-ngspice run and our own Liberty. At the kit's own first table point, 18.6 ps and
-1 fF, the shipped ``cell_rise`` is 55.9 ps where the written Liberty gives
-44.4 ps, and ``cell_fall`` 63.0 ps against 51.7 ps. The miss comes from the
-shipped tables themselves, so it stays in the set and fails the gate (R22 in
+ngspice run and our own Liberty, and 16.3 ps slow at ss (92.04 against
+75.75 ps). At the kit's own first table point, 18.6 ps and 1 fF, the shipped
+``cell_rise`` is 55.9 ps where the written Liberty gives 44.4 ps, and
+``cell_fall`` 63.0 ps against 51.7 ps. The miss comes from the shipped tables
+themselves, so it is the kit's finding and not a failure of the gate (R22 in
 ``doc/design_review.rst``).
+
+The N5 case, ``tests/cases/n5_a21oi_xor2_nand3.toml``, runs at tt and ss in
+the same run. Its gated errors are −4.26% and −1.62% at tt and −4.31% and
+−1.81% at ss, and its shipped errors +3.66%, +2.01%, +2.87% and +1.85%. Of the
+output slews it names, the shipped Liberty misses 10% once: a21oi_2 B1 (u0/Y)
+at tt with the input rising, 111.2 ps against 97.07 ps in ngspice, where our
+own Liberty gives 97.35 ps (R24). That stands on the list as
+``kit:slew:n5_a21oi_xor2_nand3:u0/Y``.
 
 A probe asked whether the kit's tables come from the extracted layout. It put
 a C-only Magic extraction of the six cells' layouts in place of the plain
@@ -275,21 +301,31 @@ the path decks the shipped-Liberty run missed the gate on 13 of the 24 paths,
 worst −15.45% (p14). The kit's tables follow neither netlist throughout.
 
 With case analysis alone, OpenSTA merges the slews of the switched-off arcs
-(N5), and the median error rises by 0.4 to 0.9 points. Of the other delay
-calculators, ``dmp_ceff_two_pole`` reads up to 50% fast on the longest
-resistive nets and ``arnoldi`` up to 17% slow. Neither is gated.
+(N5), and the median error of the shipped run rises by 0.4 to 0.9 points; on
+the N5 case it reads +15.05% at tt and +15.79% at ss with the input rising. Of
+the other delay calculators, ``dmp_ceff_two_pole`` reads up to 50% fast on the
+longest resistive nets and ``arnoldi`` up to 17% slow. Neither is gated.
+
+The xor2 path fault (``tests/faults/xor2_path_edge_swap.patch``), which reads
+every pin after an xor2_1 stage at the crossing of the other edge, takes
+``path_error_pct`` from 6.40% at tt and 6.25% at ss to 147.91% at tt and
+151.09% at ss, from the same runs, as signoff's ``faults`` check of that
+``.ci/run`` printed them.
 
 =====================================  ===========================================================
 Item                                   Figure
 =====================================  ===========================================================
-path run, 2 workers                    62.2 s for 28 draws and 24 paths at two corners: 48 ngspice
-                                       runs, all simulated, and 152 OpenSTA runs, of which 48 ran
-                                       (pytest had already run the draws' own), run
-                                       ``20261220T050623Z-7fafadf``
-``.ci/run`` on 2 cores, fresh clone,   25 min 21 s at ``7fafadf``, ending ``SIGNOFF FAIL`` on
-empty HOME                             ``spec`` (``path_error_pct``) with ``faults`` open; pytest
-                                       162 s, characterisation 1082.5 s (run
-                                       ``20261220T050621Z-7fafadf``)
+path run, 2 workers                    167.8 s for 28 draws, 24 paths and the two cases at two
+                                       corners: 261 ngspice runs, all simulated, of which 210 play
+                                       the pi back, and 315 OpenSTA runs, of which 204 ran (pytest
+                                       had run the rest), run ``20261220T170147Z-fde7907``
+wire check, 2 workers                  4.2 s for 60 ngspice runs, all simulated, run
+                                       ``20261220T170438Z-fde7907``
+``.ci/run`` on 2 cores, fresh clone,   41 min 56 s at ``fde7907``, ending ``SIGNOFF PASS`` with
+empty HOME                             ``spec`` passed and ``faults`` catching 4 of 4; pytest
+                                       313.7 s (505 passed, 3 strict expected failures),
+                                       characterisation 1670.9 s on 2 workers (run
+                                       ``20261220T170144Z-fde7907``)
 =====================================  ===========================================================
 
 SDF run
@@ -297,11 +333,12 @@ SDF run
 
 The same path set timed a second time with ``path.sdf`` read as well, so that
 OpenSTA takes our Elmore delays for every wire (``doc/paths.rst``, "The SDF
-run"), from run ``20261220T084222Z-2c9ba92`` of ``lirac paths studies/release.toml`` in the
-``.ci/run`` of commit ``2c9ba92`` on a fresh clone. The SDF run is not gated.
+run"). Both the SDF run and the SPEF run it is set beside read the shipped
+Liberty. The figures are from run ``20261220T170147Z-fde7907`` of ``lirac paths studies/release.toml`` in the
+``.ci/run`` of commit ``fde7907`` on a fresh clone. The SDF run is not gated.
 
 ======  ===========================  ==============  ===========================  ==============
-Corner  SPEF run worst               SPEF median     SDF run worst                SDF median
+Corner  shipped SPEF run worst       median          SDF run worst                SDF median
 ======  ===========================  ==============  ===========================  ==============
 tt      +12.25% (p09 rise)           +2.17%          +12.19% (p09 rise)           +2.84%
 ss      +12.54% (p09 rise)           +2.29%          +12.54% (p09 rise)           +2.46%
@@ -311,19 +348,19 @@ The release set hardly tells the two runs apart, because its worst path misses
 through the shipped buf_8 tables in both, and its nets are at most 1500 µm. The
 largest move is on p03 (buf_8, inv_4, nand3_1, buf_8) at tt, from −0.28% to
 +7.48% with the input rising and from +2.25% to +9.91% falling. The SDF run's
-misses beyond 10% are p09's four edges, as in the SPEF run.
+misses beyond 10% are p09's four edges, as in the shipped SPEF run.
 
 The R6 case, ``tests/cases/r6_buf8_metal2_2000um.toml``, is buf_8 driving
 2000 µm of Metal2 into xor2_1 A with B at 0, at ss, with a 0.1 ns input slew
-and a 0.01 pF load. It is a legal design by OpenSTA's max-slew and
-max-capacitance checks at tt and ss.
+and a 0.01 pF load. Every case is checked to be a legal design by OpenSTA's
+max-slew and max-capacitance checks at tt and ss before it runs.
 
-=====  ============  ========  ========
-Edge   ngspice (ns)  SPEF run  SDF run
-=====  ============  ========  ========
-rise   1.4182        +0.27%    +13.52%
-fall   1.2965        +0.96%    +16.24%
-=====  ============  ========  ========
+=====  ============  ==========  ============  ========
+Edge   ngspice (ns)  gated run   shipped SPEF  SDF run
+=====  ============  ==========  ============  ========
+rise   1.4182        −0.51%      +0.27%        +13.52%
+fall   1.2965        +0.35%      +0.96%        +16.24%
+=====  ============  ==========  ============  ========
 
 The Elmore delay overstates the 50% point of the long resistive net, which is
 why the SDF run is reported and not gated (R6).
@@ -332,7 +369,7 @@ Wire check
 ----------
 
 The seeded set of 50 branched trees and 10 ladders (``doc/wires.rst``), from
-run ``20261220T084344Z-2c9ba92`` of ``lirac wires studies/release.toml`` in the same
+run ``20261220T170438Z-fde7907`` of ``lirac wires studies/release.toml`` in the same
 ``.ci/run``: 163 sinks, each
 measured by ngspice, and 173 items with the ladders' closed form.
 
@@ -366,20 +403,8 @@ none                                       0.0010%                      tree t07
 The lumped ladder misses by R_t C_t (N − 1) / 2N, so its error grows with the
 number of sections and shrinks with the load (N2).
 
-=====================================  ===========================================================
-Item                                   Figure
-=====================================  ===========================================================
-wire check, 2 workers                  3.7 s for 60 ngspice runs, all simulated, run
-                                       ``20261220T084344Z-2c9ba92``
-path run with the SDF run and the R6   79.3 s: 49 ngspice runs, all simulated, and 205 OpenSTA
-case, 2 workers                        runs, of which 98 ran (pytest had run the rest), run
-                                       ``20261220T084222Z-2c9ba92``
-``.ci/run`` on 2 cores, fresh clone,   37 min 50 s at ``2c9ba92``, ending ``SIGNOFF FAIL`` on
-empty HOME                             ``spec`` (``path_error_pct``) with ``faults`` open (3 of
-                                       4 caught); pytest 234 s (336 passed, 1 strict expected
-                                       failure), characterisation 1626.3 s (run
-                                       ``20261220T084218Z-2c9ba92``)
-=====================================  ===========================================================
+The cost of the wire check is given with the path run's, under "Path
+correlation".
 
 Wire estimates
 --------------
@@ -387,19 +412,19 @@ Wire estimates
 Every sink of every net of the release path set, 181 sinks on 96 nets from
 9.3 µm to 1145 µm from their driver, each estimate beside its own reference
 (``doc/wires.rst``, "Wire-estimate report"), from run
-``20261220T124343Z-a153732`` of ``lirac paths studies/release.toml`` in the
-``.ci/run`` of commit ``a153732`` on a fresh clone. The margin is
+``20261220T170147Z-fde7907`` of ``lirac paths studies/release.toml`` in the
+``.ci/run`` of commit ``fde7907`` on a fresh clone. The margin is
 (estimate − reference) / reference, the lesser of the two edges where the
 reference is the path's.
 
 ===============================  ==============  ==============================  ==============  ===============
 Estimate                         Unsafe, tt      Least margin at tt              Median at tt    Unsafe, ss
 ===============================  ==============  ==============================  ==============  ===============
-0.38 r c L², bare line           0 of 181        +0.33% (p04 n2, 1108 µm)        +0.35%          0
+0.38 r c L², bare line           0 of 181        +0.33% (p16 n3, 1145 µm)        +0.35%          0
 loaded line form                 181             −1.90% (p13 n3 l2_2/A)          −1.29%          181
 Elmore with the pins             126             −68.66% (p05 n2 l1_2/A, 21 µm)  −3.81%          112
 D2M with the pins                181             −78.26% (p05 n2 l1_1/A, 17 µm)  −31.40%         181
-OpenSTA, gated SPEF run          111             −64.05% (p05 n2 l1_2/A, 21 µm)  −2.21%          107
+OpenSTA, shipped SPEF run        111             −64.05% (p05 n2 l1_2/A, 21 µm)  −2.21%          107
 ===============================  ==============  ==============================  ==============  ===============
 
 0.38 r c L² is safe on every sink, since the exact 50% point of the line is
@@ -414,8 +439,8 @@ delays of our deck agree with OpenSTA's own deck of the first path within
 0.04 ps (``tests/test_write_path_spice.py``). On the 49 sinks at 300 µm or
 more, Elmore is still below ngspice on 36, by up to 16.7% (p11 n1, 464 µm of
 Metal2 into an inv_4, 90.1 ps against 108.2 ps falling). The worst of these
-end at an inv_4 input, whose Liberty capacitance is 11.22 fF against the
-13.17 fF at the top of its range (R30).
+end at an inv_4 input, whose capacitance in the shipped Liberty is 11.22 fF
+against the 13.17 fF at the top of its range (R30).
 
 The shortest driver-to-sink length at which each estimate fell below its
 reference, at tt:
@@ -432,15 +457,15 @@ Metal5  55    none         9.3 µm       9.3 µm        9.3 µm        9.3 µm
 D2M
 ---
 
-D2M, ln 2 m1² / √m2, from run ``20261220T124557Z-a153732`` of ``lirac wires
+D2M, ln 2 m1² / √m2, from run ``20261220T170438Z-fde7907`` of ``lirac wires
 studies/release.toml`` and the path run above, both in the ``.ci/run`` of
-``a153732``. Neither is gated.
+``fde7907``. Neither is gated.
 
 ==================================================  ==========================================
 Figure                                              Value
 ==================================================  ==========================================
 ``d2m_t50_error_pct``, D2M against the exact t50,   +84.19%, tree t30 sink s0 (Metal5,
-163 tree sinks                                      170 µm), 0.328 ps against 0.178 ps
+163 sinks of the trees and ladders                  170 µm), 0.328 ps against 0.178 ps
 the same, median and range                          +0.41%, −2.67% to +84.19%; 130 of 163
                                                     within 5%
 ``d2m_path_error_pct``, the D2M SDF run             +11.70% (tt), +12.19% (ss), both p09
@@ -469,14 +494,14 @@ played back, driver delay, worst of 192 stage     −1.39% (tt, p23 u3, inv_4 in
 edges a corner                                    −0.48% (ss, p19 u0)
 played back, driver slew, worst                   −9.64% (tt, p03 u0, buf_8 into a branched
                                                   Metal2 net, 725 and 869 µm to its sinks),
-                                                  −5.20% (ss, same)
+                                                  −5.20% (ss, same stage, input falling)
 played back, R6 case at ss                        delay +10.48% rising, +9.07% falling; slew
                                                   −16.44% rising
 ================================================  =============================================
 
 Where a weak cell drives a net, the pi holds the driver's delay to a few
-millionths, so 122 of the 192 stage edges at tt read the same to the seven
-digits ngspice prints. The pi loses accuracy where a strong driver meets a
+millionths, so 122 of the 192 stage edges at tt read a delay error below
+0.00005%. The pi loses accuracy where a strong driver meets a
 long resistive line, as on the R6 case and in the 1500 µm Metal2 case of
 ``tests/test_playback.py`` (+11.5% rising), because three moments cannot hold
 the near end's fast first step. Our pi agrees with OpenSTA's own reduction of
@@ -484,19 +509,3 @@ the same SPEF within 0.5% when the pins are taken at the top of their range
 (``tests/test_pi_model.py``). OpenSTA reads the reduced SPEF but keeps its pi
 for the rising edge only (R29), so the pi run goes through
 ``sta::set_pi_model`` and ``sta::set_elmore``.
-
-=====================================  ===========================================================
-Item                                   Figure
-=====================================  ===========================================================
-path run with the SDF, D2M and pi      131.2 s: 249 ngspice runs, of which 200 play the pi back,
-runs, the playback and the R6 case,    all simulated, and 303 OpenSTA runs, of which 196 ran
-2 workers                              (pytest had run the rest), run
-                                       ``20261220T124343Z-a153732``
-wire check, 2 workers                  3.8 s for 60 ngspice runs, run
-                                       ``20261220T124557Z-a153732``
-``.ci/run`` on 2 cores, fresh clone,   37 min 49 s at ``a153732``, ending ``SIGNOFF FAIL`` on
-empty HOME                             ``spec`` (``path_error_pct``) with ``faults`` open (3 of
-                                       4 caught); pytest 268 s (396 passed, 2 strict expected
-                                       failures), characterisation 1520.4 s (run
-                                       ``20261220T124340Z-a153732``)
-=====================================  ===========================================================
