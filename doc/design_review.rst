@@ -12,9 +12,10 @@ built, and N4 also from a separate measurement of the first committed Liberty.
 R17 to R21 were found while the side-state cells were built, R22 to R25 while
 path correlation was built, R26 while the wire check was built, R27 while the
 wire-estimate report was built, R28 while D2M was built, R29 to R31 while
-the pi model was built, and R32 and R33 while the path gate was landed. A part that
-is not built yet names the pending row that holds it, and its test comes with
-the part.
+the pi model was built, and R32 and R33 while the path gate was landed. N12 comes
+from the review of the path gate and the orders after it, and N13 from a separate
+measurement of the landed six-cell Liberty. A part that is not built yet names
+the pending row that holds it, and its test comes with the part.
 
 Severity is *blocks* (a use case or CI cannot work), *wrong* (a wrong result is
 reported) or *cost* (time or cores beyond the budget).
@@ -295,7 +296,8 @@ reported) or *cost* (time or cores beyond the budget).
        makes exactly one rise and one fall in the run, and the correlation picks the crossing that the
        stages' senses give.
      - ``tests/faults/xor2_path_edge_swap.patch``: with the xor2_1 stages' edges swapped the worst path
-       error reads about 150% from the same cached runs.
+       error reads −85.36% at tt and −86.24% at ss from the same cached runs, since each run still makes the
+       opposite edge after the one it starts with (N12).
    * - R24
      - The shipped a21oi_2 B1 fall table (A1 = A2 = 0) reads 14.5% slow at tt on the N5 path: 111.2 ps of
        output slew in OpenSTA against 97.1 ps in ngspice, where the written Liberty gives 97.35 ps on the
@@ -316,11 +318,11 @@ reported) or *cost* (time or cores beyond the budget).
        left floating relax only through leakage: in p20, xu2.net6 stood at 0.567 V where its DC level is
        1.157 V. A window four times longer moved p20's fall by 1.6 ps only.
      - wrong
-     - None yet. The path deck keeps the fall after the rise, as the characteriser does, so that our Liberty
-       and our decks share one convention until both move every edge to its own DC start (N12, N13). The
-       figure is up to 1% of a falling path delay against a 10% gate.
-     - ``tests/test_write_path_spice.py``: p00 and p20 rising and p00 falling within 1% of OpenSTA's deck;
-       p20 falling a strict expected failure, listed as ``miss:r25:p20_fall``.
+     - Every edge of a path now has a run of its own from its DC operating point, and the correlation reads
+       each input edge from the run that starts with it (N12, N13). p20's fall then agrees with OpenSTA's
+       deck within 0.001%.
+     - ``tests/test_write_path_spice.py``: p00 and p20, both edges, within 1% of OpenSTA's deck (p00
+       −0.007% and −0.008%, p20 +0.000% and −0.001% at tt).
    * - R26
      - Found by reasoning while the wire check was built: the path nets are π ladders, half of each section's
        capacitance at each end, and the Elmore delay at the end of N such sections is RC N²/2 + N R C_L, not
@@ -410,3 +412,36 @@ reported) or *cost* (time or cores beyond the budget).
        delays, which are gated, carry the effect of the tails.
      - ``tests/test_case_files.py``: ``slews`` names cell outputs of the path once each, or the case is
        refused; ``tests/test_path_gate.py``: a slew miss is listed only at a named pin.
+   * - N12
+     - Running each input edge alone removes the crossing that the planted xor2 path fault needs. With one
+       edge a run, each pin crosses once, so a wrong sense would fail its measure and the run, and a fault
+       would be caught by a crash.
+     - blocks
+     - Each path run starts from its own DC point with ``in`` at the level before its first edge, makes that
+       edge and then the opposite one, and the correlation reads the first. A wrong sense then reads a real
+       crossing of the opposite edge, later in the same run.
+     - ``tests/test_edge_runs.py``: hand-made crossings of two runs, each edge read from its own run, and a
+       wrong xor2 sense reading the later crossing with a large error and no exception; a pin missing a
+       crossing, or making the same edge first in both runs, fails with the path named.
+       ``tests/test_path_files.py``: the rise-first deck starts at 0 V and the fall-first at VDD, each with
+       its edge at 20 ps, and both measure every pin both ways. signoff's ``faults`` on
+       ``tests/faults/xor2_path_edge_swap.patch``: −85.36% at tt and −86.24% at ss, every run succeeding.
+   * - N13
+     - The characteriser measured each rising input from the DC operating point and each falling input
+       after a rise in the same instance, so stack nodes that nothing drives carried the rise's charge into
+       the fall. With the Liberty of ``6d53283``, a one-instance deck from DC read the a21oi_2 A1 rising
+       output at ss 3.87 ps slower than the table at slew 0.3 ns and 50 fF (382.84 against 378.98 ps), and
+       the mux2_1 A0 falling output (A1 = S = 0) at tt 4.42 ps slower (326.83 against 322.41 ps). The same
+       values on a rising input agreed within 0.31 ps.
+     - wrong
+     - Each transition run holds two instances for every side state and load, one on a rising and one on a
+       falling source, both from the DC operating point, so every edge is measured from the quiet state. The
+       committed Liberty of both corners was written afresh. Its largest timing change is +14.12 ps (3.31%)
+       on mux2_1 A1 (A0 = 0, S = 1) at tt, at the largest slew, and every other cell with a stack moved by
+       up to 12.11 ps (``doc/results.rst``).
+     - ``tests/test_dc_start.py``: at slew 0.3 ns and 50 fF, the a21oi_2 A1 delays at ss and the mux2_1 A0
+       delays and slews at tt, both input edges, within 0.5 ps of a one-instance deck from DC (a21oi_2
+       −0.02 ps falling, mux2_1 −0.38 ps). The a21oi_2 slews there read 0.84 ps (input rise) and 0.59 ps
+       (input fall) high through bilinear interpolation, while the grid point above agrees within 0.06 ps; they are strict
+       expected failures, listed as ``miss:n13:a21oi_2_ss_slew``. ``tests/test_simulation.py``: both
+       sources start at their DC level and each instance measures one edge.

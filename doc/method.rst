@@ -64,15 +64,26 @@ without ``when`` taking the largest over the states as its delays do.
 Transition runs
 ---------------
 
-One ngspice run covers one cell and one input slew. It holds an instance for
-every related pin, every side state of that pin and every load of one load band,
-all driven by one ideal source. The source rises, holds and falls, so both edges
-are measured in the same run. The input is a straight ramp whose 20 to 80% time
-is the slew, so the full swing takes slew / 0.6. Each instance has its related
-pin on the ramp, its other inputs tied to the rails of its side state, and its
-own 0 V sense sources in series with its input and its supply, so charge and
-energy are read for that instance alone. sg13g2_a21oi_2 at one slew and one load,
-for example, is five instances: A1, A2 and the three states of B1.
+One ngspice run covers one cell and one input slew. It holds two instances for
+every related pin, every side state of that pin and every load of one load band.
+One of the pair is driven by a rising source and the other by a falling source.
+The input is a straight ramp whose 20 to 80% time is the slew, so the full swing
+takes slew / 0.6. Each instance has its related pin on its ramp, its other
+inputs tied to the rails of its side state, and its own 0 V sense sources in
+series with its input and its supply, so charge and energy are read for that
+instance and that edge alone. sg13g2_a21oi_2 at one slew and one load, for
+example, is ten instances: A1, A2 and the three states of B1, each on both
+sources.
+
+Every measured edge starts from its own DC operating point. ngspice solves the
+operating point at t = 0 with the rising source at 0 V and the falling source at
+VDD, and each source makes its one edge after 20 ps. We used to run one instance
+per state with a source that rose, held and fell, and read the fall after the
+rise. Stack nodes that nothing drives then keep the charge the rise left on
+them, and a fall after a rise read up to 8.9 ps faster than a fall from the
+quiet state (mux2_1 A0 with A1 = S = 0, N13 in ``doc/design_review.rst``).
+OpenSTA's ``write_path_spice`` decks start each edge from DC too, as do our path
+decks, so the tables and both kinds of deck share one convention.
 
 All instances of a run share its time points, so the step must suit its fastest
 edge and the window its slowest. The loads of a slew are therefore cut into
@@ -82,10 +93,10 @@ expected transition of the band's first load. Otherwise it starts a band of its
 own. The expected transitions are read from the shipped tables at that slew,
 over every pin, and are used for nothing else.
 
-Each half of the run lasts the full ramp plus twice the shipped delay plus
-transition of its slowest instance. Where an output has not come within 1% of
-its rail by the end of a half, the window is doubled, at most three times, and a
-run that still has not settled fails.
+The window after the edge lasts the full ramp plus twice the shipped delay plus
+transition of the run's slowest instance. Where an output has not come within 1%
+of its rail by the end of the window, the window is doubled, at most three
+times, and a run that still has not settled fails.
 
 Time step
 ---------
@@ -124,16 +135,16 @@ Figure                            Measurement
 transitions                       20 to 80% time of the output, divided by ``slew_derate_from_library``
 input capacitance                 charge through the input sense source over one swing, divided by VDD, at the
                                   middle slew and middle load, the largest over side states
-``rise_power``, ``fall_power``    VDD times the charge through the supply sense source over that output edge's
-                                  half, less the operating-point supply leakage times the half's length, less
-                                  C\ :sub:`load` VDD times the output's swing in that half where the supply
-                                  charges the load
+``rise_power``, ``fall_power``    VDD times the charge through the supply sense source of the instance that
+                                  makes that output edge, over the window, less the operating-point supply
+                                  leakage times the window's length, less C\ :sub:`load` VDD times the
+                                  output's swing where the supply charges the load
 leakage                           static power in every input state from an ``.op`` run: the supply and every
                                   input held high
 ================================  ==========================================================================
 
 The load's charge is taken off as the swing the output really made, not as a
-full C\ :sub:`load` VDD\ :sup:`2`. A half may end with the output up to 1% short of
+full C\ :sub:`load` VDD\ :sup:`2`. A window may end with the output up to 1% short of
 its rail, and at 1.2 pF that 1% is more than the cell's own energy.
 
 The leakage taken off the energy comes from the operating point, not from the
@@ -167,6 +178,19 @@ round an unseen point still misses the bound of 5% and 2 ps. The cell, corner,
 worst point and error then go into ``build/lib/left_out.json``, and
 ``signoff/pending`` must hold a ``lirac:liberty:<cell>/<corner>/present`` row for
 it. A failed run is never such a reason. It stops the build.
+
+Measurement procedures
+----------------------
+
+Each measurement is a procedure of its own in ``lirac/cells/measures.py``:
+delay and slew (with the grid, the unseen points and the split), energy, input
+capacitance and leakage. A procedure yields the runs it needs, gets back their
+values and returns its Liberty groups, and ``CellCharacteriser`` drives them in
+turn and puts the cell together. The transition and leakage decks are in
+``lirac/cells/transition.py``. A point that an earlier procedure simulated is
+not run again, so energy and input capacitance read the runs of the timing
+grid. A new arc type, such as a setup check, is one more procedure with its own
+runs.
 
 Run folders and the cache
 -------------------------

@@ -73,7 +73,8 @@ File                   Contents (``build/paths/<corner>/<path>/``)
 ``path.d2m.sdf``       the same with the D2M delay
 ``path.reduced.spef``  every net as a ``*R_NET``: its pi model and Elmore delays
 ``path.pi.tcl``        the same as ``sta::set_pi_model`` and ``sta::set_elmore`` commands
-``path.sp``            the ngspice deck of the path
+``path.rise.sp``       the ngspice deck of the path whose input rises first
+``path.fall.sp``       the ngspice deck of the path whose input falls first
 ``sta.*.json``         OpenSTA's report of each run and input edge
 =====================  ==========================================================================
 
@@ -171,17 +172,26 @@ ngspice
 The path deck instantiates the kit's cells from its schematic netlist, writes
 every resistor and capacitor of the SPEF as an element, ties each side port to
 its rail, puts the ``set_load`` capacitor on ``out`` and drives ``in`` with an
-ideal straight ramp whose 20 to 80% time is the SDC's transition. The input
-rises, the path settles and the input falls, all in one run.
+ideal straight ramp whose 20 to 80% time is the SDC's transition. Each edge of
+the input has a run of its own, which starts from the DC operating point with
+``in`` at the level before that edge. The input makes that edge, the path
+settles, and the input makes the opposite edge. The correlation reads each
+input edge only from the run that starts with it, so every edge it reads
+starts from the quiet state, as OpenSTA's ``write_path_spice`` decks and our
+characterisation do (N13 in ``doc/design_review.rst``). A fall that followed a
+rise in the same run read up to 1.06% faster on p20 at tt (R25).
 
-Every pin of a sensitised path makes exactly one rise and one fall in that run,
+Every pin of a sensitised path makes exactly one rise and one fall in each run,
 so the deck measures both crossings of every pin at the header's thresholds
 (the output thresholds at driver pins, the input thresholds elsewhere) and both
 20 to 80% slews, and holds no expectation of which edge comes first. The
-inputs of the load inverters are measured the same way, for the wire-estimate
-report (``doc/wires.rst``). The
 correlation then takes, for each input edge, the crossing of each pin in the
-direction that the stages' senses give. Each half of the run lasts the full
+direction that the stages' senses give. A wrong sense thus reads a real
+crossing of the opposite edge, later in the run, and gives a wrong delay rather
+than a failed measure, which is what the planted xor2 path fault needs (N12).
+The inputs of the load inverters are measured the same way, for the
+wire-estimate report (``doc/wires.rst``), which takes each pin's edge from the
+run in which the pin makes that edge first. Each half of a run lasts the full
 ramp plus twice the sum of OpenSTA's path delay and its slowest slew on the
 path. Where a pin misses a crossing, or has not come within 1% of a rail when
 the input turns or the run ends, the window is doubled, at most three times.

@@ -9,6 +9,7 @@ from lirac.kit import KitError
 from lirac.paths import correlate
 from lirac.paths.generate import GenerationError
 from lirac.paths.timing import StaError
+from lirac.report import changes
 from lirac.report.tables import ReportError
 from lirac.study import StudyError, read_study
 from lirac.wire import check as wire_check
@@ -61,6 +62,11 @@ def main(argv=None):
     command.add_argument("--left-out", default=str(release.BUILD_LIB / "left_out.json"))
     command.add_argument("--paths-run", default=str(correlate.BUILD_PATHS / "run.json"))
 
+    command = commands.add_parser("changes", help="largest table change per cell between two Liberty files")
+    command.add_argument("old")
+    command.add_argument("new")
+    command.add_argument("--corner", default="")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "characterise":
@@ -80,9 +86,12 @@ def main(argv=None):
             return _bench(arguments)
         if arguments.command == "report":
             return _report(arguments)
+        if arguments.command == "changes":
+            print("\n".join(changes.lines(changes.largest(arguments.old, arguments.new), arguments.corner)))
+            return 0
         return _pending(arguments)
     except (spice.SpiceError, KitError, StudyError, pending.PendingError, StaError, GenerationError, TreeError,
-            ReportError, ExactError, ValueError, OSError) as error:
+            ReportError, ExactError, changes.ChangeError, ValueError, OSError) as error:
         print(f"lirac: {error}", file=sys.stderr)
         return 1
 

@@ -4,6 +4,7 @@ import re
 
 import pytest
 
+from lirac.cells.transition import LEAD_TIME
 from lirac.kit import Kit
 from lirac.paths import correlate, generate, timing
 from lirac.paths.simulate import PathRun
@@ -52,9 +53,16 @@ def deck_capacitors(deck):
             if words and words[0].startswith(("c_", "cload"))}
 
 
-def path_run(kit, path, files, header, root):
+def path_run(kit, path, files, header, root, first="rise"):
     return PathRun(path, files.trees, kit, corner=kit.corner("tt"), header=header,
-                   estimate=ESTIMATE, spice_root=str(root))
+                   estimate=ESTIMATE, first=first, spice_root=str(root))
+
+
+def input_wave(deck):
+    """The pwl of in as (time, volts) pairs."""
+    [words] = re.findall(r"^vinput in 0 pwl\((.*)\)$", deck, re.M)
+    numbers = [float(word) for word in words.split()]
+    return list(zip(numbers[::2], numbers[1::2]))
 
 
 # R2: the same wire C in the SPEF and the deck
@@ -127,6 +135,38 @@ def test_deck_measures_follow_the_header(kit, path, files, tmp_path):
         expected = ((header.slew_lower_rise, header.slew_upper_rise) if edge == "r"
                     else (header.slew_upper_fall, header.slew_lower_fall))
         assert (float(trigger), float(target)) == pytest.approx(tuple(fraction * vdd for fraction in expected))
+
+
+# Each edge of in from its own operating point
+
+@pytest.mark.parametrize("first, before, after", [("rise", 0, 1), ("fall", 1, 0)])
+def test_each_run_starts_from_its_first_edge(kit, path, files, tmp_path, first, before, after):
+    vdd = kit.corner("tt").vdd
+    before, after = before * vdd, after * vdd
+    run = path_run(kit, path, files, kit.header("tt"), tmp_path, first)
+    wave = input_wave(run.deck)
+
+    assert run.deck.splitlines()[0].startswith(f"* lirac path run: hand3, corner tt, in makes its {first} first")
+    assert wave[0] == (0.0, before)
+    assert wave[1] == pytest.approx((LEAD_TIME, before))
+    assert wave[2] == pytest.approx((LEAD_TIME + getattr(run, f"ramp_{first}"), after))
+    assert wave[3] == pytest.approx((run.middle, after))
+    assert wave[4][1] == before and wave[-1] == pytest.approx((run.stop, before))
+
+    assert not re.search(r"^\.tran .*\buic\b", run.deck, re.M | re.I)
+
+    # both runs measure every pin each way
+    measured = set(re.findall(r"^meas tran t(\d+)([rf]) when v\(\S+\)=\S+ (?:rise|fall)=1$", run.deck, re.M))
+    slews = set(re.findall(r"^meas tran s(\d+)([rf]) trig ", run.deck, re.M))
+    expected = {(str(k), edge) for k in range(len(run.points)) for edge in "rf"}
+    assert measured == expected and slews == expected
+
+
+def test_the_two_runs_are_kept_apart(kit, path, files, tmp_path):
+    rising, falling = (path_run(kit, path, files, kit.header("tt"), tmp_path, first) for first in ("rise", "fall"))
+    assert (rising.name, falling.name) == ("hand3.rise", "hand3.fall")
+    assert rising.run.key != falling.run.key
+    assert (rising.window, rising.stop, rising.cost) == (falling.window, falling.stop, falling.cost)
 
 
 # OpenSTA reads the files

@@ -37,16 +37,20 @@ def without_cell(text, cell):
 
 
 @pytest.fixture(scope="module")
-def n5_results(tmp_path_factory):
-    tmp_path = tmp_path_factory.mktemp("n5")
+def n5_folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("n5")
+
+
+@pytest.fixture(scope="module")
+def n5_results(n5_folder):
     study = read_study(ROOT / "studies/release.toml")
     kit = Kit()
-    lib = own_folder(tmp_path, ("tt", "ss"))
+    lib = own_folder(n5_folder, ("tt", "ss"))
     results = {corner: correlate.correlate_corner(study, kit, corner, [n5_path()], jobs=2, own_folder=lib,
-                                                  out=tmp_path / "paths")[0]
+                                                  out=n5_folder / "paths")[0]
                for corner in ("tt", "ss")}
     half = correlate.correlate_corner(study, kit, "tt", [n5_path()], jobs=2, own_folder=lib,
-                                      out=tmp_path / "half", max_step_scale=0.5)[0]
+                                      out=n5_folder / "half", max_step_scale=0.5)[0]
     return results, half
 
 
@@ -105,6 +109,14 @@ def test_edge_sense_through_the_path(n5_results):
     arrivals = [arrival for _, arrival, *_ in stages]
     assert arrivals == sorted(arrivals)
     assert stages[-1][0] == "out"
+
+
+def test_each_edge_keeps_its_own_deck(n5_folder, n5_results):
+    folder = n5_folder / "paths" / "tt" / n5_path().name
+    for first in ("rise", "fall"):
+        title = (folder / f"path.{first}.sp").read_text().splitlines()[0]
+        assert title.startswith(f"* lirac path run: {n5_path().name}, corner tt, in makes its {first} first")
+    assert not (folder / "path.sp").exists()
 
 
 def test_left_out_cell_still_gives_the_gated_figure(tmp_path, capsys):

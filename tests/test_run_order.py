@@ -1,6 +1,8 @@
 import re
 from types import SimpleNamespace
 
+import pytest
+
 from lirac import spice
 from lirac.kit import Kit
 from lirac.paths import simulate
@@ -31,9 +33,20 @@ def test_path_runs_start_longest_first(monkeypatch):
     costs = {"p00": 2.0, "p01": 9.0, "p02": 5.0}
     monkeypatch.setattr(spice, "run_all", run_all)
     paths = [SimpleNamespace(name=name) for name in costs]
-    simulate.simulate(paths, lambda path, scale: FakeRun(path.name, costs[path.name]))
+    found = simulate.simulate_paths(
+        paths, lambda path, first, scale: FakeRun(simulate.run_name(path.name, first), costs[path.name]))
 
-    assert started == ["p01", "p02", "p00"]
+    assert started == ["p01.rise", "p01.fall", "p02.rise", "p02.fall", "p00.rise", "p00.fall"]
+    assert {name: {first: run.name for first, (run, _) in runs.items()} for name, runs in found.items()} == \
+        {name: {"rise": f"{name}.rise", "fall": f"{name}.fall"} for name in costs}
+
+
+def test_runs_of_one_name_are_refused():
+    class FakeRun:
+        name, cost = "p00.rise", 1.0
+
+    with pytest.raises(ValueError, match="two runs are named p00.rise"):
+        simulate.simulate(["a", "b"], lambda item, scale: FakeRun())
 
 
 def test_tree_runs_start_largest_first(monkeypatch, tmp_path):

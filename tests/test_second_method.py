@@ -5,7 +5,7 @@ from string import Template
 import pytest
 
 from lirac import spice
-from lirac.cells.characterise import TransitionRun, spice_number
+from lirac.cells.transition import EDGES, TransitionRun, spice_number
 
 CASES = Path(__file__).resolve().parent / "cases"
 EDGE = 1e-12
@@ -66,7 +66,7 @@ def test_input_capacitance_matches_resistor_charging(characteriser):
         load=spice_number(load * unit), stop=spice_number(fall_at + hold), half=spice_number(vdd / 2))
 
     second = [values[name] / (math.log(2) * RESISTANCE) * 1e15 for name in ("t50r", "t50f")]
-    table = [value * unit * 1e15 for value in characteriser.capacitance("A")]
+    table = [value * unit * 1e15 for value in characteriser.capacitances["A"]]
     print(f"input capacitance rise, fall: table {table[0]:.3f}, {table[1]:.3f} fF; "
           f"RC t50 {second[0]:.3f}, {second[1]:.3f} fF")
 
@@ -107,42 +107,52 @@ def test_energy_matches_bank_droop(characteriser):
     plan = TransitionRun(characteriser, ENERGY_SLEW, characteriser.instances(loads))
     state, = characteriser.states["A"]
 
-    # same edges and windows as the characteriser's run
-    wave = [(0, 0), (plan.start, 0), (plan.start + plan.ramp_rise, vdd), (plan.middle, vdd),
-            (plan.middle + plan.ramp_fall, 0), (plan.stop, 0)]
+    # the characteriser's edges and window, each edge from its own operating point
+    waves = {"rise": [(0, 0), (plan.start, 0), (plan.start + plan.ramp["rise"], vdd), (plan.stop, vdd)],
+             "fall": [(0, vdd), (plan.start, vdd), (plan.start + plan.ramp["fall"], 0), (plan.stop, 0)]}
+    sources = [f"v{edge} in_{edge} 0 pwl({pwl(waves[edge])})" for edge in EDGES]
     instances, measures, banks, expect = [], [], [], []
     for k, load in enumerate(loads):
-        nets = {"Y": f"out{k}", "A": "in", "VDD": f"vdd{k}", "VSS": "0"}
-        instances += [f"cbank{k} bank{k} 0 {spice_number(BANK)}", f"vsdd{k} bank{k} vdd{k} 0",
-                      f"x{k} {ports(characteriser, nets)} {characteriser.name}",
-                      f"cload{k} out{k} 0 {spice_number(load * header.capacitance_unit)}"]
-        banks.append(f"v(bank{k})={spice_number(vdd)}")
+        for edge in EDGES:
+            name = f"{k}{edge[0]}"
+            nets = {"Y": f"out{name}", "A": f"in_{edge}", "VDD": f"vdd{name}", "VSS": "0"}
+            instances += [f"cbank{name} bank{name} 0 {spice_number(BANK)}", f"vsdd{name} bank{name} vdd{name} 0",
+                          f"x{name} {ports(characteriser, nets)} {characteriser.name}",
+                          f"cload{name} out{name} 0 {spice_number(load * header.capacitance_unit)}"]
+            banks.append(f"v(bank{name})={spice_number(vdd)}")
 
-        # droop read against VDD, so that the log keeps its digits
-        measures += [f"let droop{k} = {spice_number(vdd)} - v(bank{k})",
-                     f"meas tran da{k} find droop{k} at={spice_number(plan.start)}",
-                     f"meas tran db{k} find droop{k} at={spice_number(plan.stop)}",
-                     f"meas tran vo{k} find v(out{k}) at={spice_number(plan.stop)}"]
-        expect += [f"da{k}", f"db{k}", f"vo{k}"]
+            # droop read against VDD, so that the log keeps its digits
+            measures += [f"let droop{name} = {spice_number(vdd)} - v(bank{name})",
+                         f"meas tran da{name} find droop{name} at={spice_number(plan.start)}",
+                         f"meas tran db{name} find droop{name} at={spice_number(plan.stop)}",
+                         f"meas tran vz{name} find v(out{name}) at={spice_number(plan.start)}",
+                         f"meas tran vo{name} find v(out{name}) at={spice_number(plan.stop)}"]
+            expect += [f"da{name}", f"db{name}", f"vz{name}", f"vo{name}"]
     values = simulate(
         "energy", characteriser, expect, slew_ns=spice_number(ENERGY_SLEW * header.time_unit * 1e9),
-        input_wave=pwl(wave), instances="\n".join(instances), banks=" ".join(banks),
+        sources="\n".join(sources), instances="\n".join(instances), banks=" ".join(banks),
         stop=spice_number(plan.stop + 20e-12), measures="\n".join(measures))
 
     # The bank sags under a large load, so the output ends below VDD: the load's own
-    # charge is taken at the level it reached, and the rest is the cell's.
-    window = plan.middle - plan.start
-    leakage = (characteriser.supply_current(state, 1) + characteriser.supply_current(state, 0)) * window
-    rise = characteriser.table(state, "rise_power")
-    fall = characteriser.table(state, "fall_power")
-    i = rise.index_1.index(ENERGY_SLEW)
+    # charge is taken at the level it reached, and the rest is the cell's. The inverter's
+    # output rises on the falling input.
+    tables = {"rise": characteriser.power[state]["rise_power"], "fall": characteriser.power[state]["fall_power"]}
+    i = tables["rise"].index_1.index(ENERGY_SLEW)
     for k, load in enumerate(loads):
-        charge = BANK * (values[f"db{k}"] - values[f"da{k}"])
-        second = vdd * (charge - load * header.capacitance_unit * values[f"vo{k}"] - leakage) * 1e15
-        j = rise.index_2.index(load)
-        table = (rise.values[i, j] + fall.values[i, j]) * header.energy_unit * 1e15
-        print(f"rise + fall internal energy at slew {ENERGY_SLEW} load {load}: table {table:.3f} fJ, "
-              f"bank droop {second:.3f} fJ (droop {values[f'db{k}'] * 1e3:.4f} mV)")
+        j = tables["rise"].index_2.index(load)
+        farads = load * header.capacitance_unit
+        second = {}
+        for output, edge, held in (("rise", "fall", 0), ("fall", "rise", 1)):
+            name = f"{k}{edge[0]}"
+            charge = BANK * (values[f"db{name}"] - values[f"da{name}"])
+            leakage = characteriser.supply_current(state, held) * plan.window
+            swing = values[f"vo{name}"] - values[f"vz{name}"] if output == "rise" else 0.0
+            second[output] = vdd * (charge - farads * swing - leakage) * 1e15
+        table = {output: tables[output].values[i, j] * header.energy_unit * 1e15 for output in tables}
+        print(f"internal energy at slew {ENERGY_SLEW} load {load}: rise table {table['rise']:.3f} fJ, "
+              f"bank droop {second['rise']:.3f} fJ; fall table {table['fall']:.3f} fJ, "
+              f"bank droop {second['fall']:.3f} fJ")
 
         # 15% is wider than the spread of the two numerics and well inside a factor of 2
-        assert table == pytest.approx(second, rel=0.15)
+        for output in tables:
+            assert table[output] == pytest.approx(second[output], rel=0.15), output

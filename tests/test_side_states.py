@@ -2,7 +2,9 @@ import numpy as np
 import pytest
 
 from lirac.cells import arcs
-from lirac.cells.characterise import TIMING, CellCharacteriser, Point, slowest
+from lirac.cells import measures
+from lirac.cells.characterise import TIMING, CellCharacteriser, slowest
+from lirac.cells.transition import Point
 from lirac.cells.model import Leakage, Table
 from lirac.kit import Kit
 
@@ -107,10 +109,19 @@ def test_xor2_cell_has_when_arcs_and_a_non_unate_default(kit):
                     base = 0.4 + 0.2 * i + 0.001 * j if state.when == "B" else 0.5 + 0.01 * i + 0.001 * j
                 characteriser.points[(state, x, y)] = Point(
                     delay_rise=base * 1e-9, delay_fall=2 * base * 1e-9, slew_rise=3 * base * 1e-9,
-                    slew_fall=4 * base * 1e-9, energy_rise=5e-15, energy_fall=6e-15,
-                    charge_input_rise=3e-15 * (1 + offset), charge_input_fall=2e-15 * (1 + offset))
+                    slew_fall=4 * base * 1e-9, charge_input_rise=3e-15 * (1 + offset),
+                    charge_input_fall=2e-15 * (1 + offset), supply_rise=5e-15, supply_fall=6e-15, swing_rise=0.0,
+                    window=1e-9)
     characteriser.leakage_states = [Leakage("!A&!B", 1.0), Leakage("!A&B", 2.0), Leakage("A&!B", 3.0),
                                     Leakage("A&B", 4.0)]
+    characteriser.supply_leakage = {(("A", a), ("B", b)): 0.0 for a in (0, 1) for b in (0, 1)}
+
+    # every point is in, so the procedures run nothing
+    characteriser.timing = {state: {kind: characteriser.table(state, kind) for kind in TIMING}
+                            for state in characteriser.all_states()}
+    characteriser.power = characteriser.drive(measures.energy)
+    characteriser.capacitances = characteriser.drive(measures.input_capacitance)
+    assert characteriser.stats.runs == 0
 
     result = characteriser.cell()
     from_a = [arc for arc in result.arcs if arc.related_pin == "A"]

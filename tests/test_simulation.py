@@ -4,8 +4,8 @@ import re
 import pytest
 
 from lirac import cli, spice
-from lirac.cells import characterise
-from lirac.cells.characterise import LEAD_TIME, TransitionRun, spice_number, step_for_edge
+from lirac.cells import measures, transition
+from lirac.cells.transition import EDGES, LEAD_TIME, TransitionRun, spice_number, step_for_edge
 
 CELL = "sg13g2_inv_4"
 OPTIONS = ".options num_threads=1 reltol=1e-4 trtol=1"
@@ -27,14 +27,14 @@ jobs = 1
 @pytest.fixture(scope="module")
 def characteriser(inv_4_at_tt):
     result = inv_4_at_tt(jobs=1)
-    result.leakage()
+    result.drive(measures.leakage)
     return result
 
 
 @pytest.fixture(scope="module")
 def a21oi_2(characteriser_at_tt):
     result = characteriser_at_tt("sg13g2_a21oi_2", jobs=2)
-    result.leakage()
+    result.drive(measures.leakage)
     return result
 
 
@@ -62,7 +62,7 @@ def test_decks_carry_options_and_step(characteriser, monkeypatch):
 
     monkeypatch.setattr(spice, "render", capture)
     plan = TransitionRun(characteriser, middle(characteriser.index_1), characteriser.instances(characteriser.index_2[:3]))
-    characteriser.leakage()
+    characteriser.drive(measures.leakage)
 
     assert set(rendered) == {"transition", "leakage"}
     assert rendered["transition"] == plan.deck
@@ -78,6 +78,30 @@ def test_decks_carry_options_and_step(characteriser, monkeypatch):
     # leakage comes from an operating point and has no transient to step
     assert ".op" in lines(rendered["leakage"])
     assert not any(line.startswith(".tran") for line in lines(rendered["leakage"]))
+
+
+def test_each_edge_starts_from_its_operating_point(a21oi_2):
+    # N13: a fall after a rise reads the stack charge the rise left
+    slew = middle(a21oi_2.index_1)
+    loads = a21oi_2.index_2[:2]
+    plan = TransitionRun(a21oi_2, slew, a21oi_2.instances(loads))
+    vdd = spice_number(a21oi_2.corner.vdd)
+    deck = lines(plan.deck)
+    start = spice_number(plan.start)
+    assert f"vrise in_rise 0 pwl(0 0 {start} 0 {spice_number(plan.start + plan.ramp['rise'])} {vdd} " \
+           f"{spice_number(plan.stop)} {vdd})" in deck
+    assert f"vfall in_fall 0 pwl(0 {vdd} {start} {vdd} {spice_number(plan.start + plan.ramp['fall'])} 0 " \
+           f"{spice_number(plan.stop)} 0)" in deck
+
+    # two instances for every side state and load, one on each source, each edge measured once
+    assert len(plan.instances) == 5 * len(loads)
+    for k in range(len(plan.instances)):
+        for edge in EDGES:
+            assert f"vsin{k}{edge[0]} in_{edge} in{k}{edge[0]} 0" in deck
+            assert sum(line.startswith(f"meas tran d{k}{edge[0]} trig v(in_{edge}) ") and f" {edge}=1 " in line
+                       for line in deck) == 1
+    assert not any(re.search(r"\b(rise|fall)=[2-9]", line) for line in deck)
+    assert f".tran 1p {spice_number(plan.stop + LEAD_TIME)} 0 {spice_number(plan.max_step)}" in deck
 
 
 def test_step_for_edge_by_hand():
@@ -196,13 +220,13 @@ def test_unsettled_window_is_doubled(characteriser, monkeypatch):
     assert short.unsettled(short.run.execute(missed=missed))
     assert missed
 
-    stats = characterise.Stats()
-    plans = [short]
-    result, = characterise.execute_transitions(plans, jobs=1, stats=stats)
-    assert plans[0].window / short.window in (2, 4, 8)
-    assert stats.runs == 1 + {2: 1, 4: 2, 8: 3}[plans[0].window / short.window]
+    stats = transition.Stats()
+    (plan, values), = transition.execute([short], jobs=1, stats=stats)
+    assert plan.window / short.window in (2, 4, 8)
+    assert stats.runs == 1 + {2: 1, 4: 2, 8: 3}[plan.window / short.window]
 
     state, = characteriser.states["A"]
+    result = plan.points(values)
     assert result[(state, load)].delay_rise == pytest.approx(reference[(state, load)].delay_rise, abs=0.5e-12)
     assert result[(state, load)].delay_fall == pytest.approx(reference[(state, load)].delay_fall, abs=0.5e-12)
 
@@ -214,7 +238,7 @@ def test_run_unsettled_after_the_last_doubling_fails(characteriser, monkeypatch)
     plan = TransitionRun(characteriser, slew, characteriser.instances([load]))
 
     with pytest.raises(spice.SpiceError, match="not settled"):
-        characterise.execute_transitions([plan], jobs=1, stats=characterise.Stats())
+        transition.execute([plan], jobs=1, stats=transition.Stats())
 
 
 # R7 failed runs
@@ -250,8 +274,8 @@ def test_failed_measure_raises(characteriser, tmp_path):
     plan.run.execute()
 
     # the output never reaches twice VDD
-    never = (f"meas tran dnever trig v(in) val={spice_number(vdd / 2)} rise=1 "
-             f"targ v(out0) val={spice_number(2 * vdd)} rise=1")
+    never = (f"meas tran dnever trig v(in_rise) val={spice_number(vdd / 2)} rise=1 "
+             f"targ v(out0r) val={spice_number(2 * vdd)} rise=1")
     deck = plan.deck.replace(f"echo {spice.DONE_MARK}", f"{never}\necho {spice.DONE_MARK}")
     assert never in deck
     run = spice.Run(deck, characteriser.kit, root=tmp_path)

@@ -12,12 +12,6 @@ CORNER = "tt"
 LIMIT_PCT = 1.0
 
 
-R25_MISS = pytest.mark.xfail(
-    strict=True, raises=AssertionError,
-    reason="our path deck runs the fall after the rise, while OpenSTA's deck starts the fall from DC; p20's "
-           "fall reads 1.06% below OpenSTA's deck (R25), until every edge starts from its own operating point")
-
-
 @pytest.fixture(scope="module")
 def second_runs(tmp_path_factory):
     """OpenSTA's decks and ours of p00 and p20 of the release set, which have an RC net after every stage."""
@@ -36,8 +30,7 @@ def second_runs(tmp_path_factory):
     return found
 
 
-@pytest.mark.parametrize("name, edge", [("p00", "rise"), ("p00", "fall"), ("p20", "rise"),
-                                        pytest.param("p20", "fall", marks=R25_MISS)])
+@pytest.mark.parametrize("name, edge", [("p00", "rise"), ("p00", "fall"), ("p20", "rise"), ("p20", "fall")])
 def test_opensta_deck_agrees_with_ours(second_runs, name, edge):
     result = second_runs[name][edge]
     line = (f"{name} {CORNER} in {edge}: OpenSTA deck {result.opensta * 1e12:.2f} ps, "

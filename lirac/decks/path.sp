@@ -1,4 +1,4 @@
-* lirac path run: $path, corner $corner, input slew $slew_ns ns
+* lirac path run: $path, corner $corner, in makes its $first first, input slew $slew_ns ns
 .lib "$models" $section
 .include "$cells"
 .options num_threads=1 reltol=1e-4 trtol=1

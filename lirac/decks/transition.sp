@@ -9,7 +9,9 @@
 .param vdd=$vdd
 
 vsupply vdd 0 {vdd}
-vinput in 0 pwl($input_wave)
+* each instance makes its one edge from the DC operating point
+vrise in_rise 0 pwl($rise_wave)
+vfall in_fall 0 pwl($fall_wave)
 
 $instances
 

@@ -9,6 +9,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from lirac import spice
 from lirac.cells import arcs
 from lirac.formats import sdc, sdf, spef, verilog
 from lirac.kit import Kit
@@ -191,6 +192,27 @@ class PathResult:
     playback: list = field(default_factory=list)  # playback.Row of every stage and edge
 
 
+def edge_result(path, edge, crossings, found):
+    """One edge of in: arrivals and slews read in the run that starts with that edge (its crossings),
+    each pin at the edge generate.pin_edges gives it, beside every OpenSTA run's report in found
+    (run -> pin -> (arrival, slew))."""
+    def crossing(pin, key):
+        value = crossings.get(pin, {}).get(key)
+        if value is None:
+            raise spice.SpiceError(f"{path.name}: the run from in {edge} has no {key} crossing at {pin}")
+        return value
+
+    pins = path.pins()
+    edges = generate.pin_edges(path, edge)
+    start = crossing("in", edge)
+    arrival = {pin: crossing(pin, pin_edge) - start for pin, pin_edge in zip(pins, edges)}
+    slew = {pin: crossing(pin, f"slew_{pin_edge}") for pin, pin_edge in zip(pins, edges)}
+    stages = {run_name: [(pin, arrival[pin], found[run_name][pin][0], slew[pin], found[run_name][pin][1])
+                         for pin in pins]
+              for run_name in (timing.GATED, SDF, OWN) if run_name in found}
+    return EdgeResult(edge, arrival["out"], {name: report["out"][0] for name, report in found.items()}, stages)
+
+
 def describe(path):
     parts = []
     for stage in path.stages:
@@ -248,17 +270,22 @@ def correlate_corner(study, kit, corner_name, paths, jobs=2, own_folder=BUILD_LI
                 found[OWN] = timing.read_path(run.report(timing.GATED, edge), pins, f"{run.folder} own.{edge}")
             reports[path.name][edge] = found
 
-    def make_run(path, scale):
+    def make_run(path, first, scale):
         gated = [reports[path.name][edge][timing.GATED] for edge in timing.EDGES]
-        return simulate.PathRun(path, files[path.name].trees, kit, corner, header, simulate.estimate(gated),
+        return simulate.PathRun(path, files[path.name].trees, kit, corner, header, simulate.estimate(gated), first,
                                 window_scale=scale, step_scale=max_step_scale, spice_root=spice_root)
 
     counts = {}
-    simulated = simulate.simulate(paths, make_run, jobs, counts)
+    simulated = simulate.simulate_paths(paths, make_run, jobs, counts)
+    crossings = {name: {first: found for first, (_, found) in runs.items()} for name, runs in simulated.items()}
 
-    # the pi model played back at every stage, from the slews and delays the path run measured
+    # Wire rows and playback take each pin's edge from the run in which the pin makes it first, so
+    # that no edge of theirs starts from the charge the other edge left behind.
+    first_crossings = {path.name: simulate.pin_crossings(crossings[path.name], path.name) for path in paths}
+
+    # the pi model played back at every stage, from the slews and delays the path runs measured
     benches = [bench for path in paths
-               for bench in playback.benches(path, files[path.name].trees, simulated[path.name][1])]
+               for bench in playback.benches(path, files[path.name].trees, first_crossings[path.name])]
 
     def make_playback(bench, scale):
         return playback.PlaybackRun(bench, kit, corner, header, window_scale=scale, spice_root=spice_root)
@@ -273,33 +300,24 @@ def correlate_corner(study, kit, corner_name, paths, jobs=2, own_folder=BUILD_LI
 
     results = []
     for path in paths:
-        run, crossings = simulated[path.name]
         result = PathResult(path, own_reason=own_reasons.get(path.name, ""))
-        pins = path.pins()
         for edge in timing.EDGES:
-            edges = generate.pin_edges(path, edge)
-            arrival = {pin: crossings[pin][pin_edge] - crossings["in"][edge] for pin, pin_edge in zip(pins, edges)}
-            slew = {pin: crossings[pin][f"slew_{pin_edge}"] for pin, pin_edge in zip(pins, edges)}
-            found = reports[path.name][edge]
-            stages = {run_name: [(pin, arrival[pin], found[run_name][pin][0], slew[pin], found[run_name][pin][1])
-                                 for pin in pins]
-                      for run_name in (timing.GATED, SDF, OWN) if run_name in found}
-            result.edges[edge] = EdgeResult(edge, arrival["out"],
-                                            {name: report["out"][0] for name, report in found.items()}, stages)
+            result.edges[edge] = edge_result(path, edge, crossings[path.name][edge], reports[path.name][edge])
         timed = shipped_runs[path.name]
         wires = timing.read_wires(timed.wires(), header.time_unit, f"{timed.folder}/wires.txt")
         for net, tree in zip(path.nets, files[path.name].trees):
-            result.wires += estimate.rows(corner_name, path.name, net, tree, crossings, wires)
+            result.wires += estimate.rows(corner_name, path.name, net, tree, first_crossings[path.name], wires)
         result.playback = playback.rows(corner_name, [(bench, played[bench.name][1]) for bench in benches
                                                       if bench.path == path.name])
         results.append(result)
-        _keep(out / corner_name / path.name, files[path.name], run, shipped_runs[path.name], sdf_runs[path.name],
+        decks = {first: run.deck for first, (run, _) in simulated[path.name].items()}
+        _keep(out / corner_name / path.name, files[path.name], decks, shipped_runs[path.name], sdf_runs[path.name],
               d2m_runs[path.name], pi_runs[path.name], own_runs.get(path.name))
     write_tables(out / corner_name, corner_name, results)
     return results
 
 
-def _keep(folder, files, run, shipped, sdf_timed, d2m_timed, pi_timed, own):
+def _keep(folder, files, decks, shipped, sdf_timed, d2m_timed, pi_timed, own):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "path.v").write_text(files.verilog)
     (folder / "path.spef").write_text(files.spef)
@@ -308,7 +326,10 @@ def _keep(folder, files, run, shipped, sdf_timed, d2m_timed, pi_timed, own):
     (folder / "path.d2m.sdf").write_text(files.d2m_sdf)
     (folder / "path.reduced.spef").write_text(files.reduced_spef)
     (folder / "path.pi.tcl").write_text(files.pi_commands)
-    (folder / "path.sp").write_text(run.deck)
+    # A path.sp of an earlier build held both edges in one run, and is dropped so that it is not taken for either.
+    (folder / "path.sp").unlink(missing_ok=True)
+    for first, deck in decks.items():
+        (folder / f"path.{first}.sp").write_text(deck)
     for name in timing.CALCULATORS + (timing.CASE_ONLY,):
         for edge in timing.EDGES:
             (folder / f"sta.{name}.{edge}.json").write_text(shipped.report(name, edge))

@@ -4,7 +4,7 @@ import csv
 from dataclasses import asdict, dataclass, fields
 
 from lirac import spice
-from lirac.cells.characterise import LEAD_TIME, SETTLE_FRACTION, spice_number, step_for_edge
+from lirac.cells.transition import LEAD_TIME, SETTLE_FRACTION, spice_number, step_for_edge
 from lirac.paths import generate
 from lirac.paths.simulate import SETTLE_FACTOR, edge_measures, spice_node
 from lirac.wire import reduce
@@ -14,7 +14,7 @@ LOADS = ("full", "pi")
 
 @dataclass(frozen=True)
 class Bench:
-    """What playback needs of one stage: its input slew and delay in the path's own ngspice run."""
+    """What playback needs of one stage: its input slew and delay in the path's own ngspice runs."""
 
     name: str
     path: str
@@ -27,7 +27,7 @@ class Bench:
 
 
 def benches(path, trees, crossings):
-    """One bench per stage, from the crossings of the path's ngspice run."""
+    """One bench per stage, from the path's crossings by each pin's first edge (simulate.pin_crossings)."""
     found = []
     for k, (stage, tree) in enumerate(zip(path.stages, trees)):
         pin = "in" if k == 0 else f"{stage.instance}/{stage.pin}"

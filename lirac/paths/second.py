@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from lirac import spice
-from lirac.cells.characterise import spice_number
+from lirac.cells.transition import spice_number
 from lirac.paths import correlate, generate, simulate, timing
 
 SCRIPT = "write_path_spice.tcl"
@@ -111,7 +111,7 @@ def ngspice_deck(text, path, edge, kit, corner, header):
 class DeckDelays:
     edge: str  # of in
     opensta: float  # in-to-out delay of OpenSTA's deck, seconds
-    ours: float  # the same from our PathRun, seconds
+    ours: float  # the same from our PathRun that starts with this edge, seconds
     folder: Path  # ngspice run folder of OpenSTA's deck
     arrivals: dict = field(default_factory=dict)  # pin -> (OpenSTA's deck, ours), seconds after in crosses
 
@@ -135,11 +135,11 @@ def compare(study, kit, corner_name, path, jobs=1, sta_root=correlate.BUILD_STA,
     estimate = simulate.estimate([timing.read_path(timed.report(timing.GATED, edge), pins, f"{timed.folder} {edge}")
                                   for edge in EDGES])
 
-    def make_run(drawn, scale):
-        return simulate.PathRun(drawn, files.trees, kit, corner, header, estimate, window_scale=scale,
+    def make_run(drawn, first, scale):
+        return simulate.PathRun(drawn, files.trees, kit, corner, header, estimate, first, window_scale=scale,
                                 spice_root=spice_root)
 
-    ours = simulate.simulate([path], make_run, jobs)[path.name][1]
+    ours = {first: found for first, (_, found) in simulate.simulate_paths([path], make_run, jobs)[path.name].items()}
 
     # OpenSTA's deck
     writer = deck_writer(path, files, liberty, kit, root=sta_root)
@@ -155,9 +155,11 @@ def compare(study, kit, corner_name, path, jobs=1, sta_root=correlate.BUILD_STA,
 
     results = {}
     for edge, run, measured in zip(EDGES, runs, values):
+        # both decks start from DC with in at the level before the edge
+        crossings = ours[edge]
         edges = generate.pin_edges(path, edge)
-        arrivals = {pin: (measured[f"t_{k}"] - measured["t_in"], ours[pin][edges[k]] - ours["in"][edge])
+        arrivals = {pin: (measured[f"t_{k}"] - measured["t_in"], crossings[pin][edges[k]] - crossings["in"][edge])
                     for k, pin in enumerate(pins) if 0 < k < len(pins) - 1}
         results[edge] = DeckDelays(edge, measured["t_out"] - measured["t_in"],
-                                   ours["out"][edges[-1]] - ours["in"][edge], run.folder, arrivals)
+                                   crossings["out"][edges[-1]] - crossings["in"][edge], run.folder, arrivals)
     return results

@@ -1,8 +1,9 @@
 """ngspice runs of the paths: the deck, with the same R and C as the SPEF, and each pin's crossings."""
 
 from lirac import spice
-from lirac.cells.characterise import LEAD_TIME, SETTLE_FRACTION, spice_number, step_for_edge
+from lirac.cells.transition import LEAD_TIME, SETTLE_FRACTION, spice_number, step_for_edge
 from lirac.paths.generate import LOAD_OUTPUT
+from lirac.paths.timing import EDGES
 
 SETTLE_FACTOR = 2.0
 DOUBLINGS = 3
@@ -35,17 +36,25 @@ def edge_measures(name, node, header, vdd, driver, levels_at):
     return lines
 
 
+def run_name(path_name, first):
+    return f"{path_name}.{first}"
+
+
 class PathRun:
-    """One path at one corner: in rises, the path settles, in falls.
+    """One path at one corner, from the DC operating point: in makes the first edge, the path settles,
+    and in makes the opposite edge.
 
     Each pin of the path makes exactly one rise and one fall in the run, so every pin's rising and
-    falling crossings are measured and the deck holds no expectation of which edge comes first. The
-    load inverters' inputs are measured too, for the wire-estimate report.
+    falling crossings are measured and the deck holds no expectation of which edge a pin makes first.
+    The load inverters' inputs are measured too, for the wire-estimate report.
     """
 
-    def __init__(self, path, trees, kit, corner, header, estimate, window_scale=1, step_scale=1.0,
+    def __init__(self, path, trees, kit, corner, header, estimate, first, window_scale=1, step_scale=1.0,
                  spice_root="build/spice"):
+        if first not in EDGES:
+            raise ValueError(f"{path.name}: the first edge of in must be rise or fall, not {first!r}")
         self.path = path
+        self.first = first
         self.kit = kit
         self.corner = corner
         self.header = header
@@ -64,11 +73,14 @@ class PathRun:
         self.stop = self.middle + self.window
         self.max_step = step_for_edge(quickest) * step_scale
 
-        wave = [(0, 0), (self.start, 0), (self.start + self.ramp_rise, vdd), (self.middle, vdd),
-                (self.middle + self.ramp_fall, 0), (self.stop, 0)]
+        # in, from its level before the first edge
+        before, after = (0, vdd) if first == "rise" else (vdd, 0)
+        ramp, back = (self.ramp_rise, self.ramp_fall) if first == "rise" else (self.ramp_fall, self.ramp_rise)
+        wave = [(0, before), (self.start, before), (self.start + ramp, after), (self.middle, after),
+                (self.middle + back, before), (self.stop, before)]
         self.nodes = self._nodes(trees)
         self.deck = spice.render(
-            "path", path=path.name, corner=corner.name,
+            "path", path=path.name, first=first, corner=corner.name,
             slew_ns=spice_number(path.input_slew * unit * 1e9), models=kit.models, section=corner.section,
             cells=kit.cell_netlist, temp=spice_number(corner.temp),
             vdd=spice_number(vdd), input_wave=" ".join(f"{spice_number(t)} {spice_number(v)}" for t, v in wave),
@@ -78,6 +90,10 @@ class PathRun:
             stop=spice_number(self.stop + LEAD_TIME), max_step=spice_number(self.max_step),
             measures="\n".join(self._measures()), done=spice.DONE_MARK)
         self.run = spice.Run(self.deck, kit, root=spice_root, expect=self.expected())
+
+    @property
+    def name(self):
+        return run_name(self.path.name, self.first)
 
     def _nodes(self, trees):
         """SPICE node of every RC node, keyed by (net, node); pins take their pin's name."""
@@ -156,25 +172,32 @@ class PathRun:
                 for k, pin in enumerate(self.points)}
 
 
-def simulate(paths, make_run, jobs=2, counts=None):
-    """Crossings of every path; a window too short for its edges is doubled, at most DOUBLINGS times.
+def simulate(items, make_run, jobs=2, counts=None):
+    """Crossings of the run that make_run(item, scale) makes of every item, keyed by the run's name,
+    as (run, crossings); a window too short for its edges is doubled, at most DOUBLINGS times.
 
     counts, where given, gets the number of runs and of those not found in the cache.
     """
     counts = {} if counts is None else counts
     counts.update(runs=0, simulated=0)
-    pending = {path.name: make_run(path, 1) for path in paths}
-    scale = {path.name: 1 for path in paths}
+    pending = {}
+    for item in items:
+        run = make_run(item, 1)
+        if run.name in pending:
+            raise ValueError(f"two runs are named {run.name}")
+        pending[run.name] = (item, run)
+    scale = {name: 1 for name in pending}
     results = {}
     for doubling in range(DOUBLINGS + 1):
         # longest first, so that the pool does not wait on one long run at the end
-        names = sorted(pending, key=lambda name: -pending[name].cost)
+        names = sorted(pending, key=lambda name: -pending[name][1].cost)
         counts["runs"] += len(names)
-        counts["simulated"] += sum(not pending[name].run.cached() for name in names)
-        outcomes = spice.run_all([pending[name].run for name in names], jobs=jobs, label="paths", with_missed=True)
+        counts["simulated"] += sum(not pending[name][1].run.cached() for name in names)
+        outcomes = spice.run_all([pending[name][1].run for name in names], jobs=jobs, label="paths",
+                                 with_missed=True)
         retry = {}
         for name, (values, missed) in zip(names, outcomes):
-            run = pending[name]
+            item, run = pending[name]
             late = run.unsettled(values, missed)
             if not late:
                 results[name] = (run, run.crossings(values))
@@ -183,9 +206,41 @@ def simulate(paths, make_run, jobs=2, counts=None):
                 raise spice.SpiceError(f"{run.run.folder}: {name} had not settled after {DOUBLINGS} doublings "
                                        f"of its window ({', '.join(late[:4])})")
             scale[name] *= 2
-            path = next(p for p in paths if p.name == name)
-            retry[name] = make_run(path, scale[name])
+            retry[name] = (item, make_run(item, scale[name]))
         pending = retry
         if not pending:
             break
     return results
+
+
+def simulate_paths(paths, make_run, jobs=2, counts=None):
+    """Both runs of every path, one from each edge of in: {path name: {first edge: (PathRun, crossings)}}.
+
+    make_run(path, first, scale) makes the run.
+    """
+    found = simulate([(path, first) for path in paths for first in EDGES],
+                     lambda item, scale: make_run(*item, scale), jobs, counts)
+    return {path.name: {first: found[run_name(path.name, first)] for first in EDGES} for path in paths}
+
+
+def pin_crossings(runs, where):
+    """Every pin's rising crossing and slew from the run in which that pin rises first, and its falling
+    ones from the run in which it falls first, out of runs {first edge of in: crossings}.
+
+    A pin that is missing from a run, or that makes the same edge first in both runs, raises.
+    """
+    keys = {edge: (edge, f"slew_{edge}") for edge in EDGES}
+    found = {}
+    for pin in sorted({pin for crossings in runs.values() for pin in crossings}):
+        chosen = {edge: [] for edge in EDGES}
+        for first, crossings in runs.items():
+            times = crossings.get(pin, {})
+            if any(times.get(key) is None for edge in EDGES for key in keys[edge]):
+                raise spice.SpiceError(f"{where}: the run from in {first} has no crossing at {pin}")
+            chosen["rise" if times["rise"] < times["fall"] else "fall"].append(times)
+        for edge, times in chosen.items():
+            if len(times) != 1:
+                raise spice.SpiceError(f"{where}: {pin} makes its {edge} first in {len(times)} runs, "
+                                       f"not in exactly one")
+        found[pin] = {key: chosen[edge][0][key] for edge in EDGES for key in keys[edge]}
+    return found

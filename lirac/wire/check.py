@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from lirac import spice
-from lirac.cells.characterise import spice_number
+from lirac.cells.transition import spice_number
 from lirac.kit import Kit
 from lirac.wire import elmore, exact, reduce
 from lirac.wire.tree import Sink, branched, l_section_ladder

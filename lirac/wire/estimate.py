@@ -96,8 +96,9 @@ def line_t50(layer, length_um, load, section_um):
 
 
 def rows(corner, path, net, tree, crossings, sta_wires):
-    """The net's rows: crossings maps each pin to its rising and falling times in ngspice, and
-    sta_wires each (driver, sink) pair to OpenSTA's wire delay by edge, all in seconds."""
+    """The net's rows: crossings maps each pin to its rising and falling times in ngspice, each from
+    the run in which the pin makes that edge first (simulate.pin_crossings), and sta_wires each
+    (driver, sink) pair to OpenSTA's wire delay by edge, all in seconds."""
     layer = net.layer
     driver = f"{net.driver.instance}/{net.driver.pin}"
     lengths = sink_lengths(tree, layer)

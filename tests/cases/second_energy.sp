@@ -5,7 +5,7 @@
 .temp $temp
 .param vdd=$vdd
 
-vinput in 0 pwl($input_wave)
+$sources
 
 $instances
 
