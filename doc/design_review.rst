@@ -430,18 +430,18 @@ reported) or *cost* (time or cores beyond the budget).
      - The characteriser measured each rising input from the DC operating point and each falling input
        after a rise in the same instance, so stack nodes that nothing drives carried the rise's charge into
        the fall. With the Liberty of ``6d53283``, a one-instance deck from DC read the a21oi_2 A1 rising
-       output at ss 3.87 ps slower than the table at slew 0.3 ns and 50 fF (382.84 against 378.98 ps), and
+       output at ss 3.87 ps slower than the table at slew 0.3 ns and 50 fF (382.85 against 378.98 ps), and
        the mux2_1 A0 falling output (A1 = S = 0) at tt 4.42 ps slower (326.83 against 322.41 ps). The same
        values on a rising input agreed within 0.31 ps.
      - wrong
      - Each transition run holds two instances for every side state and load, one on a rising and one on a
        falling source, both from the DC operating point, so every edge is measured from the quiet state. The
        committed Liberty of both corners was written afresh. Its largest timing change is +14.12 ps (3.31%)
-       on mux2_1 A1 (A0 = 0, S = 1) at tt, at the largest slew, and every other cell with a stack moved by
-       up to 12.11 ps (``doc/results.rst``).
+       on mux2_1 A1 (A0 = 0, S = 1) at tt, at the largest slew. a21oi_2, mux2_1 and xor2_1 moved by 6.3 to
+       14.1 ps at both corners, and inv_4, buf_8 and nand3_1 by at most 1.98 ps (``doc/results.rst``).
      - ``tests/test_dc_start.py``: at slew 0.3 ns and 50 fF, the a21oi_2 A1 delays at ss and the mux2_1 A0
        delays and slews at tt, both input edges, within 0.5 ps of a one-instance deck from DC (a21oi_2
-       −0.02 ps falling, mux2_1 −0.38 ps). The a21oi_2 slews there read 0.84 ps (input rise) and 0.59 ps
+       −0.02 ps falling, mux2_1 −0.38 ps). The a21oi_2 slews there read 0.84 ps (input rise) and 0.60 ps
        (input fall) high through bilinear interpolation, while the grid point above agrees within 0.06 ps; they are strict
        expected failures, listed as ``miss:n13:a21oi_2_ss_slew``. ``tests/test_simulation.py``: both
        sources start at their DC level and each instance measures one edge.

@@ -3,64 +3,122 @@ Results
 
 These are the figures of the second release: sg13g2_inv_4, sg13g2_buf_8,
 sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_mux2_1 and sg13g2_xor2_1 at tt and ss,
-and the path set timed and simulated through them.
-Each names the run that made it. The characterisation run ``20261220T015702Z-84ece81`` and the
-sign-off after it come from one ``.ci/run`` on a fresh clone of commit
-``84ece81``, with an empty HOME and pinned to 2 cores. ngspice runs are
-deterministic here, so a warm rerun reads the same logs and writes the same
-Liberty.
+and the path set timed and simulated through them. Every measured edge, in the
+tables and in the path decks, starts from its own DC operating point
+(``doc/method.rst``, ``doc/paths.rst``).
+Each figure names the run that made it. The characterisation run
+``20261220T195420Z-65449ca``, the path run ``20261220T195423Z-65449ca``, the
+wire run ``20261220T195721Z-65449ca`` and the sign-off and report
+(``reports/20261220T200030Z-65449ca``) after them come from one ``.ci/run`` on
+a fresh clone of commit ``65449ca``, with an empty HOME and pinned to 2 cores.
+ngspice runs are deterministic here, so a warm rerun reads the same logs and
+writes the same Liberty.
 
 Unseen points
 -------------
 
 The worst error of the final tables at their unseen points, from
-``build/lib/characterisation.json`` of run ``20261220T015702Z-84ece81``. The bound is 5% or
+``build/lib/characterisation.json`` of run ``20261220T195420Z-65449ca``, with
+the error in picoseconds from ``build/lib/unseen.csv``. The bound is 5% or
 2 ps, whichever is looser. Every cell met it at both corners, so none was left
 out.
 
 ==============  ======  =======  ===============  =========  ==========  =======  ========
 Cell            Corner  Grid     Table            Slew (ns)  Load (pF)   Error    Error
 ==============  ======  =======  ===============  =========  ==========  =======  ========
-sg13g2_inv_4    tt      15 x 16  rise_transition  0.023475   0.00389375  +2.53%   +0.27 ps
-sg13g2_buf_8    tt      14 x 14  cell_fall        0.02835    0.024275    −2.47%   −1.67 ps
-sg13g2_nand3_1  tt      14 x 15  rise_transition  0.02835    0.0024      +2.67%   +0.62 ps
-sg13g2_a21oi_2  tt      15 x 16  fall_transition  0.023475   0.00243125  +2.33%   +0.23 ps
-sg13g2_mux2_1   tt      14 x 14  fall_transition  0.02835    0.0038      −2.26%   −0.82 ps
-sg13g2_xor2_1   tt      13 x 15  fall_transition  0.0381     0.0024      +1.78%   +0.66 ps
-sg13g2_inv_4    ss      15 x 16  rise_transition  0.023475   0.00389375  +3.30%   +0.45 ps
+sg13g2_inv_4    tt      15 x 16  rise_transition  0.023475   0.00389375  +2.83%   +0.30 ps
+sg13g2_buf_8    tt      14 x 14  cell_fall        0.02835    0.024275    −2.46%   −1.67 ps
+sg13g2_nand3_1  tt      14 x 15  rise_transition  0.02835    0.0024      +2.69%   +0.62 ps
+sg13g2_a21oi_2  tt      14 x 16  fall_transition  0.02835    0.00243125  +3.92%   +0.51 ps
+sg13g2_mux2_1   tt      15 x 15  fall_transition  0.023475   0.0024      −1.68%   −0.57 ps
+sg13g2_xor2_1   tt      13 x 15  fall_transition  0.0381     0.0024      +1.76%   +0.65 ps
+sg13g2_inv_4    ss      15 x 16  fall_transition  0.023475   0.00389375  +3.64%   +0.39 ps
 sg13g2_buf_8    ss      15 x 15  cell_fall        0.023475   0.0126375   −1.39%   −1.23 ps
-sg13g2_nand3_1  ss      13 x 15  rise_transition  0.0381     0.0024      +1.91%   +0.69 ps
-sg13g2_a21oi_2  ss      14 x 15  fall_transition  0.02835    0.0038625   +3.27%   +0.59 ps
-sg13g2_mux2_1   ss      14 x 15  rise_transition  2.5074     0.0024      −1.45%   −2.01 ps
-sg13g2_xor2_1   ss      13 x 15  cell_rise        2.5074     0.0024      −1.12%   −3.93 ps
+sg13g2_nand3_1  ss      13 x 15  rise_transition  0.0381     0.0024      +1.91%   +0.70 ps
+sg13g2_a21oi_2  ss      14 x 15  fall_transition  0.02835    0.0038625   +3.53%   +0.64 ps
+sg13g2_mux2_1   ss      15 x 15  fall_transition  0.023475   0.0024      −1.64%   −0.90 ps
+sg13g2_xor2_1   ss      13 x 15  cell_rise        2.5074     0.0024      −1.12%   −3.97 ps
 ==============  ======  =======  ===============  =========  ==========  =======  ========
 
-Eight of the twelve worst points sit at the light loads of the two smallest
-slews, where the output edge is a few picoseconds long, so they are far inside
-the 2 ps floor. The two beyond 2 ps, mux2_1 and xor2_1 at ss, sit at the
-largest slew and the least load, and are within 1.5%.
+Nine of the twelve worst points sit at the light loads of the two smallest
+slews and two more at the third, where the output edge is a few picoseconds
+long, so they are inside the 2 ps floor. The one beyond 2 ps, xor2_1 at ss,
+sits at the largest slew and the least load, and is within 1.2%.
+
+Starting state
+--------------
+
+Before ``65449ca`` each instance of a transition run made a rise and then a
+fall, so every falling input was measured after a rise, and stack nodes that
+nothing drives still held the charge the rise had left (N13 in
+``doc/design_review.rst``). Now each edge has an instance of its own that
+starts from the DC operating point. The tables below give, for each cell and
+corner, the largest change of a timing table and of an energy table against
+the Liberty of ``6d53283``, which the new files replace. They were printed by
+``lirac changes`` on the committed files of each corner. It reads the old
+table at every point of the new one, by bilinear interpolation where the
+indexes differ.
+
+==============  ======  =========  ======  ========================  =========  =========
+Cell            Corner  Timing     Change  Arc and table             Slew (ns)  Load (pF)
+==============  ======  =========  ======  ========================  =========  =========
+sg13g2_inv_4    tt      +0.35 ps   +0.05%  A cell_fall               0.0576     1.2
+sg13g2_buf_8    tt      +1.54 ps   +0.21%  A cell_fall               0.0186     2.4
+sg13g2_nand3_1  tt      +0.88 ps   +0.10%  C cell_rise               0.0186     0.3
+sg13g2_a21oi_2  tt      +6.31 ps   +7.52%  A1 cell_rise              0.3294     0.001
+sg13g2_mux2_1   tt      +14.12 ps  +3.31%  A1 when !A0&S cell_fall   2.5074     0.0038
+sg13g2_xor2_1   tt      +7.43 ps   +7.14%  B when A cell_rise        0.3294     0.001
+sg13g2_inv_4    ss      +0.41 ps   +0.04%  A cell_fall               0.0576     0.96
+sg13g2_buf_8    ss      +1.98 ps   +0.17%  A cell_fall               0.0186     2.4
+sg13g2_nand3_1  ss      +0.98 ps   +0.07%  C cell_rise               0.0186     0.3
+sg13g2_a21oi_2  ss      +10.42 ps  +6.62%  A1 cell_rise              0.6408     0.001
+sg13g2_mux2_1   ss      +10.97 ps  +1.46%  A1 when !A0&S cell_fall   2.5074     0.0234
+sg13g2_xor2_1   ss      +12.11 ps  +6.16%  B when A cell_rise        0.6408     0.001
+==============  ======  =========  ======  ========================  =========  =========
+
+==============  ======  =========  =======  ========================  =========  =========
+Cell            Corner  Energy     Change   Arc and table             Slew (ns)  Load (pF)
+==============  ======  =========  =======  ========================  =========  =========
+sg13g2_inv_4    tt      +0.164 fJ  +1.04%   A rise_power              0.0186     1.2
+sg13g2_buf_8    tt      −1.120 fJ  −2.64%   A fall_power              0.3294     2.4
+sg13g2_nand3_1  tt      −0.035 fJ  −0.54%   A rise_power              0.4851     0.3
+sg13g2_a21oi_2  tt      +0.924 fJ  +5.79%   A2 rise_power             0.0186     0.001
+sg13g2_mux2_1   tt      +0.469 fJ  +2.57%   S when !A0&A1 fall_power  0.0186     0.0038
+sg13g2_xor2_1   tt      +0.868 fJ  +7.90%   A when B rise_power       0.0186     0.001
+sg13g2_inv_4    ss      −0.302 fJ  −2.46%   A rise_power              0.0186     0.3456
+sg13g2_buf_8    ss      −0.640 fJ  −2.00%   A fall_power              0.4851     2.4
+sg13g2_nand3_1  ss      +0.027 fJ  +0.35%   C rise_power              0.0966     0.24
+sg13g2_a21oi_2  ss      +0.816 fJ  +6.73%   A2 rise_power             0.0576     0.001
+sg13g2_mux2_1   ss      +0.341 fJ  +2.99%   S when A0&!A1 rise_power  0.0186     0.0038
+sg13g2_xor2_1   ss      +0.672 fJ  +10.50%  B when A rise_power       0.0186     0.0038
+==============  ======  =========  =======  ========================  =========  =========
+
+a21oi_2, mux2_1 and xor2_1 moved most, by 6.3 to 14.1 ps, each time slower
+and on an output edge that follows a falling input, which the old decks
+measured after a rise. They moved at the least load and a middle slew
+(a21oi_2 and xor2_1) or at the largest slew (mux2_1). nand3_1 moved by less
+than 1 ps, and inv_4 and buf_8 by at most 2 ps, at or near their largest loads,
+where that is 0.21% or less. The energy tables moved by at most 1.12 fJ. The
+moves of a21oi_2 and xor2_1, 5.8% to 10.5%, are at light loads, where a cell's
+internal energy is a few femtojoules.
 
 Sign-off
 --------
 
 ``signoff run signoff/lirac.toml`` after that characterisation ended
-``SIGNOFF PASS``. rebuilt, liberty, logic, reference, arcs (495 items) and
-faults passed. lock had nothing to compare in that clone, which has no
-``../shared`` beside it, and passed in the working checkout. The verdict covers
-signoff's own checks only. The parts not built yet stand on ``signoff/pending``
-under keys of the project's own, so no release is cut. The kit median is the median error of our delays and slews
-against the kit's own tables at that corner.
-
-The ``.ci/run`` of commit ``fde7907`` characterised the same tables again
-(run ``20261220T170144Z-fde7907``, every unseen point and arc item as below)
-and ended ``SIGNOFF PASS`` with the path and wire rows of ``spec`` and all four
-planted faults as well.
+``SIGNOFF PASS``. rebuilt, liberty, logic, reference, spec (with the path and
+wire rows), arcs (495 items) and faults (all four planted faults) passed. lock
+had nothing to compare in that clone, which has no ``../shared`` beside it,
+and passed in the working checkout. The verdict covers signoff's own checks
+only. The parts not built yet stand on ``signoff/pending`` under keys of the
+project's own, so no release is cut. The kit median is the median error of our
+delays and slews against the kit's own tables at that corner.
 
 ==========================================  ====================  ====================
 Figure                                      tt                    ss
 ==========================================  ====================  ====================
-kit median error, plain netlists (max 25%)  2.51%                 2.04%
-cell furthest from the kit's tables         sg13g2_inv_4, 6.79%   sg13g2_inv_4, 6.18%
+kit median error, plain netlists (max 25%)  2.34%                 1.91%
+cell furthest from the kit's tables         sg13g2_inv_4, 6.80%   sg13g2_inv_4, 6.18%
 ==========================================  ====================  ====================
 
 The worst arc item of each cell is the one nearest its bound of 5% or 2 ps,
@@ -72,19 +130,25 @@ that range, and the arc without ``when`` must match the slowest.
 ==============  ======  ======================================  ========  =======  =========
 Cell            Corner  Item                                    Error     Error    ngspice
 ==============  ======  ======================================  ========  =======  =========
-sg13g2_inv_4    tt      slew A-Y rise, between points           −2.59 ps  −0.72%   358.0 ps
+sg13g2_inv_4    tt      slew A-Y rise, between points           −2.58 ps  −0.72%   358.0 ps
 sg13g2_buf_8    tt      delay A-X fall, between points          −1.89 ps  −0.51%   372.0 ps
 sg13g2_nand3_1  tt      slew A-Y fall, between points           −3.09 ps  −1.33%   233.3 ps
-sg13g2_a21oi_2  tt      delay A1-Y rise                         −3.64 ps  −3.00%   121.4 ps
-sg13g2_mux2_1   tt      slew A1-X when A0=0, S=1 fall, between  −1.05 ps  −2.77%   38.0 ps
-sg13g2_xor2_1   tt      delay A-X when B=0 fall                 −2.65 ps  −1.23%   215.8 ps
-sg13g2_inv_4    ss      slew A-Y rise, between points           −6.36 ps  −0.74%   863.4 ps
-sg13g2_buf_8    ss      slew A-X rise, between points           −7.61 ps  −0.45%   1687.4 ps
+sg13g2_a21oi_2  tt      delay B1-Y when A1=A2=0 rise, between   −1.78 ps  −1.39%   128.2 ps
+sg13g2_mux2_1   tt      slew A1-X when A0=0, S=1 fall, between  −0.50 ps  −1.46%   34.4 ps
+sg13g2_xor2_1   tt      delay B-X when A=1 rise, between        −6.62 ps  −0.70%   944.7 ps
+sg13g2_inv_4    ss      slew A-Y rise, between points           −6.37 ps  −0.74%   863.4 ps
+sg13g2_buf_8    ss      slew A-X rise, between points           −7.60 ps  −0.45%   1687.4 ps
 sg13g2_nand3_1  ss      slew C-Y rise, between points           −2.68 ps  −1.19%   224.9 ps
-sg13g2_a21oi_2  ss      slew A2-Y rise                          +3.80 ps  +2.08%   183.0 ps
-sg13g2_mux2_1   ss      delay A0-X when A1=S=0 fall, between    −8.58 ps  −1.20%   712.6 ps
-sg13g2_xor2_1   ss      slew A-X rise, between points           +2.80 ps  +3.26%   85.9 ps
+sg13g2_a21oi_2  ss      slew B1-Y when A1=A2=0 fall, between    −2.28 ps  −1.43%   159.0 ps
+sg13g2_mux2_1   ss      slew A1-X when A0=1, S=1 rise           −7.02 ps  −0.62%   1134.2 ps
+sg13g2_xor2_1   ss      slew A-X when B=0 fall                  −1.09 ps  −0.53%   204.9 ps
 ==============  ======  ======================================  ========  =======  =========
+
+Every cell's nearest item is now within 29% of its bound. With the Liberty
+these tables replace, in the ``.ci/run`` of ``fde7907`` (run
+``20261220T170144Z-fde7907``), xor2_1 at ss had come to 65% of its bound
+(slew A-X rise, between points, +2.80 ps) and a21oi_2 at tt to 60% (delay
+A1-Y rise, −3.64 ps, an output edge that follows a falling input).
 
 Signoff compares capacitance, leakage and energy only within a factor of 1.35,
 and all passed. Its arcs decks follow our ``[spice]`` options with their own
@@ -93,7 +157,7 @@ own), so they are a second simulation of ours and not a copy of it.
 
 The planted fault ``tests/faults/xor2_rise_fall_swap.patch``, which swaps rise
 and fall on every sg13g2_xor2_1 arc in the Liberty writer, was caught by arcs:
-85 of its 495 items failed, the first ``delay A-X when !B fall`` at 307.2 ps
+84 of its 495 items failed, the first ``delay A-X when !B fall`` at 307.2 ps
 against 215.8 ps (+42.3%).
 
 Logic design
@@ -103,10 +167,10 @@ Logic design
 each committed Liberty through ``abc -g`` and the techmap of
 ``lirac/tcl/cells_techmap.v``, and proves the netlist equal to its source with
 ``miter -equiv`` and ``sat -prove`` against the cells built from the Liberty's
-own functions. At both corners the netlist holds 15 nand3_1, 12 xor2_1, 11 a21oi_2, 11 inv_4
-and 2 mux2_1 (area 625.968 µm²), and the proof ends in
-SUCCESS. With the function of sg13g2_xor2_1 inverted in a copy of the library,
-the proof fails.
+own functions. With the Liberty of ``65449ca``, at both corners the netlist
+holds 15 nand3_1, 12 xor2_1, 11 a21oi_2, 11 inv_4 and 2 mux2_1 (area
+625.968 µm²), and the proof ends in SUCCESS. With the function of
+sg13g2_xor2_1 inverted in a copy of the library, the proof fails.
 
 Second methods
 --------------
@@ -114,7 +178,9 @@ Second methods
 Figures that signoff compares only roughly are checked against a second
 simulation by another method in ``tests/test_second_method.py``, and the
 simulation rules in ``tests/test_simulation.py``. All are at tt, printed by
-pytest at commit ``84ece81``.
+pytest at commit ``65449ca``. Each energy is that of one edge, read from the
+instance that makes it from the DC operating point, against the droop of that
+instance's own supply bank.
 
 ====================================  ==========================  ==========================  =========
 Figure                                Characteriser               Second method               Tolerance
@@ -123,15 +189,46 @@ inv_4 input capacitance, rise / fall  12.659 / 12.661 fF          12.248 / 13.01
                                                                   through 3 MΩ)
 inv_4 leakage, A low / A high         160.916 / 320.097 pW        160.916 / 319.974 pW        5%
                                                                   (transient average)
-inv_4 rise plus fall energy, 18.6     8.142 fJ                    8.202 fJ (droop of a        15%
-ps, 1 fF                                                          100 pF supply capacitor)
-inv_4 rise plus fall energy, 18.6     12.573 fJ                   12.583 fJ                   15%
-ps, 1.2 pF
-inv_4 input capacitance, 13           12.660 / 12.661 fF          12.666 / 12.656 fF (one     1%
+inv_4 rise_power, 18.6 ps, 1 fF       13.734 fJ                   13.752 fJ (droop of a       15%
+                                                                  100 pF supply capacitor)
+inv_4 fall_power, 18.6 ps, 1 fF       −5.578 fJ                   −5.564 fJ                   15%
+inv_4 rise_power, 18.6 ps, 1.2 pF     15.945 fJ                   15.808 fJ                   15%
+inv_4 fall_power, 18.6 ps, 1.2 pF     −3.205 fJ                   −3.209 fJ                   15%
+inv_4 input capacitance, 13           12.6604 / 12.6610 fF        12.6657 / 12.6659 fF (one   1%
 instances against one (R5)                                        instance)
-a21oi_2 B1 input capacitance, 39      6.720 / 6.720 fF, each      6.720 / 6.719 to 6.718 fF   1%
-instances against one (R5)            state                       (one instance a state)
+a21oi_2 B1 input capacitance, 39      6.7195 / 6.7197 fF, each    6.7201 / 6.7195 to 6.7203   1%
+instances against one (R5)            state                       fF (one instance a state)
 ====================================  ==========================  ==========================  =========
+
+``tests/test_dc_start.py`` holds the tables of N13 against a deck of one
+instance that makes one edge from the DC operating point, with a 0.5 ps
+maximum step, at slew 0.3 ns and 50 fF, a point off the grid of both axes. The
+limit is 0.5 ps. The 6d53283 column reads the Liberty that ``65449ca``
+replaced, against the same decks.
+
+==========================  =====  ===============  ===========  ===========  ===========
+Arc, corner                 Input  Table            6d53283      65449ca      From DC
+==========================  =====  ===============  ===========  ===========  ===========
+a21oi_2 A1, ss              fall   cell_rise        378.98 ps    382.82 ps    382.85 ps
+a21oi_2 A1, ss              fall   rise_transition  337.99 ps    337.63 ps    337.04 ps
+a21oi_2 A1, ss              rise   cell_fall        332.07 ps    332.07 ps    332.06 ps
+a21oi_2 A1, ss              rise   fall_transition  260.06 ps    260.06 ps    259.22 ps
+mux2_1 A0 (A1 = S = 0), tt  fall   cell_fall        322.41 ps    326.45 ps    326.83 ps
+mux2_1 A0 (A1 = S = 0), tt  fall   fall_transition  166.72 ps    166.80 ps    166.59 ps
+mux2_1 A0 (A1 = S = 0), tt  rise   cell_rise        311.03 ps    311.03 ps    311.34 ps
+mux2_1 A0 (A1 = S = 0), tt  rise   rise_transition  210.76 ps    210.76 ps    210.74 ps
+==========================  =====  ===============  ===========  ===========  ===========
+
+With the old Liberty the delays after a falling input read 3.87 ps (a21oi_2)
+and 4.42 ps (mux2_1) fast. With the new one they agree within 0.02 and 0.38 ps.
+The two a21oi_2 slews read 0.60 ps (input fall) and 0.84 ps (input rise) high.
+That is bilinear interpolation, because at the four grid points around (0.2517
+and 0.3294 ns, 46.8 and 62.4 fF) the same slews agree with the deck within
+0.09 ps, and the miss is inside the characteriser's split rule of 2.5% or
+1 ps. Both are strict expected failures and stand on ``signoff/pending`` as
+``miss:n13:a21oi_2_ss_slew``. At the grid point above the off-grid one
+(0.3294 ns with 62.4 fF for a21oi_2 and 51.9 fF for mux2_1), every delay and
+slew of both arcs agrees within 0.06 ps.
 
 Time step
 ---------
@@ -143,9 +240,9 @@ maximum step. Every delay and slew of inv_4 at tt agrees within 0.2 ps
 ========================================  ===========  ===================================
 Point                                     Step         Largest difference at half the step
 ========================================  ===========  ===================================
-least slew (18.6 ps), least load (1 fF)   1.475 ps     +0.039 ps (fall_transition)
-largest slew (2.507 ns), least load       7.157 ps     +0.141 ps (rise_transition)
-largest slew, largest load (1.2 pF)       20.367 ps    +0.100 ps (rise_transition)
+least slew (18.6 ps), least load (1 fF)   1.475 ps     +0.049 ps (rise_transition)
+largest slew (2.507 ns), least load       7.157 ps     +0.093 ps (rise_transition)
+largest slew, largest load (1.2 pF)       20.367 ps    +0.105 ps (rise_transition)
 ========================================  ===========  ===================================
 
 Cost
@@ -183,55 +280,92 @@ starts in a fifth of one. The shorter windows saved 13% and the midpoints a
 further 28%, at the same grid and a smaller worst unseen error. As released,
 mux2_1 costs 1.36 times the first release's method.
 
-The whole release, from the cold run ``20261220T015702Z-84ece81`` of
-``.ci/run``:
+The whole release, from the cold characterisation run
+``20261220T195420Z-65449ca`` of the ``.ci/run``. An instance transient now
+carries one edge over one window, where before it carried both edges over two
+windows, so its count is not alike with those of the lever study above or of
+the Liberty these tables replace (2418 runs and 10564 two-edge instance
+transients in the ``.ci/run`` of ``fde7907``).
 
 ==============  ======  =====  ===================  =======
 Cell            Corner  Runs   Instance transients  Seconds
 ==============  ======  =====  ===================  =======
-sg13g2_inv_4    tt      179    299                  25.7
-sg13g2_buf_8    tt      136    237                  19.2
-sg13g2_nand3_1  tt      218    797                  52.0
-sg13g2_a21oi_2  tt      267    1493                 87.7
-sg13g2_mux2_1   tt      140    1418                 134.2
-sg13g2_xor2_1   tt      256    1032                 108.9
-sg13g2_inv_4    ss      178    299                  20.6
-sg13g2_buf_8    ss      158    269                  23.2
-sg13g2_nand3_1  ss      229    779                  55.7
-sg13g2_a21oi_2  ss      238    1323                 98.3
-sg13g2_mux2_1   ss      163    1586                 192.1
-sg13g2_xor2_1   ss      256    1032                 118.4
+sg13g2_inv_4    tt      179    594                  24.4
+sg13g2_buf_8    tt      136    470                  24.4
+sg13g2_nand3_1  tt      218    1578                 70.5
+sg13g2_a21oi_2  tt      261    2910                 136.2
+sg13g2_mux2_1   tt      165    3204                 286.9
+sg13g2_xor2_1   tt      256    2056                 165.7
+sg13g2_inv_4    ss      178    594                  26.2
+sg13g2_buf_8    ss      158    534                  30.0
+sg13g2_nand3_1  ss      229    1542                 81.2
+sg13g2_a21oi_2  ss      238    2630                 126.0
+sg13g2_mux2_1   ss      160    3204                 285.0
+sg13g2_xor2_1   ss      256    2056                 170.4
 ==============  ======  =====  ===================  =======
+
+The cold characterisation before and after the change was also run side by
+side on one 8-core host, 2 cores and a fresh folder each, while a ``.ci/run``
+took 2 other cores, so both saw the same load. The run after was made in a
+scratch copy of the tree without git, hence its id.
 
 =====================================  ===========================================================
 Item                                   Figure
 =====================================  ===========================================================
-cold characterisation, 2 workers       940.9 s (15 min 41 s), 2418 runs, 10564 instance
-                                       transients, run ``20261220T015702Z-84ece81``
-``.ci/run`` on 2 cores, fresh clone,   1131 s (18 min 51 s), of which pytest took 68 s and
-empty HOME                             signoff's checks 86 s
+cold characterisation before,          1310.9 s (21 min 51 s), 2418 runs, 10564 two-edge
+``6d53283``, 2 workers                 instance transients, run ``20261220T193106Z-6d53283``
+cold characterisation after,           1549.7 s (25 min 50 s), 18% more, 2434 runs, 21372
+``65449ca``, 2 workers                 one-edge instance transients, run
+                                       ``20261220T193505Z-nocommit``
+cold characterisation in the           1433.2 s (23 min 53 s), 2434 runs, 21372 instance
+``.ci/run``, 2 workers                 transients, run ``20261220T195420Z-65449ca``
+``.ci/run`` on 2 cores, fresh clone,   2144 s (35 min 44 s), of which pytest took 269.2 s and
+empty HOME                             signoff's checks 246.6 s
 =====================================  ===========================================================
+
+The new method costs 18% more, for two reasons. Each run now holds twice the
+instances for about the same transient work, and ngspice's netlist set-up grows
+faster than the number of instances. For xor2_1 at ss, at slew 0.174 ns in the
+band with 12.2 fF, the old run of 4 instances took 0.745 s and the new one of
+8 instances 0.994 s (best of three on one core): the transient went from 0.512
+to 0.455 s, but subcircuit expansion and parsing went from 0.119 to 0.391 s.
+And the new mux2_1 tables split to 15 x 15 at both corners, from 14 x 14 at tt
+and 14 x 15 at ss, so mux2_1 has 15% and 7% more points. The seconds of the
+``.ci/run`` and of the pair above were taken under different loads and compare
+only roughly.
 
 Path correlation
 ----------------
 
 The release path set of 24 paths, timed by OpenSTA and simulated by ngspice at
-tt and ss (``doc/paths.rst``), from run ``20261220T170147Z-fde7907`` of ``lirac paths
-studies/release.toml`` in the ``.ci/run`` of commit ``fde7907`` on a fresh
-clone. The error is (OpenSTA − ngspice) / ngspice of the in-to-out delay, over
-48 path edges a corner. The gated run reads the Liberty we wrote for the
+tt and ss (``doc/paths.rst``), from run ``20261220T195423Z-65449ca`` of ``lirac
+paths studies/release.toml`` in the ``.ci/run`` of commit ``65449ca`` on a
+fresh clone. The error is (OpenSTA − ngspice) / ngspice of the in-to-out delay,
+over 48 path edges a corner. The gated run reads the Liberty we wrote for the
 corner, and it timed every path, since no cell was left out. Every other run
-reads the kit's shipped Liberty.
+reads the kit's shipped Liberty. The worst figures are those of
+``build/paths/run.json`` and the medians those of the report's
+``summary.md``.
 
 =================================  ====================  =======  ====================  =======
 Run                                tt worst              median   ss worst              median
 =================================  ====================  =======  ====================  =======
-gated: own Liberty (max 10%)       −6.40% (p22 rise)     −1.86%   −6.25% (p22 rise)     −1.65%
-shipped Liberty                    +12.25% (p09 rise)    +2.17%   +12.54% (p09 rise)    +2.29%
-case analysis alone                +22.37% (p09 rise)    +3.09%   +23.66% (p09 rise)    +2.72%
-``dmp_ceff_two_pole``              −49.90% (p03 rise)    −6.46%   −39.84% (p03 rise)    −3.75%
-``arnoldi``                        +16.63% (p19 rise)    +4.34%   +13.71% (p19 rise)    +3.41%
+gated: own Liberty (max 10%)       −6.40% (p22 rise)     −1.84%   −6.17% (p22 rise)     −1.64%
+shipped Liberty                    +12.25% (p09 rise)    +2.07%   +12.54% (p09 rise)    +2.08%
+case analysis alone                +22.37% (p09 rise)    +2.88%   +23.66% (p09 rise)    +2.45%
+``dmp_ceff_two_pole``              −49.90% (p03 rise)    −6.72%   −39.85% (p03 rise)    −3.82%
+``arnoldi``                        +16.63% (p19 rise)    +3.89%   +13.71% (p19 rise)    +3.27%
 =================================  ====================  =======  ====================  =======
+
+Our path decks now run each input edge in a run of its own that starts from
+the DC operating point, so only the falling edges moved. Against the path run
+of the ``.ci/run`` of ``fde7907`` (run ``20261220T170147Z-fde7907``), every
+rising edge reads the same ngspice delay, and the falling edges read up to
+1.06% slower at tt and 0.92% at ss (p20, 7.08 and 9.50 ps), as the falling
+edges of OpenSTA's own decks did (R25). None reads faster by more than
+0.05 ps. The gated errors moved with our new Liberty as well. That run, with
+the fall after the rise and the Liberty before ``65449ca``, gave own worst
+errors of −6.40% at tt and −6.25% at ss and medians of −1.86% and −1.65%.
 
 Use case 1's 10% is met with our own Liberty on every path edge at both
 corners, so ``spec:path_error_pct`` passes. The worst edge, p22 with the input
@@ -243,7 +377,7 @@ Metal2. That stage, cell and net, reads 47.5 ps faster than ngspice at tt and
 With the kit's shipped Liberty the 10% is missed on one path, p09 (buf_8 A,
 a21oi_2 B1 with A1 = 0 and A2 = 1, buf_8 A, on nets of 26, 57 and 30 µm, input
 slew 23.5 ps, load 12 fF), on both edges at both corners: +12.25% and +10.99%
-at tt, +12.54% and +10.87% at ss. Our own Liberty gives −4.12%, −1.82%, −3.10%
+at tt, +12.54% and +10.87% at ss. Our own Liberty gives −4.12%, −1.78%, −3.10%
 and −1.49% on the same edges. Every other path edge is within 7.24% with the
 shipped Liberty (p19 at tt). p09 stands on ``signoff/pending`` as
 ``kit:path:p09``. Its stages at tt, input rising, from
@@ -253,8 +387,8 @@ shipped Liberty (p19 at tt). p09 stands on ``signoff/pending`` as
 Stage      ngspice (ps)  shipped (ps)  own (ps)       Note
 =========  ============  ============  =============  ==============================
 u0 buf_8   51.19         62.16         50.96          the shipped table, +11.0 ps
-u1 a21oi   37.00         41.15         37.22
-u2 buf_8   72.20         76.80         65.22
+u1 a21oi   37.00         41.15         37.24
+u2 buf_8   72.20         76.80         65.20
 =========  ============  ============  =============  ==============================
 
 The first buf_8 reads 11 ps slow in the shipped tables, against both our
@@ -266,11 +400,11 @@ themselves, so it is the kit's finding and not a failure of the gate (R22 in
 ``doc/design_review.rst``).
 
 The N5 case, ``tests/cases/n5_a21oi_xor2_nand3.toml``, runs at tt and ss in
-the same run. Its gated errors are −4.26% and −1.62% at tt and −4.31% and
-−1.81% at ss, and its shipped errors +3.66%, +2.01%, +2.87% and +1.85%. Of the
+the same run. Its gated errors are −4.25% and −1.80% at tt and −4.31% and
+−2.06% at ss, and its shipped errors +3.66%, +1.58%, +2.87% and +1.43%. Of the
 output slews it names, the shipped Liberty misses 10% once: a21oi_2 B1 (u0/Y)
 at tt with the input rising, 111.2 ps against 97.07 ps in ngspice, where our
-own Liberty gives 97.35 ps (R24). That stands on the list as
+own Liberty gives 97.23 ps (R24). That stands on the list as
 ``kit:slew:n5_a21oi_xor2_nand3:u0/Y``.
 
 A probe asked whether the kit's tables come from the extracted layout. It put
@@ -280,8 +414,8 @@ netlist, characterised them at tt and ran the path set (runs
 scratch clone; the probe is not kept as code). The table gives the median of
 (kit − ours) / ours over every ``cell_rise`` and ``cell_fall`` entry of the
 kit's tables at tt, ours interpolated at the kit's points, and the same over
-the two least slews at the least load. The plain column is the committed
-Liberty of ``liberty/``.
+the two least slews at the least load. The plain column is the Liberty that
+``liberty/`` held before ``65449ca``.
 
 ==============  =============  =========  ==============  ==============
 Cell            plain netlist  extracted  plain, light    extracted,
@@ -301,31 +435,35 @@ the path decks the shipped-Liberty run missed the gate on 13 of the 24 paths,
 worst −15.45% (p14). The kit's tables follow neither netlist throughout.
 
 With case analysis alone, OpenSTA merges the slews of the switched-off arcs
-(N5), and the median error of the shipped run rises by 0.4 to 0.9 points; on
+(N5), and the median error of the shipped run rises by 0.4 to 0.8 points; on
 the N5 case it reads +15.05% at tt and +15.79% at ss with the input rising. Of
 the other delay calculators, ``dmp_ceff_two_pole`` reads up to 50% fast on the
 longest resistive nets and ``arnoldi`` up to 17% slow. Neither is gated.
 
 The xor2 path fault (``tests/faults/xor2_path_edge_swap.patch``), which reads
 every pin after an xor2_1 stage at the crossing of the other edge, takes
-``path_error_pct`` from 6.40% at tt and 6.25% at ss to 147.91% at tt and
-151.09% at ss, from the same runs, as signoff's ``faults`` check of that
-``.ci/run`` printed them.
+``path_error_pct`` from 6.40% at tt and 6.17% at ss to 85.36% at tt and
+86.24% at ss, both on p05 with the input falling, from the same runs, as
+signoff's ``faults`` check of that ``.ci/run`` printed them. Each run still
+makes the opposite edge after the one it starts with, so the wrong sense reads
+a real crossing later in the run, and every run succeeds (N12).
 
 =====================================  ===========================================================
 Item                                   Figure
 =====================================  ===========================================================
-path run, 2 workers                    167.8 s for 28 draws, 24 paths and the two cases at two
-                                       corners: 261 ngspice runs, all simulated, of which 210 play
-                                       the pi back, and 315 OpenSTA runs, of which 204 ran (pytest
-                                       had run the rest), run ``20261220T170147Z-fde7907``
-wire check, 2 workers                  4.2 s for 60 ngspice runs, all simulated, run
-                                       ``20261220T170438Z-fde7907``
-``.ci/run`` on 2 cores, fresh clone,   41 min 56 s at ``fde7907``, ending ``SIGNOFF PASS`` with
+path run, 2 workers                    175.5 s for 28 draws, 24 paths at two corners and the two
+                                       cases: 312 ngspice runs, all simulated, two for every path
+                                       and case at each of its corners (102) and 210 that play
+                                       the pi back, and 315 OpenSTA runs, of which 204 ran
+                                       (pytest had run the rest), run
+                                       ``20261220T195423Z-65449ca``
+wire check, 2 workers                  2.9 s for 60 ngspice runs, all simulated, run
+                                       ``20261220T195721Z-65449ca``
+``.ci/run`` on 2 cores, fresh clone,   35 min 44 s at ``65449ca``, ending ``SIGNOFF PASS`` with
 empty HOME                             ``spec`` passed and ``faults`` catching 4 of 4; pytest
-                                       313.7 s (505 passed, 3 strict expected failures),
-                                       characterisation 1670.9 s on 2 workers (run
-                                       ``20261220T170144Z-fde7907``)
+                                       269.2 s (538 passed, 4 strict expected failures),
+                                       characterisation 1433.2 s on 2 workers (run
+                                       ``20261220T195420Z-65449ca``)
 =====================================  ===========================================================
 
 SDF run
@@ -334,14 +472,15 @@ SDF run
 The same path set timed a second time with ``path.sdf`` read as well, so that
 OpenSTA takes our Elmore delays for every wire (``doc/paths.rst``, "The SDF
 run"). Both the SDF run and the SPEF run it is set beside read the shipped
-Liberty. The figures are from run ``20261220T170147Z-fde7907`` of ``lirac paths studies/release.toml`` in the
-``.ci/run`` of commit ``fde7907`` on a fresh clone. The SDF run is not gated.
+Liberty. The figures are from run ``20261220T195423Z-65449ca`` of ``lirac
+paths studies/release.toml`` in the ``.ci/run`` of commit ``65449ca`` on a
+fresh clone. The SDF run is not gated.
 
 ======  ===========================  ==============  ===========================  ==============
 Corner  shipped SPEF run worst       median          SDF run worst                SDF median
 ======  ===========================  ==============  ===========================  ==============
-tt      +12.25% (p09 rise)           +2.17%          +12.19% (p09 rise)           +2.84%
-ss      +12.54% (p09 rise)           +2.29%          +12.54% (p09 rise)           +2.46%
+tt      +12.25% (p09 rise)           +2.07%          +12.19% (p09 rise)           +2.50%
+ss      +12.54% (p09 rise)           +2.08%          +12.54% (p09 rise)           +2.20%
 ======  ===========================  ==============  ===========================  ==============
 
 The release set hardly tells the two runs apart, because its worst path misses
@@ -358,20 +497,23 @@ max-slew and max-capacitance checks at tt and ss before it runs.
 =====  ============  ==========  ============  ========
 Edge   ngspice (ns)  gated run   shipped SPEF  SDF run
 =====  ============  ==========  ============  ========
-rise   1.4182        −0.51%      +0.27%        +13.52%
-fall   1.2965        +0.35%      +0.96%        +16.24%
+rise   1.4182        −0.51%      +0.26%        +13.52%
+fall   1.3027        +0.18%      +0.49%        +15.68%
 =====  ============  ==========  ============  ========
 
-The Elmore delay overstates the 50% point of the long resistive net, which is
-why the SDF run is reported and not gated (R6).
+The falling edge now starts from the DC operating point, and its ngspice delay
+moved from 1.2965 ns in the ``.ci/run`` of ``fde7907`` to 1.3027 ns. The
+Elmore delay overstates the 50% point of the long resistive net, which is why
+the SDF run is reported and not gated (R6).
 
 Wire check
 ----------
 
 The seeded set of 50 branched trees and 10 ladders (``doc/wires.rst``), from
-run ``20261220T170438Z-fde7907`` of ``lirac wires studies/release.toml`` in the same
-``.ci/run``: 163 sinks, each
-measured by ngspice, and 173 items with the ladders' closed form.
+run ``20261220T195721Z-65449ca`` of ``lirac wires studies/release.toml`` in the
+same ``.ci/run``: 163 sinks, each measured by ngspice, and 173 items with the
+ladders' closed form. The wire check does not read the Liberty, and every
+figure is the same as in the ``.ci/run`` of ``fde7907``.
 
 ==========================================  ===========================================
 Figure                                      Value
@@ -412,8 +554,8 @@ Wire estimates
 Every sink of every net of the release path set, 181 sinks on 96 nets from
 9.3 µm to 1145 µm from their driver, each estimate beside its own reference
 (``doc/wires.rst``, "Wire-estimate report"), from run
-``20261220T170147Z-fde7907`` of ``lirac paths studies/release.toml`` in the
-``.ci/run`` of commit ``fde7907`` on a fresh clone. The margin is
+``20261220T195423Z-65449ca`` of ``lirac paths studies/release.toml`` in the
+``.ci/run`` of commit ``65449ca`` on a fresh clone. The margin is
 (estimate − reference) / reference, the lesser of the two edges where the
 reference is the path's.
 
@@ -422,9 +564,9 @@ Estimate                         Unsafe, tt      Least margin at tt             
 ===============================  ==============  ==============================  ==============  ===============
 0.38 r c L², bare line           0 of 181        +0.33% (p16 n3, 1145 µm)        +0.35%          0
 loaded line form                 181             −1.90% (p13 n3 l2_2/A)          −1.29%          181
-Elmore with the pins             126             −68.66% (p05 n2 l1_2/A, 21 µm)  −3.81%          112
-D2M with the pins                181             −78.26% (p05 n2 l1_1/A, 17 µm)  −31.40%         181
-OpenSTA, shipped SPEF run        111             −64.05% (p05 n2 l1_2/A, 21 µm)  −2.21%          107
+Elmore with the pins             128             −68.68% (p05 n2 l1_2/A, 21 µm)  −4.13%          113
+D2M with the pins                181             −78.28% (p05 n2 l1_1/A, 17 µm)  −31.41%         181
+OpenSTA, shipped SPEF run        111             −64.08% (p05 n2 l1_2/A, 21 µm)  −2.39%          106
 ===============================  ==============  ==============================  ==============  ===============
 
 0.38 r c L² is safe on every sink, since the exact 50% point of the line is
@@ -440,7 +582,10 @@ delays of our deck agree with OpenSTA's own deck of the first path within
 more, Elmore is still below ngspice on 36, by up to 16.7% (p11 n1, 464 µm of
 Metal2 into an inv_4, 90.1 ps against 108.2 ps falling). The worst of these
 end at an inv_4 input, whose capacitance in the shipped Liberty is 11.22 fF
-against the 13.17 fF at the top of its range (R30).
+against the 13.17 fF at the top of its range (R30). With the falling edges of
+the path decks now starting from the DC operating point, Elmore is unsafe on
+two more sinks at tt and one more at ss than in the ``.ci/run`` of ``fde7907``,
+and OpenSTA on one fewer at ss.
 
 The shortest driver-to-sink length at which each estimate fell below its
 reference, at tt:
@@ -448,7 +593,7 @@ reference, at tt:
 ======  ====  ===========  ===========  ============  ============  ============
 Layer   Rows  0.38 r c L²  loaded form  Elmore        D2M           OpenSTA
 ======  ====  ===========  ===========  ============  ============  ============
-Metal2  55    none         14.9 µm      15.8 µm       14.9 µm       25.2 µm
+Metal2  55    none         14.9 µm      25.2 µm       14.9 µm       25.2 µm
 Metal3  45    none         17.8 µm      17.8 µm       17.8 µm       20.3 µm
 Metal4  26    none         15.3 µm      15.3 µm       15.3 µm       16.1 µm
 Metal5  55    none         9.3 µm       9.3 µm        9.3 µm        9.3 µm
@@ -457,9 +602,9 @@ Metal5  55    none         9.3 µm       9.3 µm        9.3 µm        9.3 µm
 D2M
 ---
 
-D2M, ln 2 m1² / √m2, from run ``20261220T170438Z-fde7907`` of ``lirac wires
+D2M, ln 2 m1² / √m2, from run ``20261220T195721Z-65449ca`` of ``lirac wires
 studies/release.toml`` and the path run above, both in the ``.ci/run`` of
-``fde7907``. Neither is gated.
+``65449ca``. Neither is gated.
 
 ==================================================  ==========================================
 Figure                                              Value
@@ -469,15 +614,15 @@ Figure                                              Value
 the same, median and range                          +0.41%, −2.67% to +84.19%; 130 of 163
                                                     within 5%
 ``d2m_path_error_pct``, the D2M SDF run             +11.70% (tt), +12.19% (ss), both p09
-R6 case at ss, D2M SDF run                          −1.50% rising, −0.19% falling
-R6 case at ss, Elmore SDF run                       +13.52% rising, +16.24% falling
+R6 case at ss, D2M SDF run                          −1.50% rising, −0.67% falling
+R6 case at ss, Elmore SDF run                       +13.52% rising, +15.68% falling
 ==================================================  ==========================================
 
 D2M holds the 50% point of the step response closely at far-end sinks and
 misses at sinks near a branch point, where t50 is a small fraction of Elmore
 (t30 s0 has the least ratio of the set, 0.288). On the R6 case it takes the
-SDF run from 13 to 16% slow to within 1.5%. In the release set the D2M run
-misses on p09 alone, through the shipped buf_8 tables as the other runs do.
+SDF run from 13.5% and 15.7% slow to within 1.5%. In the release set the D2M
+run misses on p09 alone, through the shipped buf_8 tables as the other runs do.
 
 Pi model
 --------
@@ -489,18 +634,18 @@ Figure                                            Value
 ================================================  =============================================
 ``pi_path_error_pct``, OpenSTA given our pi and   +11.27% (tt), +11.75% (ss), both p09
 Elmore delays
-R6 case at ss, pi run                             −0.09% rising, +0.58% falling
+R6 case at ss, pi run                             −0.09% rising, +0.10% falling
 played back, driver delay, worst of 192 stage     −1.39% (tt, p23 u3, inv_4 into out),
 edges a corner                                    −0.48% (ss, p19 u0)
 played back, driver slew, worst                   −9.64% (tt, p03 u0, buf_8 into a branched
                                                   Metal2 net, 725 and 869 µm to its sinks),
                                                   −5.20% (ss, same stage, input falling)
-played back, R6 case at ss                        delay +10.48% rising, +9.07% falling; slew
+played back, R6 case at ss                        delay +10.48% rising, +9.05% falling; slew
                                                   −16.44% rising
 ================================================  =============================================
 
 Where a weak cell drives a net, the pi holds the driver's delay to a few
-millionths, so 122 of the 192 stage edges at tt read a delay error below
+millionths, so 125 of the 192 stage edges at tt read a delay error below
 0.00005%. The pi loses accuracy where a strong driver meets a
 long resistive line, as on the R6 case and in the 1500 µm Metal2 case of
 ``tests/test_playback.py`` (+11.5% rising), because three moments cannot hold

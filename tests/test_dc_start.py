@@ -63,7 +63,7 @@ def from_dc(kit, root, cell, corner_name, pin, sides, slew, load, edge, output_e
 
 INTERPOLATION = pytest.mark.xfail(
     strict=True, raises=AssertionError,
-    reason="bilinear interpolation of the a21oi_2 A1 slew tables at ss: 0.84 ps on the rising input and 0.59 ps "
+    reason="bilinear interpolation of the a21oi_2 A1 slew tables at ss: 0.84 ps on the rising input and 0.60 ps "
            "on the falling input at slew 0.3 ns and 50 fF, where the four grid points around agree within 0.09 ps")
 
 

@@ -19,7 +19,7 @@ Both create `.venv` and install Lirac into it. They need `PDK_ROOT` to hold ihp-
 
 `signoff` is a tool the project needs: `make test` runs `signoff run signoff/lirac.toml` on what it has just built. Only a last line of `SIGNOFF PASS` is signed off. Its verdict covers the checks it makes. The parts not built yet stand in `signoff/pending` under keys of the project's own, and while that list holds a row no release is cut.
 
-Use case 1's 10% is met with Lirac's own Liberty: the worst path reads −6.40% at tt and −6.25% at ss (run `20261220T170147Z-fde7907`, `doc/results.rst`). It is missed with the kit's shipped Liberty on one path, p09, at +12.25% at tt and +12.54% at ss, because the shipped sg13g2_buf_8 tables read 10 to 16 ps slower than the kit's own netlist (R22 in `doc/design_review.rst`). That miss stands on `signoff/pending` as `kit:path:p09`, and the shipped a21oi_2 B1 slew on the N5 case as a `kit:slew` row, so no library release is cut while they stand.
+Use case 1's 10% is met with Lirac's own Liberty: the worst path reads −6.40% at tt and −6.17% at ss (run `20261220T195423Z-65449ca`, `doc/results.rst`). It is missed with the kit's shipped Liberty on one path, p09, at +12.25% at tt and +12.54% at ss, because the shipped sg13g2_buf_8 tables read 10 to 16 ps slower than the kit's own netlist (R22 in `doc/design_review.rst`). That miss stands on `signoff/pending` as `kit:path:p09`, and the shipped a21oi_2 B1 slew on the N5 case as a `kit:slew` row, so no library release is cut while they stand.
 
 ## Documents
 
