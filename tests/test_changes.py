@@ -105,6 +105,14 @@ def test_missing_garbled_or_different_files_fail(tmp_path):
     with pytest.raises(changes.ChangeError, match="garbled.lib"):
         changes.largest(old, garbled)
 
+    dropped = tmp_path / "dropped.lib"
+    text = old.read_text()
+    start = text.index("cell_fall (")
+    end = text.index("}", start) + 1
+    dropped.write_text(text[:start] + text[end:])
+    with pytest.raises(changes.ChangeError, match="cell_fall: missing"):
+        changes.largest(old, dropped)
+
     fewer = make_library()
     fewer.cells = fewer.cells[:1]
     with pytest.raises(changes.ChangeError, match="cells differ"):

@@ -53,8 +53,8 @@ def read(path):
         name = text_of(cell.args[0]).strip('"')
         found = cells.setdefault(name, {})
         for pin in cell.get_groups("pin"):
-            for parent, tables in ((timing, TIMING) for timing in pin.get_groups("timing")):
-                found.update(_tables(path, name, parent, tables))
+            for parent in pin.get_groups("timing"):
+                found.update(_tables(path, name, parent, TIMING))
             for parent in pin.get_groups("internal_power"):
                 found.update(_tables(path, name, parent, POWER))
     if not cells:
@@ -67,10 +67,11 @@ def _tables(path, cell, parent, kinds):
     when = text_of(parent.get("when", "")).strip('"')
     tables = {}
     for kind in kinds:
-        group = parent.get_group(kind)
-        if group is None:
-            continue
         where = f"{path} {cell} {related} {when or 'default'} {kind}"
+        groups = parent.get_groups(kind)
+        if len(groups) != 1:
+            raise ChangeError(f"{where}: {len(groups)} groups, not one" if groups else f"{where}: missing")
+        group, = groups
         try:
             index_1 = [float(value) for value in group.get_array("index_1")[0]]
             index_2 = [float(value) for value in group.get_array("index_2")[0]]
