@@ -14,7 +14,8 @@ path correlation was built, R26 while the wire check was built, R27 while the
 wire-estimate report was built, R28 while D2M was built, R29 to R31 while
 the pi model was built, and R32 and R33 while the path gate was landed. N12 comes
 from the review of the path gate and the orders after it, and N13 from a separate
-measurement of the landed six-cell Liberty. A part that is not built yet names
+measurement of the landed six-cell Liberty. N14 to N17 come from the review of
+the characterisation cost, and N18 was found while its order was built. A part that is not built yet names
 the pending row that holds it, and its test comes with the part.
 
 Severity is *blocks* (a use case or CI cannot work), *wrong* (a wrong result is
@@ -63,7 +64,9 @@ reported) or *cost* (time or cores beyond the budget).
      - Input charge read from the one source that drives every instance gave 21 times the pin's capacitance.
      - wrong
      - 0 V sense sources in series with each instance's input and supply.
-     - ``tests/test_simulation.py``: inv_4's input capacitance from 13 instances equals that from one within 1%.
+     - ``tests/test_simulation.py``: inv_4's input capacitance from a run of 13 points equals that from a run
+       of one, and that of each a21oi_2 B1 state from a run of every state equals that from a run of the one
+       state, within 1%.
    * - R6
      - The SDF run cannot meet 10% on legal long nets (13 to 15% slow at ss on 2000 µm of Metal2).
      - blocks
@@ -226,16 +229,19 @@ reported) or *cost* (time or cores beyond the budget).
        workers against 105 s with the fixed step (the lever study in ``doc/results.rst``).
      - cost
      - One run holds every pin and side state at one slew, and the loads of that slew are cut into bands whose
-       expected transitions span at most a factor of 2, each band a run of its own (``doc/method.rst``,
-       "Transition runs"). Runs are started longest first.
+       expected transitions span at most a factor of 2, each band a run of its own. Runs are started longest
+       first. Superseded by N14 and N16: each point is a transient with its own step and window, so the
+       bands are gone.
      - The lever study in ``doc/results.rst``.
    * - R18
      - A window of the ramp plus four times the shipped delay plus transition holds about twice the settling
        an output needs, and with the finer step every point of it costs.
      - cost
-     - The ramp plus twice the shipped delay plus transition; the doubling of an unsettled window stays.
-     - The lever study in ``doc/results.rst``; ``tests/test_simulation.py``: an unsettled window is doubled,
-       and a run unsettled after the last doubling fails.
+     - The ramp plus twice the shipped delay plus transition; the doubling of an unsettled window stays, for
+       the unsettled point alone (N16).
+     - The lever study in ``doc/results.rst``; ``tests/test_simulation.py``: an unsettled point is run again
+       alone with its window doubled while the other point of its run is not, and a point unsettled after
+       the last doubling fails with its slew and load named.
    * - R19
      - The quarter points of every interval on the diagonal, last row and last column cost as much as the grid
        itself.
@@ -251,8 +257,10 @@ reported) or *cost* (time or cores beyond the budget).
        falling ramp's corner. Both ran with the same measures once ngspice took a corner within 1 fs as
        reached.
      - blocks
-     - ``.options minbreak=10f`` in the transition deck.
-     - ``tests/test_simulation.py``: the mux2_1 deck runs, and fails as before without the option.
+     - ``.options minbreak=10f`` in the transition deck, and later in the path and playback decks. The
+       transition deck lost it to N18, and its ramps start at t = 0 instead.
+     - ``tests/test_simulation.py``: the mux2_1 point runs with its ramps from t = 0, and with its ramps 20 ps
+       later it stops under ``tran`` and runs under ``.tran`` and ``run`` with ``minbreak=10f``.
    * - R21
      - The rising half's internal energy took off the load's C VDD² as if the output had reached VDD. The
        settle check lets a half end 1% short of the rail, and with the shorter windows of R18 inv_4 at tt,
@@ -445,3 +453,62 @@ reported) or *cost* (time or cores beyond the budget).
        (input fall) high through bilinear interpolation, while the grid point above agrees within 0.06 ps; they are strict
        expected failures, listed as ``miss:n13:a21oi_2_ss_slew``. ``tests/test_simulation.py``: both
        sources start at their DC level and each instance measures one edge.
+   * - N14
+     - Most of a short characterisation run was ngspice start-up. At tt the a21oi_2 row at slew 0.1353 ns
+       was 16 runs of 10 instances, one load each, because its loads fell into separate bands; as 16
+       processes on one core they took 12.8 s, and as one deck that parses once and sets each load with
+       ``alter`` 5.5 s. ngspice's ``rusage all`` on an inv_4 run of 12 instances gave 0.28 s of netlist
+       loading, subcircuit expansion and parsing against a 0.40 s transient.
+     - cost
+     - One run holds a list of points of one cell and corner, and its ``.control`` block runs one transient a
+       point after setting both ramps and every load with ``alter``, so the circuit is parsed once a run.
+     - ``tests/test_simulation.py``: one run of three loads (1 fF, 0.36 pF and 0.6 pF) at 1.263 ns agrees
+       with three one-point decks within 0.001 ps on every delay and slew and within 0.01% or 1e-18 C on
+       every charge. The cold characterisation before and after, side by side, in ``doc/results.rst``.
+   * - N15
+     - The costly rows are bound by their transients, not by start-up. mux2_1 at tt and 1.263 ns went from
+       45.3 to 31.0 s as one deck, a21oi_2 at 1.263 ns from 16.8 to 11.2 s, and start-up is about 0.6 s of
+       the 31 s mux2_1 loop, so the whole characterisation cannot gain much more than 1.5 times this way.
+     - cost
+     - The order asks for the ratio as measured. The 10-minute goal moves to a later order that cuts
+       transient work.
+     - The cold characterisation before and after, side by side, per cell, in ``doc/results.rst``.
+   * - N16
+     - Only whole rows would share a process. Run as first written, a21oi_2 at tt makes 80 runs, 37 of one
+       load and 27 of two, because split columns and unseen points come one or two loads a slew.
+     - cost
+     - A run holds any list of points, slews too, since ``alter`` sets the ramps as well as the loads. Each
+       batch of points is cut into runs by a fixed cost a run (25,000 instance time steps), never by the
+       number of workers, dealing the points costliest first to the cheapest run so far, so the cache holds
+       for any ``--jobs``. A point that has not settled is run again alone.
+     - ``tests/test_run_cut.py``: a batch of unequal points gives runs whose costs differ by less than its
+       costliest point, and the same decks in either order and for one or two workers; a cost a run just
+       over and just under a third of the batch gives three and four runs; the grid of every cell of the
+       release study at tt and ss gives at least four runs. ``tests/test_simulation.py``: two slews at one
+       load in one run agree with their one-point decks as in N14.
+   * - N17
+     - A load set by ``alter`` differs in the last bit from the same value in the netlist. a21oi_2 at tt and
+       1.263 ns, one deck of 1 fF, 0.36 pF and 0.6 pF against three one-load decks: every delay and slew
+       equal, but the supply charge of pin A2 at 0.36 pF read −1.55208e-17 against −1.55334e-17 C (0.081%).
+     - blocks
+     - Every transient sets its ramps and loads with ``alter``, the first one included, and the netlist holds
+       placeholders. Charges are compared within 0.01% or 1e-18 C, whichever is larger.
+     - ``tests/test_simulation.py``: three points read exactly the same in forward and reverse order and
+       each alone; the second simulations of N14 and N16 hold charges within 0.01% or 1e-18 C.
+   * - N18
+     - ngspice's ``tran`` command of the control language copies every option of the circuit's
+       ``.options`` into the analysis it makes except ``minbreak`` (with ``delmin``, which is recomputed, and
+       ``oldlimit``). The mux2_1 point of R20 at ss, slew 0.446175 ns and 61.575 fF, in the loop deck with
+       its ramps starting 20 ps after the operating point, stopped with "Timestep too small" at 20 ps
+       with ``.options minbreak=10f`` in the deck, and also after ``option minbreak=10f`` in the control
+       block or a first ``run`` of the deck's own ``.tran``. The order asked for minbreak to stay.
+     - blocks
+     - The transition deck drops ``minbreak``, where it did nothing, and its ramps start at t = 0, right
+       from the operating point, so no step has to land on their first corner. The same point then runs,
+       with every delay and slew within 0.5 fs of the late ramps under ``.tran`` and ``run``. The end of each ramp is still reached
+       by the solver's own steps, and a stall there would fail its run with the point named. The path and
+       playback decks keep ``.tran``, ``run`` and ``minbreak``.
+     - ``tests/test_simulation.py``: the point runs with its ramps from t = 0, stops under ``tran`` with
+       its ramps 20 ps later and ``minbreak=10f`` in ``.options``, and runs under ``.tran`` and ``run`` with
+       the same late ramps, every delay and slew within 0.01 ps of the first. A probe of 200 random points
+       of mux2_1 at ss, outside CI, stalled on none, with the ramps from t = 0 or 20 ps later.

@@ -64,39 +64,61 @@ without ``when`` taking the largest over the states as its delays do.
 Transition runs
 ---------------
 
-One ngspice run covers one cell and one input slew. It holds two instances for
-every related pin, every side state of that pin and every load of one load band.
-One of the pair is driven by a rising source and the other by a falling source.
-The input is a straight ramp whose 20 to 80% time is the slew, so the full swing
-takes slew / 0.6. Each instance has its related pin on its ramp, its other
-inputs tied to the rails of its side state, and its own 0 V sense sources in
-series with its input and its supply, so charge and energy are read for that
-instance and that edge alone. sg13g2_a21oi_2 at one slew and one load, for
-example, is ten instances: A1, A2 and the three states of B1, each on both
-sources.
+A point is one input slew and one load. One ngspice run covers a list of points
+of one cell and corner. It holds two instances for every related pin and every
+side state of that pin, one driven by a rising source and one by a falling
+source. The input is a straight ramp whose 20 to 80% time is the slew, so the
+full swing takes slew / 0.6. Each instance has its related pin on its ramp, its
+other inputs tied to the rails of its side state, its own load capacitor, and
+its own 0 V sense sources in series with its input and its supply, so charge
+and energy are read for that instance and that edge alone. sg13g2_a21oi_2 is
+ten instances: A1, A2 and the three states of B1, each on both sources.
 
-Every measured edge starts from its own DC operating point. ngspice solves the
-operating point at t = 0 with the rising source at 0 V and the falling source at
-VDD, and each source makes its one edge after 20 ps. We used to run one instance
-per state with a source that rose, held and fell, and read the fall after the
-rise. Stack nodes that nothing drives then keep the charge the rise left on
-them, and a fall after a rise read up to 8.9 ps faster than a fall from the
-quiet state (mux2_1 A0 with A1 = S = 0, N13 in ``doc/design_review.rst``).
-OpenSTA's ``write_path_spice`` decks start each edge from DC too, as do our path
-decks, so the tables and both kinds of deck share one convention.
+The deck's ``.control`` block runs one transient for each point in turn.
+Before each transient it sets both ramps and all the load capacitors with
+``alter`` and then runs ``tran`` with that point's own stop time and maximum
+step. The netlist itself holds placeholders (a source standing at its starting
+level and loads of 0 F), so every transient, the first one included, takes its
+values from ``alter``. A load set in the netlist differs from the same value set
+by ``alter`` in the last bit, which moved a supply charge by 0.08% (N17 in
+``doc/design_review.rst``). After its measures each transient's vectors are
+destroyed, so a transient that fails leaves no plot for the next measures to
+read by mistake. The circuit is parsed once per run, which is most of the cost
+of a short run: ngspice spends about 0.3 s loading the kit's netlist and models,
+expanding the subcircuits and parsing them before its first transient (N14).
+The measures carry the point's number (``d0r_3`` is the delay of state 0 on the
+rising source at point 3), and the log marks the start of each point, so a
+failure is always named by its cell, corner, slew and load.
 
-All instances of a run share its time points, so the step must suit its fastest
-edge and the window its slowest. The loads of a slew are therefore cut into
-bands. Going up the load index, a load joins the band of the loads before it
-while its slowest expected output transition is at most twice the fastest
-expected transition of the band's first load. Otherwise it starts a band of its
-own. The expected transitions are read from the shipped tables at that slew,
-over every pin, and are used for nothing else.
+Every measured edge starts from its own DC operating point. For every transient
+ngspice solves the operating point at t = 0 with the rising source at 0 V and
+the falling source at VDD, and both ramps start there. We used to run one
+instance per state with a source that rose, held and fell, and read the fall
+after the rise. Stack nodes that nothing drives then keep the charge the rise
+left on them, and a fall after a rise read up to 8.9 ps faster than a fall from
+the quiet state (mux2_1 A0 with A1 = S = 0, N13). OpenSTA's ``write_path_spice``
+decks start each edge from DC too, as do our path decks, so the tables and both
+kinds of deck share one convention.
 
-The window after the edge lasts the full ramp plus twice the shipped delay plus
-transition of the run's slowest instance. Where an output has not come within 1%
-of its rail by the end of the window, the window is doubled, at most three
-times, and a run that still has not settled fails.
+The window of a point lasts its full ramp plus twice the shipped delay plus
+transition at that point, the largest over the cell's pins, and the transient
+runs 20 ps beyond it. Where an output has not come within 1% of its rail by the
+end of the window, that point alone is run again in a run of its own with its
+window doubled, at most three times, and a point that still has not settled
+fails. The other points of its first run are kept.
+
+Each batch of points that a measurement asks for, such as the grid or the
+unseen points of a round, is cut into runs by cost. The cost of a point is its
+instances times its stop time over its maximum step, a count of instance time
+steps. A batch of total cost C becomes ⌈C / 25,000⌉ runs (never more than it has
+points), and the points are dealt, costliest first, each to the run that costs
+least so far. The runs of a batch then differ in cost by less than its costliest
+point, and they do not depend on the order in which the points came nor on the
+number of workers, so the cache holds whatever ``--jobs`` is. The cost per run
+was chosen so that the grid of every cell of the release study gives at least
+four runs (inv_4 at tt, the cheapest, costs 96,400 and gives four). The runs
+go to the pool costliest first. Points added by a split or an unseen-point
+round form a batch of their own, so the runs already done stay in the cache.
 
 Time step
 ---------
@@ -109,24 +131,30 @@ maximum step all the way through the edge. With the fixed 100 ps maximum step
 of the first release, an output edge of 200 ps got two or three points, and
 every transition read long (N4 in ``doc/design_review.rst``).
 
-Each run therefore sets its own maximum step from the quickest output edge it
-expects, the smallest 20 to 80% transition of its instances in the shipped
-tables, t. With τ = t / ln 4 and a crossing error of 0.05 ps,
+Each point therefore has its own maximum step from the quickest output edge it
+expects, the smallest 20 to 80% transition over the cell's pins in the shipped
+tables at that slew and load, t. With τ = t / ln 4 and a crossing error of 0.05 ps,
 
    h = √(8 · 0.05 ps · τ) = 0.537 √(t · 1 ps),
 
 bounded to 0.5 ps to 100 ps. A 10 ps edge gets 1.7 ps, a 100 ps edge 5.4 ps and
 a 1 ns edge 17 ps. The input ramp sets no step of its own, because it is
 straight and ngspice lands on its corners as breakpoints. The rule is held by
-a test that repeats one run at half its step and requires every delay and slew
-to agree within 0.2 ps, at three corners of the grid of inv_4 at tt.
+a test that repeats one point at half its step and requires every delay and
+slew to agree within 0.2 ps, at three corners of the grid of inv_4 at tt.
 
 Every deck carries ``.options num_threads=1 reltol=1e-4 trtol=1``, and every
-transient ``.tran 1p <stop> 0 <h>``. The transition deck also sets
+transient is ``tran 1p <stop> 0 <h>``. The path and playback decks also set
 ``minbreak=10f``, because ngspice otherwise stopped two runs with "Timestep too
-small" exactly at a ramp corner (R20). The measures are control-language ``meas``
-lines after ``run``, because ngspice refuses ``.meas`` in batch mode when a raw
-file is requested, and spicelib always asks for one.
+small" exactly at a ramp corner (R20). The transition deck cannot: the ``tran``
+command of the control language copies every option of ``.options`` into its
+analysis except ``minbreak`` (N18). Its ramps therefore start at t = 0, right
+from the operating point, so that no time step has to land on their first
+corner, where the mux2_1 run of R20 stopped. The corner at the end of each ramp
+is still reached by the solver's own steps, and a stall there would stop the
+build with the point named. The measures are
+control-language ``meas`` lines, because ngspice refuses ``.meas`` in batch mode
+when a raw file is requested, and spicelib always asks for one.
 
 ================================  ==========================================================================
 Figure                            Measurement
@@ -184,9 +212,9 @@ Measurement procedures
 
 Each measurement is a procedure of its own in ``lirac/cells/measures.py``:
 delay and slew (with the grid, the unseen points and the split), energy, input
-capacitance and leakage. A procedure yields the runs it needs, gets back their
-values and returns its Liberty groups, and ``CellCharacteriser`` drives them in
-turn and puts the cell together. The transition and leakage decks are in
+capacitance and leakage. A procedure asks for the points it needs, which are
+cut into runs, gets back their values and returns its Liberty groups, and
+``CellCharacteriser`` drives them in turn and puts the cell together. The transition and leakage decks are in
 ``lirac/cells/transition.py``. A point that an earlier procedure simulated is
 not run again, so energy and input capacitance read the runs of the timing
 grid. A new arc type, such as a setup check, is one more procedure with its own

@@ -21,7 +21,8 @@ DECK_NAME = "deck.sp"
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?(?:nan|inf)"
 _VALUE_LINE = re.compile(r"^(\w+)\s+=\s+(\S+)(.*)$")
-_ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\bfailed!?\s*$|^\s*\S+ +: *no such|singular matrix|timestep too small", re.I)
+_ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\bfailed!?\s*$|^\s*\S+ +: *no such|singular matrix|timestep too small|"
+                         r"simulation\(s\) aborted", re.I)
 _MISSED_MEASURE = re.compile(r"^\s*Error: measure\s+(\w+)\s|^\s*meas\s+\w+\s+(\w+)\s.*\bfailed!?\s*$")
 
 
@@ -139,11 +140,12 @@ def cache_key(deck_text, kit, root="build/spice"):
     return digest.hexdigest()
 
 
-def parse_log(text, folder="log", missed=None):
+def parse_log(text, folder="log", missed=None, done=DONE_MARK):
     """Values printed as 'name = number'; an error, a failed measure or a non-finite value raises.
 
     Where missed is a list, a failed measure is added to it by name instead of raising, so that
-    the caller can tell a window too short for its edges from a failed run.
+    the caller can tell a window too short for its edges from a failed run. A text that lacks done
+    raises; done=None reads a part of a log.
     """
     values = {}
     for line in text.splitlines():
@@ -165,8 +167,8 @@ def parse_log(text, folder="log", missed=None):
         if not math.isfinite(value):
             raise SpiceError(f"{folder}: {name} is not a finite number: {line.strip()}")
         values[name] = value
-    if DONE_MARK not in text:
-        raise SpiceError(f"{folder}: the log ends before {DONE_MARK}")
+    if done is not None and done not in text:
+        raise SpiceError(f"{folder}: the log ends before {done}")
     return values
 
 
@@ -188,11 +190,15 @@ class Run:
     def cached(self):
         return self.log.is_file() and DONE_MARK in self.log.read_text(errors="replace")
 
-    def execute(self, keep_waveforms=False, missed=None):
-        """The run's values; a failed measure raises, or goes into missed when that is a list."""
+    def text(self, keep_waveforms=False):
+        """The run's log, simulated first unless the cache holds it."""
         if not self.cached():
             self._simulate(keep_waveforms)
-        values = parse_log(self.log.read_text(errors="replace"), self.folder, missed)
+        return self.log.read_text(errors="replace")
+
+    def execute(self, keep_waveforms=False, missed=None):
+        """The run's values; a failed measure raises, or goes into missed when that is a list."""
+        values = parse_log(self.text(keep_waveforms), self.folder, missed)
         missing = [name for name in self.expect if name not in values and name not in (missed or ())]
         if missing:
             raise SpiceError(f"{self.folder}: no value for {', '.join(missing[:5])}")
@@ -230,12 +236,25 @@ def _execute(run, keep_waveforms, with_missed):
     return values, missed
 
 
+def _simulate(run, keep_waveforms):
+    run.text(keep_waveforms)
+
+
 def run_all(runs, jobs=2, keep_waveforms=False, label="ngspice", with_missed=False):
     """Results of every run, in order; the first failure stops the build.
 
     With with_missed, each result is (values, names of failed measures) and a failed measure
     does not raise.
     """
+    return _pool(_execute, runs, jobs, label, keep_waveforms, with_missed)
+
+
+def simulate_all(runs, jobs=2, keep_waveforms=False, label="ngspice"):
+    """Simulate every run that the cache does not hold, and leave the reading of its log to the caller."""
+    _pool(_simulate, runs, jobs, label, keep_waveforms)
+
+
+def _pool(task, runs, jobs, label, *arguments):
     runs = list(runs)
     if not runs:
         return []
@@ -244,8 +263,8 @@ def run_all(runs, jobs=2, keep_waveforms=False, label="ngspice", with_missed=Fal
     progress = tqdm(total=len(runs), desc=f"{label} ({fresh} to simulate)", unit="run", leave=False, disable=None)
     results = []
     pool = Parallel(n_jobs=jobs, return_as="generator")
-    for values in pool(delayed(_execute)(run, keep_waveforms, with_missed) for run in runs):
-        results.append(values)
+    for result in pool(delayed(task)(run, *arguments) for run in runs):
+        results.append(result)
         progress.update()
     progress.close()
     return results

@@ -4,10 +4,9 @@ import re
 
 import pytest
 
-from lirac.cells.transition import LEAD_TIME
 from lirac.kit import Kit
 from lirac.paths import correlate, generate, timing
-from lirac.paths.simulate import PathRun
+from lirac.paths.simulate import LEAD_TIME, PathRun
 from lirac.wire import elmore
 from path_cases import three_stages
 

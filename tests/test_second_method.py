@@ -104,52 +104,52 @@ def test_energy_matches_bank_droop(characteriser):
     vdd = characteriser.corner.vdd
     header = characteriser.header
     loads = [characteriser.index_2[0], characteriser.index_2[-1]]
-    plan = TransitionRun(characteriser, ENERGY_SLEW, characteriser.instances(loads))
+    plan = TransitionRun(characteriser, [(ENERGY_SLEW, load) for load in loads])
     state, = characteriser.states["A"]
 
-    # the characteriser's edges and window, each edge from its own operating point
-    waves = {"rise": [(0, 0), (plan.start, 0), (plan.start + plan.ramp["rise"], vdd), (plan.stop, vdd)],
-             "fall": [(0, vdd), (plan.start, vdd), (plan.start + plan.ramp["fall"], 0), (plan.stop, 0)]}
-    sources = [f"v{edge} in_{edge} 0 pwl({pwl(waves[edge])})" for edge in EDGES]
+    # the characteriser's ramps from the operating point, and each point's own window
+    first = plan.points[0]
+    stop = max(point.end for point in plan.points)
+    sources = [f"v{edge} in_{edge} 0 pwl({first.wave(edge, vdd)})" for edge in EDGES]
     instances, measures, banks, expect = [], [], [], []
-    for k, load in enumerate(loads):
+    for k, point in enumerate(plan.points):
         for edge in EDGES:
             name = f"{k}{edge[0]}"
             nets = {"Y": f"out{name}", "A": f"in_{edge}", "VDD": f"vdd{name}", "VSS": "0"}
             instances += [f"cbank{name} bank{name} 0 {spice_number(BANK)}", f"vsdd{name} bank{name} vdd{name} 0",
                           f"x{name} {ports(characteriser, nets)} {characteriser.name}",
-                          f"cload{name} out{name} 0 {spice_number(load * header.capacitance_unit)}"]
+                          f"cload{name} out{name} 0 {spice_number(point.load * header.capacitance_unit)}"]
             banks.append(f"v(bank{name})={spice_number(vdd)}")
 
             # droop read against VDD, so that the log keeps its digits
             measures += [f"let droop{name} = {spice_number(vdd)} - v(bank{name})",
-                         f"meas tran da{name} find droop{name} at={spice_number(plan.start)}",
-                         f"meas tran db{name} find droop{name} at={spice_number(plan.stop)}",
-                         f"meas tran vz{name} find v(out{name}) at={spice_number(plan.start)}",
-                         f"meas tran vo{name} find v(out{name}) at={spice_number(plan.stop)}"]
+                         f"meas tran da{name} find droop{name} at={spice_number(point.start)}",
+                         f"meas tran db{name} find droop{name} at={spice_number(point.stop)}",
+                         f"meas tran vz{name} find v(out{name}) at={spice_number(point.start)}",
+                         f"meas tran vo{name} find v(out{name}) at={spice_number(point.stop)}"]
             expect += [f"da{name}", f"db{name}", f"vz{name}", f"vo{name}"]
     values = simulate(
         "energy", characteriser, expect, slew_ns=spice_number(ENERGY_SLEW * header.time_unit * 1e9),
         sources="\n".join(sources), instances="\n".join(instances), banks=" ".join(banks),
-        stop=spice_number(plan.stop + 20e-12), measures="\n".join(measures))
+        stop=spice_number(stop), measures="\n".join(measures))
 
     # The bank sags under a large load, so the output ends below VDD: the load's own
     # charge is taken at the level it reached, and the rest is the cell's. The inverter's
     # output rises on the falling input.
     tables = {"rise": characteriser.power[state]["rise_power"], "fall": characteriser.power[state]["fall_power"]}
     i = tables["rise"].index_1.index(ENERGY_SLEW)
-    for k, load in enumerate(loads):
-        j = tables["rise"].index_2.index(load)
-        farads = load * header.capacitance_unit
+    for k, point in enumerate(plan.points):
+        j = tables["rise"].index_2.index(point.load)
+        farads = point.load * header.capacitance_unit
         second = {}
         for output, edge, held in (("rise", "fall", 0), ("fall", "rise", 1)):
             name = f"{k}{edge[0]}"
             charge = BANK * (values[f"db{name}"] - values[f"da{name}"])
-            leakage = characteriser.supply_current(state, held) * plan.window
+            leakage = characteriser.supply_current(state, held) * point.window
             swing = values[f"vo{name}"] - values[f"vz{name}"] if output == "rise" else 0.0
             second[output] = vdd * (charge - farads * swing - leakage) * 1e15
         table = {output: tables[output].values[i, j] * header.energy_unit * 1e15 for output in tables}
-        print(f"internal energy at slew {ENERGY_SLEW} load {load}: rise table {table['rise']:.3f} fJ, "
+        print(f"internal energy at slew {ENERGY_SLEW} load {point.load}: rise table {table['rise']:.3f} fJ, "
               f"bank droop {second['rise']:.3f} fJ; fall table {table['fall']:.3f} fJ, "
               f"bank droop {second['fall']:.3f} fJ")
 

@@ -4,7 +4,7 @@ import pytest
 from lirac.cells import arcs
 from lirac.cells import measures
 from lirac.cells.characterise import TIMING, CellCharacteriser, slowest
-from lirac.cells.transition import Point
+from lirac.cells.transition import Measured
 from lirac.cells.model import Leakage, Table
 from lirac.kit import Kit
 
@@ -107,7 +107,7 @@ def test_xor2_cell_has_when_arcs_and_a_non_unate_default(kit):
                 base = 0.1 * offset + 0.01 * i + 0.001 * j
                 if state.pin == "A":
                     base = 0.4 + 0.2 * i + 0.001 * j if state.when == "B" else 0.5 + 0.01 * i + 0.001 * j
-                characteriser.points[(state, x, y)] = Point(
+                characteriser.points[(state, x, y)] = Measured(
                     delay_rise=base * 1e-9, delay_fall=2 * base * 1e-9, slew_rise=3 * base * 1e-9,
                     slew_fall=4 * base * 1e-9, charge_input_rise=3e-15 * (1 + offset),
                     charge_input_fall=2e-15 * (1 + offset), supply_rise=5e-15, supply_fall=6e-15, swing_rise=0.0,

@@ -45,9 +45,16 @@ def test_failed_measure_goes_to_the_missed_list():
 @pytest.mark.parametrize("text", [
     log(DELAY, "Error: no such vector v(out9)"),
     log(DELAY, "doAnalyses: TRAN:  Timestep too small; time = 2e-11, timestep = 1.22e-23"),
+    log(DELAY, "tran simulation(s) aborted"),
     log("d0r = nan"),
     log(DELAY, MEASURE_ERROR, done=False),
-], ids=["other_error", "timestep_too_small", "nan", "cut_off"])
+], ids=["other_error", "timestep_too_small", "aborted", "nan", "cut_off"])
 def test_other_failures_still_raise_with_a_missed_list(text):
     with pytest.raises(SpiceError):
         parse_log(text, missed=[])
+
+
+def test_part_of_a_log_reads_without_its_end_mark():
+    assert parse_log(log(DELAY, done=False), done=None) == {"d0r": 2.811426e-11}
+    with pytest.raises(SpiceError, match="cannot read"):
+        parse_log(log("d0r = 2.81.1e-11", done=False), done=None)

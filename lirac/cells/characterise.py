@@ -6,9 +6,8 @@ import numpy as np
 
 from lirac.cells import arcs, grid, measures, model
 from lirac.cells.measures import POWER, TIMING
-from lirac.cells.transition import Stats, TransitionRun, execute
+from lirac.cells.transition import Stats, cut, execute
 
-BAND_RATIO = 2.0
 BOUND_PCT, BOUND_PS = 5.0, 2.0
 SPLIT_PCT, SPLIT_PS = 2.5, 1.0
 
@@ -114,52 +113,16 @@ class CellCharacteriser:
     def all_states(self):
         return [state for pin in self.function.inputs for state in self.states[pin]]
 
-    def instances(self, loads, pins=None):
-        """(side state, load) of every state of the pins at every load."""
-        return [(state, load) for pin in (pins or self.function.inputs) for state in self.states[pin]
-                for load in loads]
-
-    def bands(self, slew, loads):
-        """Loads split into runs whose expected output transitions span at most BAND_RATIO.
-
-        A run shares one time step between its instances, and its step follows its fastest edge
-        while its window follows its slowest, so light and heavy loads go in runs of their own.
-        """
-        def fastest(load):
-            return min(min(self.shipped_transitions(pin, slew, load)) for pin in self.function.inputs)
-
-        def slowest(load):
-            return max(max(self.shipped_transitions(pin, slew, load)) for pin in self.function.inputs)
-
-        groups = []
-        for load in sorted(loads):
-            if groups and slowest(load) <= BAND_RATIO * fastest(groups[-1][0]):
-                groups[-1].append(load)
-            else:
-                groups.append([load])
-        return groups
-
-    def plan(self, slew, loads):
-        return [TransitionRun(self, slew, self.instances(band)) for band in self.bands(slew, loads)]
-
     def measure(self, requests):
         """Every pin and side state at each (slew, loads) request, as a step of a procedure.
 
         Yields the runs of the points not yet measured, such as an unseen point that a split has made
-        a grid point, and keeps their points.
+        a grid point, and keeps their values.
         """
-        plans = []
-        for slew, loads in requests:
-            fresh = [load for load in loads if not self.measured(slew, load)]
-            if fresh:
-                plans += self.plan(slew, fresh)
-
-        # longest first, so that the pool does not wait on one long run at the end
-        plans.sort(key=lambda plan: -plan.cost)
-        done = yield plans
-        for plan, values in done:
-            for (state, load), point in plan.points(values).items():
-                self.points[(state, plan.slew, load)] = point
+        points = [(slew, load) for slew, loads in requests for load in loads if not self.measured(slew, load)]
+        done = yield cut(self, points) if points else []
+        for found in done:
+            self.points.update(found)
 
     def measured(self, slew, load):
         return all((state, slew, load) in self.points for state in self.all_states())

@@ -1,7 +1,7 @@
 """The measurements of a cell, one procedure each.
 
 A procedure is a generator over a CellCharacteriser. It yields each list of runs it needs, gets back
-(plan, values) for every run, and returns its Liberty groups. A new arc type is one more procedure.
+what each run read, and returns its Liberty groups. A new arc type is one more procedure.
 """
 
 from lirac.cells import grid
@@ -15,7 +15,7 @@ POWER = ("rise_power", "fall_power")
 def leakage(cell):
     """leakage_power of every input state, with the supply's current kept for the energy's own."""
     plan = LeakageRun(cell)
-    (_, values), = yield [plan]
+    values, = yield [plan]
     groups, cell.supply_leakage = plan.leakage(values)
     return groups
 

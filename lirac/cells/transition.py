@@ -1,6 +1,7 @@
 """ngspice runs of one cell: transitions, each edge from its own DC operating point, and leakage."""
 
 import math
+import re
 from dataclasses import dataclass
 
 from lirac import spice
@@ -8,7 +9,7 @@ from lirac.cells import model
 
 SETTLE_FRACTION = 0.01
 WINDOW_DOUBLINGS = 3
-LEAD_TIME = 20e-12
+TAIL_TIME = 20e-12
 CROSSING_ERROR = 0.05e-12
 SHORTEST_STEP, LONGEST_STEP = 0.5e-12, 100e-12
 SETTLE_FACTOR = 2.0
@@ -29,9 +30,17 @@ def step_for_edge(edge):
     return min(LONGEST_STEP, max(SHORTEST_STEP, math.sqrt(8.0 * tau * CROSSING_ERROR)))
 
 
+KINDS = ("d", "s", "qi", "qs", "vz", "vo")
+POINT_MARK = "lirac_point"
+
+# Cost of one run, in instance time steps (instances times stop time over maximum step). A fixed
+# cost, and never the worker count, sets how a batch is cut, so the cache holds for any --jobs.
+RUN_COST = 2.5e4
+
+
 @dataclass(frozen=True)
-class Point:
-    """What the two instances of one side state measured at one slew and load, in SI units.
+class Measured:
+    """What the two instances of one side state measured at one point, in SI units.
 
     Delay, slew, supply charge and swing go by the output's edge, input charge by the input's.
     Each instance made its one edge from its DC operating point.
@@ -49,82 +58,122 @@ class Point:
     window: float  # seconds over which the charges were taken
 
 
-class TransitionRun:
-    """One input slew driving two instances of the cell for every (side state, load).
+class Transient:
+    """One point (input slew, load) of a run: its ramps, window, stop time and maximum step.
 
-    One instance sees a rising input and the other a falling one. Both start from the DC operating
-    point at t = 0 and make their one edge at LEAD_TIME, so no edge carries the charge that an earlier
-    edge left on a stack node.
+    The window holds the ramp and twice the shipped tables' delay plus transition, and the step
+    follows the quickest output edge that the shipped tables expect, over the run's pins. The ramps
+    start at t = 0, right from the operating point, and the transient runs TAIL_TIME past the window.
     """
 
-    def __init__(self, cell, slew, instances, window_scale=1, max_step=None):
-        self.cell = cell
-        self.slew = slew
-        self.instances = list(instances)
-        self.window_scale = window_scale
-        self.pins = list(dict.fromkeys(state.pin for state, _ in self.instances))
-        self.loads = sorted({load for _, load in self.instances})
-        header, corner = cell.header, cell.corner
-        vdd = corner.vdd
-
+    def __init__(self, cell, pins, slew, load, window_scale=1, step_scale=1):
+        header = cell.header
+        self.slew, self.load = slew, load
         self.ramp = {
             "rise": slew * header.time_unit * header.slew_derate / (header.slew_upper_rise - header.slew_lower_rise),
             "fall": slew * header.time_unit * header.slew_derate / (header.slew_upper_fall - header.slew_lower_fall),
         }
-        settle = max(cell.shipped_settle(state.pin, slew, load) for state, load in self.instances)
+        settle = max(cell.shipped_settle(pin, slew, load) for pin in pins)
         self.window = window_scale * (max(self.ramp.values()) + SETTLE_FACTOR * settle)
-        self.start = LEAD_TIME
-        self.stop = self.start + self.window
+        self.start = 0.0
+        self.stop = self.window
+        self.end = self.stop + TAIL_TIME
 
         # The input ramps are straight, so their crossings need no step of their own, and ngspice
-        # lands on their corners as breakpoints. The step follows the quickest output edge.
-        edge = min(min(cell.shipped_transitions(state.pin, slew, load)) for state, load in self.instances)
-        self.max_step = step_for_edge(edge) if max_step is None else max_step
-        self.cost = 2 * len(self.instances) * (self.stop + LEAD_TIME) / self.max_step
-
-        waves = {"rise": [(0, 0), (self.start, 0), (self.start + self.ramp["rise"], vdd), (self.stop, vdd)],
-                 "fall": [(0, vdd), (self.start, vdd), (self.start + self.ramp["fall"], 0), (self.stop, 0)]}
-        self.deck = spice.render(
-            "transition",
-            cell=cell.name, pins=" ".join(self.pins), slew_ns=spice_number(slew * header.time_unit * 1e9),
-            corner=corner.name, models=cell.kit.models, section=corner.section, cells=cell.kit.cell_netlist,
-            temp=spice_number(corner.temp), vdd=spice_number(vdd),
-            rise_wave=" ".join(f"{spice_number(t)} {spice_number(v)}" for t, v in waves["rise"]),
-            fall_wave=" ".join(f"{spice_number(t)} {spice_number(v)}" for t, v in waves["fall"]),
-            instances="\n".join(self._instance(k, edge, state, load)
-                                for k, (state, load) in enumerate(self.instances) for edge in EDGES),
-            stop=spice_number(self.stop + LEAD_TIME), start=0, max_step=spice_number(self.max_step),
-            measures="\n".join(self._measures(k, edge, state)
-                               for k, (state, _) in enumerate(self.instances) for edge in EDGES),
-            done=spice.DONE_MARK,
-        )
-        self.run = spice.Run(self.deck, cell.kit, root=cell.spice_root, expect=self.expected())
+        # lands on their corners as breakpoints.
+        edge = min(min(cell.shipped_transitions(pin, slew, load)) for pin in pins)
+        self.max_step = step_scale * step_for_edge(edge)
+        self.time_steps = self.end / self.max_step
 
     @property
-    def transients(self):
-        return 2 * len(self.instances)
+    def point(self):
+        return self.slew, self.load
 
-    def retry(self):
-        """The same run with its window doubled and its step kept."""
-        return TransitionRun(self.cell, self.slew, self.instances, window_scale=2 * self.window_scale,
-                             max_step=self.max_step)
+    def wave(self, edge, vdd):
+        """The ramp from the operating point's level, which holds at the other rail after its one corner."""
+        low, high = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+        return f"0 {spice_number(low)} {spice_number(self.ramp[edge])} {spice_number(high)}"
+
+
+class TransitionRun:
+    """Points of one cell and corner in one ngspice process, each point a transient of its own.
+
+    The run holds two instances for every side state, one on a rising source and one on a falling
+    source. Both start from the DC operating point and make their one edge, so no edge carries the
+    charge that an earlier edge left on a stack node. Before each transient the control block sets
+    both ramps and every load with alter, so the circuit is parsed once.
+    """
+
+    def __init__(self, cell, points, states=None, window_scale=1, step_scale=1):
+        self.cell = cell
+        self.states = list(states or cell.all_states())
+        self.window_scale, self.step_scale = window_scale, step_scale
+        self.pins = list(dict.fromkeys(state.pin for state in self.states))
+        self.points = [Transient(cell, self.pins, slew, load, window_scale, step_scale) for slew, load in points]
+        if not self.points or len({point.point for point in self.points}) != len(self.points):
+            raise ValueError(f"{cell.name}: a run needs points, each once: {list(points)}")
+        self.cost = self.instances * sum(point.time_steps for point in self.points)
+
+        corner = cell.corner
+        self.deck = spice.render(
+            "transition",
+            cell=cell.name, pins=" ".join(self.pins), count=len(self.points), corner=corner.name,
+            models=cell.kit.models, section=corner.section, cells=cell.kit.cell_netlist,
+            temp=spice_number(corner.temp), vdd=spice_number(corner.vdd),
+            instances="\n".join(self._instance(k, edge, state)
+                                for k, state in enumerate(self.states) for edge in EDGES),
+            points="\n".join(self._control(n, point) for n, point in enumerate(self.points)),
+            done=spice.DONE_MARK,
+        )
+        self.run = spice.Run(self.deck, cell.kit, root=cell.spice_root)
+
+    @property
+    def instances(self):
+        return 2 * len(self.states)
+
+    @property
+    def instance_transients(self):
+        return self.instances * len(self.points)
+
+    def retry(self, point):
+        """A run of the one point with its window doubled and its step kept."""
+        return TransitionRun(self.cell, [point], self.states, window_scale=2 * self.window_scale,
+                             step_scale=self.step_scale)
+
+    def describe(self, point):
+        slew, load = point
+        return f"{self.cell.name} at {self.cell.corner.name}, slew {slew:g} load {load:g}"
 
     def output_edge(self, state, input_edge):
         if state.output_rises_with_input():
             return input_edge
         return "fall" if input_edge == "rise" else "rise"
 
-    def _instance(self, k, edge, state, load):
+    def _instance(self, k, edge, state):
         cell, name = self.cell, f"{k}{edge[0]}"
         nets = {cell.function.output: f"out{name}", state.pin: f"in{name}", "VDD": f"vdd{name}", "VSS": "0"}
         for pin, value in state.values:
             nets[pin] = "vdd" if value else "0"
         ports = " ".join(nets[port] for port in cell.kit.ports(cell.name))
-        farads = load * cell.header.capacitance_unit
         return (f"vsin{name} in_{edge} in{name} 0\nvsdd{name} vdd vdd{name} 0\n"
-                f"x{name} {ports} {cell.name}\ncload{name} out{name} 0 {spice_number(farads)}")
+                f"x{name} {ports} {cell.name}\ncload{name} out{name} 0 0")
 
-    def _measures(self, k, edge, state):
+    def _control(self, n, point):
+        vdd = self.cell.corner.vdd
+        farads = spice_number(point.load * self.cell.header.capacitance_unit)
+        lines = [f"echo {POINT_MARK} {n}",
+                 f"alter @vrise[pwl] = [ {point.wave('rise', vdd)} ]",
+                 f"alter @vfall[pwl] = [ {point.wave('fall', vdd)} ]"]
+        lines += [f"alter cload{k}{edge[0]} = {farads}" for k in range(len(self.states)) for edge in EDGES]
+        lines.append(f"tran 1p {spice_number(point.end)} 0 {spice_number(point.max_step)}")
+        lines += [line for k, state in enumerate(self.states) for edge in EDGES
+                  for line in self._measures(n, point, k, edge, state)]
+
+        # a transient that fails then leaves no plot, so its measures fail rather than read the last one
+        lines.append("destroy all")
+        return "\n".join(lines)
+
+    def _measures(self, n, point, k, edge, state):
         header, vdd = self.cell.header, self.cell.corner.vdd
         name, output = f"{k}{edge[0]}", self.output_edge(state, edge)
         input_level = (header.input_rise if edge == "rise" else header.input_fall) * vdd
@@ -133,58 +182,109 @@ class TransitionRun:
             first, second = header.slew_lower_rise * vdd, header.slew_upper_rise * vdd
         else:
             first, second = header.slew_upper_fall * vdd, header.slew_lower_fall * vdd
-        span = f"from={spice_number(self.start)} to={spice_number(self.stop)}"
-        return "\n".join([
-            f"meas tran d{name} trig v(in_{edge}) val={spice_number(input_level)} {edge}=1 "
+        span = f"from={spice_number(point.start)} to={spice_number(point.stop)}"
+        return [
+            f"meas tran d{name}_{n} trig v(in_{edge}) val={spice_number(input_level)} {edge}=1 "
             f"targ v(out{name}) val={spice_number(output_level)} {output}=1",
-            f"meas tran s{name} trig v(out{name}) val={spice_number(first)} {output}=1 "
+            f"meas tran s{name}_{n} trig v(out{name}) val={spice_number(first)} {output}=1 "
             f"targ v(out{name}) val={spice_number(second)} {output}=1",
-            f"meas tran qi{name} integ i(vsin{name}) {span}",
-            f"meas tran qs{name} integ i(vsdd{name}) {span}",
-            f"meas tran vz{name} find v(out{name}) at={spice_number(self.start)}",
-            f"meas tran vo{name} find v(out{name}) at={spice_number(self.stop)}",
-        ])
+            f"meas tran qi{name}_{n} integ i(vsin{name}) {span}",
+            f"meas tran qs{name}_{n} integ i(vsdd{name}) {span}",
+            f"meas tran vz{name}_{n} find v(out{name}) at={spice_number(point.start)}",
+            f"meas tran vo{name}_{n} find v(out{name}) at={spice_number(point.stop)}",
+        ]
 
-    def expected(self):
-        return [f"{kind}{k}{edge[0]}" for k in range(len(self.instances)) for edge in EDGES
-                for kind in ("d", "s", "qi", "qs", "vz", "vo")]
+    def read(self):
+        return self.parse(self.run.text())
 
-    def unsettled(self, values):
-        """(side state, load, input edge) of every instance whose output had not reached its rail by the end."""
+    def parse(self, text, folder=None):
+        """Measured of every (side state, slew, load) whose outputs settled, and the points that did not.
+
+        An error in the log, a failed measure of a settled point, a missing or garbled value and a log
+        that ends before the last point each fail the whole run, with the point named.
+        """
+        folder = folder or self.run.folder
+        parts = re.split(rf"^{POINT_MARK} (\d+)[ \t]*$", text, flags=re.M)
+        spice.parse_log(parts[0], folder, done=None)
+        marks, sections = parts[1::2], parts[2::2]
+        measured, late = {}, []
+        for n, point in enumerate(self.points):
+            if n >= len(sections) or marks[n] != str(n):
+                raise spice.SpiceError(f"{folder}: {self.describe(point.point)}: the log ends before this point")
+            missed = []
+            values = spice.parse_log(sections[n], f"{folder}: {self.describe(point.point)}", missed, done=None)
+            names = [f"{kind}{k}{edge[0]}_{n}" for k in range(len(self.states)) for edge in EDGES for kind in KINDS]
+            absent = [name for name in names if name not in values and name not in missed]
+            if absent:
+                raise spice.SpiceError(f"{folder}: {self.describe(point.point)}: no value for {', '.join(absent[:5])}")
+
+            # an output that has not crossed its thresholds in the window fails its measures too
+            if self._unsettled(n, values, folder):
+                late.append(point.point)
+            elif missed:
+                raise spice.SpiceError(f"{folder}: {self.describe(point.point)}: measure {', '.join(missed[:5])} "
+                                       f"failed in a settled window")
+            else:
+                measured.update(self._measured(n, point, values))
+        if len(sections) > len(self.points) or spice.DONE_MARK not in sections[-1]:
+            raise spice.SpiceError(f"{folder}: {self.describe(self.points[-1].point)}: the log ends before "
+                                   f"{spice.DONE_MARK}")
+        return measured, late
+
+    def _unsettled(self, n, values, folder):
         vdd = self.cell.corner.vdd
-        late = []
-        for k, (state, load) in enumerate(self.instances):
+        for k, state in enumerate(self.states):
             for edge in EDGES:
-                name = f"vo{k}{edge[0]}"
+                name = f"vo{k}{edge[0]}_{n}"
                 if name not in values:
-                    raise spice.SpiceError(f"{self.run.folder}: no output level {name}")
+                    raise spice.SpiceError(f"{folder}: {self.describe(self.points[n].point)}: "
+                                           f"no output level {name}")
                 rail = vdd if self.output_edge(state, edge) == "rise" else 0.0
                 if abs(values[name] - rail) > SETTLE_FRACTION * vdd:
-                    late.append((state.when, load, edge))
-        return late
+                    return True
+        return False
 
-    def points(self, values):
-        """Point of every (side state, load)."""
+    def _measured(self, n, point, values):
         derate = self.cell.header.slew_derate
         result = {}
-        for k, (state, load) in enumerate(self.instances):
+        for k, state in enumerate(self.states):
             by_output = {self.output_edge(state, edge): f"{k}{edge[0]}" for edge in EDGES}
             rising, falling = by_output["rise"], by_output["fall"]
-            result[(state, load)] = Point(
-                delay_rise=values[f"d{rising}"], delay_fall=values[f"d{falling}"],
-                slew_rise=values[f"s{rising}"] / derate, slew_fall=values[f"s{falling}"] / derate,
-                charge_input_rise=values[f"qi{k}r"], charge_input_fall=-values[f"qi{k}f"],
-                supply_rise=values[f"qs{rising}"], supply_fall=values[f"qs{falling}"],
-                swing_rise=values[f"vo{rising}"] - values[f"vz{rising}"], window=self.window,
+            result[(state, point.slew, point.load)] = Measured(
+                delay_rise=values[f"d{rising}_{n}"], delay_fall=values[f"d{falling}_{n}"],
+                slew_rise=values[f"s{rising}_{n}"] / derate, slew_fall=values[f"s{falling}_{n}"] / derate,
+                charge_input_rise=values[f"qi{k}r_{n}"], charge_input_fall=-values[f"qi{k}f_{n}"],
+                supply_rise=values[f"qs{rising}_{n}"], supply_fall=values[f"qs{falling}_{n}"],
+                swing_rise=values[f"vo{rising}_{n}"] - values[f"vz{rising}_{n}"], window=point.window,
             )
         return result
+
+
+def cut(cell, points, states=None, run_cost=RUN_COST):
+    """Runs of about run_cost each that hold the points between them, with about equal costs, longest first.
+
+    The points are sorted by cost before they are dealt, each to the run that costs least so far, so
+    the runs are the same in whatever order the points come.
+    """
+    states = list(states or cell.all_states())
+    pins = list(dict.fromkeys(state.pin for state in states))
+    costs = {point: 2 * len(states) * Transient(cell, pins, *point).time_steps for point in dict.fromkeys(points)}
+    order = sorted(costs, key=lambda point: (-costs[point], point))
+    count = min(len(order), max(1, math.ceil(sum(costs.values()) / run_cost)))
+    shares, totals = [[] for _ in range(count)], [0.0] * count
+    for point in order:
+        least = min(range(count), key=lambda i: (totals[i], i))
+        shares[least].append(point)
+        totals[least] += costs[point]
+    runs = [TransitionRun(cell, share, states) for share in shares if share]
+    return sorted(runs, key=lambda run: -run.cost)
 
 
 class LeakageRun:
     """Operating points of the cell in every input state, with the supply's current and that of
     each input held high."""
 
-    transients = 0
+    instance_transients = 0
 
     def __init__(self, cell):
         self.cell = cell
@@ -208,8 +308,9 @@ class LeakageRun:
         expect = [f"{kind}{k}" for kind in ("is", "il") for k in range(len(self.states))]
         self.run = spice.Run(self.deck, cell.kit, root=cell.spice_root, expect=expect)
 
-    def unsettled(self, values):
-        return []
+    def read(self):
+        """The run's values, and no unsettled point, as an operating point has no window."""
+        return self.run.execute(), []
 
     def leakage(self, values):
         """Leakage power of every state, with its when, and the supply's current keyed by the state."""
@@ -234,41 +335,34 @@ class Stats:
     def add(self, plans):
         for plan in plans:
             self.runs += 1
-            self.instances += plan.transients
+            self.instances += plan.instance_transients
             if not plan.run.cached():
                 self.simulated += 1
-                self.instances_simulated += plan.transients
+                self.instances_simulated += plan.instance_transients
 
 
 def execute(plans, jobs, stats):
-    """(plan, values) of every plan, in order, doubling the window of a run whose outputs have not settled.
+    """What each plan read, in order; a point whose outputs had not settled is run again, in a run of
+    its own with its window doubled, at most WINDOW_DOUBLINGS times.
 
-    The plan given back is the one whose run settled, so its window is the one the values belong to.
+    A transition run gives a dict of Measured by (side state, slew, load), which holds the values of
+    its retried points too, each from the window in which it settled.
     """
-    done = list(zip(plans, [None] * len(plans)))
-    pending = list(range(len(plans)))
+    found = [None] * len(plans)
+    pending = list(enumerate(plans))
     for doubling in range(WINDOW_DOUBLINGS + 1):
-        stats.add([done[i][0] for i in pending])
-        outputs = spice.run_all([done[i][0].run for i in pending], jobs=jobs, with_missed=True)
+        stats.add(plan for _, plan in pending)
+        spice.simulate_all([plan.run for _, plan in pending], jobs=jobs)
         late = []
-        for i, (values, missed) in zip(pending, outputs):
-            plan = done[i][0]
-
-            # an output that has not crossed its thresholds in the window fails its measures too
-            if plan.unsettled(values):
-                late.append(i)
-            elif missed:
-                raise spice.SpiceError(f"{plan.run.folder}: measure {', '.join(missed[:5])} failed "
-                                       f"in a settled window")
-            else:
-                done[i] = (plan, values)
+        for i, plan in pending:
+            values, unsettled = plan.read()
+            found[i] = values if found[i] is None else {**found[i], **values}
+            late += [(i, plan, point) for point in unsettled]
         if not late:
-            return done
+            return found
         if doubling == WINDOW_DOUBLINGS:
-            plan = done[late[0]][0]
-            raise spice.SpiceError(f"{plan.run.folder}: {plan.cell.name} output not settled after "
+            _, plan, point = late[0]
+            raise spice.SpiceError(f"{plan.run.folder}: {plan.describe(point)}: output not settled after "
                                    f"{WINDOW_DOUBLINGS} window doublings")
-        for i in late:
-            done[i] = (done[i][0].retry(), None)
-        pending = late
-    return done
+        pending = [(i, plan.retry(point)) for i, plan, point in late]
+    return found

@@ -1,24 +1,22 @@
-* lirac transition run: $cell, pins $pins, input slew $slew_ns ns, corner $corner
+* lirac transition run: $cell, pins $pins, $count points, corner $corner
 .lib "$models" $section
 .include "$cells"
 .options num_threads=1 reltol=1e-4 trtol=1
-* ngspice can stop at a ramp corner with 'Timestep too small' under its default minbreak;
-* a corner within 10 fs then counts as reached, which moves no measure
-.options minbreak=10f
+* No minbreak: ngspice's tran command takes every option but minbreak from .options, so the
+* ramps start at t = 0, where no step has to land on their first corner.
 .temp $temp
 .param vdd=$vdd
 
 vsupply vdd 0 {vdd}
-* each instance makes its one edge from the DC operating point
-vrise in_rise 0 pwl($rise_wave)
-vfall in_fall 0 pwl($fall_wave)
+* each instance makes its one edge from the DC operating point; every transient sets both
+* ramps and every load with alter before it starts, so these values are never simulated
+vrise in_rise 0 pwl(0 0)
+vfall in_fall 0 pwl(0 {vdd})
 
 $instances
 
-.tran 1p $stop $start $max_step
 .control
-run
-$measures
+$points
 echo $done
 quit
 .endc

@@ -4,9 +4,9 @@ import csv
 from dataclasses import asdict, dataclass, fields
 
 from lirac import spice
-from lirac.cells.transition import LEAD_TIME, SETTLE_FRACTION, spice_number, step_for_edge
+from lirac.cells.transition import SETTLE_FRACTION, spice_number, step_for_edge
 from lirac.paths import generate
-from lirac.paths.simulate import SETTLE_FACTOR, edge_measures, spice_node
+from lirac.paths.simulate import LEAD_TIME, SETTLE_FACTOR, edge_measures, spice_node
 from lirac.wire import reduce
 
 LOADS = ("full", "pi")

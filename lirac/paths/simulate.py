@@ -1,10 +1,11 @@
 """ngspice runs of the paths: the deck, with the same R and C as the SPEF, and each pin's crossings."""
 
 from lirac import spice
-from lirac.cells.transition import LEAD_TIME, SETTLE_FRACTION, spice_number, step_for_edge
+from lirac.cells.transition import SETTLE_FRACTION, spice_number, step_for_edge
 from lirac.paths.generate import LOAD_OUTPUT
 from lirac.paths.timing import EDGES
 
+LEAD_TIME = 20e-12
 SETTLE_FACTOR = 2.0
 DOUBLINGS = 3
 

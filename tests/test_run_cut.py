@@ -1,0 +1,86 @@
+import pytest
+
+from lirac.cells.characterise import CellCharacteriser
+from lirac.cells.transition import RUN_COST, Transient, cut
+from lirac.kit import Kit
+from lirac.study import read_study
+
+RELEASE = read_study("studies/release.toml")
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit()
+
+
+def characteriser(kit, cell, corner, jobs=2):
+    return CellCharacteriser(kit, kit.corner(corner), kit.header(corner), kit.shipped(corner, cells=[cell]), cell,
+                             spice_root="unused", jobs=jobs)
+
+
+@pytest.fixture(scope="module")
+def a21oi_2(kit):
+    return characteriser(kit, "sg13g2_a21oi_2", "tt")
+
+
+def cost_of(cell, point):
+    pins = list(dict.fromkeys(state.pin for state in cell.all_states()))
+    return 2 * len(cell.all_states()) * Transient(cell, pins, *point).time_steps
+
+
+def unequal_batch(cell):
+    """Points of very unequal cost: the grid's last row and column and its first few points."""
+    points = [(cell.index_1[-1], load) for load in cell.index_2] + [(slew, cell.index_2[-1]) for slew in cell.index_1]
+    return list(dict.fromkeys(points + [(cell.index_1[0], load) for load in cell.index_2[:4]]))
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["forward", "reversed"])
+def test_batch_is_cut_into_runs_of_about_equal_cost(a21oi_2, reverse):
+    points = unequal_batch(a21oi_2)
+    costs = {point: cost_of(a21oi_2, point) for point in points}
+    assert max(costs.values()) > 4 * min(costs.values())
+    total = sum(costs.values())
+    runs = cut(a21oi_2, points[::-1] if reverse else points, run_cost=total / 4.5)
+
+    assert len(runs) == 5
+    held = [point.point for run in runs for point in run.points]
+    assert sorted(held) == sorted(points)
+    totals = [sum(costs[point.point] for point in run.points) for run in runs]
+    assert [run.cost for run in runs] == pytest.approx(totals, rel=1e-12)
+    assert max(totals) - min(totals) < max(costs.values())
+    assert totals == sorted(totals, reverse=True)
+
+
+def test_cut_is_the_same_in_either_order_and_for_any_worker_count(kit, a21oi_2):
+    points = unequal_batch(a21oi_2)
+    forward = [run.deck for run in cut(a21oi_2, points, run_cost=RUN_COST / 8)]
+    assert len(forward) > 2
+    assert [run.deck for run in cut(a21oi_2, points[::-1], run_cost=RUN_COST / 8)] == forward
+    one_worker = characteriser(kit, "sg13g2_a21oi_2", "tt", jobs=1)
+    assert [run.deck for run in cut(one_worker, points, run_cost=RUN_COST / 8)] == forward
+
+
+def test_run_count_follows_the_cost_per_run(a21oi_2):
+    points = unequal_batch(a21oi_2)
+    total = sum(cost_of(a21oi_2, point) for point in points)
+    assert len(cut(a21oi_2, points, run_cost=total / 3 * (1 + 1e-9))) == 3
+    assert len(cut(a21oi_2, points, run_cost=total / 3 * (1 - 1e-9))) == 4
+    assert len(cut(a21oi_2, points, run_cost=10 * total)) == 1
+
+    # never more runs than points
+    assert len(cut(a21oi_2, points[:2], run_cost=total / 100)) == 2
+
+
+def test_a_point_given_twice_is_run_once(a21oi_2):
+    point = (a21oi_2.index_1[3], a21oi_2.index_2[3])
+    run, = cut(a21oi_2, [point, point])
+    assert [each.point for each in run.points] == [point]
+
+
+@pytest.mark.parametrize("corner", RELEASE.corners)
+@pytest.mark.parametrize("cell", RELEASE.cells)
+def test_every_grid_of_the_release_study_gives_at_least_four_runs(kit, cell, corner):
+    found = characteriser(kit, cell, corner)
+    runs = cut(found, [(slew, load) for slew in found.index_1 for load in found.index_2])
+    print(f"{cell} {corner}: {len(runs)} runs of the grid")
+    assert len(runs) >= 4
