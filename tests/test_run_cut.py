@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from lirac.cells.characterise import CellCharacteriser
@@ -5,7 +7,7 @@ from lirac.cells.transition import RUN_COST, Transient, cut
 from lirac.kit import Kit
 from lirac.study import read_study
 
-RELEASE = read_study("studies/release.toml")
+RELEASE = read_study(Path(__file__).resolve().parents[1] / "studies" / "release.toml")
 
 
 @pytest.fixture(scope="module")

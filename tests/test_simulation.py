@@ -398,6 +398,27 @@ def test_ngspice_error_exit_raises(characteriser, tmp_path):
     assert not run.cached()
 
 
+def test_process_that_dies_is_named_by_the_point_its_log_ends_in(characteriser, two_points, monkeypatch, tmp_path):
+    plan, text = two_points
+    mark = f"{transition.POINT_MARK} 1\n"
+    died = text[:text.index(mark) + len(mark)]
+
+    def exited(*arguments):
+        (tmp_path / spice.LOG_NAME).write_text(died)
+        raise spice.SpiceError(f"{tmp_path}: ngspice exited with -11")
+
+    monkeypatch.setattr(plan.run, "folder", tmp_path)
+    monkeypatch.setattr(plan.run, "_simulate", exited)
+    with pytest.raises(spice.SpiceError, match="exited with -11, in point 1") as failure:
+        plan.read()
+    assert f"slew {characteriser.index_1[3]:g} load {characteriser.index_2[4]:g}" in str(failure.value)
+
+    # a process that dies before its first point names none
+    died = text[:text.index(f"{transition.POINT_MARK} 0")]
+    with pytest.raises(spice.SpiceError, match="exited with -11, before its first point"):
+        plan.read()
+
+
 # Windows
 
 def test_unsettled_point_is_rerun_alone_with_its_window_doubled(characteriser, monkeypatch):

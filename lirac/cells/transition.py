@@ -195,7 +195,20 @@ class TransitionRun:
         ]
 
     def read(self):
-        return self.parse(self.run.text())
+        try:
+            text = self.run.text()
+        except spice.SpiceError as error:
+            raise spice.SpiceError(f"{error}, {self._stopped_in()}") from None
+        return self.parse(text)
+
+    def _stopped_in(self):
+        """The point in which the log of a failed process ends."""
+        log = self.run.log
+        marks = re.findall(rf"^{POINT_MARK} (\d+)[ \t]*$", log.read_text(errors="replace"), flags=re.M) \
+            if log.is_file() else []
+        if not marks:
+            return "before its first point"
+        return f"in point {marks[-1]}, {self.describe(self.points[int(marks[-1])].point)}"
 
     def parse(self, text, folder=None):
         """Measured of every (side state, slew, load) whose outputs settled, and the points that did not.
