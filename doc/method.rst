@@ -79,9 +79,9 @@ Before each transient it sets both ramps and all the load capacitors with
 ``alter`` and then runs ``tran`` with that point's own stop time and maximum
 step. The netlist itself holds placeholders (a source standing at its starting
 level and loads of 0 F), so every transient, the first one included, takes its
-values from ``alter``. A load set in the netlist differs from the same value set
-by ``alter`` in the last bit, which moved a supply charge by 0.08% (N17 in
-``doc/design_review.rst``). After its measures each transient's vectors are
+values from ``alter``. In the review a load set in the netlist differed from the
+same value set by ``alter`` in the last bit, and moved a supply charge by 0.08%
+(N17 in ``doc/design_review.rst``). After its measures each transient's vectors are
 destroyed, so a transient that fails leaves no plot for the next measures to
 read by mistake. The circuit is parsed once per run, which is most of the cost
 of a short run: ngspice spends about 0.3 s loading the kit's netlist and models,
@@ -230,7 +230,8 @@ text, the bytes of every file the deck loads (followed through ``.lib`` and
 ``ngspice --version``. A folder whose log ends with the deck's done mark is a
 cache hit. Results are parsed from the log every time. A run fails when ngspice
 exits non-zero, prints an error, fails a measure, gives a value that is not a
-finite number, or leaves a log without the done mark. The runs go through a
+finite number, or leaves a log without the done mark. A transition run names
+the point at which it failed, and keeps no value of its other points. The runs go through a
 joblib pool, two workers by default.
 
 Outputs

@@ -7,10 +7,10 @@ and the path set timed and simulated through them. Every measured edge, in the
 tables and in the path decks, starts from its own DC operating point
 (``doc/method.rst``, ``doc/paths.rst``).
 Each figure names the run that made it. The characterisation run
-``20261220T195420Z-65449ca``, the path run ``20261220T195423Z-65449ca``, the
-wire run ``20261220T195721Z-65449ca`` and the sign-off and report
-(``reports/20261220T200030Z-65449ca``) after them come from one ``.ci/run`` on
-a fresh clone of commit ``65449ca``, with an empty HOME and pinned to 2 cores.
+``20261221T000123Z-d7269c8``, the path run ``20261221T000126Z-d7269c8``, the
+wire run ``20261221T000400Z-d7269c8`` and the sign-off and report
+(``reports/20261221T000547Z-d7269c8``) after them come from one ``.ci/run`` on
+a fresh clone of commit ``d7269c8``, with an empty HOME and pinned to 2 cores.
 ngspice runs are deterministic here, so a warm rerun reads the same logs and
 writes the same Liberty.
 
@@ -18,7 +18,7 @@ Unseen points
 -------------
 
 The worst error of the final tables at their unseen points, from
-``build/lib/characterisation.json`` of run ``20261220T195420Z-65449ca``, with
+``build/lib/characterisation.json`` of run ``20261221T000123Z-d7269c8``, with
 the error in picoseconds from ``build/lib/unseen.csv``. The bound is 5% or
 2 ps, whichever is looser. Every cell met it at both corners, so none was left
 out.
@@ -26,16 +26,16 @@ out.
 ==============  ======  =======  ===============  =========  ==========  =======  ========
 Cell            Corner  Grid     Table            Slew (ns)  Load (pF)   Error    Error
 ==============  ======  =======  ===============  =========  ==========  =======  ========
-sg13g2_inv_4    tt      15 x 16  rise_transition  0.023475   0.00389375  +2.83%   +0.30 ps
-sg13g2_buf_8    tt      14 x 14  cell_fall        0.02835    0.024275    −2.46%   −1.67 ps
-sg13g2_nand3_1  tt      14 x 15  rise_transition  0.02835    0.0024      +2.69%   +0.62 ps
-sg13g2_a21oi_2  tt      14 x 16  fall_transition  0.02835    0.00243125  +3.92%   +0.51 ps
-sg13g2_mux2_1   tt      15 x 15  fall_transition  0.023475   0.0024      −1.68%   −0.57 ps
-sg13g2_xor2_1   tt      13 x 15  fall_transition  0.0381     0.0024      +1.76%   +0.65 ps
-sg13g2_inv_4    ss      15 x 16  fall_transition  0.023475   0.00389375  +3.64%   +0.39 ps
+sg13g2_inv_4    tt      15 x 16  rise_transition  0.023475   0.00389375  +2.51%   +0.27 ps
+sg13g2_buf_8    tt      14 x 14  cell_fall        0.02835    0.024275    −2.47%   −1.67 ps
+sg13g2_nand3_1  tt      14 x 15  rise_transition  0.02835    0.0024      +2.65%   +0.61 ps
+sg13g2_a21oi_2  tt      14 x 16  fall_transition  0.02835    0.00243125  +3.96%   +0.52 ps
+sg13g2_mux2_1   tt      15 x 15  fall_transition  0.023475   0.0024      −1.69%   −0.58 ps
+sg13g2_xor2_1   tt      13 x 15  fall_transition  0.0381     0.0024      +1.74%   +0.64 ps
+sg13g2_inv_4    ss      15 x 16  fall_transition  0.023475   0.00389375  +3.20%   +0.35 ps
 sg13g2_buf_8    ss      15 x 15  cell_fall        0.023475   0.0126375   −1.39%   −1.23 ps
-sg13g2_nand3_1  ss      13 x 15  rise_transition  0.0381     0.0024      +1.91%   +0.70 ps
-sg13g2_a21oi_2  ss      14 x 15  fall_transition  0.02835    0.0038625   +3.53%   +0.64 ps
+sg13g2_nand3_1  ss      13 x 15  rise_transition  0.0381     0.0024      +1.92%   +0.70 ps
+sg13g2_a21oi_2  ss      14 x 15  fall_transition  0.02835    0.0038625   +3.43%   +0.62 ps
 sg13g2_mux2_1   ss      15 x 15  fall_transition  0.023475   0.0024      −1.64%   −0.90 ps
 sg13g2_xor2_1   ss      13 x 15  cell_rise        2.5074     0.0024      −1.12%   −3.97 ps
 ==============  ======  =======  ===============  =========  ==========  =======  ========
@@ -102,6 +102,60 @@ where that is 0.21% or less. The energy tables moved by at most 1.12 fJ. The
 moves of a21oi_2 and xor2_1, 5.8% to 10.5%, are at light loads, where a cell's
 internal energy is a few femtojoules.
 
+Many points a run
+-----------------
+
+From ``c0a9a23`` a run holds a list of points, each a transient of its own
+after ``alter``, with its own window and step, and the ramps start at t = 0
+(N14 to N18 in ``doc/design_review.rst``). The committed Liberty of both
+corners was written afresh from run ``20261220T233636Z-c0a9a23``, which gave the
+same grids and splits as before. The tables below give, for each cell and
+corner, the largest change of a timing table and of an energy table against the
+Liberty of ``7a8c799``, printed by ``lirac changes`` on the committed files.
+
+==============  ======  ========  ======  ===============================  =========  =========
+Cell            Corner  Timing    Change  Arc and table                    Slew (ns)  Load (pF)
+==============  ======  ========  ======  ===============================  =========  =========
+sg13g2_inv_4    tt      +0.09 ps  +0.03%  A fall_transition                0.6408     0.3456
+sg13g2_buf_8    tt      −0.08 ps  −0.09%  A fall_transition                0.6408     0.1872
+sg13g2_nand3_1  tt      +0.09 ps  +0.02%  B fall_transition                1.263      0.0234
+sg13g2_a21oi_2  tt      +0.11 ps  +0.45%  B1 when !A1&!A2 rise_transition  0.0576     0.001
+sg13g2_mux2_1   tt      −0.13 ps  −0.60%  S when A0&!A1 rise_transition    1.263      0.001
+sg13g2_xor2_1   tt      −0.07 ps  −0.07%  B when !A fall_transition        0.6408     0.0234
+sg13g2_inv_4    ss      +0.10 ps  +0.05%  A fall_transition                0.4851     0.1248
+sg13g2_buf_8    ss      +0.08 ps  +0.08%  A rise_transition                0.9519     0.0941
+sg13g2_nand3_1  ss      −0.10 ps  −0.03%  C rise_transition                0.9519     0.0312
+sg13g2_a21oi_2  ss      +0.11 ps  +0.33%  B1 when A1&!A2 fall_transition   0.0576     0.006725
+sg13g2_mux2_1   ss      +0.19 ps  +0.02%  S when !A0&A1 cell_rise          0.0576     0.24
+sg13g2_xor2_1   ss      −0.10 ps  −0.01%  B when !A cell_rise              0.0576     0.144
+==============  ======  ========  ======  ===============================  =========  =========
+
+==============  ======  =========  =======  ========================  =========  =========
+Cell            Corner  Energy     Change   Arc and table             Slew (ns)  Load (pF)
+==============  ======  =========  =======  ========================  =========  =========
+sg13g2_inv_4    tt      −0.176 fJ  +4.14%   A fall_power              0.0576     0.0473
+sg13g2_buf_8    tt      −0.312 fJ  −0.92%   A rise_power              0.9519     1.92
+sg13g2_nand3_1  tt      −0.053 fJ  −0.42%   C rise_power              1.263      0.001
+sg13g2_a21oi_2  tt      +0.041 fJ  +0.23%   A2 rise_power             0.0186     0.6
+sg13g2_mux2_1   tt      −0.086 fJ  −0.74%   S when A0&!A1 fall_power  0.0381     0.18
+sg13g2_xor2_1   tt      −0.080 fJ  −0.66%   A when B rise_power       0.0186     0.3
+sg13g2_inv_4    ss      −0.433 fJ  +23.35%  A fall_power              0.0186     0.2592
+sg13g2_buf_8    ss      +0.211 fJ  +0.68%   A fall_power              0.02835    0.6912
+sg13g2_nand3_1  ss      −0.050 fJ  −0.58%   C rise_power              1.8852     0.0122
+sg13g2_a21oi_2  ss      −0.040 fJ  −0.24%   A2 rise_power             2.5074     0.001
+sg13g2_mux2_1   ss      −0.053 fJ  −0.58%   S when A0&!A1 fall_power  0.0186     0.0312
+sg13g2_xor2_1   ss      +0.044 fJ  +0.47%   A when B rise_power       0.0576     0.18
+==============  ======  =========  =======  ========================  =========  =========
+
+No timing table moved by more than 0.19 ps, which is the size of the step
+rule's own spread (``Time step`` below). The energy tables moved by at most
+0.43 fJ, on inv_4's fall_power at ss, a negative internal energy of about
+2 fJ. That change comes with each point's own window and step, not with the
+starting time: a run of the same points with the ramps 20 ps after the operating
+point, made while the order was built (run ``20261220T231955Z-7a8c799-dirty``),
+gave −0.426 fJ there. A band's points shared the window of its slowest point and
+the step of its quickest, and each point now has both sized for itself.
+
 Sign-off
 --------
 
@@ -130,18 +184,18 @@ that range, and the arc without ``when`` must match the slowest.
 ==============  ======  ======================================  ========  =======  =========
 Cell            Corner  Item                                    Error     Error    ngspice
 ==============  ======  ======================================  ========  =======  =========
-sg13g2_inv_4    tt      slew A-Y rise, between points           −2.58 ps  −0.72%   358.0 ps
+sg13g2_inv_4    tt      slew A-Y rise, between points           −2.56 ps  −0.72%   358.0 ps
 sg13g2_buf_8    tt      delay A-X fall, between points          −1.89 ps  −0.51%   372.0 ps
-sg13g2_nand3_1  tt      slew A-Y fall, between points           −3.09 ps  −1.33%   233.3 ps
+sg13g2_nand3_1  tt      slew A-Y fall, between points           −3.10 ps  −1.33%   233.3 ps
 sg13g2_a21oi_2  tt      delay B1-Y when A1=A2=0 rise, between   −1.78 ps  −1.39%   128.2 ps
 sg13g2_mux2_1   tt      slew A1-X when A0=0, S=1 fall, between  −0.50 ps  −1.46%   34.4 ps
 sg13g2_xor2_1   tt      delay B-X when A=1 rise, between        −6.62 ps  −0.70%   944.7 ps
-sg13g2_inv_4    ss      slew A-Y rise, between points           −6.37 ps  −0.74%   863.4 ps
-sg13g2_buf_8    ss      slew A-X rise, between points           −7.60 ps  −0.45%   1687.4 ps
+sg13g2_inv_4    ss      slew A-Y rise, between points           −6.31 ps  −0.73%   863.4 ps
+sg13g2_buf_8    ss      slew A-X rise, between points           −7.61 ps  −0.45%   1687.4 ps
 sg13g2_nand3_1  ss      slew C-Y rise, between points           −2.68 ps  −1.19%   224.9 ps
 sg13g2_a21oi_2  ss      slew B1-Y when A1=A2=0 fall, between    −2.28 ps  −1.43%   159.0 ps
-sg13g2_mux2_1   ss      slew A1-X when A0=1, S=1 rise           −7.02 ps  −0.62%   1134.2 ps
-sg13g2_xor2_1   ss      slew A-X when B=0 fall                  −1.09 ps  −0.53%   204.9 ps
+sg13g2_mux2_1   ss      slew A1-X when A0=1, S=1 rise           −7.01 ps  −0.62%   1134.2 ps
+sg13g2_xor2_1   ss      slew A-X when B=0 fall                  −1.11 ps  −0.54%   204.9 ps
 ==============  ======  ======================================  ========  =======  =========
 
 Every cell's nearest item is now within 29% of its bound. With the Liberty
@@ -167,7 +221,7 @@ Logic design
 each committed Liberty through ``abc -g`` and the techmap of
 ``lirac/tcl/cells_techmap.v``, and proves the netlist equal to its source with
 ``miter -equiv`` and ``sat -prove`` against the cells built from the Liberty's
-own functions. With the Liberty of ``65449ca``, at both corners the netlist
+own functions. With the Liberty of ``d7269c8``, at both corners the netlist
 holds 15 nand3_1, 12 xor2_1, 11 a21oi_2, 11 inv_4 and 2 mux2_1 (area
 625.968 µm²), and the proof ends in SUCCESS. With the function of
 sg13g2_xor2_1 inverted in a copy of the library, the proof fails.
@@ -178,49 +232,50 @@ Second methods
 Figures that signoff compares only roughly are checked against a second
 simulation by another method in ``tests/test_second_method.py``, and the
 simulation rules in ``tests/test_simulation.py``. All are at tt, printed by
-pytest at commit ``65449ca``. Each energy is that of one edge, read from the
+pytest at commit ``d7269c8``. Each energy is that of one edge, read from the
 instance that makes it from the DC operating point, against the droop of that
 instance's own supply bank.
 
 ====================================  ==========================  ==========================  =========
 Figure                                Characteriser               Second method               Tolerance
 ====================================  ==========================  ==========================  =========
-inv_4 input capacitance, rise / fall  12.659 / 12.661 fF          12.248 / 13.017 fF (t50     20%
+inv_4 input capacitance, rise / fall  12.665 / 12.665 fF          12.248 / 13.017 fF (t50     20%
                                                                   through 3 MΩ)
 inv_4 leakage, A low / A high         160.916 / 320.097 pW        160.916 / 319.974 pW        5%
                                                                   (transient average)
-inv_4 rise_power, 18.6 ps, 1 fF       13.734 fJ                   13.752 fJ (droop of a       15%
+inv_4 rise_power, 18.6 ps, 1 fF       13.735 fJ                   13.757 fJ (droop of a       15%
                                                                   100 pF supply capacitor)
-inv_4 fall_power, 18.6 ps, 1 fF       −5.578 fJ                   −5.564 fJ                   15%
-inv_4 rise_power, 18.6 ps, 1.2 pF     15.945 fJ                   15.808 fJ                   15%
-inv_4 fall_power, 18.6 ps, 1.2 pF     −3.205 fJ                   −3.209 fJ                   15%
-inv_4 input capacitance, 13           12.6604 / 12.6610 fF        12.6657 / 12.6659 fF (one   1%
-instances against one (R5)                                        instance)
-a21oi_2 B1 input capacitance, 39      6.7195 / 6.7197 fF, each    6.7201 / 6.7195 to 6.7203   1%
-instances against one (R5)            state                       fF (one instance a state)
+inv_4 fall_power, 18.6 ps, 1 fF       −5.590 fJ                   −5.560 fJ                   15%
+inv_4 rise_power, 18.6 ps, 1.2 pF     15.921 fJ                   15.807 fJ                   15%
+inv_4 fall_power, 18.6 ps, 1.2 pF     −3.192 fJ                   −3.209 fJ                   15%
+inv_4 input capacitance, 13           12.6647 / 12.6650 fF        12.6647 / 12.6650 fF (a     1%
+points in one run against one (R5)                                run of one point)
+a21oi_2 B1 input capacitance, every   6.7219 to 6.7227 fF, each   6.7219 to 6.7227 fF (a run  1%
+state in one run against one (R5)     state                       of the one state)
 ====================================  ==========================  ==========================  =========
 
 ``tests/test_dc_start.py`` holds the tables of N13 against a deck of one
 instance that makes one edge from the DC operating point, with a 0.5 ps
 maximum step, at slew 0.3 ns and 50 fF, a point off the grid of both axes. The
 limit is 0.5 ps. The 6d53283 column reads the Liberty that ``65449ca``
-replaced, against the same decks.
+replaced, and the d7269c8 column the Liberty written with many points a run,
+against the same decks.
 
 ==========================  =====  ===============  ===========  ===========  ===========
-Arc, corner                 Input  Table            6d53283      65449ca      From DC
+Arc, corner                 Input  Table            6d53283      d7269c8      From DC
 ==========================  =====  ===============  ===========  ===========  ===========
 a21oi_2 A1, ss              fall   cell_rise        378.98 ps    382.82 ps    382.85 ps
 a21oi_2 A1, ss              fall   rise_transition  337.99 ps    337.63 ps    337.04 ps
 a21oi_2 A1, ss              rise   cell_fall        332.07 ps    332.07 ps    332.06 ps
 a21oi_2 A1, ss              rise   fall_transition  260.06 ps    260.06 ps    259.22 ps
-mux2_1 A0 (A1 = S = 0), tt  fall   cell_fall        322.41 ps    326.45 ps    326.83 ps
-mux2_1 A0 (A1 = S = 0), tt  fall   fall_transition  166.72 ps    166.80 ps    166.59 ps
-mux2_1 A0 (A1 = S = 0), tt  rise   cell_rise        311.03 ps    311.03 ps    311.34 ps
+mux2_1 A0 (A1 = S = 0), tt  fall   cell_fall        322.41 ps    326.46 ps    326.83 ps
+mux2_1 A0 (A1 = S = 0), tt  fall   fall_transition  166.72 ps    166.82 ps    166.59 ps
+mux2_1 A0 (A1 = S = 0), tt  rise   cell_rise        311.03 ps    311.05 ps    311.34 ps
 mux2_1 A0 (A1 = S = 0), tt  rise   rise_transition  210.76 ps    210.76 ps    210.74 ps
 ==========================  =====  ===============  ===========  ===========  ===========
 
 With the old Liberty the delays after a falling input read 3.87 ps (a21oi_2)
-and 4.42 ps (mux2_1) fast. With the new one they agree within 0.02 and 0.38 ps.
+and 4.42 ps (mux2_1) fast. With the new one they agree within 0.02 and 0.37 ps.
 The two a21oi_2 slews read 0.60 ps (input fall) and 0.84 ps (input rise) high.
 That is bilinear interpolation, because at the four grid points around (0.2517
 and 0.3294 ns, 46.8 and 62.4 fF) the same slews agree with the deck within
@@ -228,21 +283,21 @@ and 0.3294 ns, 46.8 and 62.4 fF) the same slews agree with the deck within
 1 ps. Both are strict expected failures and stand on ``signoff/pending`` as
 ``miss:n13:a21oi_2_ss_slew``. At the grid point above the off-grid one
 (0.3294 ns with 62.4 fF for a21oi_2 and 51.9 fF for mux2_1), every delay and
-slew of both arcs agrees within 0.06 ps.
+slew of both arcs agrees within 0.08 ps.
 
 Time step
 ---------
 
-The step rule of ``doc/method.rst`` is held by repeating a run at half its
+The step rule of ``doc/method.rst`` is held by repeating a point at half its
 maximum step. Every delay and slew of inv_4 at tt agrees within 0.2 ps
 (``tests/test_simulation.py``):
 
 ========================================  ===========  ===================================
 Point                                     Step         Largest difference at half the step
 ========================================  ===========  ===================================
-least slew (18.6 ps), least load (1 fF)   1.475 ps     +0.049 ps (rise_transition)
-largest slew (2.507 ns), least load       7.157 ps     +0.093 ps (rise_transition)
-largest slew, largest load (1.2 pF)       20.367 ps    +0.105 ps (rise_transition)
+least slew (18.6 ps), least load (1 fF)   1.475 ps     +0.036 ps (rise_transition)
+largest slew (2.507 ns), least load       7.157 ps     +0.096 ps (rise_transition)
+largest slew, largest load (1.2 pF)       20.367 ps    +0.107 ps (rise_transition)
 ========================================  ===========  ===================================
 
 Cost
@@ -280,66 +335,52 @@ starts in a fifth of one. The shorter windows saved 13% and the midpoints a
 further 28%, at the same grid and a smaller worst unseen error. As released,
 mux2_1 costs 1.36 times the first release's method.
 
-The whole release, from the cold characterisation run
-``20261220T195420Z-65449ca`` of the ``.ci/run``. An instance transient now
-carries one edge over one window, where before it carried both edges over two
-windows, so its count is not alike with those of the lever study above or of
-the Liberty these tables replace (2418 runs and 10564 two-edge instance
-transients in the ``.ci/run`` of ``fde7907``).
+The whole release was characterised cold before and after many points were put
+in one ngspice process, side by side on one 8-core host, each with 2 workers
+pinned to 2 cores of its own and a fresh folder, started together: commit
+``7a8c799`` (run ``20261220T234230Z-7a8c799``) and commit ``c0a9a23`` (run
+``20261220T233636Z-c0a9a23``). Both measured the same grids, so the same 21372
+instance transients, one instance over one transient each.
 
-==============  ======  =====  ===================  =======
-Cell            Corner  Runs   Instance transients  Seconds
-==============  ======  =====  ===================  =======
-sg13g2_inv_4    tt      179    594                  24.4
-sg13g2_buf_8    tt      136    470                  24.4
-sg13g2_nand3_1  tt      218    1578                 70.5
-sg13g2_a21oi_2  tt      261    2910                 136.2
-sg13g2_mux2_1   tt      165    3204                 286.9
-sg13g2_xor2_1   tt      256    2056                 165.7
-sg13g2_inv_4    ss      178    594                  26.2
-sg13g2_buf_8    ss      158    534                  30.0
-sg13g2_nand3_1  ss      229    1542                 81.2
-sg13g2_a21oi_2  ss      238    2630                 126.0
-sg13g2_mux2_1   ss      160    3204                 285.0
-sg13g2_xor2_1   ss      256    2056                 170.4
-==============  ======  =====  ===================  =======
+==============  ======  ======  =====  ===================  =======  ======  =====
+Cell            Corner  Runs    Runs   Instance transients  Seconds  Sec.    Ratio
+                        before  after                        before   after
+==============  ======  ======  =====  ===================  =======  ======  =====
+sg13g2_inv_4    tt         179     13                  594     23.4     8.0   2.92
+sg13g2_buf_8    tt         136     10                  470     21.3     9.4   2.27
+sg13g2_nand3_1  tt         218     27                 1578     63.8    40.9   1.56
+sg13g2_a21oi_2  tt         261     51                 2910    105.1    79.9   1.32
+sg13g2_mux2_1   tt         165     49                 3204    207.2   145.3   1.43
+sg13g2_xor2_1   tt         256     45                 2056    126.9    99.0   1.28
+sg13g2_inv_4    ss         178     14                  594     21.3     6.9   3.09
+sg13g2_buf_8    ss         158     12                  534     23.4    10.0   2.34
+sg13g2_nand3_1  ss         229     30                 1542     66.1    40.4   1.64
+sg13g2_a21oi_2  ss         238     50                 2630    108.0    67.3   1.60
+sg13g2_mux2_1   ss         160     50                 3204    227.0   164.0   1.38
+sg13g2_xor2_1   ss         256     46                 2056    144.6   112.8   1.28
+==============  ======  ======  =====  ===================  =======  ======  =====
 
-The cold characterisation before and after the change was also run side by
-side on one 8-core host, 2 cores and a fresh folder each, while a ``.ci/run``
-took 2 other cores, so both saw the same load. The run after was made in a
-scratch copy of the tree without git, hence its id.
+In all, the characterisation went from 1143.4 s to 789.2 s, a ratio of 1.45,
+and from 2434 runs to 397. The ratio is largest for inv_4 and buf_8, whose runs
+hold two instances and were mostly start-up, and smallest for xor2_1 (1.28 at
+both corners), a21oi_2 at tt (1.32) and mux2_1 (1.43 and 1.38), whose runs are
+bound by their transients, as N15 foresaw. mux2_1 alone is 309 s of the 789 s after. The
+10-minute goal is not met; it needs less transient work, not fewer processes.
+In the ``.ci/run`` of ``d7269c8`` the cold characterisation took 830.9 s and
+the whole ``.ci/run`` 1343 s, where the landings of ``65449ca`` to ``7a8c799``
+took 1433 to 1691 s and 2144 to 2792 s.
 
-=====================================  ===========================================================
-Item                                   Figure
-=====================================  ===========================================================
-cold characterisation before,          1310.9 s (21 min 51 s), 2418 runs, 10564 two-edge
-``6d53283``, 2 workers                 instance transients, run ``20261220T193106Z-6d53283``
-cold characterisation after,           1549.7 s (25 min 50 s), 18% more, 2434 runs, 21372
-``65449ca``, 2 workers                 one-edge instance transients, run
-                                       ``20261220T193505Z-nocommit``
-cold characterisation in the           1433.2 s (23 min 53 s), 2434 runs, 21372 instance
-``.ci/run``, 2 workers                 transients, run ``20261220T195420Z-65449ca``
-``.ci/run`` on 2 cores, fresh clone,   2144 s (35 min 44 s), of which pytest took 269.2 s and
-empty HOME                             signoff's checks 246.6 s
-=====================================  ===========================================================
-
-The new method costs 18% more, for two reasons. Each run now holds twice the
-instances for about the same transient work, and ngspice's netlist set-up grows
-faster than the number of instances. For xor2_1 at ss, at slew 0.174 ns in the
-band with 12.2 fF, the old run of 4 instances took 0.745 s and the new one of
-8 instances 0.994 s (best of three on one core): the transient went from 0.512
-to 0.455 s, but subcircuit expansion and parsing went from 0.119 to 0.391 s.
-And the new mux2_1 tables split to 15 x 15 at both corners, from 14 x 14 at tt
-and 14 x 15 at ss, so mux2_1 has 15% and 7% more points. The seconds of the
-``.ci/run`` and of the pair above were taken under different loads and compare
-only roughly.
+When each edge got an instance of its own (N13), the same characterisation had
+cost 18% more than before: 1310.9 s at ``6d53283`` against 1549.7 s for the
+code of ``65449ca``, side by side in the same way (runs
+``20261220T193106Z-6d53283`` and ``20261220T193505Z-nocommit``).
 
 Path correlation
 ----------------
 
 The release path set of 24 paths, timed by OpenSTA and simulated by ngspice at
-tt and ss (``doc/paths.rst``), from run ``20261220T195423Z-65449ca`` of ``lirac
-paths studies/release.toml`` in the ``.ci/run`` of commit ``65449ca`` on a
+tt and ss (``doc/paths.rst``), from run ``20261221T000126Z-d7269c8`` of ``lirac
+paths studies/release.toml`` in the ``.ci/run`` of commit ``d7269c8`` on a
 fresh clone. The error is (OpenSTA − ngspice) / ngspice of the in-to-out delay,
 over 48 path edges a corner. The gated run reads the Liberty we wrote for the
 corner, and it timed every path, since no cell was left out. Every other run
@@ -350,7 +391,7 @@ reads the kit's shipped Liberty. The worst figures are those of
 =================================  ====================  =======  ====================  =======
 Run                                tt worst              median   ss worst              median
 =================================  ====================  =======  ====================  =======
-gated: own Liberty (max 10%)       −6.40% (p22 rise)     −1.84%   −6.17% (p22 rise)     −1.64%
+gated: own Liberty (max 10%)       −6.38% (p22 rise)     −1.84%   −6.17% (p22 rise)     −1.64%
 shipped Liberty                    +12.25% (p09 rise)    +2.07%   +12.54% (p09 rise)    +2.08%
 case analysis alone                +22.37% (p09 rise)    +2.88%   +23.66% (p09 rise)    +2.45%
 ``dmp_ceff_two_pole``              −49.90% (p03 rise)    −6.72%   −39.85% (p03 rise)    −3.82%
@@ -365,7 +406,11 @@ rising edge reads the same ngspice delay, and the falling edges read up to
 edges of OpenSTA's own decks did (R25). None reads faster by more than
 0.05 ps. The gated errors moved with our new Liberty as well. That run, with
 the fall after the rise and the Liberty before ``65449ca``, gave own worst
-errors of −6.40% at tt and −6.25% at ss and medians of −1.86% and −1.65%.
+errors of −6.40% at tt and −6.25% at ss and medians of −1.86% and −1.65%. The
+Liberty written with many points a run moved the worst at tt from −6.395%
+with the Liberty of ``7a8c799`` (run ``20261220T234823Z-7a8c799``, on the same
+path decks) to −6.384%. No figure of the shipped runs moved, since their path
+decks are the same.
 
 Use case 1's 10% is met with our own Liberty on every path edge at both
 corners, so ``spec:path_error_pct`` passes. The worst edge, p22 with the input
@@ -377,8 +422,8 @@ Metal2. That stage, cell and net, reads 47.5 ps faster than ngspice at tt and
 With the kit's shipped Liberty the 10% is missed on one path, p09 (buf_8 A,
 a21oi_2 B1 with A1 = 0 and A2 = 1, buf_8 A, on nets of 26, 57 and 30 µm, input
 slew 23.5 ps, load 12 fF), on both edges at both corners: +12.25% and +10.99%
-at tt, +12.54% and +10.87% at ss. Our own Liberty gives −4.12%, −1.78%, −3.10%
-and −1.49% on the same edges. Every other path edge is within 7.24% with the
+at tt, +12.54% and +10.87% at ss. Our own Liberty gives −4.12%, −1.78%, −3.06%
+and −1.46% on the same edges. Every other path edge is within 7.24% with the
 shipped Liberty (p19 at tt). p09 stands on ``signoff/pending`` as
 ``kit:path:p09``. Its stages at tt, input rising, from
 ``build/paths/tt/stages.json``, cell delay from input pin to output pin:
@@ -387,7 +432,7 @@ shipped Liberty (p19 at tt). p09 stands on ``signoff/pending`` as
 Stage      ngspice (ps)  shipped (ps)  own (ps)       Note
 =========  ============  ============  =============  ==============================
 u0 buf_8   51.19         62.16         50.96          the shipped table, +11.0 ps
-u1 a21oi   37.00         41.15         37.24
+u1 a21oi   37.00         41.15         37.23
 u2 buf_8   72.20         76.80         65.20
 =========  ============  ============  =============  ==============================
 
@@ -400,11 +445,11 @@ themselves, so it is the kit's finding and not a failure of the gate (R22 in
 ``doc/design_review.rst``).
 
 The N5 case, ``tests/cases/n5_a21oi_xor2_nand3.toml``, runs at tt and ss in
-the same run. Its gated errors are −4.25% and −1.80% at tt and −4.31% and
-−2.06% at ss, and its shipped errors +3.66%, +1.58%, +2.87% and +1.43%. Of the
+the same run. Its gated errors are −4.24% and −1.80% at tt and −4.31% and
+−2.02% at ss, and its shipped errors +3.66%, +1.58%, +2.87% and +1.43%. Of the
 output slews it names, the shipped Liberty misses 10% once: a21oi_2 B1 (u0/Y)
 at tt with the input rising, 111.2 ps against 97.07 ps in ngspice, where our
-own Liberty gives 97.23 ps (R24). That stands on the list as
+own Liberty gives 97.28 ps (R24). That stands on the list as
 ``kit:slew:n5_a21oi_xor2_nand3:u0/Y``.
 
 A probe asked whether the kit's tables come from the extracted layout. It put
@@ -442,7 +487,7 @@ longest resistive nets and ``arnoldi`` up to 17% slow. Neither is gated.
 
 The xor2 path fault (``tests/faults/xor2_path_edge_swap.patch``), which reads
 every pin after an xor2_1 stage at the crossing of the other edge, takes
-``path_error_pct`` from 6.40% at tt and 6.17% at ss to 85.36% at tt and
+``path_error_pct`` from 6.38% at tt and 6.17% at ss to 85.36% at tt and
 86.24% at ss, both on p05 with the input falling, from the same runs, as
 signoff's ``faults`` check of that ``.ci/run`` printed them. Each run still
 makes the opposite edge after the one it starts with, so the wrong sense reads
@@ -451,19 +496,18 @@ a real crossing later in the run, and every run succeeds (N12).
 =====================================  ===========================================================
 Item                                   Figure
 =====================================  ===========================================================
-path run, 2 workers                    175.5 s for 28 draws, 24 paths at two corners and the two
+path run, 2 workers                    152.0 s for 28 draws, 24 paths at two corners and the two
                                        cases: 312 ngspice runs, all simulated, two for every path
                                        and case at each of its corners (102) and 210 that play
                                        the pi back, and 315 OpenSTA runs, of which 204 ran
-                                       (pytest had run the rest), run
-                                       ``20261220T195423Z-65449ca``
-wire check, 2 workers                  2.9 s for 60 ngspice runs, all simulated, run
-                                       ``20261220T195721Z-65449ca``
-``.ci/run`` on 2 cores, fresh clone,   35 min 44 s at ``65449ca``, ending ``SIGNOFF PASS`` with
-empty HOME                             ``spec`` passed and ``faults`` catching 4 of 4; pytest
-                                       269.2 s (538 passed, 4 strict expected failures),
-                                       characterisation 1433.2 s on 2 workers (run
-                                       ``20261220T195420Z-65449ca``)
+                                       (pytest had run the rest), run ``20261221T000126Z-d7269c8``
+wire check, 2 workers                  2.0 s for 60 ngspice runs, all simulated, run
+                                       ``20261221T000400Z-d7269c8``
+``.ci/run`` on 2 cores, fresh clone,   1343 s (22 min 23 s) at ``d7269c8``, ending
+empty HOME                             ``SIGNOFF PASS`` with ``spec`` passed and ``faults``
+                                       catching 4 of 4; pytest 191.1 s (565 passed, 4 strict
+                                       expected failures), characterisation 830.9 s on 2
+                                       workers (run ``20261221T000123Z-d7269c8``)
 =====================================  ===========================================================
 
 SDF run
@@ -472,8 +516,8 @@ SDF run
 The same path set timed a second time with ``path.sdf`` read as well, so that
 OpenSTA takes our Elmore delays for every wire (``doc/paths.rst``, "The SDF
 run"). Both the SDF run and the SPEF run it is set beside read the shipped
-Liberty. The figures are from run ``20261220T195423Z-65449ca`` of ``lirac
-paths studies/release.toml`` in the ``.ci/run`` of commit ``65449ca`` on a
+Liberty. The figures are from run ``20261221T000126Z-d7269c8`` of ``lirac
+paths studies/release.toml`` in the ``.ci/run`` of commit ``d7269c8`` on a
 fresh clone. The SDF run is not gated.
 
 ======  ===========================  ==============  ===========================  ==============
@@ -510,7 +554,7 @@ Wire check
 ----------
 
 The seeded set of 50 branched trees and 10 ladders (``doc/wires.rst``), from
-run ``20261220T195721Z-65449ca`` of ``lirac wires studies/release.toml`` in the
+run ``20261221T000400Z-d7269c8`` of ``lirac wires studies/release.toml`` in the
 same ``.ci/run``: 163 sinks, each measured by ngspice, and 173 items with the
 ladders' closed form. The wire check does not read the Liberty, and every
 figure is the same as in the ``.ci/run`` of ``fde7907``.
@@ -554,8 +598,8 @@ Wire estimates
 Every sink of every net of the release path set, 181 sinks on 96 nets from
 9.3 µm to 1145 µm from their driver, each estimate beside its own reference
 (``doc/wires.rst``, "Wire-estimate report"), from run
-``20261220T195423Z-65449ca`` of ``lirac paths studies/release.toml`` in the
-``.ci/run`` of commit ``65449ca`` on a fresh clone. The margin is
+``20261221T000126Z-d7269c8`` of ``lirac paths studies/release.toml`` in the
+``.ci/run`` of commit ``d7269c8`` on a fresh clone. The margin is
 (estimate − reference) / reference, the lesser of the two edges where the
 reference is the path's.
 
@@ -602,9 +646,9 @@ Metal5  55    none         9.3 µm       9.3 µm        9.3 µm        9.3 µm
 D2M
 ---
 
-D2M, ln 2 m1² / √m2, from run ``20261220T195721Z-65449ca`` of ``lirac wires
+D2M, ln 2 m1² / √m2, from run ``20261221T000400Z-d7269c8`` of ``lirac wires
 studies/release.toml`` and the path run above, both in the ``.ci/run`` of
-``65449ca``. Neither is gated.
+``d7269c8``. Neither is gated.
 
 ==================================================  ==========================================
 Figure                                              Value
