@@ -15,7 +15,8 @@ wire-estimate report was built, R28 while D2M was built, R29 to R31 while
 the pi model was built, and R32 and R33 while the path gate was landed. N12 comes
 from the review of the path gate and the orders after it, and N13 from a separate
 measurement of the landed six-cell Liberty. N14 to N17 come from the review of
-the characterisation cost, and N18 was found while its order was built. A part that is not built yet names
+the characterisation cost, and N18 was found while its order was built. N19 to N23 were found while the
+wire-estimate report's length sweep and stage split were built. A part that is not built yet names
 the pending row that holds it, and its test comes with the part.
 
 Severity is *blocks* (a use case or CI cannot work), *wrong* (a wrong result is
@@ -512,3 +513,55 @@ reported) or *cost* (time or cores beyond the budget).
        its ramps 20 ps later and ``minbreak=10f`` in ``.options``, and runs under ``.tran`` and ``run`` with
        the same late ramps, every delay and slew within 0.01 ps of the first. A probe of 200 random points
        of mux2_1 at ss, outside CI, stalled on none, with the ramps from t = 0 or 20 ps later.
+   * - N19
+     - OpenSTA 3.1.0's ``dmp_ceff_two_pole`` puts 0 ps on every wire of a detailed SPEF, in ``report_edges``
+       and in the path report alike. On 280.7 µm of Metal2 from buf_8 into an inv_4, whose Elmore delay is
+       24.9 ps and whose ngspice delay is 23.5 ps rising at tt, it gave 0 on both edges. It gave 0 on
+       every sink of the sweep and on 176 of the 181 path-set sinks at tt (179 at ss); on the other five, all
+       in p16 and p17, it gave ``dmp_ceff_elmore``'s value to the last digit, the calculator that the script
+       sets before it. The two-pole path figure (−49.90% at tt) is thus mostly the error of the cells
+       alone.
+     - wrong
+     - The calculator's column stays in the wire-estimate report and its path figure stays ungated; both are
+       named as wireless in ``doc/results.rst``.
+     - ``tests/test_sweep.py``: the 280.7 µm point with our own Liberty, 0 ps from ``dmp_ceff_two_pole`` and
+       above 0 from ``dmp_ceff_elmore`` and ``arnoldi``.
+   * - N20
+     - ``arnoldi`` in OpenSTA 3.1.0 puts 0 ps on the shortest wires: 10 µm of Metal4 and of Metal5 in the
+       sweep, 0.06 to 0.07 ps in ngspice at tt and ss, where ``dmp_ceff_elmore`` gives 0.08 to 0.09 ps.
+     - wrong
+     - Reported with its margin of −100%, ungated.
+     - ``tests/test_sweep.py``: buf_8 into 10 µm of Metal4 at ss, 0 ps from ``arnoldi``.
+   * - N21
+     - ``dmp_ceff_elmore``'s wire delay with our own Liberty reads high on the sweep's shortest wires: +33.14%
+       at tt and +38.20% at ss, on 10 µm of Metal5 from buf_8 (0.0843 ps against 0.0610 ps at ss). On 10 µm
+       of Metal2 from buf_8 at tt it gave 0.342 ps, R_w (C_w / 2 + C_pin) with our inv_4 A capacitance of
+       12.67 fF, the charge of one full swing; ngspice's 0.260 ps would take 9.4 fF. On the longest wires it
+       reads low, down to −9.9% (−129 ps on 4855 µm of Metal4 from inv_4 at ss).
+     - wrong
+     - None yet; ``sta_wire_error_pct`` is a stretch row, and the miss stands on ``signoff/pending`` as
+       ``miss:sta_wire:sweep``.
+     - ``tests/test_sweep.py``: buf_8 into 10 µm of Metal5 at ss, timed with the committed Liberty and
+       simulated, within 10% is a strict expected failure.
+   * - N22
+     - The own-Liberty path errors hide stage errors that cancel. At tt, p22 with the input rising is
+       −6.38%, and its u2 buf_8 A cell part alone is −47.15 ps (−25.02%), with a slew at its input of
+       248.9 ps in OpenSTA against 304.2 ps in ngspice, out of nand3_1 B into a Metal3 net with three load
+       inverters. The largest cell part of the set is −100.19 ps (−32.09%) at p05 u2 buf_8 A, where the
+       path gate holds 10% and the order's aim for a stage is 2%.
+     - wrong
+     - The report splits every own-Liberty path into its stages' cell and wire parts, each with its slew in,
+       and names the part behind the worst path. The miss stands on ``signoff/pending`` as
+       ``miss:stage_split:cell_part``.
+     - ``tests/test_report.py``: the parts add up to the path's error, a split off by 0.02 ps fails, the
+       largest part is picked in both orders, and a first input pin that lags ``in`` fails.
+   * - N23
+     - Found by reasoning while the sweep was built: its lengths are fixed in the study, and a kit or OpenSTA
+       that moved the limit of N6 would leave a point beyond max_transition in the sweep, so the next cell
+       would read off its tables.
+     - wrong
+     - Each point is held to the rule of N6 at every corner when the run starts, and a layer's sweep of one
+       driver ends before its first illegal point, which ``lirac paths`` prints. The committed longest
+       lengths are tested against the rule.
+     - ``tests/test_sweep.py``: a Metal2 sweep to 3000 µm is cut at 2592 µm for inv_4 and at 2700 µm for
+       buf_8, and each layer's last length is legal for both drivers where 1% more is not for inv_4.

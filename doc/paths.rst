@@ -209,10 +209,11 @@ ngspice's delay, OpenSTA's in the gated and the shipped run, the error of
 every run, and the worst stage of the gated and the shipped run: the cell and
 the net after it whose own delay differs most from ngspice, in picoseconds.
 ``stages.json`` holds the arrival and slew of every pin of the gated, shipped
-and SDF runs beside ngspice's, ``wires.csv`` holds the
-wire-estimate report, one row for each sink of every net, and
-``pi_playback.csv`` the pi model played back at every stage
-(``doc/wires.rst``).
+and SDF runs beside ngspice's, ``wire_estimate.csv`` holds the
+wire-estimate report, one row for each sink of every net and for each point of
+the length sweep, and ``pi_playback.csv`` the pi model played back at every
+stage (``doc/wires.rst``). The sweep's files are under ``sweep/`` of the corner
+folder.
 
 ``lirac paths STUDY`` builds and runs the whole set and writes
 ``build/paths/run.json`` with the run id, the figures, the cost and the misses
@@ -231,11 +232,29 @@ Figure                        Worst absolute error over paths and edges of   Sig
 ``sdf_path_error_pct``        the SDF run                                    stretch, 10
 ``d2m_path_error_pct``        the D2M SDF run                                stretch, 10
 ``pi_path_error_pct``         the pi model run                               stretch, 10
+``sta_wire_error_pct``        ``dmp_ceff_elmore``'s wire delay with our own  stretch, 10
+                              Liberty against ngspice's, over the length
+                              sweep (``doc/wires.rst``)
 ============================  =============================================  ==================
 
 The bench runs the same flow as ``lirac paths``, so ``make test`` runs the
 path set first and the bench finds every ngspice and OpenSTA run in its
 cache.
+
+Stage split
+-----------
+
+``lirac report`` splits the error of every path edge that our own Liberty
+timed into its stages' parts, from ``stages.json``: each stage's cell part,
+from its input pin to its output pin, and its wire part, from its output pin
+to the next stage's input pin or to ``out``, OpenSTA against ngspice. ``in``
+and the first stage's input pin are one node in the deck and have no wire in
+OpenSTA, so the parts add up to the path's error; the report fails where they
+differ from ``correlation.csv`` by more than the two decimals it keeps. The
+summary names the part behind the worst own-Liberty path at each corner, with
+each part's slew at its first pin beside ngspice's, so that a cell part's error
+shows whether its table or the slew that reaches it is off.
+``stage_split.csv`` of the report holds every part.
 
 The kit's misses
 ----------------

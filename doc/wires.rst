@@ -172,40 +172,76 @@ net, the bench read up to 30% faster.
 Wire-estimate report
 --------------------
 
-The wire-estimate report (use case 3) sets each quick estimate of a path net's
+The wire-estimate report (use case 3) sets each quick estimate of a net's
 delay beside the quantity it estimates, for every sink of every net of the
-path set, at each corner. ``lirac paths`` writes it to
-``build/paths/<corner>/wires.csv``, one row a sink, from the same runs as the
-path correlation, and ``lirac report`` summarises it.
+path set and for a length sweep, at each corner. ``lirac paths`` writes it to
+``build/paths/<corner>/wire_estimate.csv``, one row a sink, from the same
+runs as the path correlation, and ``lirac report`` copies both corners into
+``wire_estimate.csv`` of the report and summarises it. The ``group`` column
+says whether a row is of the path set (``paths``) or of the sweep
+(``sweep``).
 
 ====================================  ==========================================
 Estimate                              Reference
 ====================================  ==========================================
 0.38 r c L², L the driver-to-sink     exact t50 of a bare uniform line of that
-length                                length
-0.38 R_w C_w + 0.69 R_w C_L, C_L the  exact t50 of the same line into C_L
-sink pin's Liberty capacitance
+length                                length, and the ngspice wire delay in the
+                                      path, each edge
+0.38 R_w C_w + 0.69 R_w C_L, C_L the  exact t50 of the same line into C_L, and
+sink pin's Liberty capacitance        the ngspice wire delay in the path, each
+                                      edge
 Elmore with the pin capacitances      ngspice wire delay in the path, each edge
 D2M with the pin capacitances         ngspice wire delay in the path, each edge
-OpenSTA's wire delay, gated SPEF run  ngspice wire delay in the path, the same
-                                      edge
+OpenSTA's wire delay, with our own    ngspice wire delay in the path, the same
+Liberty and the SPEF, for each of     edge
+``dmp_ceff_elmore``,
+``dmp_ceff_two_pole`` and
+``arnoldi``
 ====================================  ==========================================
 
-The first two estimates are forms for a uniform line, so their references are
+The two line forms are forms for a uniform line, so their first references are
 lines too. The driver-to-sink length is read from the tree as the resistance
 on the way to the sink over the layer's r, and the line is solved by the exact
 solver as at least 10 π sections, with half of each section's capacitance at
 each end. A ladder with each section's capacitance at its far end would read
 0.416 R C at 10 sections where the line gives 0.3787 R C, and nearly every row
-of 0.38 r c L² would then read unsafe (I2).
+of 0.38 r c L² would then read unsafe (I2). Against the bare line, 0.38 r c L²
+reads 0.35% high at every length and can never be unsafe, so both forms are
+also set beside the wire delay in the path, where the driver's edge and the
+sink pin are what a designer meets.
 
-The last three are set against the delay the path actually has. The path deck
+The in-path references are the delay the path actually has. The path deck
 measures the 50% crossing of every pin, the load inverters' inputs included,
 and the wire delay is the sink's crossing less the driver pin's, for the
 rising and the falling edge. OpenSTA's wire delay is read with
-``report_edges`` from the driver pin to each sink in the gated run, so it is
-the step that ``report_checks`` puts on the path between those pins. An
-estimate below its reference marks the row unsafe for that estimate, with the
-margin (estimate − reference) / reference. Where two edges are compared, the
-lesser margin is kept. The report gives, by layer, the shortest driver-to-sink
-length at which each estimate was unsafe.
+``report_edges -digits 7`` from the driver pin to each sink, once for each
+delay calculator, in the run with our own Liberty and the SPEF, so it is the
+step that ``report_checks`` puts on the path between those pins. The JSON of
+``report_checks`` keeps four significant digits, too few for the 0.08 ps of
+10 µm of Metal4 (N11). A path that our own Liberty could not time has no rows.
+An estimate below its reference marks the row unsafe for that estimate, with
+the margin (estimate − reference) / reference. Where two edges are compared,
+the lesser margin is kept.
+
+The path set's nets are short, 9 to 1145 µm from the driver, so the report
+also runs a length sweep, set in ``[paths.sweep]`` of the study. On each of the
+four layers, sg13g2_buf_8 and sg13g2_inv_4 each drive a single ladder into one
+sg13g2_inv_4, which drives 10 µm of the same layer to ``out``, at six lengths
+spaced evenly in log from 10 µm to the longest length that is legal at ss by
+the rule of N6 for both drivers. The inv_4 driver sets each limit, by the
+sink's max_transition of 2.5074 ns at ss: 2592 µm of Metal2, 3118 µm of
+Metal3, 4855 µm of Metal4 and 6812 µm of Metal5. Each point is a path of its
+own, written, timed and simulated by the same writers, decks, cache and pool
+as the path set, but timed only with our own Liberty and the SPEF. Each point
+is checked by the rule of N6 at every corner, and a layer's sweep of one
+driver ends before its first point that breaks it (``sweep cut`` in the output
+of ``lirac paths``). The rows are those of the swept ladder alone.
+
+The report gives, for each corner, the sweep's table of margins, and by layer
+the shortest length at which each estimate fell below its reference, with its
+driver, or none. Of two unsafe rows at one length the one of least margin is
+named. ``wire_estimates.<corner>.png`` plots each estimate over its reference
+against length, one panel a layer, the unsafe region shaded.
+``lirac bench paths`` prints ``sta_wire_error_pct``, the worst error of
+``dmp_ceff_elmore``'s wire delay against ngspice's over the sweep, both edges,
+as a stretch row, and the other two calculators' as comments.

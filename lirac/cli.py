@@ -116,6 +116,11 @@ def _paths(arguments):
     for corner, found in report["figures"].items():
         for name, value in found.items():
             print(f"{corner}: {name} = {_figure(value)}")
+    for line in report["sweep_cut"]:
+        print(f"sweep cut: {line}")
+    for corner, lines in report["sweep_untimed"].items():
+        for line in lines:
+            print(f"sweep not timed at {corner}: {line}")
     for line in report["misses"]:
         print(f"miss: {line}")
     for miss in report["kit_misses"]:
@@ -150,7 +155,12 @@ def _bench(arguments):
             print(f"# {name}: no path was timed")
             continue
         print(f"{name} = {abs(found[name]):.4f}")
-    for name in ("pi_playback_delay_error_pct", "pi_playback_slew_error_pct"):
+    if found["sta_wire_error_pct"] is None:
+        print("# sta_wire_error_pct: no sweep point was timed")
+    else:
+        print(f"sta_wire_error_pct = {abs(found['sta_wire_error_pct']):.4f}")
+    for name in ("two_pole_wire_error_pct", "arnoldi_wire_error_pct", "pi_playback_delay_error_pct",
+                 "pi_playback_slew_error_pct"):
         print(f"# {name} = {_figure(found[name])}")
     for line in untimed:
         print(f"# not timed with the written Liberty: {line}")

@@ -52,6 +52,19 @@ class Paths:
     branched_share: float  # share of nets drawn as branched trees
     redraws: int
     cases: tuple = ()  # case files, each a path drawn by hand
+    sweep: "Sweep" = None
+
+
+@dataclass(frozen=True)
+class Sweep:
+    """The wire-estimate report's length sweep: each driver into one sink over a single ladder, per layer."""
+
+    drivers: tuple  # cells whose first input drives the ladder
+    sink: str  # the cell the ladder ends in
+    input_slew: float  # in the Liberty header's time unit
+    load: float  # set_load on out, in the header's capacitance unit
+    tail_um: float  # the sink's own net to out, on the same layer
+    lengths: tuple  # ((layer name, (length in µm, ...)), ...), each rising
 
 
 def read_study(path):
@@ -87,6 +100,15 @@ def read_study(path):
     paths = _paths(path, data["paths"]) if "paths" in data else None
     if paths and not wires:
         raise StudyError(f"{path}: [paths] needs the [wires] layers its nets are drawn on")
+    if paths and paths.sweep:
+        names = {layer.name for layer in wires.layers}
+        for layer, _ in paths.sweep.lengths:
+            if layer not in names:
+                raise StudyError(f"{path}: paths.sweep.length_um names layer {layer!r}, not one of "
+                                 f"[wires.layers]")
+        for cell in paths.sweep.drivers + (paths.sweep.sink,):
+            if cell not in cells:
+                raise StudyError(f"{path}: the sweep's cell {cell!r} is not one of the study's cells")
     return Study(path, data["kit"], corners, cells, jobs, wires, paths)
 
 
@@ -117,6 +139,15 @@ def _table(path, data, key):
     return data
 
 
+def _section(path, data, section, known):
+    """The table of a section, whose keys must all be known."""
+    data = _table(path, data, section)
+    unknown = set(data) - known
+    if unknown:
+        raise StudyError(f"{path}: unknown keys in [{section}]: {', '.join(sorted(unknown))}")
+    return data
+
+
 def _number(path, table, section, key, positive=True):
     if key not in table:
         raise StudyError(f"{path}: [{section}] has no {key}")
@@ -143,10 +174,7 @@ def _range(path, table, section, key):
 
 
 def _wires(path, data):
-    data = _table(path, data, "wires")
-    unknown = set(data) - {"source", "section_um", "layers", "check"}
-    if unknown:
-        raise StudyError(f"{path}: unknown keys in [wires]: {', '.join(sorted(unknown))}")
+    data = _section(path, data, "wires", {"source", "section_um", "layers", "check"})
     source = data.get("source")
     if not isinstance(source, str) or not source.strip():
         raise StudyError(f"{path}: [wires] must name the source of its layer values in source")
@@ -166,11 +194,8 @@ def _wires(path, data):
 
 
 def _wire_check(path, data):
-    data = _table(path, data, "wires.check")
-    known = {"trees", "tree_seed", "ladders", "ladder_seed", "length_um", "pin_ff"}
-    unknown = set(data) - known
-    if unknown:
-        raise StudyError(f"{path}: unknown keys in [wires.check]: {', '.join(sorted(unknown))}")
+    data = _section(path, data, "wires.check",
+                    {"trees", "tree_seed", "ladders", "ladder_seed", "length_um", "pin_ff"})
     return WireCheck(
         trees=_count(path, data, "wires.check", "trees", 0),
         tree_seed=_count(path, data, "wires.check", "tree_seed", 0),
@@ -182,11 +207,8 @@ def _wire_check(path, data):
 
 
 def _paths(path, data):
-    data = _table(path, data, "paths")
-    known = {"count", "seed", "stages", "length_um", "input_slew", "load", "branched_share", "redraws", "cases"}
-    unknown = set(data) - known
-    if unknown:
-        raise StudyError(f"{path}: unknown keys in [paths]: {', '.join(sorted(unknown))}")
+    data = _section(path, data, "paths", {"count", "seed", "stages", "length_um", "input_slew", "load",
+                                          "branched_share", "redraws", "cases", "sweep"})
     stages = data.get("stages")
     if (not isinstance(stages, list) or len(stages) != 2 or not all(isinstance(v, int) for v in stages)
             or not 1 <= stages[0] <= stages[1]):
@@ -207,4 +229,29 @@ def _paths(path, data):
         branched_share=float(share),
         redraws=_count(path, data, "paths", "redraws", 0),
         cases=tuple(cases),
+        sweep=_sweep(path, data["sweep"]) if "sweep" in data else None,
     )
+
+
+def _sweep(path, data):
+    data = _section(path, data, "paths.sweep", {"drivers", "sink", "input_slew", "load", "tail_um", "length_um"})
+    drivers = _names(path, data, "drivers", "driver cell", "sg13g2_buf_8") if "drivers" in data else ()
+    if not drivers:
+        raise StudyError(f"{path}: [paths.sweep] has no drivers")
+    sink = data.get("sink")
+    if not isinstance(sink, str) or not sink:
+        raise StudyError(f"{path}: paths.sweep.sink must name a cell, not {sink!r}")
+    lengths = _table(path, data.get("length_um"), "paths.sweep.length_um")
+    if not lengths:
+        raise StudyError(f"{path}: [paths.sweep.length_um] names no layer")
+    parsed = []
+    for layer, values in lengths.items():
+        if (not isinstance(values, list) or not values
+                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and v > 0 for v in values)
+                or any(b <= a for a, b in zip(values, values[1:]))):
+            raise StudyError(f"{path}: paths.sweep.length_um.{layer} must list rising lengths above zero, "
+                             f"not {values!r}")
+        parsed.append((layer, tuple(float(v) for v in values)))
+    return Sweep(drivers, sink, _number(path, data, "paths.sweep", "input_slew"),
+                 _number(path, data, "paths.sweep", "load"), _number(path, data, "paths.sweep", "tail_um"),
+                 tuple(parsed))

@@ -1,11 +1,13 @@
 """Paths built by hand for the path tests, and the release set that several test files share."""
 
 import os
+import subprocess
 from functools import lru_cache
 from pathlib import Path
 
+from lirac import spice
 from lirac.kit import Kit
-from lirac.paths import correlate
+from lirac.paths import correlate, timing
 from lirac.paths.generate import LOAD_CELL, LOAD_PIN, Net, Path as TimingPath, Stage, Tap
 from lirac.study import read_study
 from lirac.wire.tree import Layer
@@ -72,3 +74,19 @@ def release_set():
     kit = Kit()
     paths, _ = correlate.generate_set(study, kit)
     return study, kit, tuple(paths)
+
+
+def sta_text(folder, files, liberty, top, commands):
+    """The output of an OpenSTA script of our own on a path's files: the Liberty read, the design linked,
+    then commands, one a line; a warning or error fails."""
+    spice.require_tool("sta")
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, text in (("path.v", files.verilog), ("path.spef", files.spef), ("path.sdc", files.sdc),
+                       ("path.reduced.spef", files.reduced_spef), ("path.pi.tcl", files.pi_commands)):
+        (folder / name).write_text(text)
+    script = "\n".join([f"read_liberty {liberty}", "read_verilog path.v", f"link_design {top}", *commands, ""])
+    (folder / "script.tcl").write_text(script)
+    result = subprocess.run(["sta", "-no_init", "-exit", "script.tcl"], cwd=folder, capture_output=True, text=True,
+                            check=True)
+    timing.check_log(result.stdout + "\n" + spice.DONE_MARK, folder)
+    return result.stdout

@@ -56,7 +56,8 @@ def test_gate_figure_is_none_when_the_own_liberty_timed_no_path():
 def bench_found(own, kit):
     return {"path_error_pct": own, "kit_path_error_pct": kit, "case_only_path_error_pct": 4.0,
             "sdf_path_error_pct": 12.0, "d2m_path_error_pct": 3.0, "pi_path_error_pct": 9.0,
-            "pi_playback_delay_error_pct": None, "pi_playback_slew_error_pct": None}
+            "pi_playback_delay_error_pct": None, "pi_playback_slew_error_pct": None, "sta_wire_error_pct": 31.45,
+            "two_pole_wire_error_pct": -100.0, "arnoldi_wire_error_pct": 30.3}
 
 
 def printed_figure(lines, name):
@@ -99,6 +100,41 @@ def test_bench_prints_the_sdf_figures(monkeypatch, capsys):
     assert "d2m_path_error_pct = 1.4975" in printed
     assert "pi_path_error_pct = 0.5781" in printed
     assert "# pi_playback_delay_error_pct = +10.478 %" in printed
+
+
+@pytest.mark.parametrize("error", [31.45, -31.45])
+def test_bench_prints_the_sweep_s_wire_error_as_a_magnitude(monkeypatch, capsys, error):
+    found = {**bench_found(4.0, 4.5), "sta_wire_error_pct": error}
+    monkeypatch.setattr(correlate, "bench", lambda *arguments: (found, [], []))
+    assert cli.main(["bench", "paths", "--corner", "ss"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert "sta_wire_error_pct = 31.4500" in printed
+    assert "# two_pole_wire_error_pct = -100.000 %" in printed
+    assert "# arnoldi_wire_error_pct = +30.300 %" in printed
+
+
+def test_bench_without_a_sweep_row_prints_no_wire_figure(monkeypatch, capsys):
+    found = {**bench_found(4.0, 4.5), "sta_wire_error_pct": None}
+    monkeypatch.setattr(correlate, "bench", lambda *arguments: (found, [], []))
+    assert cli.main(["bench", "paths", "--corner", "ss"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert not any(line.startswith("sta_wire_error_pct =") for line in printed)
+    assert "# sta_wire_error_pct: no sweep point was timed" in printed
+
+
+def test_sweep_figures_keep_each_calculator_s_worst_with_its_sign():
+    from lirac.wire import estimate
+
+    def sweep_row(elmore, two_pole):
+        return estimate.Row("tt", "sweep", "sweep_metal2_buf_8_0", "n1", "Metal2", "sg13g2_buf_8", "u0/X", "u1/A",
+                            10.0, 11.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 10.0, 10.0, elmore, 10.0, two_pole, 10.0,
+                            10.0, 10.0)
+
+    found = correlate.sweep_figures([sweep_row(13.0, 0.0), sweep_row(8.0, 10.0)])
+    assert found == pytest.approx({"sta_wire_error_pct": 30.0, "two_pole_wire_error_pct": -100.0,
+                                   "arnoldi_wire_error_pct": 0.0})
+    assert correlate.sweep_figures([]) == {"sta_wire_error_pct": None, "two_pole_wire_error_pct": None,
+                                           "arnoldi_wire_error_pct": None}
 
 
 def test_sdf_misses_stand_apart_from_the_gated_ones():

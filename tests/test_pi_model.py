@@ -1,14 +1,12 @@
 import re
-import subprocess
 
 import pytest
 
-from lirac import spice
 from lirac.kit import Kit
 from lirac.paths import correlate, timing
 from lirac.wire import elmore, exact, reduce
 from lirac.wire import tree as rc
-from path_cases import three_stages
+from path_cases import sta_text, three_stages
 
 CELLS = ("sg13g2_inv_4", "sg13g2_nand3_1", "sg13g2_xor2_1")
 PI_LINE = re.compile(r"Pi model C2=(\S+) Rpi=(\S+) C1=(\S+), Ceff=")
@@ -65,20 +63,10 @@ def files(kit):
 
 def dcalc(kit, path, files, folder, parasitics):
     """report_dcalc of u1's arc into its branched net, with parasitics read as given."""
-    spice.require_tool("sta")
-    folder.mkdir(parents=True, exist_ok=True)
-    for name, text in (("path.v", files.verilog), ("path.spef", files.spef), ("path.sdc", files.sdc),
-                       ("path.reduced.spef", files.reduced_spef), ("path.pi.tcl", files.pi_commands)):
-        (folder / name).write_text(text)
-    script = "\n".join([f"read_liberty {kit.shipped_path('tt')}", "read_verilog path.v", f"link_design {path.name}",
-                        parasitics, "read_sdc path.sdc",
-                        "report_dcalc -from [get_pins u1/A] -to [get_pins u1/Y] -digits 6",
-                        "report_edges -from [get_pins u1/Y] -to [get_pins u2/B] -digits 7", ""])
-    (folder / "dcalc.tcl").write_text(script)
-    result = subprocess.run(["sta", "-no_init", "-exit", "dcalc.tcl"], cwd=folder, capture_output=True, text=True,
-                            check=True)
-    timing.check_log(result.stdout + "\n" + spice.DONE_MARK, folder)
-    return result.stdout
+    return sta_text(folder, files, kit.shipped_path("tt"), path.name,
+                    [parasitics, "read_sdc path.sdc",
+                     "report_dcalc -from [get_pins u1/A] -to [get_pins u1/Y] -digits 6",
+                     "report_edges -from [get_pins u1/Y] -to [get_pins u2/B] -digits 7"])
 
 
 def pi_of(text):

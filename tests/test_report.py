@@ -49,18 +49,29 @@ def stage_pins(stages):
     return names + ["out"]
 
 
-def pin_table(stages, step):
-    return [{"pin": pin, "ngspice_ps": 60.0 * number, "sta_ps": step * number, "ngspice_slew_ps": 40.0 + number,
-             "sta_slew_ps": 40.0 + step / 60.0 * number} for number, pin in enumerate(stage_pins(stages))]
+def pin_table(stages, step, ngspice_total, sta_total):
+    """Arrivals of every pin: in and the first input pin at 0, then 60 ps (ngspice) or step (OpenSTA) a
+    part, and out at the totals."""
+    pins = stage_pins(stages)
+    table = []
+    for number, pin in enumerate(pins):
+        ngspice, sta = 60.0 * max(number - 1, 0), step * max(number - 1, 0)
+        if pin == "out":
+            ngspice, sta = ngspice_total, sta_total
+        table.append({"pin": pin, "ngspice_ps": ngspice, "sta_ps": sta, "ngspice_slew_ps": 40.0 + number,
+                      "sta_slew_ps": 40.0 + step / 60.0 * number})
+    return table
 
 
 def write_stages(folder, rows):
     """stages.json for the rows of one correlation.csv, with the own run where the row was timed with it."""
     found = {}
     for row in rows:
-        runs = {"dmp_ceff_elmore": pin_table(row["stages"], 61.0), "sdf": pin_table(row["stages"], 62.0)}
+        ngspice = float(row["ngspice_ps"])
+        runs = {"dmp_ceff_elmore": pin_table(row["stages"], 61.0, ngspice, float(row["kit_sta_ps"])),
+                "sdf": pin_table(row["stages"], 62.0, ngspice, ngspice * (1 + float(row["sdf_error_pct"]) / 100))}
         if not row["own_liberty_reason"]:
-            runs["own"] = pin_table(row["stages"], 60.5)
+            runs["own"] = pin_table(row["stages"], 60.5, ngspice, float(row["sta_ps"]))
         found.setdefault(row["path"], {})[row["edge"]] = runs
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "stages.json").write_text(json.dumps(found))
@@ -129,19 +140,31 @@ def write_playback(folder, corner):
     playback_rows.write(folder / corner / "pi_playback.csv", rows)
 
 
-def estimate_row(corner, net="n1", sink="u1/A", layer="Metal2", length_um=100.0, elmore_ps=30.0):
-    return estimate.Row(corner=corner, path="p00", net=net, layer=layer, driver="u0/Y", sink=sink,
-                        length_um=length_um, pin_ff=5.0, line_t50_ps=10.0, line_exact_ps=9.9, loaded_t50_ps=20.0,
-                        loaded_exact_ps=20.2, elmore_ps=elmore_ps, d2m_ps=elmore_ps - 2.0, ngspice_rise_ps=29.0,
-                        ngspice_fall_ps=31.0,
-                        sta_rise_ps=29.5, sta_fall_ps=31.5)
+def estimate_row(corner, net="n1", sink="u1/A", layer="Metal2", length_um=100.0, elmore_ps=30.0, group="paths",
+                 path="p00", driver_cell="sg13g2_buf_8", sta_ps=(29.5, 31.5)):
+    sta = {f"sta_{name}_{edge}_ps": value for name in estimate.CALCULATORS
+           for edge, value in zip(("rise", "fall"), sta_ps)}
+    return estimate.Row(corner=corner, group=group, path=path, net=net, layer=layer, driver_cell=driver_cell,
+                        driver="u0/Y", sink=sink, length_um=length_um, pin_ff=5.0, line_t50_ps=10.0,
+                        line_exact_ps=9.9, loaded_t50_ps=20.0, loaded_exact_ps=20.2, elmore_ps=elmore_ps,
+                        d2m_ps=elmore_ps - 2.0, ngspice_rise_ps=29.0, ngspice_fall_ps=31.0, **sta)
+
+
+def sweep_row(corner, layer, driver_cell, length_um, elmore_ps, sta_ps=(29.5, 31.5)):
+    return estimate_row(corner, layer=layer, length_um=length_um, elmore_ps=elmore_ps, group="sweep",
+                        path=f"sweep_{layer.lower()}_{driver_cell.removeprefix('sg13g2_')}_{int(length_um)}",
+                        driver_cell=driver_cell, sta_ps=sta_ps)
 
 
 def write_estimates(folder, corner, rows=None):
     rows = rows or [estimate_row(corner), estimate_row(corner, sink="l0_0/A", length_um=60.0, elmore_ps=32.0),
-                    estimate_row(corner, net="n2", layer="Metal4", length_um=300.0)]
+                    estimate_row(corner, net="n2", layer="Metal4", length_um=300.0),
+                    sweep_row(corner, "Metal2", "sg13g2_buf_8", 10.0, 32.0),
+                    sweep_row(corner, "Metal2", "sg13g2_buf_8", 100.0, 30.5),
+                    sweep_row(corner, "Metal2", "sg13g2_inv_4", 100.0, 30.8, sta_ps=(29.0, 33.0)),
+                    sweep_row(corner, "Metal5", "sg13g2_inv_4", 1000.0, 35.0, sta_ps=(27.0, 31.0))]
     (folder / corner).mkdir(parents=True, exist_ok=True)
-    estimate.write(folder / corner / "wires.csv", rows)
+    estimate.write(folder / corner / "wire_estimate.csv", rows)
 
 
 def reference_rows(spread=0.02):
@@ -222,11 +245,12 @@ def test_folder_holds_summary_and_histograms(inputs):
 
     assert folder == inputs[2] / RUN_ID
     names = sorted(path.name for path in folder.iterdir())
-    assert names == ["arc_error.ss.png", "arc_error.tt.png", "path_error.ss.png", "path_error.tt.png", "summary.md",
-                     "t50_over_elmore.png", "wire_estimates.ss.png", "wire_estimates.tt.png"]
+    assert names == ["arc_error.ss.png", "arc_error.tt.png", "path_error.ss.png", "path_error.tt.png",
+                     "stage_split.csv", "summary.md", "t50_over_elmore.png", "wire_estimate.csv",
+                     "wire_estimates.ss.png", "wire_estimates.tt.png"]
     images = [name for name in names if name.endswith(".png")]
-    for path in folder.iterdir():
-        assert RUN_ID.encode() in path.read_bytes(), path.name
+    for name in images + ["summary.md"]:
+        assert RUN_ID.encode() in (folder / name).read_bytes(), name
     for name in images:
         assert (folder / name).read_bytes().startswith(b"\x89PNG")
     text = (folder / "summary.md").read_text()
@@ -305,13 +329,13 @@ def test_sdf_misses_are_listed_apart(inputs):
 # The kit's shipped Liberty
 
 # Every number differs, so that a delay taken from the wrong pin or run shows in the table. The pins are
-# in, u0/A, u0/X, u1/S, u1/X, u2/A, u2/Y and out.
-HAND_ARRIVALS = {"dmp_ceff_elmore": ([0.0, 3.1, 52.4, 58.9, 121.7, 130.2, 171.6, 180.3],
-                                     [0.2, 3.6, 55.8, 63.0, 140.5, 149.9, 192.2, 201.7],
+# in, u0/A, u0/X, u1/S, u1/X, u2/A, u2/Y and out; in and u0/A are one node.
+HAND_ARRIVALS = {"dmp_ceff_elmore": ([3.1, 3.1, 52.4, 58.9, 121.7, 130.2, 171.6, 180.3],
+                                     [3.6, 3.6, 55.8, 63.0, 140.5, 149.9, 192.2, 201.7],
                                      [20.0, 20.5, 35.2, 35.9, 61.4, 62.8, 28.3, 30.1],
                                      [20.1, 21.7, 38.6, 39.2, 70.9, 72.5, 30.4, 32.6]),
-                 "own": ([0.05, 3.15, 52.45, 58.95, 121.75, 130.25, 171.65, 180.35],
-                         [0.1, 3.3, 53.0, 59.7, 124.9, 133.8, 175.1, 184.9],
+                 "own": ([3.15, 3.15, 52.45, 58.95, 121.75, 130.25, 171.65, 180.35],
+                         [3.3, 3.3, 53.0, 59.7, 124.9, 133.8, 175.1, 184.9],
                          [20.05, 20.55, 35.25, 35.95, 61.45, 62.85, 28.35, 30.15],
                          [20.2, 20.9, 36.1, 36.8, 63.3, 64.4, 29.0, 31.3])}
 
@@ -319,7 +343,11 @@ HAND_ARRIVALS = {"dmp_ceff_elmore": ([0.0, 3.1, 52.4, 58.9, 121.7, 130.2, 171.6,
 def kit_rows(corner="tt"):
     """p00 missed by the shipped Liberty at rise, p01 missed at rise and not timed with our own."""
     reason = "sg13g2_mux2_1 not in the written Liberty of tt"
-    return [path_row("p00", corner, "rise", 3.0, kit=12.0), path_row("p00", corner, "fall", 2.0, kit=4.0),
+    # p00 rise as its own run's HAND_ARRIVALS give it: 177.20 ps in ngspice and 181.60 ps in OpenSTA
+    hand = path_row("p00", corner, "rise", 3.0, kit=12.0)
+    hand.update(ngspice_ps="177.20", sta_ps="181.60", error_pct=f"{100 * 4.4 / 177.2:.3f}",
+                kit_sta_ps=f"{177.2 * 1.12:.2f}")
+    return [hand, path_row("p00", corner, "fall", 2.0, kit=4.0),
             path_row("p01", corner, "rise", 1.0, kit=-11.0, reason=reason),
             path_row("p01", corner, "fall", 1.0, kit=2.0, reason=reason)]
 
@@ -342,7 +370,7 @@ def test_kit_section_takes_a_missed_path_apart_by_stage(inputs):
     kit = text.split("## The kit's shipped Liberty")[1].split("## Cases")[0]
     assert "The shipped Liberty misses on 2 path edges of 2 paths" in kit
     assert kit.count("### Path p00") == 1 and kit.count("### Path p01") == 1
-    assert ("At tt with a rising input, the shipped Liberty is +12.00% from ngspice and our own Liberty +3.00%. "
+    assert ("At tt with a rising input, the shipped Liberty is +12.00% from ngspice and our own Liberty +2.48%. "
             "Stage u2 (inv_4 A)") in kit
     # cell delay u1/S to u1/X, wire u1/X to u2/A, slew at u1/X; the last wire runs to out
     assert "| u0 buf_8 A | 49.30 | 52.20 | 49.70 | 6.50 | 7.20 | 6.70 | 35.20 | 38.60 | 36.10 |" in kit
@@ -789,15 +817,100 @@ def test_estimate_section_counts_the_unsafe_rows_and_the_shortest_length(inputs)
     section = text[text.index("## Wire estimates"):text.index("### Corner ss", text.index("## Wire estimates"))]
 
     assert "3 sinks on 2 nets, from 60.0 to 300.0 µm from the driver." in section
-    assert "| 0.38 r c L² | exact t50 of the bare line | 0 | +1.01 | +0.100 | p00 n1 u1/A, Metal2 100.0 µm |" in section
+    assert "| 0.38 r c L² | exact t50 of the bare line | 0 | +1.01 | +0.100 | p00 n1 u1/A, Metal2 100 µm |" in section
     # Elmore 30 ps against a fall of 31 ps in two rows; the row at 60 um has 32 ps and is safe
     assert "| Elmore with the pins | ngspice wire delay in the path, each edge | 2 | -3.23 | -1.000 |" in section
-    # D2M is 2 ps under Elmore in every row
-    assert ("| Metal2 | 2 | none | 60.0 µm (-0.99%, -0.200 ps) | 100.0 µm (-3.23%, -1.000 ps) | "
-            "60.0 µm (-3.23%, -1.000 ps) | none |") in section
-    assert ("| Metal4 | 1 | none | 300.0 µm (-0.99%, -0.200 ps) | 300.0 µm (-3.23%, -1.000 ps) | "
-            "300.0 µm (-9.68%, -3.000 ps) | none |") in section
+    assert "| OpenSTA dmp_ceff_elmore | ngspice wire delay in the path, the same edge | 0 | +1.61 | +0.500 |" in section
+
+    # the sweep: Elmore 32 ps at 10 um is safe, 30.5 ps at 100 um (buf_8) is under the fall of 31 ps
+    assert "4 points: the margin of each estimate" in section
+    assert "| Metal2 | buf_8 | 100 | 29 | 31 | +1.01 | -0.99 | -67.74 | -35.48 | -1.61 | -8.06 | +1.61 |" in section
+    assert "| Metal5 | inv_4 | 1000 | 29 | 31 | +1.01 | -0.99 | -67.74 | -35.48 | +12.90 | +6.45 | -6.90 |" in section
+    # of two unsafe rows at 100 um the one of least margin, buf_8's Elmore at -1.61% against inv_4's -0.65%
+    assert ("| Metal2 | none | 10 µm, buf_8 (-0.99%, -0.200 ps) | 10 µm, buf_8 (-67.74%, -21.000 ps) | "
+            "10 µm, buf_8 (-35.48%, -11.000 ps) | 100 µm, buf_8 (-1.61%, -0.500 ps) | "
+            "10 µm, buf_8 (-3.23%, -1.000 ps) | none | none | none |") in section
+    assert "| Metal5 | none |" in section and "| 1000 µm, inv_4 (-6.90%, -2.000 ps) |" in section
+    assert ("`sta_wire_error_pct` at tt: -6.90% (sweep_metal5_inv_4_1000 rise, 27 ps against 29 ps)."
+            in section)
     assert "](wire_estimates.tt.png)" in section
+
+
+def test_report_writes_every_wire_row_of_both_corners(inputs):
+    folder = write_report(*inputs, RUN_ID)
+    with open(folder / "wire_estimate.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    assert list(rows[0]) == estimate.COLUMNS
+    assert [(row["corner"], row["group"]) for row in rows].count(("ss", "sweep")) == 4
+    assert len(rows) == 14
+
+
+@pytest.mark.parametrize("group", ["paths", "sweep"])
+def test_estimates_without_the_sweep_or_the_path_set_fail(inputs, group):
+    paths, signoff, out = inputs
+    rows = [estimate_row("tt"), sweep_row("tt", "Metal2", "sg13g2_buf_8", 10.0, 32.0)]
+    write_estimates(paths, "tt", [row for row in rows if row.group != group])
+    with pytest.raises(ReportError, match=f"holds no row of the {group}"):
+        write_report(paths, signoff, out, RUN_ID)
+
+
+# The stage split
+
+def test_stage_split_adds_up_to_the_path_error_and_names_the_part_behind_it(inputs):
+    text = (write_report(*inputs, RUN_ID) / "summary.md").read_text()
+    section = text[text.index("## Stage split"):text.index("### Corner ss", text.index("## Stage split"))]
+    # p01 at -4.50%: five parts of 60.5 against 60 ps, and the last wire takes the rest of 477.5 against 500
+    assert ("The worst own-Liberty path is p01 with a rising input, -4.50% (-22.50 ps of 500.00 ps). The part "
+            "behind it is u2 inv_4 A wire, -25.00 ps (-12.50%).") in section
+    assert "| u2 inv_4 A | wire | 200.00 | 175.00 | -25.00 | -12.50 | 46.00 | 46.05 |" in section
+    assert "| u1 mux2_1 S | cell | 60.00 | 60.50 | +0.50 | +0.83 | 43.00 | 43.02 |" in section
+
+    with open(inputs[2] / RUN_ID / "stage_split.csv", newline="") as handle:
+        rows = [row for row in csv.DictReader(handle) if (row["path"], row["corner"], row["edge"]) == ("p01", "tt", "rise")]
+    assert len(rows) == 6
+    assert sum(float(row["error_ps"]) for row in rows) == pytest.approx(-22.5)
+
+
+def split_edge(ngspice_ps, sta_ps, parts):
+    """A PathEdge of three stages and its own-run stages, parts giving (ngspice, OpenSTA) of each cell and wire."""
+    edge = tables.PathEdge(path="p00", corner="tt", edge="fall", stages=STAGES, ngspice_ps=ngspice_ps, sta_ps=sta_ps,
+                           errors={"error_pct": 100 * (sta_ps - ngspice_ps) / ngspice_ps}, worst_stage="u1",
+                           worst_stage_ps=0.0, own_reason="", kit_sta_ps=sta_ps, kit_worst_stage="u1",
+                           kit_worst_stage_ps=0.0)
+    found = [tables.Stage(f"u{k}", pin, parts[2 * k], parts[2 * k + 1], (40.0, 40.0), (50.0, 45.0))
+             for k, (_, pin) in enumerate(tables.stage_cells(STAGES, "test"))]
+    return edge, found
+
+
+def test_stage_split_picks_the_largest_part_in_both_orders():
+    from lirac.report import stages
+
+    first = [(50.0, 52.0), (10.0, 7.0), (60.0, 60.0), (5.0, 5.0), (40.0, 41.0), (2.0, 2.0)]
+    for parts in (first, first[::-1]):
+        edge, found = split_edge(167.0, 167.0, parts)
+        split = stages.split(edge, found)
+        assert sum(part.error_ps for part in split) == pytest.approx(0.0)
+        assert stages.worst(split).error_ps == pytest.approx(-3.0)
+    assert stages.worst([]) is None
+
+
+def test_stage_split_that_does_not_add_up_fails():
+    from lirac.report import stages
+
+    parts = [(50.0, 52.0), (10.0, 7.0), (60.0, 60.0), (5.0, 5.0), (40.0, 41.0), (2.0, 2.0)]
+    # the parts add up to 0 ps; 0.01 ps of rounding passes and 0.02 ps fails
+    stages.split(*split_edge(167.0, 167.01, parts))
+    with pytest.raises(ReportError, match="add up to"):
+        stages.split(*split_edge(167.0, 167.02, parts))
+
+
+def test_stages_whose_input_pin_lags_in_fail(inputs):
+    paths, signoff, out = inputs
+    found = json.loads((paths / "tt" / "stages.json").read_text())
+    found["p00"]["rise"]["own"][1]["sta_ps"] = 0.5
+    (paths / "tt" / "stages.json").write_text(json.dumps(found))
+    with pytest.raises(ReportError, match="u0/A is reached"):
+        write_report(paths, signoff, out, RUN_ID)
 
 
 # The pi model played back
@@ -811,11 +924,13 @@ def test_playback_section_gives_the_worst_and_the_median(inputs):
 
 
 @pytest.mark.parametrize("table, old, new, message", [
-    ("tt/wires.csv", None, None, r"tt/wires\.csv is missing"),
-    ("tt/wires.csv", ",30,", ",3O,", r"tt/wires\.csv:2: elmore_ps is"),
-    ("tt/wires.csv", "loaded elmore", "loaded", r"tt/wires\.csv:2: unsafe reads"),
-    ("tt/wires.csv", "tt,", "ss,", r"tt/wires\.csv:2: corner is 'ss'"),
-    ("tt/wires.csv", ",29,", ",0,", r"tt/wires\.csv:2: .*above zero"),
+    ("tt/wire_estimate.csv", None, None, r"tt/wire_estimate\.csv is missing"),
+    ("tt/wire_estimate.csv", ",30,", ",3O,", r"tt/wire_estimate\.csv:2: elmore_ps is"),
+    ("tt/wire_estimate.csv", "loaded line_path", "loaded", r"tt/wire_estimate\.csv:2: unsafe reads"),
+    ("tt/wire_estimate.csv", "tt,", "ss,", r"tt/wire_estimate\.csv:2: corner is 'ss'"),
+    ("tt/wire_estimate.csv", ",29,", ",0,", r"tt/wire_estimate\.csv:2: .*above zero"),
+    ("tt/wire_estimate.csv", ",paths,", ",path,", r"tt/wire_estimate\.csv:2: group is 'path'"),
+    ("tt/wire_estimate.csv", ",29.5,", ",29.5,x,", r"tt/wire_estimate\.csv:2: the row has more fields"),
     ("ss/pi_playback.csv", None, None, r"ss/pi_playback\.csv is missing"),
     ("ss/pi_playback.csv", ",104,", ",1O4,", r"ss/pi_playback\.csv:2: pi_delay_ps is"),
     ("ss/pi_playback.csv", ",100,", ",0,", r"ss/pi_playback\.csv:2: full_delay_ps is 0"),

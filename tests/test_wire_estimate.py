@@ -13,9 +13,12 @@ LESSON_WIRE = rc.Layer("lesson", 0.2, 0.2)
 
 
 def row(**values):
-    found = dict(corner="tt", path="p00", net="n1", layer="Metal2", driver="u0/Y", sink="u1/A", length_um=100.0,
-                 pin_ff=5.0, line_t50_ps=10.0, line_exact_ps=9.9, loaded_t50_ps=20.0, loaded_exact_ps=20.2,
-                 elmore_ps=30.0, d2m_ps=28.0, ngspice_rise_ps=29.0, ngspice_fall_ps=31.0, sta_rise_ps=28.0, sta_fall_ps=30.5)
+    found = dict(corner="tt", group="paths", path="p00", net="n1", layer="Metal2", driver_cell="sg13g2_inv_4",
+                 driver="u0/Y", sink="u1/A", length_um=100.0, pin_ff=5.0, line_t50_ps=10.0, line_exact_ps=9.9,
+                 loaded_t50_ps=20.0, loaded_exact_ps=20.2, elmore_ps=30.0, d2m_ps=28.0, ngspice_rise_ps=29.0,
+                 ngspice_fall_ps=31.0, sta_dmp_ceff_elmore_rise_ps=28.0, sta_dmp_ceff_elmore_fall_ps=30.5,
+                 sta_dmp_ceff_two_pole_rise_ps=29.5, sta_dmp_ceff_two_pole_fall_ps=31.5, sta_arnoldi_rise_ps=29.5,
+                 sta_arnoldi_fall_ps=31.5)
     found.update(values)
     return estimate.Row(**found)
 
@@ -30,19 +33,34 @@ def test_margin_takes_the_reference_that_leaves_less_in_both_orders():
     assert late_fall.pct == pytest.approx(-100 / 31)
 
 
-def test_sta_is_held_to_each_edge_on_its_own():
-    found = estimate.margin(row(sta_rise_ps=28.0, ngspice_rise_ps=29.0, sta_fall_ps=32.0, ngspice_fall_ps=31.0),
-                            "sta")
+@pytest.mark.parametrize("calculator", estimate.CALCULATORS)
+def test_sta_is_held_to_each_edge_on_its_own(calculator):
+    def sta(rise, fall, **values):
+        return row(**{f"sta_{calculator}_rise_ps": rise, f"sta_{calculator}_fall_ps": fall}, **values)
+
+    found = estimate.margin(sta(28.0, 32.0, ngspice_rise_ps=29.0, ngspice_fall_ps=31.0), f"sta_{calculator}")
     assert found.against == "ngspice_rise_ps" and found.ps == pytest.approx(-1.0)
-    found = estimate.margin(row(sta_rise_ps=30.0, ngspice_rise_ps=29.0, sta_fall_ps=30.0, ngspice_fall_ps=31.0),
-                            "sta")
+    found = estimate.margin(sta(30.0, 30.0, ngspice_rise_ps=29.0, ngspice_fall_ps=31.0), f"sta_{calculator}")
     assert found.against == "ngspice_fall_ps" and found.ps == pytest.approx(-1.0)
 
 
-def test_unsafe_just_below_the_reference_and_safe_at_it():
-    assert estimate.margin(row(loaded_t50_ps=20.199, loaded_exact_ps=20.2), "loaded").unsafe
+def test_both_forms_are_also_held_to_the_wire_in_the_path():
+    """Against the bare line 0.38 r c L² is 0.35% high at every length; against the path it can be unsafe."""
+    found = row(line_t50_ps=10.0, line_exact_ps=9.965, ngspice_rise_ps=10.5, ngspice_fall_ps=10.2)
+    assert not estimate.margin(found, "line").unsafe
+    assert estimate.margin(found, "line_path").ps == pytest.approx(-0.5)
+    assert estimate.margin(found, "line_path").against == "ngspice_rise_ps"
+    assert estimate.margin(row(loaded_t50_ps=20.0, ngspice_fall_ps=20.01), "loaded_path").unsafe
+
+
+def test_unsafe_just_below_the_reference_and_safe_just_above():
+    """0.01 ps under the reference is unsafe, and 0.01 ps over is safe."""
+    assert estimate.margin(row(loaded_t50_ps=20.19, loaded_exact_ps=20.2), "loaded").unsafe
+    assert not estimate.margin(row(loaded_t50_ps=20.21, loaded_exact_ps=20.2), "loaded").unsafe
     assert not estimate.margin(row(loaded_t50_ps=20.2, loaded_exact_ps=20.2), "loaded").unsafe
-    assert not estimate.margin(row(line_t50_ps=9.901, line_exact_ps=9.9), "line").unsafe
+    assert not estimate.margin(row(line_t50_ps=9.91, line_exact_ps=9.9), "line").unsafe
+    assert estimate.margin(row(elmore_ps=30.99, ngspice_fall_ps=31.0), "elmore").unsafe
+    assert not estimate.margin(row(elmore_ps=31.01, ngspice_fall_ps=31.0), "elmore").unsafe
 
 
 @pytest.mark.parametrize("value", [0.0, -0.2, float("nan")])
@@ -63,12 +81,32 @@ def test_shortest_unsafe_length_by_layer_in_both_orders():
         assert found["Metal3"]["elmore"] is None and found["Metal3"]["loaded"] is other
 
 
+def test_of_two_unsafe_rows_at_one_length_the_least_margin_in_both_orders():
+    buf = row(length_um=40.0, elmore_ps=28.0, driver_cell="sg13g2_buf_8")
+    inv = row(length_um=40.0, elmore_ps=27.0)
+    for table in ([buf, inv], [inv, buf]):
+        assert estimate.shortest_unsafe(table)["Metal2"]["elmore"] is inv
+
+
+def test_worst_wire_error_keeps_its_sign_in_both_orders():
+    slow = row(sta_dmp_ceff_elmore_rise_ps=29.0 * 1.05, sta_dmp_ceff_elmore_fall_ps=31.0)
+    fast = row(path="p01", sta_dmp_ceff_elmore_rise_ps=29.0, sta_dmp_ceff_elmore_fall_ps=31.0 * 0.94)
+    for table in ([slow, fast], [fast, slow]):
+        error, found, edge = estimate.wire_error_pct(table)
+        assert error == pytest.approx(-6.0) and found is fast and edge == "fall"
+    assert estimate.wire_error_pct([slow])[0] == pytest.approx(5.0)
+    assert estimate.wire_error_pct([slow], "arnoldi")[0] == pytest.approx(100 * 0.5 / 29)
+    assert estimate.wire_error_pct([]) is None
+    with pytest.raises(estimate.EstimateError, match="above zero"):
+        estimate.wire_error_pct([row(ngspice_rise_ps=0.0)])
+
+
 def test_table_names_the_unsafe_estimates(tmp_path):
-    estimate.write(tmp_path / "wires.csv", [row()])
-    with open(tmp_path / "wires.csv", newline="") as handle:
+    estimate.write(tmp_path / "wire_estimate.csv", [row()])
+    with open(tmp_path / "wire_estimate.csv", newline="") as handle:
         found = list(csv.DictReader(handle))
     assert len(found) == 1 and list(found[0]) == estimate.COLUMNS
-    assert found[0]["unsafe"] == "loaded elmore d2m sta"
+    assert found[0]["unsafe"] == "loaded line_path loaded_path elmore d2m sta_dmp_ceff_elmore"
     assert float(found[0]["elmore_margin_pct"]) == pytest.approx(-100 / 31, abs=1e-4)
 
 
@@ -120,8 +158,9 @@ def test_one_row_by_hand():
     pin = 5e-15
     tree = net.tree(lambda tap: pin)
     crossings = {"u0/Y": {"rise": 100e-12, "fall": 900e-12}, "u1/A": {"rise": 130e-12, "fall": 935e-12}}
-    wires = {("u0/Y", "u1/A"): {"rise": 29e-12, "fall": 33e-12}}
-    [found] = estimate.rows("tt", "p00", net, tree, crossings, wires)
+    wires = {name: {("u0/Y", "u1/A"): {"rise": (29 + k) * 1e-12, "fall": (33 + k) * 1e-12}}
+             for k, name in enumerate(estimate.CALCULATORS)}
+    [found] = estimate.rows("paths", "tt", "p00", net, tree, crossings, wires)
 
     r_total, c_total = 2.535 * 500, 0.169e-15 * 500
     assert (found.driver, found.sink, found.length_um, found.pin_ff) == ("u0/Y", "u1/A", 500.0, pytest.approx(5.0))
@@ -134,18 +173,20 @@ def test_one_row_by_hand():
     assert 0.69 * found.elmore_ps < found.d2m_ps < found.elmore_ps
     assert found.loaded_exact_ps > found.loaded_t50_ps
     assert (found.ngspice_rise_ps, found.ngspice_fall_ps) == pytest.approx((30.0, 35.0))
-    assert (found.sta_rise_ps, found.sta_fall_ps) == pytest.approx((29.0, 33.0))
+    assert (found.sta_dmp_ceff_elmore_rise_ps, found.sta_dmp_ceff_elmore_fall_ps) == pytest.approx((29.0, 33.0))
+    assert (found.sta_dmp_ceff_two_pole_rise_ps, found.sta_arnoldi_fall_ps) == pytest.approx((30.0, 35.0))
+    assert (found.group, found.driver_cell) == ("paths", "sg13g2_inv_4")
 
 
 def test_rows_need_every_wire_and_crossing():
     net = ladder_net()
     tree = net.tree(lambda tap: 5e-15)
     crossings = {"u0/Y": {"rise": 1e-10, "fall": 9e-10}, "u1/A": {"rise": 1.3e-10, "fall": 9.3e-10}}
-    wires = {("u0/Y", "u1/A"): {"rise": 29e-12, "fall": 33e-12}}
-    with pytest.raises(estimate.EstimateError, match="no wire u0/Y -> u1/A"):
-        estimate.rows("tt", "p00", net, tree, crossings, {})
+    wires = {name: {("u0/Y", "u1/A"): {"rise": 29e-12, "fall": 33e-12}} for name in estimate.CALCULATORS}
+    with pytest.raises(estimate.EstimateError, match="arnoldi reported no wire u0/Y -> u1/A"):
+        estimate.rows("paths", "tt", "p00", net, tree, crossings, {**wires, "arnoldi": {}})
     with pytest.raises(estimate.EstimateError, match="no crossing at u1/A"):
-        estimate.rows("tt", "p00", net, tree, {"u0/Y": crossings["u0/Y"]}, wires)
+        estimate.rows("paths", "tt", "p00", net, tree, {"u0/Y": crossings["u0/Y"]}, wires)
 
 
 # OpenSTA's wire report

@@ -22,6 +22,8 @@ BUILD_STA = Path("build/sta")
 BUILD_LIB = Path("build/lib")
 CASES = "cases"
 GATE_PCT = 10.0
+ESTIMATES_FILE = "wire_estimate.csv"
+SWEEP_FOLDER = "sweep"
 
 
 def generated_by(study_path):
@@ -303,10 +305,9 @@ def correlate_corner(study, kit, corner_name, paths, jobs=2, own_folder=BUILD_LI
         result = PathResult(path, own_reason=own_reasons.get(path.name, ""))
         for edge in timing.EDGES:
             result.edges[edge] = edge_result(path, edge, crossings[path.name][edge], reports[path.name][edge])
-        timed = shipped_runs[path.name]
-        wires = timing.read_wires(timed.wires(), header.time_unit, f"{timed.folder}/wires.txt")
-        for net, tree in zip(path.nets, files[path.name].trees):
-            result.wires += estimate.rows(corner_name, path.name, net, tree, first_crossings[path.name], wires)
+        if path.name in own_runs:
+            result.wires = wire_rows(estimate.PATHS, corner_name, path, files[path.name].trees, own_runs[path.name],
+                                     header, first_crossings[path.name])
         result.playback = playback.rows(corner_name, [(bench, played[bench.name][1]) for bench in benches
                                                       if bench.path == path.name])
         results.append(result)
@@ -315,6 +316,93 @@ def correlate_corner(study, kit, corner_name, paths, jobs=2, own_folder=BUILD_LI
               d2m_runs[path.name], pi_runs[path.name], own_runs.get(path.name))
     write_tables(out / corner_name, corner_name, results)
     return results
+
+
+def wire_rows(group, corner_name, path, trees, timed, header, crossings, nets=None):
+    """The wire-estimate rows of the first nets of a path (all by default), with OpenSTA's wire delays of
+    each calculator from the run timed, which reads Lirac's own Liberty."""
+    wires = {name: timing.read_wires(timed.wires(name), header.time_unit, f"{timed.folder}/wires.{name}.txt")
+             for name in estimate.CALCULATORS}
+    return [row for net, tree in list(zip(path.nets, trees))[:nets]
+            for row in estimate.rows(group, corner_name, path.name, net, tree, crossings, wires)]
+
+
+def sweep_corner(study, kit, corner_name, points, jobs=2, own_folder=BUILD_LIB, spice_root="build/spice",
+                 out=BUILD_PATHS, max_step_scale=1.0, cost=None):
+    """The wire-estimate rows of the length sweep at one corner, and the points that our own Liberty
+    could not time, with the reason. Each point is timed with that Liberty and the SPEF alone, and
+    simulated through the same decks and pool as the path set."""
+    corner = kit.corner(corner_name)
+    header = kit.header(corner_name)
+    capacitance = PinCapacitance(kit, corner_name, study.cells)
+    stamp = generated_by(study.path)
+    own_files, own_cells = own_liberty(corner_name, own_folder)
+    files, runs, untimed = {}, {}, []
+    for point in points:
+        path = point.path
+        missing = sorted(path.cells() - own_cells)
+        if not own_files:
+            untimed.append(f"{path.name} (no written Liberty for {corner_name} under {own_folder})")
+        elif missing:
+            untimed.append(f"{path.name} ({', '.join(missing)} not in the written Liberty of {corner_name})")
+        else:
+            files[path.name] = path_files(path, header, capacitance.of(path), stamp)
+            runs[path.name] = sta_run(path, files[path.name], own_files)
+    fresh = sum(not run.cached() for run in runs.values())
+    timing.run_all(runs.values(), jobs)
+    timed = [point.path for point in points if point.path.name in runs]
+    reports = {path.name: [timing.read_path(runs[path.name].report(timing.GATED, edge), path.pins(),
+                                            f"{runs[path.name].folder} own.{edge}") for edge in timing.EDGES]
+               for path in timed}
+
+    def make_run(path, first, scale):
+        return simulate.PathRun(path, files[path.name].trees, kit, corner, header,
+                                simulate.estimate(reports[path.name]), first, window_scale=scale,
+                                step_scale=max_step_scale, spice_root=spice_root)
+
+    counts = {}
+    simulated = simulate.simulate_paths(timed, make_run, jobs, counts)
+    if cost is not None:
+        cost.sta_runs += len(runs)
+        cost.sta_run_fresh += fresh
+        cost.ngspice_runs += counts["runs"]
+        cost.ngspice_simulated += counts["simulated"]
+    rows = []
+    for path in timed:
+        crossings = {first: found for first, (_, found) in simulated[path.name].items()}
+        # the swept ladder alone; the sink's own net to out is the same at every point
+        rows += wire_rows(estimate.SWEEP, corner_name, path, files[path.name].trees, runs[path.name], header,
+                          simulate.pin_crossings(crossings, path.name), nets=1)
+        folder = out / corner_name / SWEEP_FOLDER / path.name
+        folder.mkdir(parents=True, exist_ok=True)
+        for name in ("verilog", "spef", "sdc"):
+            (folder / f"path.{'v' if name == 'verilog' else name}").write_text(getattr(files[path.name], name))
+        for first, (run, _) in simulated[path.name].items():
+            (folder / f"path.{first}.sp").write_text(run.deck)
+        for edge in timing.EDGES:
+            (folder / f"sta.own.{edge}.json").write_text(runs[path.name].report(timing.GATED, edge))
+    return rows, untimed
+
+
+def sweep_set(study, kit, cost=None):
+    """The study's sweep points, cut at each layer and driver's last legal length (N6), and the first
+    point cut of each with its reasons."""
+    if study.paths.sweep is None:
+        return [], []
+    functions = cell_functions(kit, study.corners[0], study.cells)
+    legality = Legality(study, kit)
+    kept, cut = generate.cut_sweep(generate.sweep_points(study, functions), legality)
+    if cost is not None:
+        cost.sta_runs += legality.runs
+        cost.sta_run_fresh += legality.fresh
+    return kept, [f"{point.path.name} ({point.layer} {point.length_um:g} um from {point.driver}): {'; '.join(reasons)}"
+                  for point, reasons in cut]
+
+
+def write_estimates(folder, results, sweep_rows):
+    """wire_estimate.csv: every sink of the path set's nets and of the length sweep."""
+    folder.mkdir(parents=True, exist_ok=True)
+    estimate.write(folder / ESTIMATES_FILE, [row for result in results for row in result.wires] + list(sweep_rows))
 
 
 def _keep(folder, files, decks, shipped, sdf_timed, d2m_timed, pi_timed, own):
@@ -416,7 +504,8 @@ def write_tables(folder, corner, results):
                                  for edge_name, edge in result.edges.items()}
               for result in results}
     (folder / "stages.json").write_text(json.dumps(stages, indent=1))
-    estimate.write(folder / "wires.csv", [row for result in results for row in result.wires])
+    # A wires.csv of an earlier build held the path set's rows alone, and is dropped so that it is not read.
+    (folder / "wires.csv").unlink(missing_ok=True)
     playback.write(folder / "pi_playback.csv", [row for result in results for row in result.playback])
 
 
@@ -428,15 +517,34 @@ def check_signoff_corner(corner):
 
 
 def bench(study, corner_name, jobs=2, own_folder=BUILD_LIB, out=BUILD_PATHS):
-    """Figures of one corner, the paths the written Liberty did not time with the reason, and the kit's misses."""
+    """Figures of one corner, the paths and sweep points the written Liberty did not time with the reason,
+    and the kit's misses."""
     kit = Kit(study.kit)
     if corner_name not in study.corners:
         raise ValueError(f"corner {corner_name!r} is not in {study.path}")
     check_signoff_corner(kit.corner(corner_name))
     paths, _ = generate_set(study, kit)
+    sweep, _ = sweep_set(study, kit)
     results = correlate_corner(study, kit, corner_name, paths, jobs, own_folder=Path(own_folder), out=Path(out))
+    sweep_rows, sweep_untimed = sweep_corner(study, kit, corner_name, sweep, jobs, own_folder=Path(own_folder),
+                                             out=Path(out))
+    write_estimates(Path(out) / corner_name, results, sweep_rows)
     untimed = [f"{result.path.name} ({result.own_reason})" for result in results if result.own_reason]
-    return figures(results), untimed, kit_misses(results, corner_name)
+    return {**figures(results), **sweep_figures(sweep_rows)}, untimed + sweep_untimed, kit_misses(results, corner_name)
+
+
+# OpenSTA's wire delay against ngspice's over the length sweep, by calculator
+SWEEP_FIGURES = {"sta_wire_error_pct": "dmp_ceff_elmore", "two_pole_wire_error_pct": "dmp_ceff_two_pole",
+                 "arnoldi_wire_error_pct": "arnoldi"}
+
+
+def sweep_figures(rows):
+    """The worst signed error of each calculator's wire delay over the sweep's rows; None without rows."""
+    found = {}
+    for figure, calculator in SWEEP_FIGURES.items():
+        worst_row = estimate.wire_error_pct(rows, calculator)
+        found[figure] = None if worst_row is None else worst_row[0]
+    return found
 
 
 def misses(results, corner, limit=GATE_PCT, run=OWN):
@@ -567,12 +675,17 @@ def run_study(study, jobs=2, run_id="", progress=None):
     if progress:
         progress(f"{len(paths)} paths drawn in {draws} draws")
     cases = read_cases(study, kit, cost)
+    sweep, cut = sweep_set(study, kit, cost)
+    if progress and study.paths.sweep:
+        progress(f"{len(sweep)} sweep points legal, {len(cut)} sweeps cut at their last legal length")
     report = {"run_id": run_id, "study": str(study.path), "paths": len(paths), "draws": draws,
-              "figures": {}, "misses": [], "kit_misses": [], "kit_slew_misses": [], "sdf_misses": [],
-              "untimed": {}}
+              "sweep_points": len(sweep), "sweep_cut": cut, "figures": {}, "misses": [], "kit_misses": [],
+              "kit_slew_misses": [], "sdf_misses": [], "untimed": {}, "sweep_untimed": {}}
     for corner in study.corners:
         results = correlate_corner(study, kit, corner, paths, jobs, cost=cost)
-        report["figures"][corner] = figures(results)
+        sweep_rows, report["sweep_untimed"][corner] = sweep_corner(study, kit, corner, sweep, jobs, cost=cost)
+        write_estimates(BUILD_PATHS / corner, results, sweep_rows)
+        report["figures"][corner] = {**figures(results), **sweep_figures(sweep_rows)}
         report["misses"] += misses(results, corner)
         report["kit_misses"] += kit_misses(results, corner)
         report["sdf_misses"] += misses(results, corner, run=SDF)

@@ -344,3 +344,67 @@ def read_case(file, study, functions):
         raise GenerationError(f"{file}: slews must list cell outputs of the path once each "
                               f"({', '.join(outputs)}), not {slews!r}")
     return Case(str(file), corners, Path(name, tuple(stages), tuple(nets), input_slew, load), tuple(slews))
+
+
+# The wire-estimate report's length sweep
+
+@dataclass(frozen=True)
+class SweepPoint:
+    layer: str
+    driver: str
+    length_um: float
+    path: Path
+
+
+def _single_stage(cell, instance, functions):
+    function = functions[cell]
+    pin = function.inputs[0]
+    states = function.side_states(pin)
+    if len(states) != 1:
+        raise GenerationError(f"the sweep's cell {cell} has {len(states)} side states of {pin}; it needs a cell "
+                              f"whose first input times alone")
+    return Stage(instance, cell, pin, function.output, states[0].values, states[0].sense)
+
+
+def sweep_name(layer, driver, number):
+    return f"sweep_{layer.lower()}_{driver.removeprefix('sg13g2_')}_{number}"
+
+
+def sweep_points(study, functions):
+    """Every point of the study's sweep, each a path of two stages: the driver into a single ladder of the
+    point's length into the sink, and the sink into tail_um of the same layer to out."""
+    sweep = study.paths.sweep
+    layers = {layer.name: layer for layer in study.wires.layers}
+    points = []
+    for layer_name, lengths in sweep.lengths:
+        layer = layers[layer_name]
+        for driver in sweep.drivers:
+            first = _single_stage(driver, "u0", functions)
+            sink = _single_stage(sweep.sink, "u1", functions)
+            for number, length in enumerate(lengths):
+                nets = (Net("n1", Tap("u0", first.output, driver), (Tap("u1", sink.pin, sweep.sink),), layer,
+                            length, study.wires.section_um),
+                        Net("out", Tap("u1", sink.output, sweep.sink), (Tap("", "out", ""),), layer, sweep.tail_um,
+                            study.wires.section_um))
+                path = Path(sweep_name(layer_name, driver, number), (first, sink), nets, sweep.input_slew,
+                            sweep.load)
+                points.append(SweepPoint(layer_name, driver, length, path))
+    return points
+
+
+def cut_sweep(points, legal):
+    """Each layer and driver's points up to the last legal one, and the reasons of the first point cut in
+    each; legal(path) gives the reasons a path is not a legal design (N6)."""
+    kept, cut = [], []
+    stopped = set()
+    for point in sorted(points, key=lambda item: (item.layer, item.driver, item.length_um)):
+        key = (point.layer, point.driver)
+        if key in stopped:
+            continue
+        reasons = legal(point.path)
+        if reasons:
+            stopped.add(key)
+            cut.append((point, reasons))
+            continue
+        kept.append(point)
+    return kept, cut

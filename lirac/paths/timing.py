@@ -105,8 +105,8 @@ class StaRun:
     def limits(self):
         return (self.folder / "limits.txt").read_text()
 
-    def wires(self):
-        return (self.folder / "wires.txt").read_text()
+    def wires(self, calculator=GATED):
+        return (self.folder / f"wires.{calculator}.txt").read_text()
 
 
 def check_log(text, folder="log"):

@@ -1,9 +1,10 @@
 """The lirac report: path correlation, the kit's shipped Liberty, arcs against the kit, the wire check, the
-wire estimates and the pi model played back, as summary.md and figures."""
+stage split of the own-Liberty paths, the wire estimates and the pi model played back, as summary.md, figures
+and the tables wire_estimate.csv and stage_split.csv."""
 
 from pathlib import Path
 
-from lirac.report import estimates, playback, summary, tables, wires as wire_report
+from lirac.report import estimates, playback, stages, summary, tables, wires as wire_report
 from lirac.report.tables import ReportError
 
 __all__ = ["ReportError", "write_report"]
@@ -25,6 +26,7 @@ def write_report(paths, signoff, out, run_id, wires="build/wires"):
     checked = tables.read_signoff(signoff, list(corners))
     wire_check = wire_report.read_wires(wires)
     wire_estimates = estimates.read_estimates(paths, list(corners))
+    split = stages.read_split(paths, edges)
     played = playback.read_playback(paths, list(corners))
 
     # matplotlib is imported here only, so that the other lirac commands start quickly.
@@ -42,12 +44,15 @@ def write_report(paths, signoff, out, run_id, wires="build/wires"):
     wire_image = "t50_over_elmore.png"
     wire_report.plot_ratios(folder / wire_image, wire_check, run_id)
 
+    estimates.write(folder / estimates.ESTIMATES_FILE, wire_estimates)
+    stages.write(folder / "stage_split.csv", split)
     estimate_images = {corner: f"wire_estimates.{corner}.png" for corner in wire_estimates}
     for corner, rows in wire_estimates.items():
         estimates.plot(folder / estimate_images[corner], corner, rows, run_id)
 
     text = summary.text(run_id, paths, signoff, corners, checked, images, cases, kit)
     text += "\n" + "\n".join(wire_report.summary_lines(wire_check, wire_image)).rstrip() + "\n"
+    text += "\n" + "\n".join(stages.summary_lines(edges, split)).rstrip() + "\n"
     text += "\n" + "\n".join(estimates.summary_lines(paths, wire_estimates, estimate_images)).rstrip() + "\n"
     text += "\n" + "\n".join(playback.summary_lines(paths, played)).rstrip() + "\n"
     (folder / "summary.md").write_text(text)

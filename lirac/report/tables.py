@@ -22,6 +22,8 @@ RUNS = {GATED: "gated (own Liberty)", KIT: "shipped Liberty", "case_only_error_p
 # our own Liberty's columns, empty where own_liberty_reason says why it did not time the path
 OWN_COLUMNS = ("sta_ps", GATED, "worst_stage", "worst_stage_ps")
 
+# in and the first cell's input pin are one node
+INPUT_STEP_PS = 1e-6
 STAGE_NUMBERS = ("ngspice_ps", "sta_ps", "ngspice_slew_ps", "sta_slew_ps")
 KIT_MISS = {"text": ("path", "corner", "edge", "stages", "worst_stage", "cell", "pin"),
             "numbers": ("error_pct", "stage_ps", "ngspice_ps", "kit_ps", "ngspice_slew_ps", "kit_slew_ps"),
@@ -68,6 +70,7 @@ class Stage:
     cell_ps: tuple  # (ngspice, OpenSTA), input pin to output pin
     wire_ps: tuple  # (ngspice, OpenSTA), output pin to the next stage's input pin or out
     slew_ps: tuple  # (ngspice, OpenSTA) at the output pin
+    input_slew_ps: tuple = None  # (ngspice, OpenSTA) at the input pin
 
 
 @dataclass
@@ -341,13 +344,19 @@ def _stages(pins, where):
     def step(start, end):
         return tuple(pins[end][name] - pins[start][name] for name in ("ngspice_ps", "sta_ps"))
 
+    # in is the first cell's input pin in ngspice, and OpenSTA has no wire between them, so the stages'
+    # cell and wire parts add up to the path's delay.
+    if any(abs(value) > INPUT_STEP_PS for value in step(0, 1)):
+        raise ReportError(f"{where}: {names[1]} is reached {step(0, 1)} ps after in, not with it")
+
     found = []
     for start in range(1, len(pins) - 1, 2):
         instance, _, pin = str(names[start]).partition("/")
         if not pin or str(names[start + 1]).partition("/")[0] != instance:
             raise ReportError(f"{where}: {names[start]} and {names[start + 1]} are not the pins of one cell")
         found.append(Stage(instance, pin, step(start, start + 1), step(start + 1, start + 2),
-                           (pins[start + 1]["ngspice_slew_ps"], pins[start + 1]["sta_slew_ps"])))
+                           (pins[start + 1]["ngspice_slew_ps"], pins[start + 1]["sta_slew_ps"]),
+                           (pins[start]["ngspice_slew_ps"], pins[start]["sta_slew_ps"])))
     return found
 
 

@@ -49,11 +49,11 @@ proc report_wires {file} {
     close $out
 }
 
-set_delay_calculator dmp_ceff_elmore
-report_wires wires.txt
-
+# report_edges prints with -digits 7, where the JSON keeps four significant digits, too few for the
+# 0.08 ps of 10 um of Metal4 (N11).
 foreach calculator {dmp_ceff_elmore dmp_ceff_two_pole arnoldi} {
     set_delay_calculator $calculator
+    report_wires wires.$calculator.txt
     report_path $calculator
 }
 puts lirac_done

@@ -19,14 +19,22 @@ class EstimateError(ValueError):
     pass
 
 
+CALCULATORS = ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi")
+PATHS = "paths"
+SWEEP = "sweep"
+
+
 @dataclass
 class Row:
-    """One sink of one path net at one corner; times in ps, the pin in fF."""
+    """One sink of one net at one corner, of the path set or the length sweep; times in ps, the pin in fF.
+    OpenSTA's wire delays are from the run with Lirac's own Liberty and the SPEF, one pair per calculator."""
 
     corner: str
+    group: str
     path: str
     net: str
     layer: str
+    driver_cell: str
     driver: str
     sink: str
     length_um: float
@@ -39,17 +47,24 @@ class Row:
     d2m_ps: float
     ngspice_rise_ps: float
     ngspice_fall_ps: float
-    sta_rise_ps: float
-    sta_fall_ps: float
+    sta_dmp_ceff_elmore_rise_ps: float
+    sta_dmp_ceff_elmore_fall_ps: float
+    sta_dmp_ceff_two_pole_rise_ps: float
+    sta_dmp_ceff_two_pole_fall_ps: float
+    sta_arnoldi_rise_ps: float
+    sta_arnoldi_fall_ps: float
 
 
 # estimate -> [(reference column, estimate column)]
 ESTIMATES = {
     "line": [("line_exact_ps", "line_t50_ps")],
     "loaded": [("loaded_exact_ps", "loaded_t50_ps")],
+    "line_path": [("ngspice_rise_ps", "line_t50_ps"), ("ngspice_fall_ps", "line_t50_ps")],
+    "loaded_path": [("ngspice_rise_ps", "loaded_t50_ps"), ("ngspice_fall_ps", "loaded_t50_ps")],
     "elmore": [("ngspice_rise_ps", "elmore_ps"), ("ngspice_fall_ps", "elmore_ps")],
     "d2m": [("ngspice_rise_ps", "d2m_ps"), ("ngspice_fall_ps", "d2m_ps")],
-    "sta": [("ngspice_rise_ps", "sta_rise_ps"), ("ngspice_fall_ps", "sta_fall_ps")],
+    **{f"sta_{name}": [("ngspice_rise_ps", f"sta_{name}_rise_ps"), ("ngspice_fall_ps", f"sta_{name}_fall_ps")]
+       for name in CALCULATORS},
 }
 
 
@@ -95,10 +110,10 @@ def line_t50(layer, length_um, load, section_um):
     return exact.solve(line).t50(next(iter(line.sinks)))
 
 
-def rows(corner, path, net, tree, crossings, sta_wires):
+def rows(group, corner, path, net, tree, crossings, sta_wires):
     """The net's rows: crossings maps each pin to its rising and falling times in ngspice, each from
     the run in which the pin makes that edge first (simulate.pin_crossings), and sta_wires each
-    (driver, sink) pair to OpenSTA's wire delay by edge, all in seconds."""
+    calculator to OpenSTA's wire delay of each (driver, sink) pair by edge, all in seconds."""
     layer = net.layer
     driver = f"{net.driver.instance}/{net.driver.pin}"
     lengths = sink_lengths(tree, layer)
@@ -107,21 +122,41 @@ def rows(corner, path, net, tree, crossings, sta_wires):
     found = []
     for sink in tree.sinks.values():
         length = lengths[sink.name]
-        if (driver, sink.name) not in sta_wires:
-            raise EstimateError(f"{path} {net.name} at {corner}: OpenSTA reported no wire {driver} -> {sink.name}")
+        sta = []
+        for name in CALCULATORS:
+            wires = sta_wires.get(name, {})
+            if (driver, sink.name) not in wires:
+                raise EstimateError(f"{path} {net.name} at {corner}: OpenSTA's {name} reported no wire "
+                                    f"{driver} -> {sink.name}")
+            sta += [wires[(driver, sink.name)]["rise"] * 1e12, wires[(driver, sink.name)]["fall"] * 1e12]
         for pin in (driver, sink.name):
             if pin not in crossings:
                 raise EstimateError(f"{path} {net.name} at {corner}: ngspice measured no crossing at {pin}")
         spice = {edge: crossings[sink.name][edge] - crossings[driver][edge] for edge in EDGES}
-        sta = sta_wires[(driver, sink.name)]
         r, c = layer.ohm_per_um, layer.ff_per_um * 1e-15
         found.append(Row(
-            corner, path, net.name, layer.name, driver, sink.name, round(length, 3), sink.capacitance * 1e15,
+            corner, group, path, net.name, layer.name, net.driver.cell, driver, sink.name, round(length, 3),
+            sink.capacitance * 1e15,
             elmore.line_t50(r, c, length) * 1e12, line_t50(layer, length, 0.0, net.section_um) * 1e12,
             elmore.loaded_line_t50(r * length, c * length, sink.capacitance) * 1e12,
             line_t50(layer, length, sink.capacitance, net.section_um) * 1e12,
-            elmores[sink.name] * 1e12, d2ms[sink.name] * 1e12, spice["rise"] * 1e12, spice["fall"] * 1e12,
-            sta["rise"] * 1e12, sta["fall"] * 1e12))
+            elmores[sink.name] * 1e12, d2ms[sink.name] * 1e12, spice["rise"] * 1e12, spice["fall"] * 1e12, *sta))
+    return found
+
+
+def wire_error_pct(rows, calculator=CALCULATORS[0]):
+    """The worst signed error of OpenSTA's wire delay against ngspice's in the path, over the rows and
+    both edges, in %, with its row and edge; None when there is no row."""
+    found = None
+    for row in rows:
+        for edge in EDGES:
+            reference = getattr(row, f"ngspice_{edge}_ps")
+            if not reference > 0:
+                raise EstimateError(f"{row.path} {row.net} {row.sink} at {row.corner}: ngspice_{edge}_ps is "
+                                    f"{reference} ps; a delay must be above zero")
+            error = 100.0 * (getattr(row, f"sta_{calculator}_{edge}_ps") - reference) / reference
+            if found is None or abs(error) > abs(found[0]):
+                found = (error, row, edge)
     return found
 
 
@@ -141,11 +176,15 @@ def write(path, table):
 
 
 def shortest_unsafe(table):
-    """{layer: {estimate: the row of least length where the estimate is unsafe, or None}}."""
+    """{layer: {estimate: the row of least length where the estimate is unsafe, or None}}; of two rows at the
+    same length the one of least margin."""
     found = {}
     for row in table:
         layer = found.setdefault(row.layer, {estimate: None for estimate in ESTIMATES})
         for estimate in ESTIMATES:
-            if margin(row, estimate).unsafe and (layer[estimate] is None or row.length_um < layer[estimate].length_um):
+            if not margin(row, estimate).unsafe:
+                continue
+            held = layer[estimate]
+            if held is None or (row.length_um, margin(row, estimate).pct) < (held.length_um, margin(held, estimate).pct):
                 layer[estimate] = row
     return found

@@ -1,0 +1,146 @@
+"""Each own-Liberty path error split into its stages' cell parts (input pin to output pin) and wire parts
+(output pin to the next input pin or out), each against ngspice."""
+
+import csv
+from dataclasses import asdict, dataclass, fields
+from pathlib import Path
+
+from lirac.paths import correlate
+from lirac.report.summary import EDGE_WORDS, _count, _signed, _table
+from lirac.report.tables import ReportError, read_stages, stage_cells
+
+# correlation.csv keeps two decimals of each delay, so the parts may differ from its error by one rounding
+# of each of the two delays.
+ROUNDING_PS = 0.011
+PARTS = ("cell", "wire")
+
+
+@dataclass(frozen=True)
+class Part:
+    path: str
+    corner: str
+    edge: str
+    stage: str
+    cell: str
+    pin: str
+    part: str  # cell or wire
+    ngspice_ps: float
+    sta_ps: float
+    ngspice_slew_ps: float  # at the part's first pin: the cell's input or the cell's output
+    sta_slew_ps: float
+
+    @property
+    def error_ps(self):
+        return self.sta_ps - self.ngspice_ps
+
+    @property
+    def error_pct(self):
+        return 100.0 * self.error_ps / self.ngspice_ps if self.ngspice_ps > 0 else None
+
+
+COLUMNS = [item.name for item in fields(Part)] + ["error_ps", "error_pct"]
+
+
+def split(edge, stages):
+    """The parts of one PathEdge of correlation.csv from its own-Liberty stages of stages.json."""
+    cells = stage_cells(edge.stages, f"{edge.path} {edge.corner} {edge.edge}")
+    if [pin for _, pin in cells] != [stage.pin for stage in stages]:
+        raise ReportError(f"{edge.path} {edge.corner} {edge.edge}: the stages {edge.stages!r} are not those of "
+                          "stages.json")
+    parts = []
+    for (cell, _), stage in zip(cells, stages):
+        for name, slew in zip(PARTS, (stage.input_slew_ps, stage.slew_ps)):
+            spice, sta = getattr(stage, f"{name}_ps")
+            parts.append(Part(edge.path, edge.corner, edge.edge, stage.instance, cell, stage.pin, name, spice, sta,
+                              *slew))
+    difference = edge.sta_ps - edge.ngspice_ps
+    total = sum(part.error_ps for part in parts)
+    if abs(total - difference) > ROUNDING_PS:
+        raise ReportError(f"{edge.path} {edge.corner} {edge.edge}: the stages' parts add up to {total:+.3f} ps, "
+                          f"where correlation.csv gives {difference:+.3f} ps")
+    return parts
+
+
+def worst(parts):
+    """The part of largest error in ps, with its sign; None when there is none."""
+    return max(parts, key=lambda part: abs(part.error_ps), default=None)
+
+
+def read_split(folder, edges):
+    """{corner: {(path, edge): [Part]}} of every path edge that our own Liberty timed."""
+    found = {}
+    for corner, corner_edges in edges.items():
+        table = read_stages(Path(folder) / corner / "stages.json")
+        found[corner] = {}
+        for edge in corner_edges:
+            if edge.sta_ps is None:
+                continue
+            runs = table.get(edge.path, {}).get(edge.edge, {})
+            if correlate.OWN not in runs:
+                raise ReportError(f"{folder}/{corner}/stages.json holds no {correlate.OWN} run of {edge.path} "
+                                  f"{edge.edge}, which correlation.csv times")
+            found[corner][(edge.path, edge.edge)] = split(edge, runs[correlate.OWN])
+    return found
+
+
+def write(path, corners):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, COLUMNS)
+        writer.writeheader()
+        for edges in corners.values():
+            for parts in edges.values():
+                for part in parts:
+                    values = asdict(part)
+                    values.update(ngspice_ps=f"{part.ngspice_ps:.3f}", sta_ps=f"{part.sta_ps:.3f}",
+                                  ngspice_slew_ps=f"{part.ngspice_slew_ps:.3f}", sta_slew_ps=f"{part.sta_slew_ps:.3f}",
+                                  error_ps=f"{part.error_ps:+.3f}",
+                                  error_pct="" if part.error_pct is None else f"{part.error_pct:+.3f}")
+                    writer.writerow(values)
+
+
+def _pct(part):
+    return "n/a" if part.error_pct is None else f"{part.error_pct:+.2f}"
+
+
+def _name(part):
+    return f"{part.stage} {part.cell} {part.pin} {part.part}"
+
+
+def summary_lines(edges, corners):
+    """edges: {corner: [PathEdge]}; corners: {corner: {(path, edge): [Part]}}."""
+    lines = ["## Stage split of the own-Liberty paths", "",
+             "Each path edge timed with our own Liberty and the SPEF, split into each stage's cell part (input pin "
+             "to output pin) and wire part (output pin to the next stage's input pin, or to out), OpenSTA against "
+             "ngspice. The parts add up to the path's error. `stage_split.csv` holds every part.", ""]
+    for corner, split_edges in corners.items():
+        timed = [edge for edge in edges[corner] if (edge.path, edge.edge) in split_edges]
+        if not timed:
+            lines += [f"At {corner} our own Liberty timed no path.", ""]
+            continue
+        path_edge = max(timed, key=lambda edge: abs(edge.errors["error_pct"]))
+        parts = split_edges[(path_edge.path, path_edge.edge)]
+        behind = worst(parts)
+        lines += [f"### Corner {corner}", "",
+                  f"The worst own-Liberty path is {path_edge.path} with a {EDGE_WORDS[path_edge.edge]} input, "
+                  f"{_signed(path_edge.errors['error_pct'])}% ({path_edge.sta_ps - path_edge.ngspice_ps:+.2f} ps of "
+                  f"{path_edge.ngspice_ps:.2f} ps). The part behind it is {_name(behind)}, "
+                  f"{behind.error_ps:+.2f} ps ({_pct(behind)}%).", ""]
+        lines += _table(["Stage", "Part", "ngspice (ps)", "OpenSTA (ps)", "Error (ps)", "Error (%)",
+                         "Slew in, ngspice (ps)", "Slew in, OpenSTA (ps)"],
+                        [[f"{part.stage} {part.cell} {part.pin}", part.part, f"{part.ngspice_ps:.2f}",
+                          f"{part.sta_ps:.2f}", f"{part.error_ps:+.2f}", _pct(part), f"{part.ngspice_slew_ps:.2f}",
+                          f"{part.sta_slew_ps:.2f}"] for part in parts])
+        lines += ["", "A cell part's slew is at its input pin and a wire part's at the driver pin, so a cell "
+                  "part's error comes from its table or from the slew that reaches it.", ""]
+        every = [part for found in split_edges.values() for part in found]
+        lines += [f"Over the {_count(len(split_edges), 'path edge')} at {corner}:", ""]
+        for name in PARTS:
+            chosen = [part for part in every if part.part == name]
+            most = worst(chosen)
+            pct = [part for part in chosen if part.error_pct is not None]
+            widest = max(pct, key=lambda part: abs(part.error_pct), default=None)
+            lines.append(f"- the {name} part furthest from ngspice is {most.path} {most.edge} {_name(most)}, "
+                         f"{most.error_ps:+.2f} ps ({_pct(most)}% of {most.ngspice_ps:.2f} ps); the largest in % is "
+                         f"{widest.path} {widest.edge} {_name(widest)}, {_pct(widest)}% ({widest.error_ps:+.2f} ps)")
+        lines.append("")
+    return lines

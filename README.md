@@ -4,7 +4,7 @@ Lirac (Ladder and Interconnect RC Correlator) is the kit our library team runs b
 
 This release characterises six cells at the tt and ss corners: sg13g2_inv_4, sg13g2_buf_8, sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_mux2_1 and sg13g2_xor2_1, with a conditional arc for every side state of the multi-input cells. Each ngspice run parses a cell once and then runs one transient for each of its points. Yosys maps a 4-bit ALU onto each written library and proves it equal to its source. The written libraries are committed under `liberty/`, and their figures are in `doc/results.rst`.
 
-A seeded set of 24 paths of three to five stages, with a ladder or branched RC net after every stage, and two hand-drawn cases are timed by OpenSTA from Liberty and SPEF and simulated by ngspice with the same R and C, at tt and ss (`doc/paths.rst`). With the Liberty that Lirac wrote, the worst whole-path error must be within 10%. The same paths are timed with the kit's shipped Liberty too, and each path on which the shipped tables miss 10% is a finding for the kit, listed in `signoff/pending` with its worst stage. The wire check holds our Elmore engine, which also writes the paths' SDF, to the first moment that ngspice measures on 50 seeded trees and 10 ladders, within 1% (`doc/wires.rst`). A second SDF carries the D2M delay of each sink, ln 2 m1² / √m2 from the first two moments, and a third run hands OpenSTA each net's pi model from three admittance moments, also written as reduced SPEF and played back in ngspice against the whole net at every driver. The wire-estimate report sets 0.38 r c L², the loaded-line form, Elmore, D2M and OpenSTA's own wire delay beside the delay each of them estimates, for every sink of the path nets, and names the shortest net on each layer where each estimate falls short. What is not built yet, and each figure not yet met, stands in `signoff/pending`.
+A seeded set of 24 paths of three to five stages, with a ladder or branched RC net after every stage, and two hand-drawn cases are timed by OpenSTA from Liberty and SPEF and simulated by ngspice with the same R and C, at tt and ss (`doc/paths.rst`). With the Liberty that Lirac wrote, the worst whole-path error must be within 10%. The same paths are timed with the kit's shipped Liberty too, and each path on which the shipped tables miss 10% is a finding for the kit, listed in `signoff/pending` with its worst stage. The wire check holds our Elmore engine, which also writes the paths' SDF, to the first moment that ngspice measures on 50 seeded trees and 10 ladders, within 1% (`doc/wires.rst`). A second SDF carries the D2M delay of each sink, ln 2 m1² / √m2 from the first two moments, and a third run hands OpenSTA each net's pi model from three admittance moments, also written as reduced SPEF and played back in ngspice against the whole net at every driver. The wire-estimate report sets 0.38 r c L², the loaded-line form, Elmore, D2M and OpenSTA's own wire delay (three delay calculators, with our own Liberty) beside the delay each of them estimates, for every sink of the path nets and for a length sweep on each layer from 10 µm to the longest length legal at ss, and names the shortest length on each layer where each estimate falls short; it also splits each own-Liberty path error into its stages' cell and wire parts. What is not built yet, and each figure not yet met, stands in `signoff/pending`.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ make run     # characterise the default study, studies/release.toml, into build/
 make test    # pytest, the characterisation, the path set, the wire check, the sign-off, the report and the pending check, as CI runs them
 ```
 
-Both create `.venv` and install Lirac into it. They need `PDK_ROOT` to hold ihp-sg13g2, and ngspice, OpenSTA (`sta`), Yosys and `signoff` on PATH. Within the venv, `lirac paths STUDY` runs the path set alone, `lirac bench paths --corner tt` prints its sign-off figures, `lirac wires STUDY` and `lirac bench wires` do the same for the wire check, and `lirac report` writes `reports/<run-id>/` with a summary and histograms. `.ci/run` checks for these tools and stops with the missing tool's name.
+Both create `.venv` and install Lirac into it. They need `PDK_ROOT` to hold ihp-sg13g2, and ngspice, OpenSTA (`sta`), Yosys and `signoff` on PATH. Within the venv, `lirac paths STUDY` runs the path set alone, `lirac bench paths --corner tt` prints its sign-off figures, `lirac wires STUDY` and `lirac bench wires` do the same for the wire check, and `lirac report` writes `reports/<run-id>/` with a summary, histograms and the tables `wire_estimate.csv` and `stage_split.csv`. `.ci/run` checks for these tools and stops with the missing tool's name.
 
 ## Sign-off
 
