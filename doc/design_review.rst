@@ -536,8 +536,10 @@ reported) or *cost* (time or cores beyond the budget).
      - ``dmp_ceff_elmore``'s wire delay with our own Liberty reads high on the sweep's shortest wires: +33.14%
        at tt and +38.20% at ss, on 10 µm of Metal5 from buf_8 (0.0843 ps against 0.0610 ps at ss). On 10 µm
        of Metal2 from buf_8 at tt it gave 0.342 ps, R_w (C_w / 2 + C_pin) with our inv_4 A capacitance of
-       12.67 fF, the charge of one full swing; ngspice's 0.260 ps would take 9.4 fF. On the longest wires it
-       reads low, down to −9.9% (−129 ps on 4855 µm of Metal4 from inv_4 at ss).
+       12.67 fF, the charge of one full swing; ngspice's 0.260 ps would take 9.4 fF. It is still +22.88% at
+       135.9 µm of Metal5 at ss. On the long wires it reads low, to −12.51% at tt (1409.1 µm of Metal4 from
+       inv_4, −15.33 ps) and −12.41% at ss (the same length from buf_8), and by −129.27 ps (−9.89%) on
+       4855 µm of Metal4 from inv_4 at ss.
      - wrong
      - None yet; ``sta_wire_error_pct`` is a stretch row, and the miss stands on ``signoff/pending`` as
        ``miss:sta_wire:sweep``.

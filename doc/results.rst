@@ -483,7 +483,8 @@ With case analysis alone, OpenSTA merges the slews of the switched-off arcs
 (N5), and the median error of the shipped run rises by 0.4 to 0.8 points; on
 the N5 case it reads +15.05% at tt and +15.79% at ss with the input rising. Of
 the other delay calculators, ``dmp_ceff_two_pole`` reads up to 50% fast on the
-longest resistive nets and ``arnoldi`` up to 17% slow. Neither is gated.
+longest resistive nets, since it gives nearly every wire of the SPEF no delay
+(N19), and ``arnoldi`` up to 17% slow. Neither is gated.
 
 The xor2 path fault (``tests/faults/xor2_path_edge_swap.patch``), which reads
 every pin after an xor2_1 stage at the crossing of the other edge, takes
@@ -496,18 +497,22 @@ a real crossing later in the run, and every run succeeds (N12).
 =====================================  ===========================================================
 Item                                   Figure
 =====================================  ===========================================================
-path run, 2 workers                    152.0 s for 28 draws, 24 paths at two corners and the two
-                                       cases: 312 ngspice runs, all simulated, two for every path
-                                       and case at each of its corners (102) and 210 that play
-                                       the pi back, and 315 OpenSTA runs, of which 204 ran
-                                       (pytest had run the rest), run ``20261221T000126Z-d7269c8``
-wire check, 2 workers                  2.0 s for 60 ngspice runs, all simulated, run
-                                       ``20261221T000400Z-d7269c8``
-``.ci/run`` on 2 cores, fresh clone,   1343 s (22 min 23 s) at ``d7269c8``, ending
+path run, 2 workers                    204.3 s for 28 draws, 24 paths at two corners, the two
+                                       cases and the 48 points of the length sweep: 504 ngspice
+                                       runs, 408 simulated, two for every path and case at each of
+                                       its corners (102), 210 that play the pi back and two for
+                                       every sweep point at each corner (192), and 507 OpenSTA
+                                       runs, of which 392 ran (pytest had run the rest), run
+                                       ``20261221T014257Z-20e1a40``; without the sweep, in the
+                                       ``.ci/run`` of ``d7269c8``, 152.0 s for 312 ngspice and 315
+                                       OpenSTA runs, of which 204 ran
+wire check, 2 workers                  1.9 s for 60 ngspice runs, all simulated, run
+                                       ``20261221T014623Z-20e1a40``
+``.ci/run`` on 2 cores, fresh clone,   1405 s (23 min 25 s) at ``20e1a40``, ending
 empty HOME                             ``SIGNOFF PASS`` with ``spec`` passed and ``faults``
-                                       catching 4 of 4; pytest 191.1 s (565 passed, 4 strict
-                                       expected failures), characterisation 830.9 s on 2
-                                       workers (run ``20261221T000123Z-d7269c8``)
+                                       catching 4 of 4; pytest 228.2 s (602 passed, 5 strict
+                                       expected failures), characterisation 809.4 s on 2
+                                       workers (run ``20261221T014253Z-20e1a40``)
 =====================================  ===========================================================
 
 SDF run
@@ -597,51 +602,117 @@ Wire estimates
 
 Every sink of every net of the release path set, 181 sinks on 96 nets from
 9.3 µm to 1145 µm from their driver, each estimate beside its own reference
-(``doc/wires.rst``, "Wire-estimate report"), from run
-``20261221T000126Z-d7269c8`` of ``lirac paths studies/release.toml`` in the
-``.ci/run`` of commit ``d7269c8`` on a fresh clone. The margin is
-(estimate − reference) / reference, the lesser of the two edges where the
-reference is the path's.
+(``doc/wires.rst``, "Wire-estimate report"), from run ``20261221T014257Z-20e1a40`` of
+``lirac paths studies/release.toml`` in the ``.ci/run`` of commit ``20e1a40``
+on a fresh clone. The margin is (estimate − reference) / reference, the lesser
+of the two edges where the reference is the path's. OpenSTA's wire delays are
+from the run with our own Liberty and the SPEF.
 
-===============================  ==============  ==============================  ==============  ===============
-Estimate                         Unsafe, tt      Least margin at tt              Median at tt    Unsafe, ss
-===============================  ==============  ==============================  ==============  ===============
-0.38 r c L², bare line           0 of 181        +0.33% (p16 n3, 1145 µm)        +0.35%          0
-loaded line form                 181             −1.90% (p13 n3 l2_2/A)          −1.29%          181
-Elmore with the pins             128             −68.68% (p05 n2 l1_2/A, 21 µm)  −4.13%          113
-D2M with the pins                181             −78.28% (p05 n2 l1_1/A, 17 µm)  −31.41%         181
-OpenSTA, shipped SPEF run        111             −64.08% (p05 n2 l1_2/A, 21 µm)  −2.39%          106
-===============================  ==============  ==============================  ==============  ===============
+===============================  ==========  ===============================  ============  ==========
+Estimate, against                Unsafe, tt  Least margin at tt               Median at tt  Unsafe, ss
+===============================  ==========  ===============================  ============  ==========
+0.38 r c L², bare line           0 of 181    +0.33% (p16 n3, 1145 µm)         +0.35%        0
+loaded line form, loaded line    181         −1.90% (p13 n3 l2_2/A)           −1.29%        181
+0.38 r c L², in the path         181         −99.56% (p05 n2 l1_0/A, 15 µm)   −83.66%       181
+loaded line form, in the path    181         −93.51% (p06 n1 u1/A0, 11 µm)    −60.97%       181
+Elmore with the pins             128         −68.68% (p05 n2 l1_2/A, 21 µm)   −4.13%        113
+D2M with the pins                181         −78.28% (p05 n2 l1_1/A, 17 µm)   −31.41%       181
+OpenSTA ``dmp_ceff_elmore``      121         −64.88% (p05 n2 l1_2/A, 21 µm)   −3.03%        108
+OpenSTA ``dmp_ceff_two_pole``    179         −100.00% (zero wire delay, N19)  −100.00%      180
+OpenSTA ``arnoldi``              77          −100.00% (p04 n1 u1/B1, 21 µm)   +2.51%        71
+===============================  ==========  ===============================  ============  ==========
 
-0.38 r c L² is safe on every sink, since the exact 50% point of the line is
-0.3787 R C. The loaded form 0.38 R_w C_w + 0.69 R_w C_L leaves out the cross
-term of the loaded line and falls below it on every sink, by 0.03% to 1.90%.
-In the path, Elmore, D2M and OpenSTA all fall below the delay ngspice measures
-on most sinks. On the shortest nets the margin is large in percent and small
-in time: at p05 n2, 21 µm of Metal5 into an inv_4, Elmore gives 0.39 ps where
-ngspice measures 1.07 ps rising and 1.25 ps falling, because the receiving
-gate presents more than its Liberty capacitance while it switches. The wire
-delays of our deck agree with OpenSTA's own deck of the first path within
-0.04 ps (``tests/test_write_path_spice.py``). On the 49 sinks at 300 µm or
-more, Elmore is still below ngspice on 36, by up to 16.7% (p11 n1, 464 µm of
-Metal2 into an inv_4, 90.1 ps against 108.2 ps falling). The worst of these
-end at an inv_4 input, whose capacitance in the shipped Liberty is 11.22 fF
-against the 13.17 fF at the top of its range (R30). With the falling edges of
-the path decks now starting from the DC operating point, Elmore is unsafe on
-two more sinks at tt and one more at ss than in the ``.ci/run`` of ``fde7907``,
-and OpenSTA on one fewer at ss.
+0.38 r c L² is safe against the bare line on every sink, since the exact 50%
+point of the line is 0.3787 R C. The loaded form 0.38 R_w C_w + 0.69 R_w C_L
+leaves out the cross term of the loaded line and falls below it on every
+sink, by 0.03% to 1.90%. In the path, both forms fall short on every sink of
+the set, whose nets are short and whose delay is mostly the pins'. Elmore, D2M
+and OpenSTA fall below the delay ngspice measures on most sinks. On the
+shortest nets the margin is large in percent and small in time: at p05 n2,
+21 µm of Metal5 into an inv_4, Elmore gives 0.39 ps where ngspice measures
+1.07 ps rising and 1.25 ps falling. ``dmp_ceff_two_pole`` gives no wire delay
+at all on 176 of the 181 sinks at tt (N19), and ``arnoldi`` none on two short
+nets (N20). With the OpenSTA columns taken from our own Liberty's run in place
+of the shipped one, ``dmp_ceff_elmore`` is unsafe on 121 sinks at tt and 108
+at ss, against 111 and 106 from the shipped run in the ``.ci/run`` of
+``d7269c8``: our own Liberty's pin capacitances stand apart from the shipped
+ones (12.67 fF on inv_4 A at tt against 11.22 fF).
 
-The shortest driver-to-sink length at which each estimate fell below its
-reference, at tt:
+Length sweep
+~~~~~~~~~~~~
 
-======  ====  ===========  ===========  ============  ============  ============
-Layer   Rows  0.38 r c L²  loaded form  Elmore        D2M           OpenSTA
-======  ====  ===========  ===========  ============  ============  ============
-Metal2  55    none         14.9 µm      25.2 µm       14.9 µm       25.2 µm
-Metal3  45    none         17.8 µm      17.8 µm       17.8 µm       20.3 µm
-Metal4  26    none         15.3 µm      15.3 µm       15.3 µm       16.1 µm
-Metal5  55    none         9.3 µm       9.3 µm        9.3 µm        9.3 µm
-======  ====  ===========  ===========  ============  ============  ============
+The sweep drives one inv_4 over a single ladder from buf_8 and from inv_4 on
+each layer, six lengths a layer from 10 µm to the longest that is legal at ss,
+from the same run. No point was cut. The shortest length at which each
+estimate fell below its reference, with its driver (``-`` where it never did):
+
+======  ======  ==========  ==============  ================  ====================  =================
+Layer   Corner  0.38 rcL²,  Both forms and  Elmore,           ``dmp_ceff_elmore``,  ``arnoldi``,
+                bare line   D2M, in path    in path           in path               in path
+======  ======  ==========  ==============  ================  ====================  =================
+Metal2  tt      \-          10 µm           \-                280.7 µm, buf_8       \-
+Metal3  tt      \-          10 µm           988.8 µm, inv_4   313.6 µm, buf_8       \-
+Metal4  tt      \-          10 µm           409 µm, inv_4     409 µm, buf_8         10 µm (zero, N20)
+Metal5  tt      \-          10 µm           1847.7 µm, inv_4  1847.7 µm, inv_4      10 µm (zero, N20)
+Metal2  ss      \-          10 µm           852.9 µm, inv_4   280.7 µm, buf_8       \-
+Metal3  ss      \-          10 µm           988.8 µm, inv_4   313.6 µm, buf_8       \-
+Metal4  ss      \-          10 µm           1409.1 µm, buf_8  1409.1 µm, buf_8      10 µm (zero, N20)
+Metal5  ss      \-          10 µm           1847.7 µm, inv_4  1847.7 µm, inv_4      10 µm (zero, N20)
+======  ======  ==========  ==============  ================  ====================  =================
+
+The loaded form against the loaded line is unsafe from 10 µm on every layer,
+by at most 1.9%, and ``dmp_ceff_two_pole`` from 10 µm, with no wire delay.
+Both line forms and D2M fall short of the wire in the path from the first
+point: a 10 µm wire is the sink pin's charge, and its delay in the path is the
+driver's edge across it. Elmore with the pins is high on the shortest wires,
+by 11 to 23%, and on the longest, by up to 23.5% (2592 µm of Metal2 from buf_8
+at tt), where the line's own t50 is 0.38 R C against Elmore's 0.5 R C. In
+between it falls below ngspice, by up to 7.0% at tt (1409.1 µm of Metal4 from
+inv_4) and 6.5% at ss (988.8 µm of Metal3 from inv_4).
+
+=================================  ====================================  ====================================
+Worst wire delay against ngspice   tt                                    ss
+=================================  ====================================  ====================================
+``dmp_ceff_elmore``,               +33.14%, 10 µm of Metal5 from buf_8,  +38.20%, the same point, rising,
+``sta_wire_error_pct``             falling, 0.0896 ps against 0.0673 ps  0.0843 ps against 0.0610 ps
+``dmp_ceff_elmore``, below         −12.51%, 1409.1 µm of Metal4 from     −12.41%, 1409.1 µm of Metal4 from
+ngspice                            inv_4, −15.33 ps                      buf_8, −14.94 ps
+``dmp_ceff_two_pole``              −100%, no wire delay on any point     −100%, no wire delay on any point
+``arnoldi``                        −100%, 10 µm of Metal4 from buf_8     −100%, the same point
+=================================  ====================================  ====================================
+
+``sta_wire_error_pct`` is a stretch row at 10%, and its miss stands on
+``signoff/pending`` as ``miss:sta_wire:sweep`` (N21). On the short wires
+OpenSTA reads the wire as R_w (C_w / 2 + C_pin) with our Liberty's pin
+capacitance, the charge of one full swing, and ngspice's wire delay is
+smaller; the miss there is a few hundredths of a picosecond. From 1 to 2 mm
+it reads low, by up to 12.5% and 15 to 19 ps.
+
+Stage split
+~~~~~~~~~~~
+
+Each own-Liberty path error split into its stages' cell and wire parts
+(``doc/paths.rst``, "Stage split"), from the same run.
+
+==========================================  ==========================================  ==========================================
+Figure                                      tt                                          ss
+==========================================  ==========================================  ==========================================
+worst own-Liberty path                      p22 rising, −6.38% (−54.87 ps)              p22 rising, −6.17% (−80.07 ps)
+the part behind it                          u2 buf_8 A cell, −47.15 ps (−25.02%)        the same, −69.34 ps (−23.17%)
+its slew in, ngspice and OpenSTA            304.2 and 248.9 ps                          446.8 and 368.0 ps
+largest cell part                           p05 rising, u2 buf_8 A, −100.19 ps          the same, −150.67 ps (−29.50%)
+                                            (−32.09%)
+largest wire part                           p05 falling, u0 nand3_1 A, −25.68 ps        the same, −14.60 ps (−6.44%)
+                                            (−11.04%)
+==========================================  ==========================================  ==========================================
+
+The path gate holds 10% on every path, and the stages inside it miss ngspice
+by up to 32%, with errors that cancel along the path. The cell parts carry
+them, and in p22 the buf_8's own input slew reads 18% fast in OpenSTA: the
+nand3_1 before it drives a short Metal3 net with three load inverters, whose
+slew our table gives below ngspice's, and the buf_8 then switches early. The
+order's aim for a stage is 2%. The miss stands on ``signoff/pending`` as
+``miss:stage_split:cell_part`` (N22).
 
 D2M
 ---

@@ -367,6 +367,8 @@ def sweep_corner(study, kit, corner_name, points, jobs=2, own_folder=BUILD_LIB, 
         cost.sta_run_fresh += fresh
         cost.ngspice_runs += counts["runs"]
         cost.ngspice_simulated += counts["simulated"]
+    # The folder holds this run's points only, so that none of a point since dropped is taken for one.
+    shutil.rmtree(out / corner_name / SWEEP_FOLDER, ignore_errors=True)
     rows = []
     for path in timed:
         crossings = {first: found for first, (_, found) in simulated[path.name].items()}
