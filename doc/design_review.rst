@@ -16,7 +16,9 @@ the pi model was built, and R32 and R33 while the path gate was landed. N12 come
 from the review of the path gate and the orders after it, and N13 from a separate
 measurement of the landed six-cell Liberty. N14 to N17 come from the review of
 the characterisation cost, and N18 was found while its order was built. N19 to N23 were found while the
-wire-estimate report's length sweep and stage split were built. A part that is not built yet names
+wire-estimate report's length sweep and stage split were built. N8 to N10 come from the review of the
+reduced nets before the release that gates them, and N24 to N26 were found while that release was built,
+in which the pi run moved from the kit's shipped Liberty to our own. A part that is not built yet names
 the pending row that holds it, and its test comes with the part.
 
 Severity is *blocks* (a use case or CI cannot work), *wrong* (a wrong result is
@@ -567,3 +569,63 @@ reported) or *cost* (time or cores beyond the budget).
        lengths are tested against the rule.
      - ``tests/test_sweep.py``: a Metal2 sweep to 3000 µm is cut at 2592 µm for inv_4 and at 2700 µm for
        buf_8, and each layer's last length is legal for both drivers where 1% more is not for inv_4.
+   * - N8
+     - OpenSTA 3.1.0 keeps a reduced net's pi model under the rising edge only. With buf_8 into 2000 µm of
+       Metal4 and an inv_4, the reduced SPEF read alone gives the falling wire 0 ps and the falling path
+       0.128 ns at tt, against 0.390 ns with the detailed SPEF, with no warning.
+     - wrong
+     - After ``read_spef``, the pi run sets every driver's pi and every sink's Elmore delay with
+       ``sta::set_pi_model`` and ``sta::set_elmore``, which set both edges (R29); ``time_path.tcl`` says why.
+     - ``tests/test_pi_model.py``: the falling path with the commands within 1% of the detailed one (0.388
+       against 0.390 ns), its wire short by the sink pin's range alone (R30), and the reduced SPEF read alone
+       dropping the falling wire; the reduced SPEF of a path is read with no warning.
+   * - N9
+     - D2M judged against a 50% point that the deck's 1 ps ramp moves (R28), and a bound that no figure
+       held: since μ2 ≥ μ1², D2M ≤ √2 ln 2 Elmore = 0.980 Elmore on every RC tree, so a moment off by its
+       factor of 2 would put D2M above it and pass every gate.
+     - wrong
+     - D2M is judged against the exact t50 of the eigen solver (``d2m_error_pct`` and ``d2m_nearer_pct``,
+       stretch rows), and ``d2m_over_bound_count``, the sinks above 0.980 Elmore, is a spec row at 0. The
+       planted fault ``d2m_second_moment`` returns m2 where μ2 belongs.
+     - ``tests/test_wire_check.py``: a sink just past the bound counts and one just inside does not, in both
+       orders; with the planted fault every D2M reads √2 long and the count is above 0, where the release
+       set's is 0; signoff's ``[[fault]]`` of the same patch.
+   * - N10
+     - A single R and C gives C2 = y1 − y2²/y3 of −2e-25 F by rounding, and a pi model that clipped or wrote
+       it would hide a real error of the same sign.
+     - blocks
+     - ``reduce.pi_from_moments`` writes a C2 within ±1e-9 y1 as 0 and refuses a more negative one, a
+       negative R1 or C1 and any non-finite element, with the net named. A net with no capacitance beyond a
+       resistor is written as its lumped load, ``*C2_R1_C1 C 0 0``.
+     - ``tests/test_reduce.py``: C2 at 0.9e-9 y1 either side is 0, at −1.1e-9 y1 refused; raw moments of a
+       negative R1 or C1 and non-finite ones refused; ``tests/test_pi_model.py``: a single R and C gives C2 = 0,
+       and a net of capacitance alone is written as a lumped load.
+   * - N24
+     - The pi run, moved to our own Liberty, read −11.43% at tt and −11.25% at ss on p22 with the input
+       rising, past the 10% gate, and 5.89% faster than the detailed run of the same Liberty. Its pi models
+       and Elmore delays held the shipped Liberty's pin capacitance, the trees' (R30), where OpenSTA loads
+       the detailed SPEF with our own Liberty's pins: inv_4 A is 12.67 fF there and 11.22 fF shipped, and
+       p22's first net drives three load inverters besides nand3_1 B.
+     - blocks
+     - The pi models and Elmore delays of the pi run, and the reduced SPEF, take their pins from the Liberty
+       that the run reads (``correlate.own_pi_files``); the other runs keep the shipped pins. The pi run then
+       reads −6.36% at tt and −6.17% at ss, within 0.10% of the detailed run (run
+       ``20261221T024016Z-16d9069-dirty`` before the fix, the ``.ci/run`` of this release after it).
+     - ``tests/test_pi_model.py``: the own pi's capacitance is the wire's and our Liberty's pins, and
+       OpenSTA's own reduction of the detailed SPEF with our Liberty equals it within 0.5%.
+   * - N25
+     - Found by reasoning while the moments were moved to linear passes: a net whose moments give no
+       capacitance beyond a resistor has y2 = y3 = 0, and C1 = y2²/y3 is then 0/0.
+     - blocks
+     - Such a net is its lumped load (N10); one of y2 and y3 zero without the other is refused.
+     - ``tests/test_reduce.py``: the lumped load of a net with capacitance on its driver pin alone, and
+       y3 = 0 with y2 below zero refused.
+   * - N26
+     - The pi played back behind its driver misses the limit of 5% or 2 ps on one net: p03 n1, buf_8 into a
+       branched Metal2 net 725 and 869 µm to its sinks, whose driver slew reads −9.64% rising at tt
+       (53.96 ps against 59.72 ps). Three moments can't hold the fast first step at a strong driver's pin.
+     - wrong
+     - None yet; ``pi_playback_miss_count`` is a stretch row, and the net stands on ``signoff/pending`` as
+       ``miss:pi_playback:p03_n1``.
+     - ``tests/test_playback.py``: the limit just past and just inside 5% and 2 ps, misses listed by net, and
+       1500 µm of Metal2 from buf_8 apart from its pi.

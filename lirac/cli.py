@@ -18,7 +18,7 @@ from lirac.wire.tree import TreeError
 
 
 BENCH_FIGURES = ("path_error_pct", "kit_path_error_pct", "case_only_path_error_pct", "sdf_path_error_pct",
-                 "d2m_path_error_pct", "pi_path_error_pct")
+                 "sdf_d2m_path_error_pct", "pi_path_error_pct", "pi_change_pct")
 
 
 def main(argv=None):
@@ -127,13 +127,17 @@ def _paths(arguments):
         print(f"kit miss: {correlate.describe_kit_miss(miss)}")
     for line in report["sdf_misses"]:
         print(f"sdf miss: {line}")
+    for line in report["pi_misses"]:
+        print(f"pi miss: {line}")
+    for line in report["pi_playback_misses"]:
+        print(f"pi playback miss: {line}")
     for name, case in report["cases"].items():
         for corner, timed in case["corners"].items():
             for edge, found in timed["edges"].items():
                 print(f"case {name} {corner} input {edge}: ngspice {found['ngspice_ns']:.4f} ns, "
                       f"path_error_pct = {_figure(found['path_error_pct'])}, "
                       f"sdf_path_error_pct = {_figure(found['sdf_path_error_pct'])}, "
-                      f"d2m_path_error_pct = {_figure(found['d2m_path_error_pct'])}, "
+                      f"sdf_d2m_path_error_pct = {_figure(found['sdf_d2m_path_error_pct'])}, "
                       f"pi_path_error_pct = {_figure(found['pi_path_error_pct'])}")
     untimed = [corner for corner, found in report["figures"].items() if found["path_error_pct"] is None]
     if untimed:
@@ -148,8 +152,8 @@ def _bench(arguments):
     corner = arguments.corner or os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise StudyError("lirac bench paths needs --corner or SIGNOFF_CORNER")
-    found, untimed, kit_misses = correlate.bench(study, corner, arguments.jobs or study.jobs, arguments.own_liberty,
-                                                 arguments.out)
+    found, untimed, kit_misses, played = correlate.bench(study, corner, arguments.jobs or study.jobs,
+                                                         arguments.own_liberty, arguments.out)
     for name in BENCH_FIGURES:
         if found[name] is None:
             print(f"# {name}: no path was timed")
@@ -159,9 +163,15 @@ def _bench(arguments):
         print("# sta_wire_error_pct: no sweep point was timed")
     else:
         print(f"sta_wire_error_pct = {abs(found['sta_wire_error_pct']):.4f}")
+    if found["pi_playback_miss_count"] is None:
+        print("# pi_playback_miss_count: no stage was played back")
+    else:
+        print(f"pi_playback_miss_count = {found['pi_playback_miss_count']}")
     for name in ("two_pole_wire_error_pct", "arnoldi_wire_error_pct", "pi_playback_delay_error_pct",
                  "pi_playback_slew_error_pct"):
         print(f"# {name} = {_figure(found[name])}")
+    for line in played:
+        print(f"# pi playback miss: {line}")
     for line in untimed:
         print(f"# not timed with the written Liberty: {line}")
     for miss in kit_misses:
@@ -198,8 +208,12 @@ def _print_wires(report):
     print(f"t50_over_elmore_count = {found['t50_over_elmore_count']}")
     print(f"# worst: {found['worst']}")
     print(f"# t50 / Elmore from {found['t50_over_elmore_least']:.4f} to {found['t50_over_elmore_most']:.4f}")
-    print(f"d2m_t50_error_pct = {abs(found['d2m_t50_error_pct']):.4f}")
+    print(f"d2m_error_pct = {abs(found['d2m_error_pct']):.4f}")
+    print(f"d2m_nearer_pct = {found['d2m_nearer_pct']:.4f}")
+    print(f"d2m_over_bound_count = {found['d2m_over_bound_count']}")
     print(f"# D2M worst: {found['d2m_worst']}")
+    for line in report["d2m_over_bound"]:
+        print(f"# D2M above 0.980 Elmore: {line}")
     for line in report["counterexamples"]:
         print(f"# t50 above Elmore: {line}")
     for line in report["misses"]:
@@ -214,6 +228,8 @@ def _report(arguments):
 
 
 def _figure(value):
+    if isinstance(value, int):
+        return str(value)
     return "none" if value is None else f"{value:+.3f} %"
 
 

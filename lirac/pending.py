@@ -7,7 +7,8 @@ from pathlib import Path
 
 NAME = "lirac"
 GATED_CHECKS = ("arcs", "reference")
-ACCURACY_SPECS = ("path_error_pct", "elmore_moment_error_pct", "t50_over_elmore_count")
+ACCURACY_SPECS = ("path_error_pct", "elmore_moment_error_pct", "t50_over_elmore_count", "pi_path_error_pct",
+                  "d2m_over_bound_count")
 _PRESENT = re.compile(rf"^{NAME}:liberty:([^/]+)/([^/]+)/present$")
 KIT = "kit"
 _KIT_PATH = re.compile(r"^kit:path:([A-Za-z_]\w*)$")

@@ -163,7 +163,8 @@ def test_cases_run_at_each_of_their_corners(monkeypatch, tmp_path, study, functi
 
     # lirac paths prints a line for every case, corner and edge
     report = {"run_id": "r", "paths": 0, "figures": {}, "seconds": 0.0, "misses": [], "kit_misses": [],
-              "kit_slew_misses": [], "sdf_misses": [], "untimed": {}, "sweep_cut": [], "sweep_untimed": {},
+              "kit_slew_misses": [], "sdf_misses": [], "pi_misses": [], "pi_playback_misses": [], "untimed": {},
+              "sweep_cut": [], "sweep_untimed": {},
               "cases": found,
               "cost": {"ngspice_runs": 0, "ngspice_simulated": 0, "sta_runs": 0, "sta_run_fresh": 0}}
     monkeypatch.setattr(correlate, "run_study", lambda *arguments, **options: report)

@@ -55,7 +55,8 @@ def test_gate_figure_is_none_when_the_own_liberty_timed_no_path():
 
 def bench_found(own, kit):
     return {"path_error_pct": own, "kit_path_error_pct": kit, "case_only_path_error_pct": 4.0,
-            "sdf_path_error_pct": 12.0, "d2m_path_error_pct": 3.0, "pi_path_error_pct": 9.0,
+            "sdf_path_error_pct": 12.0, "sdf_d2m_path_error_pct": 3.0, "pi_path_error_pct": 9.0,
+            "pi_change_pct": -0.4, "pi_playback_miss_count": 0,
             "pi_playback_delay_error_pct": None, "pi_playback_slew_error_pct": None, "sta_wire_error_pct": 31.45,
             "two_pole_wire_error_pct": -100.0, "arnoldi_wire_error_pct": 30.3}
 
@@ -66,7 +67,7 @@ def printed_figure(lines, name):
 
 @pytest.mark.parametrize("own, kit", [(4.0, 12.0), (12.0, 4.0)])
 def test_bench_prints_the_own_figure_as_the_gate(monkeypatch, capsys, own, kit):
-    monkeypatch.setattr(correlate, "bench", lambda *arguments: (bench_found(own, -kit), [], []))
+    monkeypatch.setattr(correlate, "bench", lambda *arguments: (bench_found(own, -kit), [], [], []))
     assert cli.main(["bench", "paths", "--corner", "tt"]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert printed_figure(printed, "path_error_pct") == own
@@ -74,7 +75,7 @@ def test_bench_prints_the_own_figure_as_the_gate(monkeypatch, capsys, own, kit):
 
 
 def test_bench_prints_a_figure_just_past_the_limit_above_it(monkeypatch, capsys):
-    monkeypatch.setattr(correlate, "bench", lambda *arguments: (bench_found(-10.001, 4.0), ["p01 (reason)"], []))
+    monkeypatch.setattr(correlate, "bench", lambda *arguments: (bench_found(-10.001, 4.0), ["p01 (reason)"], [], []))
     assert cli.main(["bench", "paths", "--corner", "tt"]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert printed_figure(printed, "path_error_pct") > 10
@@ -82,7 +83,7 @@ def test_bench_prints_a_figure_just_past_the_limit_above_it(monkeypatch, capsys)
 
 
 def test_bench_that_timed_no_path_with_the_own_liberty_fails(monkeypatch, capsys):
-    monkeypatch.setattr(correlate, "bench", lambda *arguments: (bench_found(None, 4.0), ["p00 (reason)"], []))
+    monkeypatch.setattr(correlate, "bench", lambda *arguments: (bench_found(None, 4.0), ["p00 (reason)"], [], []))
     assert cli.main(["bench", "paths", "--corner", "tt"]) != 0
     captured = capsys.readouterr()
     assert not any(line.startswith("path_error_pct =") for line in captured.out.splitlines())
@@ -90,14 +91,14 @@ def test_bench_that_timed_no_path_with_the_own_liberty_fails(monkeypatch, capsys
 
 
 def test_bench_prints_the_sdf_figures(monkeypatch, capsys):
-    found = {**bench_found(4.0, 4.5), "sdf_path_error_pct": -13.28749, "d2m_path_error_pct": -1.49751,
+    found = {**bench_found(4.0, 4.5), "sdf_path_error_pct": -13.28749, "sdf_d2m_path_error_pct": -1.49751,
              "pi_path_error_pct": 0.57812, "pi_playback_delay_error_pct": 10.4781,
              "pi_playback_slew_error_pct": -16.4412}
-    monkeypatch.setattr(correlate, "bench", lambda *arguments: (found, [], []))
+    monkeypatch.setattr(correlate, "bench", lambda *arguments: (found, [], [], []))
     assert cli.main(["bench", "paths", "--corner", "ss"]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert "sdf_path_error_pct = 13.2875" in printed
-    assert "d2m_path_error_pct = 1.4975" in printed
+    assert "sdf_d2m_path_error_pct = 1.4975" in printed
     assert "pi_path_error_pct = 0.5781" in printed
     assert "# pi_playback_delay_error_pct = +10.478 %" in printed
 
@@ -105,7 +106,7 @@ def test_bench_prints_the_sdf_figures(monkeypatch, capsys):
 @pytest.mark.parametrize("error", [31.45, -31.45])
 def test_bench_prints_the_sweep_s_wire_error_as_a_magnitude(monkeypatch, capsys, error):
     found = {**bench_found(4.0, 4.5), "sta_wire_error_pct": error}
-    monkeypatch.setattr(correlate, "bench", lambda *arguments: (found, [], []))
+    monkeypatch.setattr(correlate, "bench", lambda *arguments: (found, [], [], []))
     assert cli.main(["bench", "paths", "--corner", "ss"]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert "sta_wire_error_pct = 31.4500" in printed
@@ -113,9 +114,22 @@ def test_bench_prints_the_sweep_s_wire_error_as_a_magnitude(monkeypatch, capsys,
     assert "# arnoldi_wire_error_pct = +30.300 %" in printed
 
 
+def test_bench_prints_the_pi_figures_and_lists_each_playback_miss(monkeypatch, capsys):
+    found = {**bench_found(4.0, 4.5), "pi_change_pct": -1.23456, "pi_playback_miss_count": 2}
+    lines = ["p03/n1 tt (u0 buf_8): input rise: slew -9.64% (70.00 ps against 77.47 ps); beyond 5% or 2 ps",
+             "p07/n2 tt (u2 inv_4): input fall: delay +6.00% (53.00 ps against 50.00 ps); beyond 5% or 2 ps"]
+    monkeypatch.setattr(correlate, "bench", lambda *arguments: (found, [], [], lines))
+    assert cli.main(["bench", "paths", "--corner", "tt"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert "pi_change_pct = 1.2346" in printed
+    assert "pi_playback_miss_count = 2" in printed
+    assert [line for line in printed if line.startswith("# pi playback miss: ")] == [
+        f"# pi playback miss: {line}" for line in lines]
+
+
 def test_bench_without_a_sweep_row_prints_no_wire_figure(monkeypatch, capsys):
     found = {**bench_found(4.0, 4.5), "sta_wire_error_pct": None}
-    monkeypatch.setattr(correlate, "bench", lambda *arguments: (found, [], []))
+    monkeypatch.setattr(correlate, "bench", lambda *arguments: (found, [], [], []))
     assert cli.main(["bench", "paths", "--corner", "ss"]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert not any(line.startswith("sta_wire_error_pct =") for line in printed)
@@ -234,3 +248,35 @@ def test_worst_stage_in_every_order(differences, worst):
     _, where, difference = edge.worst_stage(timing.GATED)
     assert where == worst[0]
     assert difference == pytest.approx(worst[1])
+
+
+# The pi run, with our own Liberty
+
+def with_pi(result, pi_pct):
+    """The result with a pi run whose delay is pi_pct off ngspice's 1 ns on each edge."""
+    for edge, value in zip(timing.EDGES, pi_pct):
+        result.edges[edge].sta[correlate.PI] = 1e-9 * (1 + value / 100)
+        result.edges[edge].stages[correlate.PI] = [(pin, spice, spice * (1 + value / 100), *slews)
+                                                   for pin, spice, _, *slews in result.edges[edge].stages[OWN]]
+    return result
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_pi_figures_are_the_worst_in_both_orders(order):
+    # own +2% and -1%, pi +3% and -4%: changes of 1 / 1.02 and -3 / 0.99 percent
+    results = [with_pi(result_with([2.0, -1.0]), [3.0, -4.0]), with_pi(result_with([0.5, 0.5]), [-2.5, 1.0])]
+    found = correlate.figures(results[::-1] if order else results)
+    assert found["pi_path_error_pct"] == pytest.approx(-4.0)
+    assert found["pi_change_pct"] == pytest.approx(100 * (0.96 / 0.99 - 1))
+
+
+def test_pi_just_past_the_gate_is_a_miss():
+    missed = correlate.misses([with_pi(result_with([2.0, 1.0]), [10.01, 9.99])], "tt", run=correlate.PI)
+    assert len(missed) == 1 and missed[0].startswith("n5 tt input rise: +10.01%")
+
+
+def test_no_pi_change_without_the_own_run():
+    result = result_with([None, None], [1.0, 2.0])
+    for edge in timing.EDGES:
+        result.edges[edge].sta[correlate.PI] = 1.03e-9
+    assert correlate.figures([result])["pi_change_pct"] is None

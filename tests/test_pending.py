@@ -72,6 +72,8 @@ def test_committed_list_passes(files, capsys):
     "lirac:reference",
     "lirac:spec:path_error_pct",
     "lirac:spec:elmore_moment_error_pct",
+    "lirac:spec:pi_path_error_pct",
+    "lirac:spec:d2m_over_bound_count",
     "lirac:liberty:sg13g2_inv_4/tt/present",
 ])
 def test_forbidden_row_fails(files, capsys, key):

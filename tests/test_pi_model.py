@@ -1,14 +1,18 @@
 import re
+from pathlib import Path
 
 import pytest
 
+from lirac.formats import spef
 from lirac.kit import Kit
 from lirac.paths import correlate, timing
-from lirac.wire import elmore, exact, reduce
+from lirac.wire import elmore, reduce
 from lirac.wire import tree as rc
-from path_cases import sta_text, three_stages
+from lirac.paths.generate import Path as TimingPath
+from path_cases import METAL4, net, stage, sta_text, three_stages
 
 CELLS = ("sg13g2_inv_4", "sg13g2_nand3_1", "sg13g2_xor2_1")
+ROOT = Path(__file__).resolve().parents[1]
 PI_LINE = re.compile(r"Pi model C2=(\S+) Rpi=(\S+) C1=(\S+), Ceff=")
 
 
@@ -28,7 +32,8 @@ def test_one_pole_is_its_own_pi():
     tree.add_resistor("root", "out", 1e3)
     tree.add_sink("out", rc.Sink("", "out", 1e-12))
     pi = reduce.pi_model(tree.check())
-    assert pi.near == pytest.approx(0.0, abs=1e-24)
+    # C2 comes out ±2e-25 F by rounding, within 1e-9 y1 (N10)
+    assert pi.near == 0.0
     assert (pi.resistance, pi.far) == pytest.approx((1e3, 1e-12), rel=1e-9)
 
 
@@ -43,8 +48,18 @@ def test_net_without_capacitance_is_refused():
     tree = rc.RCTree("bare")
     tree.add_resistor("root", "out", 1e3)
     tree.add_sink("out", rc.Sink("", "out", 0.0))
-    with pytest.raises(exact.ExactError, match="no capacitance"):
+    with pytest.raises(reduce.ReduceError, match="net bare: no capacitance"):
         reduce.pi_model(tree.check())
+
+
+def test_a_net_of_capacitance_alone_is_written_as_a_lumped_load(kit):
+    tree = rc.RCTree("n1")
+    tree.add_capacitance("root", 4e-15)
+    tree.add_resistor("root", "end", 50.0)
+    tree.add_sink("end", rc.Sink("u1", "A", 0.0))
+    text = spef.write_reduced_net(three_stages().nets[0], tree.check(), kit.header("tt"))
+    assert "*C2_R1_C1 0.004 0 0" in text.splitlines()
+    assert "*RC u1:A 0" in text.splitlines()
 
 
 # OpenSTA
@@ -133,3 +148,90 @@ def test_reduced_spef_loads_both_edges(kit, files, tmp_path):
     path, written = files
     found = pi_of(dcalc(kit, path, written, tmp_path, "read_spef path.reduced.spef"))
     assert len(found) == 2
+
+
+# N8: buf_8 into 2000 um of Metal4, the falling edge
+
+def long_metal4():
+    stages = (stage(0, "sg13g2_buf_8", "A", "X", sense="positive_unate"), stage(1, "sg13g2_inv_4", "A", "Y"))
+    nets = (net(stages, 0, METAL4, 2000.0), net(stages, 1, METAL4, 10.0))
+    return TimingPath("long_m4", stages, nets, input_slew=0.1, load=0.005)
+
+
+@pytest.fixture(scope="module")
+def long_net(kit, tmp_path_factory):
+    """in to out falling, and the wire delay of u0/X to u1/A, read with each parasitic form."""
+    path = long_metal4()
+    capacitance = correlate.PinCapacitance(kit, "tt", ("sg13g2_buf_8", "sg13g2_inv_4")).of(path)
+    written = correlate.path_files(path, kit.header("tt"), capacitance, "long Metal4 for the tests")
+    found = {}
+    for name, parasitics in (("detailed", ["read_spef path.spef"]),
+                             ("reduced", ["read_spef path.reduced.spef", "source path.pi.tcl"]),
+                             ("bare", ["read_spef path.reduced.spef"])):
+        text = sta_text(tmp_path_factory.mktemp(name), written, kit.shipped_path("tt"), path.name,
+                        [*parasitics, "read_sdc path.sdc",
+                         "report_checks -unconstrained -fall_from [get_ports in] -to [get_ports out] "
+                         "-format full -digits 6",
+                         "report_edges -from [get_pins u0/X] -to [get_pins u1/A] -digits 7"])
+        arrival = float(re.search(r"^\s*(\S+)\s+data arrival time", text, re.M).group(1))
+        wire = timing.read_wires(text[text.index("u0/X -> u1/A wire"):], kit.header("tt").time_unit)
+        found[name] = arrival, wire[("u0/X", "u1/A")]["fall"]
+    return found
+
+
+def test_falling_path_with_the_pi_commands_is_the_detailed_one(kit, long_net):
+    detailed, reduced = long_net["detailed"], long_net["reduced"]
+    assert reduced[0] == pytest.approx(detailed[0], rel=0.01)
+    # The wire parts differ by the sink pin alone: OpenSTA loads inv_4 A with the top of its range in
+    # the detailed run, and our Elmore delays carry its capacitance (R30), through the line's 1262 ohm.
+    path = long_metal4()
+    sink = path.nets[0].sinks[0]
+    extra = range_maximum(kit, path)(sink) - correlate.PinCapacitance(kit, "tt", CELLS).of(path)(sink)
+    assert extra > 1e-15
+    assert detailed[1] - reduced[1] == pytest.approx(METAL4.ohm_per_um * 2000.0 * extra, rel=0.1)
+
+
+def test_reduced_spef_alone_drops_the_falling_wire(long_net):
+    """read without set_pi_model, OpenSTA keeps the pi under the rising edge only (N8)"""
+    assert long_net["bare"][1] == 0.0
+    assert long_net["bare"][0] < 0.5 * long_net["detailed"][0]
+
+
+# The pi run with our own Liberty: its pins are that Liberty's
+
+OWN_TT = ROOT / "liberty" / "lirac_sg13g2_tt_1p20V_25C.lib"
+
+
+def test_own_pi_holds_our_own_liberty_s_pins(kit, files, tmp_path):
+    """OpenSTA adds our own Liberty's pin capacitance to the detailed SPEF, so the pi of the own run holds
+    those pins. OpenSTA's reduction of the detailed SPEF with that Liberty is then ours within 0.5%."""
+    path, written = files
+    pins = correlate.PinCapacitance(kit, "tt", CELLS, [OWN_TT])
+    own = correlate.own_pi_files(path, written, pins, "hand3 for the tests")
+    net = path.nets[1]
+    tree = net.tree(pins.of(path))
+    ours = reduce.pi_model(tree)
+    assert ours.near + ours.far == pytest.approx(tree.wire_capacitance + sum(pins.of(path)(tap) for tap in net.sinks))
+    # inv_4 A reads 12.67 fF in our Liberty and 11.22 fF in the shipped one
+    shipped = correlate.PinCapacitance(kit, "tt", CELLS)
+    assert pins.pin("sg13g2_inv_4", "A") - shipped.pin("sg13g2_inv_4", "A") > 1e-15
+    assert own.pi_commands != written.pi_commands and own.spef == written.spef
+
+    theirs = pi_of(sta_text(tmp_path, own, OWN_TT, path.name,
+                            ["read_spef path.spef", "read_sdc path.sdc",
+                             "report_dcalc -from [get_pins u1/A] -to [get_pins u1/Y] -digits 6"]))
+    assert len(theirs) == 2
+    for near, resistance, far in theirs:
+        assert (near * 1e-12, resistance * 1e3, far * 1e-12) == pytest.approx(
+            (ours.near, ours.resistance, ours.far), rel=0.005)
+    line = next(line for line in own.pi_commands.splitlines() if line.startswith("sta::set_pi_model u1/Y "))
+    assert [float(value) for value in line.split()[2:]] == pytest.approx(
+        [ours.near * 1e12, ours.resistance * 1e-3, ours.far * 1e12], rel=1e-5)
+
+
+def test_own_pins_of_a_cell_missing_from_the_liberty_fail(kit, tmp_path):
+    pins = correlate.PinCapacitance(kit, "tt", CELLS, [OWN_TT])
+    with pytest.raises(ValueError, match="sg13g2_nokit_1 is in no Liberty"):
+        pins.pin("sg13g2_nokit_1", "A")
+    with pytest.raises(ValueError, match="sg13g2_inv_4 has no pin Q"):
+        pins.pin("sg13g2_inv_4", "Q")

@@ -97,3 +97,33 @@ def test_a_long_net_reads_apart_from_its_pi(kit, tmp_path):
     for row in playback.rows("tt", [(bench, run.crossings(values))]):
         assert 1 < row.delay_error_pct < 25, row
         assert row.pi_slew_ps < row.full_slew_ps, row
+
+
+# The limit: 5% or 2 ps, whichever is larger
+
+def row(full_delay, pi_delay, full_slew, pi_slew, net="n1", edge="rise"):
+    return playback.Row("tt", "p00", "u0", "sg13g2_buf_8", net, edge, full_delay, pi_delay, full_slew, pi_slew)
+
+
+@pytest.mark.parametrize("full, pi, misses", [
+    (100.0, 105.01, True), (100.0, 104.99, False), (100.0, 94.99, True), (100.0, 95.01, False),  # 5% of 100 ps
+    (20.0, 22.01, True), (20.0, 21.99, False), (20.0, 17.99, True), (20.0, 18.01, False)])  # 2 ps over 5% of 20 ps
+def test_limit_just_past_and_just_inside(full, pi, misses):
+    for found in (row(full, pi, 50.0, 50.0), row(50.0, 50.0, full, pi)):
+        assert bool(playback.misses([found])) is misses, found
+    assert bool(playback.beyond(row(full, pi, full, pi))) is misses
+
+
+def test_misses_are_listed_by_net():
+    table = [row(100.0, 100.0, 50.0, 50.0, "n1", "rise"), row(100.0, 110.0, 50.0, 50.0, "n2", "rise"),
+             row(100.0, 100.0, 50.0, 40.0, "n2", "fall"), row(100.0, 104.0, 50.0, 51.0, "n3", "fall")]
+    found = playback.misses(table)
+    assert list(found) == [("tt", "p00", "n2")] and found[("tt", "p00", "n2")] == table[1:3]
+    [line] = playback.describe_misses(table)
+    assert line == ("p00/n2 tt (u0 buf_8): input rise: delay +10.00% (110.00 ps against 100.00 ps); "
+                    "input fall: slew -20.00% (40.00 ps against 50.00 ps); beyond 5% or 2 ps")
+
+
+def test_garbled_row_fails():
+    with pytest.raises(TypeError):
+        playback.misses([row(100.0, None, 50.0, 50.0)])

@@ -21,14 +21,14 @@ def path_row(path, corner, edge, error, kit=None, reason="", sdf=None):
     """A row of correlation.csv; error is our own Liberty's (gated) and left out where reason is given."""
     kit = error - 0.5 if kit is None else kit
     own = {"sta_ps": f"{500 * (1 + error / 100):.2f}", "error_pct": f"{error:.3f}", "worst_stage": "u1",
-           "worst_stage_ps": "+12.50"}
+           "worst_stage_ps": "+12.50", "pi_error_pct": f"{error * 0.9:.3f}"}
     if reason:
         own = {column: "" for column in own}
     return {"path": path, "corner": corner, "edge": edge, "stages": STAGES, "ngspice_ps": "500.00", **own,
             "kit_sta_ps": f"{500 * (1 + kit / 100):.2f}", "kit_error_pct": f"{kit:.3f}",
             "case_only_error_pct": f"{error + 0.5:.3f}", "two_pole_error_pct": f"{error - 15:.3f}",
             "arnoldi_error_pct": f"{error + 3:.3f}", "sdf_error_pct": f"{error / 2 if sdf is None else sdf:.3f}",
-            "d2m_error_pct": f"{error / 3:.3f}", "pi_error_pct": f"{error * 0.9:.3f}",
+            "d2m_error_pct": f"{error / 3:.3f}",
             "kit_worst_stage": "u2", "kit_worst_stage_ps": "-8.25", "own_liberty_reason": reason}
 
 
@@ -198,6 +198,7 @@ def quick_images(request, monkeypatch):
     monkeypatch.setattr(plots, "path_errors", stand_in)
     monkeypatch.setattr(plots, "arc_errors", stand_in)
     monkeypatch.setattr(wire_report, "plot_ratios", lambda path, check, run_id: path.write_text(f"run {run_id}"))
+    monkeypatch.setattr(wire_report, "plot_t50_errors", lambda path, check, run_id: path.write_text(f"run {run_id}"))
     monkeypatch.setattr(estimates, "plot", stand_in)
 
 
@@ -209,7 +210,8 @@ def wire_item(tree, sink, error, ratio, kind="tree", estimate="elmore", d2m_erro
 
 def write_wires(folder, items, counterexamples=()):
     report = {"run_id": RUN_ID, "figures": wire_check.figures(items), "counterexamples": list(counterexamples),
-              "misses": [wire_check.describe(item) for item in items if abs(item.error_pct) > wire_check.GATE_PCT]}
+              "misses": [wire_check.describe(item) for item in items if abs(item.error_pct) > wire_check.GATE_PCT],
+              "d2m_over_bound": [wire_check.describe_d2m(item) for item in wire_check.d2m_over_bound(items)]}
     wire_check.write_tables(folder, items, report)
 
 
@@ -245,7 +247,8 @@ def test_folder_holds_summary_and_histograms(inputs):
 
     assert folder == inputs[2] / RUN_ID
     names = sorted(path.name for path in folder.iterdir())
-    assert names == ["arc_error.ss.png", "arc_error.tt.png", "path_error.ss.png", "path_error.tt.png",
+    assert names == ["arc_error.ss.png", "arc_error.tt.png", "d2m_elmore_t50.png", "path_error.ss.png",
+                     "path_error.tt.png",
                      "stage_split.csv", "summary.md", "t50_over_elmore.png", "wire_estimate.csv",
                      "wire_estimates.ss.png", "wire_estimates.tt.png"]
     images = [name for name in names if name.endswith(".png")]
@@ -770,6 +773,22 @@ def test_wire_section_gives_the_figures_and_the_ratio_range(inputs):
     assert "from 0.4500 to 0.7400" in section
     assert "No sink has an exact t50 above its Elmore delay." in section
     assert "D2M, ln 2 m1² / √m2 from the first two moments, lies up to +1.00% from the exact t50" in section
+    assert "| d2m_over_bound_count | 0 | 0 |" in section
+    assert "| d2m_error_pct (stretch) | +1.0000% | 10% |" in section
+    assert "![D2M and Elmore against the exact t50](d2m_elmore_t50.png)" in section
+    assert "Sinks whose D2M exceeds" not in section
+
+
+def test_wire_section_lists_a_d2m_above_the_bound(inputs, tmp_path):
+    # t50 / Elmore 0.9 and D2M 10% above it: 0.99 Elmore, past the bound of 0.980
+    items = [wire_item("t03", "s2", 0.1, 0.9, d2m_error=10.0), wire_item("t04", "s0", 0.1, 0.6)]
+    write_wires(tmp_path / "build/wires", items)
+    text = (write_report(*inputs, RUN_ID) / "summary.md").read_text()
+
+    assert "| d2m_over_bound_count | 1 | 0 |" in text
+    assert "- tree t03 sink s2 (Metal2, 500 um): D2M 9.9 ps against exact t50 9 ps (+10.000%)" in text
+    # D2M nearer than Elmore at t04 alone: |6.06 - 6| < |10 - 6|, |9.9 - 9| < |10 - 9| too
+    assert "nearer it than Elmore at 100.00% of the sinks" in text
 
 
 def test_wire_counterexample_is_listed(inputs, tmp_path):
@@ -921,6 +940,12 @@ def test_playback_section_gives_the_worst_and_the_median(inputs):
     assert ("| tt | 3 | +4.00 | p00 u0 (buf_8, net n1, input rise) | 1.000 | -10.00 | "
             "p00 u0 (buf_8, net n1, input rise) |") in section
     assert "6 stage edges in all" in section
+    # the slew of p00's net n1 reads 45 ps against 50 ps, beyond 5% (2.5 ps) and 2 ps, at both corners
+    assert "2 nets miss by corner:" in section
+    for corner in ("tt", "ss"):
+        assert (f"- p00/n1 {corner} (u0 buf_8): input rise: slew -10.00% (45.00 ps against 50.00 ps); "
+                "beyond 5% or 2 ps") in section
+    assert "p01/out" not in section
 
 
 @pytest.mark.parametrize("table, old, new, message", [
@@ -944,3 +969,37 @@ def test_wire_table_that_cannot_be_read_fails(inputs, table, old, new, message):
 
     with pytest.raises(ReportError, match=message):
         write_report(paths, signoff, out, RUN_ID)
+
+
+# The pi run beside the detailed one
+
+def pi_edge(path, own, pi, edge="rise"):
+    errors = {column: 0.0 for column in tables.RUNS}
+    errors.update({tables.GATED: own, tables.PI: pi})
+    return tables.PathEdge(path, "tt", edge, STAGES, 500.0, 500 * (1 + own / 100), errors, "u1", 1.0, "", 500.0,
+                           "u2", 1.0)
+
+
+def test_pi_change_against_a_hand_calculation():
+    # 510 ps detailed and 515 ps with the pi: 515 / 510 - 1
+    assert summary.pi_change(pi_edge("p00", 2.0, 3.0)) == pytest.approx(100 * (515 / 510 - 1), rel=1e-12)
+
+
+def test_pi_lines_give_the_worst_and_the_largest_change_in_both_orders():
+    small = pi_edge("p00", 2.0, -4.0)
+    large = pi_edge("p01", -6.0, -5.5, "fall")
+    for edges in ([small, large], [large, small]):
+        text = "\n".join(summary.pi_lines(edges))
+        assert "the worst path edge reads -5.50% (p01 fall), against -6.00% (p01 fall)" in text
+        assert "largest change from the detailed run is -5.88% (p00 rise)" in text
+        assert "miss" not in text
+
+
+def test_pi_miss_just_past_the_gate_is_listed():
+    text = "\n".join(summary.pi_lines([pi_edge("p00", 2.0, 10.01), pi_edge("p01", 2.0, -9.99)]))
+    assert "1 path edge of the pi run misses the 10% gate" in text
+    assert "| p00 | rise | +10.01 | +2.00 |" in text and "| p01 |" not in text
+
+
+def test_no_pi_run_is_said_so():
+    assert summary.pi_lines([pi_edge("p00", 2.0, None)]) == ["No path was timed with our pi models.", ""]

@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import shutil
 import subprocess
 from dataclasses import replace
@@ -115,7 +116,7 @@ def test_worst_item_in_every_order(errors):
 def test_error_just_past_the_limit_prints_above_it(monkeypatch, capsys):
     for error, above in ((1.01, True), (0.99, False), (-1.01, True)):
         report = {"figures": check.figures([item(0.2), item(error, sink="s1")]), "counterexamples": [],
-                  "misses": []}
+                  "misses": [], "d2m_over_bound": []}
         monkeypatch.setattr(check, "run_study", lambda *arguments, report=report: report)
         assert cli.main(["bench", "wires"]) == 0
         printed = capsys.readouterr().out.splitlines()
@@ -157,19 +158,34 @@ def test_release_set_is_seeded():
 def patched_check(tmp_path, name):
     copy = tmp_path / "copy"
     (copy / "lirac/wire").mkdir(parents=True)
-    for file in ("check.py", "elmore.py"):
+    for file in ("check.py", "elmore.py", "reduce.py"):
         shutil.copy(ROOT / "lirac/wire" / file, copy / "lirac/wire" / file)
     patch = ROOT / "tests/faults" / f"{name}.patch"
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
 
     modules = {}
-    for file in ("elmore", "check"):
+    for file in ("elmore", "reduce", "check"):
         spec = importlib.util.spec_from_file_location(f"patched_{file}", copy / "lirac/wire" / f"{file}.py")
         modules[file] = importlib.util.module_from_spec(spec)
         spec.loader.exec_module(modules[file])
-    # the copy's check reads the copy's Elmore engine
-    modules["check"].elmore = modules["elmore"]
+        # each copy reads the copies before it: check reads the copy's Elmore engine and moments
+        for earlier in modules:
+            if hasattr(modules[file], earlier) and earlier != file:
+                setattr(modules[file], earlier, modules[earlier])
     return modules["check"]
+
+
+def test_planted_second_moment_puts_d2m_above_the_bound(tmp_path, kit, spice_root):
+    """With m2 in place of μ2, D2M reads √2 long, above 0.980 Elmore at the far-end sinks."""
+    wires = read_study(ROOT / "studies/release.toml").wires
+    items = check.check(wires, kit, spice_root=spice_root)
+    faulty = patched_check(tmp_path, "d2m_second_moment")
+    planted = faulty.check(wires, kit, spice_root=spice_root)
+
+    assert check.figures(items)["d2m_over_bound_count"] == 0
+    assert faulty.figures(planted)["d2m_over_bound_count"] > 0
+    for clean, bad in zip(items, planted):
+        assert bad.d2m == pytest.approx(math.sqrt(2) * clean.d2m, rel=1e-9)
 
 
 @pytest.mark.parametrize("name", ["ladder_lumped", "elmore_full_path"])
@@ -206,8 +222,31 @@ def test_d2m_figure_is_the_worst_sink_in_both_orders():
     high = item(0.1, sink="s1", t50=1e-12, d2m=1.02e-12)
     for items in ([low, high], [high, low]):
         found = check.figures(items)
-        assert found["d2m_t50_error_pct"] == pytest.approx(-3.0)
+        assert found["d2m_error_pct"] == pytest.approx(-3.0)
         assert "sink s0" in found["d2m_worst"] and "-3.000%" in found["d2m_worst"]
+
+
+def test_d2m_just_past_the_bound_is_counted():
+    bound = math.sqrt(2) * math.log(2)
+    assert bound == pytest.approx(0.98026, abs=1e-5)
+    inside = item(0.1, sink="s0", elmore_delay=1e-12, d2m=0.9802e-12)
+    past = item(0.1, sink="s1", elmore_delay=1e-12, d2m=0.9803e-12)
+    for items in ([inside, past], [past, inside]):
+        assert check.figures(items)["d2m_over_bound_count"] == 1
+        assert check.d2m_over_bound(items) == [past]
+    assert check.figures([inside])["d2m_over_bound_count"] == 0
+
+
+def test_d2m_nearer_share_in_both_orders():
+    # t50 0.5 ps and Elmore 1 ps: D2M at 0.6 ps is nearer, at 1.6 ps further, at 1.5 ps equally near
+    nearer = item(0.1, sink="s0", d2m=0.6e-12)
+    further = item(0.1, sink="s1", d2m=1.6e-12)
+    tie = item(0.1, sink="s2", d2m=1.5e-12)
+    for items in ([nearer, further, tie], [tie, further, nearer]):
+        assert check.figures(items)["d2m_nearer_pct"] == pytest.approx(100 / 3)
+    # the closed form of a ladder is no sink of its own
+    ladder_form = replace(nearer, estimate="closed_form")
+    assert check.figures([further, ladder_form])["d2m_nearer_pct"] == 0.0
 
 
 def test_d2m_is_held_to_the_exact_t50_and_not_to_the_ramp():

@@ -1,6 +1,7 @@
 """Path correlation: the study's path set timed by OpenSTA and simulated by ngspice, per corner."""
 
 import csv
+import dataclasses
 import json
 import os
 import re
@@ -12,7 +13,7 @@ from pathlib import Path
 from lirac import spice
 from lirac.cells import arcs
 from lirac.formats import sdc, sdf, spef, verilog
-from lirac.kit import Kit
+from lirac.kit import Kit, parse_liberty_text, read_header
 from lirac.paths import generate, playback, simulate, timing
 from lirac.study import check_cells
 from lirac.wire import estimate, reduce
@@ -49,19 +50,44 @@ PI = "pi"
 
 
 class PinCapacitance:
-    """Pin capacitance in farads from the shipped Liberty of a corner, and the port out's set_load."""
+    """Pin capacitance in farads from a corner's Liberty, the kit's shipped one unless files are given,
+    and the port out's set_load in that Liberty's unit."""
 
-    def __init__(self, kit, corner, cells):
-        self.header = kit.header(corner)
-        self.library = kit.shipped(corner, cells=tuple(sorted(set(cells) | {generate.LOAD_CELL})))
+    def __init__(self, kit, corner, cells, files=None):
+        cells = tuple(sorted(set(cells) | {generate.LOAD_CELL}))
+        if files is None:
+            self.header = kit.header(corner)
+            self.libraries = [kit.shipped(corner, cells=cells)]
+        else:
+            self.libraries = [parse_liberty_text(Path(path).read_text(), cells=cells) for path in files]
+            self.header = _one_header(self.libraries, files)
+
+    def pin(self, cell, pin):
+        for library in self.libraries:
+            for group in library.get_groups("cell", cell):
+                found = group.get_groups("pin", pin)
+                if len(found) != 1 or found[0]["capacitance"] is None:
+                    raise ValueError(f"{cell} has no pin {pin} with a capacitance in {library.args[0]}")
+                return float(found[0]["capacitance"]) * self.header.capacitance_unit
+        raise ValueError(f"{cell} is in no Liberty of {', '.join(str(library.args[0]) for library in self.libraries)}")
 
     def of(self, path):
         def capacitance(tap):
             if not tap.instance:
                 return path.load * self.header.capacitance_unit
-            pin = self.library.get_group("cell", tap.cell).get_group("pin", tap.pin)
-            return float(pin["capacitance"]) * self.header.capacitance_unit
+            return self.pin(tap.cell, tap.pin)
         return capacitance
+
+
+def _one_header(libraries, files):
+    """The header of a corner's Liberty files, which must all give the same one."""
+    headers = {}
+    for library, path in zip(libraries, files):
+        headers.setdefault(read_header(library), []).append(Path(path).name)
+    if len(headers) != 1:
+        raise ValueError(f"the Liberty files {', '.join(name for names in headers.values() for name in names)} "
+                         f"give {len(headers)} headers where one is needed")
+    return next(iter(headers))
 
 
 @dataclass
@@ -93,13 +119,22 @@ def path_files(path, header, capacitance, stamp):
                      spef.pi_commands(path, trees, header, stamp), trees)
 
 
+def own_pi_files(path, files, pins, stamp):
+    """files with the reduced SPEF and the pi commands of trees whose pins are our own Liberty's (pins)."""
+    trees = [net.tree(pins.of(path)) for net in path.nets]
+    return dataclasses.replace(files, reduced_spef=spef.write_reduced(path, trees, pins.header, stamp),
+                               pi_commands=spef.pi_commands(path, trees, pins.header, stamp))
+
+
 def sta_run(path, files, liberty):
     return timing.StaRun(liberty, files.verilog, files.spef, files.sdc, path.name, root=BUILD_STA)
 
 
 def pi_run(path, files, liberty):
-    """The same script with our pi models and Elmore delays in place of the SPEF: the pi run."""
-    return timing.StaRun(liberty, files.verilog, files.spef, files.sdc, path.name, root=BUILD_STA,
+    """The same script with the reduced SPEF in place of the detailed one, and its pi models and Elmore
+    delays set again for both edges: the pi run. It reads Lirac's own Liberty, whose units and pins
+    files.reduced_spef and files.pi_commands must hold (own_pi_files)."""
+    return timing.StaRun(liberty, files.verilog, files.reduced_spef, files.sdc, path.name, root=BUILD_STA,
                          extra={"path.pi.tcl": files.pi_commands}, environment={"LIRAC_PI": "path.pi.tcl"})
 
 
@@ -154,6 +189,7 @@ def own_liberty(corner, folder=BUILD_LIB):
     return files, cells
 
 
+
 @dataclass
 class EdgeResult:
     edge: str
@@ -165,6 +201,12 @@ class EdgeResult:
         if run not in self.sta:
             return None
         return 100.0 * (self.sta[run] - self.ngspice) / self.ngspice
+
+    def change_pct(self, run, base=OWN):
+        """run's delay against base's, in percent of base's; None where either did not time the path."""
+        if run not in self.sta or base not in self.sta:
+            return None
+        return 100.0 * (self.sta[run] - self.sta[base]) / self.sta[base]
 
     def worst_stage(self, run=OWN):
         """The stage whose own delay, cell and the net after it, differs most from ngspice in a run:
@@ -211,7 +253,7 @@ def edge_result(path, edge, crossings, found):
     slew = {pin: crossing(pin, f"slew_{pin_edge}") for pin, pin_edge in zip(pins, edges)}
     stages = {run_name: [(pin, arrival[pin], found[run_name][pin][0], slew[pin], found[run_name][pin][1])
                          for pin in pins]
-              for run_name in (timing.GATED, SDF, OWN) if run_name in found}
+              for run_name in (timing.GATED, SDF, OWN, PI) if run_name in found}
     return EdgeResult(edge, arrival["out"], {name: report["out"][0] for name, report in found.items()}, stages)
 
 
@@ -237,8 +279,10 @@ def correlate_corner(study, kit, corner_name, paths, jobs=2, own_folder=BUILD_LI
     shipped_runs = {path.name: sta_run(path, files[path.name], shipped) for path in paths}
     sdf_runs = {path.name: sdf_run(path, files[path.name], shipped) for path in paths}
     d2m_runs = {path.name: sdf_run(path, files[path.name], shipped, files[path.name].d2m_sdf) for path in paths}
-    pi_runs = {path.name: pi_run(path, files[path.name], shipped) for path in paths}
-    own_runs, own_reasons = {}, {}
+    own_runs, pi_runs, own_reasons = {}, {}, {}
+    # The pi run reads our own Liberty, so its pi models and Elmore delays hold that Liberty's pin
+    # capacitance, as OpenSTA adds it to the detailed SPEF, and set_pi_model and set_elmore take its units.
+    own_pins = PinCapacitance(kit, corner_name, study.cells, own_files) if own_files else None
     for path in paths:
         missing = sorted(path.cells() - own_cells)
         if not own_files:
@@ -247,6 +291,8 @@ def correlate_corner(study, kit, corner_name, paths, jobs=2, own_folder=BUILD_LI
             own_reasons[path.name] = f"{', '.join(missing)} not in the written Liberty of {corner_name}"
         else:
             own_runs[path.name] = sta_run(path, files[path.name], own_files)
+            files[path.name] = own_pi_files(path, files[path.name], own_pins, stamp)
+            pi_runs[path.name] = pi_run(path, files[path.name], own_files)
     sta_runs = list(shipped_runs.values()) + list(sdf_runs.values()) + list(d2m_runs.values()) + \
         list(pi_runs.values()) + list(own_runs.values())
     fresh = sum(not run.cached() for run in sta_runs)
@@ -265,11 +311,11 @@ def correlate_corner(study, kit, corner_name, paths, jobs=2, own_folder=BUILD_LI
             found[SDF] = timing.read_path(run.report(timing.GATED, edge), pins, f"{run.folder} sdf.{edge}")
             run = d2m_runs[path.name]
             found[D2M] = timing.read_path(run.report(timing.GATED, edge), pins, f"{run.folder} d2m.{edge}")
-            run = pi_runs[path.name]
-            found[PI] = timing.read_path(run.report(timing.GATED, edge), pins, f"{run.folder} pi.{edge}")
             if path.name in own_runs:
                 run = own_runs[path.name]
                 found[OWN] = timing.read_path(run.report(timing.GATED, edge), pins, f"{run.folder} own.{edge}")
+                run = pi_runs[path.name]
+                found[PI] = timing.read_path(run.report(timing.GATED, edge), pins, f"{run.folder} pi.{edge}")
             reports[path.name][edge] = found
 
     def make_run(path, first, scale):
@@ -313,7 +359,7 @@ def correlate_corner(study, kit, corner_name, paths, jobs=2, own_folder=BUILD_LI
         results.append(result)
         decks = {first: run.deck for first, (run, _) in simulated[path.name].items()}
         _keep(out / corner_name / path.name, files[path.name], decks, shipped_runs[path.name], sdf_runs[path.name],
-              d2m_runs[path.name], pi_runs[path.name], own_runs.get(path.name))
+              d2m_runs[path.name], pi_runs.get(path.name), own_runs.get(path.name))
     write_tables(out / corner_name, corner_name, results)
     return results
 
@@ -416,6 +462,9 @@ def _keep(folder, files, decks, shipped, sdf_timed, d2m_timed, pi_timed, own):
     (folder / "path.d2m.sdf").write_text(files.d2m_sdf)
     (folder / "path.reduced.spef").write_text(files.reduced_spef)
     (folder / "path.pi.tcl").write_text(files.pi_commands)
+    # The pi run reads our own Liberty; where that did not time the path, no report of an earlier build stays.
+    for edge in timing.EDGES:
+        (folder / f"sta.{PI}.{edge}.json").unlink(missing_ok=True)
     # A path.sp of an earlier build held both edges in one run, and is dropped so that it is not taken for either.
     (folder / "path.sp").unlink(missing_ok=True)
     for first, deck in decks.items():
@@ -426,16 +475,16 @@ def _keep(folder, files, decks, shipped, sdf_timed, d2m_timed, pi_timed, own):
     for edge in timing.EDGES:
         (folder / f"sta.{SDF}.{edge}.json").write_text(sdf_timed.report(timing.GATED, edge))
         (folder / f"sta.{D2M}.{edge}.json").write_text(d2m_timed.report(timing.GATED, edge))
-        (folder / f"sta.{PI}.{edge}.json").write_text(pi_timed.report(timing.GATED, edge))
     if own is not None:
         for edge in timing.EDGES:
             (folder / f"sta.own.{edge}.json").write_text(own.report(timing.GATED, edge))
+            (folder / f"sta.{PI}.{edge}.json").write_text(pi_timed.report(timing.GATED, edge))
 
 
-# The gate reads our own Liberty; every other run reads the kit's shipped Liberty.
+# The gate and the pi run read our own Liberty; every other run reads the kit's shipped Liberty.
 RUN_NAMES = {"path_error_pct": OWN, "kit_path_error_pct": KIT, "case_only_path_error_pct": timing.CASE_ONLY,
              "two_pole_path_error_pct": "dmp_ceff_two_pole", "arnoldi_path_error_pct": "arnoldi",
-             "sdf_path_error_pct": SDF, "d2m_path_error_pct": D2M, "pi_path_error_pct": PI}
+             "sdf_path_error_pct": SDF, "sdf_d2m_path_error_pct": D2M, "pi_path_error_pct": PI}
 
 
 def worst(errors):
@@ -450,11 +499,14 @@ def figures(results):
     """Worst error of each run over every path and edge of one corner, and of the pi played back."""
     found = {figure: worst(edge.error_pct(name) for result in results for edge in result.edges.values())
              for figure, name in RUN_NAMES.items()}
+    found["pi_change_pct"] = worst(edge.change_pct(PI) for result in results for edge in result.edges.values())
     played = [row for result in results for row in result.playback]
     for figure, attribute in (("pi_playback_delay_error_pct", "delay_error_pct"),
                               ("pi_playback_slew_error_pct", "slew_error_pct")):
         row = playback.worst(played, attribute)
         found[figure] = None if row is None else getattr(row, attribute)
+    # nets whose pi misses the playback limit, 5% or 2 ps
+    found["pi_playback_miss_count"] = len(playback.misses(played)) if played else None
     return found
 
 
@@ -532,7 +584,9 @@ def bench(study, corner_name, jobs=2, own_folder=BUILD_LIB, out=BUILD_PATHS):
                                              out=Path(out))
     write_estimates(Path(out) / corner_name, results, sweep_rows)
     untimed = [f"{result.path.name} ({result.own_reason})" for result in results if result.own_reason]
-    return {**figures(results), **sweep_figures(sweep_rows)}, untimed + sweep_untimed, kit_misses(results, corner_name)
+    played = [row for result in results for row in result.playback]
+    return ({**figures(results), **sweep_figures(sweep_rows)}, untimed + sweep_untimed, kit_misses(results, corner_name),
+            playback.describe_misses(played))
 
 
 # OpenSTA's wire delay against ngspice's over the length sweep, by calculator
@@ -682,7 +736,8 @@ def run_study(study, jobs=2, run_id="", progress=None):
         progress(f"{len(sweep)} sweep points legal, {len(cut)} sweeps cut at their last legal length")
     report = {"run_id": run_id, "study": str(study.path), "paths": len(paths), "draws": draws,
               "sweep_points": len(sweep), "sweep_cut": cut, "figures": {}, "misses": [], "kit_misses": [],
-              "kit_slew_misses": [], "sdf_misses": [], "untimed": {}, "sweep_untimed": {}}
+              "kit_slew_misses": [], "sdf_misses": [], "pi_misses": [], "pi_playback_misses": [], "untimed": {},
+              "sweep_untimed": {}}
     for corner in study.corners:
         results = correlate_corner(study, kit, corner, paths, jobs, cost=cost)
         sweep_rows, report["sweep_untimed"][corner] = sweep_corner(study, kit, corner, sweep, jobs, cost=cost)
@@ -691,6 +746,8 @@ def run_study(study, jobs=2, run_id="", progress=None):
         report["misses"] += misses(results, corner)
         report["kit_misses"] += kit_misses(results, corner)
         report["sdf_misses"] += misses(results, corner, run=SDF)
+        report["pi_misses"] += misses(results, corner, run=PI)
+        report["pi_playback_misses"] += playback.describe_misses([row for result in results for row in result.playback])
         report["untimed"][corner] = [f"{result.path.name} ({result.own_reason})" for result in results
                                      if result.own_reason]
         if progress:

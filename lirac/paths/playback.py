@@ -71,8 +71,8 @@ class PlaybackRun:
             input_wave=" ".join(f"{spice_number(t)} {spice_number(v)}" for t, v in wave),
             sides="\n".join(f"vside_{pin} side_{pin} 0 {'{vdd}' if value else 0}" for pin, value in stage.sides),
             instances="\n".join(instances), net="\n".join(self._net(bench.tree)),
-            pi="\n".join([f"cnear pi 0 {spice_number(pi.near)}", f"rpi pi pi_far {spice_number(pi.resistance)}",
-                          f"cfar pi_far 0 {spice_number(pi.far)}"]),
+            pi="\n".join([f"cnear pi 0 {spice_number(pi.near)}"] + ([] if pi.lumped else [
+                f"rpi pi pi_far {spice_number(pi.resistance)}", f"cfar pi_far 0 {spice_number(pi.far)}"])),
             stop=spice_number(self.stop + LEAD_TIME), max_step=spice_number(self.max_step),
             measures="\n".join(self._measures()), done=spice.DONE_MARK)
         self.run = spice.Run(self.deck, kit, root=spice_root, expect=self.expected())
@@ -163,6 +163,43 @@ def rows(corner, found):
             table.append(Row(corner, bench.path, bench.stage.instance, bench.stage.cell, bench.tree.name, edge,
                              full_delay * 1e12, pi_delay * 1e12, full_slew * 1e12, pi_slew * 1e12))
     return table
+
+
+# The pi's driver delay and slew must agree with the whole net's within 5% or 2 ps, whichever is larger.
+LIMIT_PCT = 5.0
+FLOOR_PS = 2.0
+
+
+def limit_ps(full_ps):
+    return max(LIMIT_PCT / 100.0 * abs(full_ps), FLOOR_PS)
+
+
+def beyond(row):
+    """The measures (delay, slew) of a row whose pi lies beyond the limit."""
+    return [name for name, full, pi in (("delay", row.full_delay_ps, row.pi_delay_ps),
+                                        ("slew", row.full_slew_ps, row.pi_slew_ps))
+            if abs(pi - full) > limit_ps(full)]
+
+
+def misses(table):
+    """The rows beyond the limit by net, (corner, path, net) -> rows, in the table's order."""
+    found = {}
+    for row in table:
+        if beyond(row):
+            found.setdefault((row.corner, row.path, row.net), []).append(row)
+    return found
+
+
+def describe_misses(table):
+    """A line a net that misses: its driver, and each input edge's measures beyond the limit."""
+    lines = []
+    for (corner, path, net), rows in misses(table).items():
+        edges = [f"input {row.edge}: " + ", ".join(
+            f"{name} {getattr(row, f'{name}_error_pct'):+.2f}% ({getattr(row, f'pi_{name}_ps'):.2f} ps against "
+            f"{getattr(row, f'full_{name}_ps'):.2f} ps)" for name in beyond(row)) for row in rows]
+        lines.append(f"{path}/{net} {corner} ({rows[0].stage} {rows[0].cell.removeprefix('sg13g2_')}): "
+                     f"{'; '.join(edges)}; beyond {LIMIT_PCT:g}% or {FLOOR_PS:g} ps")
+    return lines
 
 
 def worst(table, attribute):

@@ -41,8 +41,9 @@ def write_report(paths, signoff, out, run_id, wires="build/wires"):
         plots.path_errors(folder / images[corner]["paths"], corner, found["edges"], run_id)
         plots.arc_errors(folder / images[corner]["arcs"], corner, found["entries"], found["arcs"], run_id)
 
-    wire_image = "t50_over_elmore.png"
+    wire_image, error_image = "t50_over_elmore.png", "d2m_elmore_t50.png"
     wire_report.plot_ratios(folder / wire_image, wire_check, run_id)
+    wire_report.plot_t50_errors(folder / error_image, wire_check, run_id)
 
     estimates.write(folder / estimates.ESTIMATES_FILE, wire_estimates)
     stages.write(folder / "stage_split.csv", split)
@@ -51,7 +52,7 @@ def write_report(paths, signoff, out, run_id, wires="build/wires"):
         estimates.plot(folder / estimate_images[corner], corner, rows, run_id)
 
     text = summary.text(run_id, paths, signoff, corners, checked, images, cases, kit)
-    text += "\n" + "\n".join(wire_report.summary_lines(wire_check, wire_image)).rstrip() + "\n"
+    text += "\n" + "\n".join(wire_report.summary_lines(wire_check, wire_image, error_image)).rstrip() + "\n"
     text += "\n" + "\n".join(stages.summary_lines(edges, split)).rstrip() + "\n"
     text += "\n" + "\n".join(estimates.summary_lines(paths, wire_estimates, estimate_images)).rstrip() + "\n"
     text += "\n" + "\n".join(playback.summary_lines(paths, played)).rstrip() + "\n"

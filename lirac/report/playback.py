@@ -42,4 +42,13 @@ def summary_lines(paths_folder, corners):
     lines += _table(["Corner", "Stage edges", "Worst delay (%)", "At", "Median delay magnitude (%)",
                      "Worst slew (%)", "At"], table)
     total = sum(len(rows) for rows in corners.values())
-    return lines + ["", f"{_count(total, 'stage edge')} in all; the pi is not gated.", ""]
+    lines += ["", f"{_count(total, 'stage edge')} in all. The pi's driver delay and slew must agree with the whole "
+              f"net's within {playback.LIMIT_PCT:g}% or {playback.FLOOR_PS:g} ps, whichever is larger "
+              "(pi_playback_miss_count, a stretch row).", ""]
+    missed = [line for rows in corners.values() for line in playback.describe_misses(rows)]
+    if missed:
+        lines += [f"{_count(len(missed), 'net')} {'misses' if len(missed) == 1 else 'miss'} by corner:", ""]
+        lines += [f"- {line}" for line in missed]
+    else:
+        lines.append("No net misses.")
+    return lines + [""]

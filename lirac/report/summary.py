@@ -16,7 +16,8 @@ SETTINGS = {
     "arnoldi_error_pct": "as the shipped Liberty run, with the arnoldi delay calculator",
     SDF: "as the shipped Liberty run, with our Elmore wire delays read from SDF (reported, not gated)",
     D2M: "as the shipped Liberty run, with our D2M wire delays read from SDF (reported, not gated)",
-    PI: "as the shipped Liberty run, with our pi models and Elmore delays in place of the SPEF (reported, not gated)",
+    PI: "as gated, with our pi models and Elmore delays given by set_pi_model and set_elmore in place of the SPEF "
+        "(gated at 10% as well)",
 }
 EDGE_WORDS = {"rise": "rising", "fall": "falling"}
 STAGE_HEADER = ["Stage", "Cell ngspice (ps)", "Cell shipped (ps)", "Cell own (ps)", "Wire ngspice (ps)",
@@ -135,6 +136,8 @@ def path_section(corner, edges, image):
         lines.append(f"No path edge of the SDF run lies beyond {GATE_PCT:g}%.")
     lines.append("")
 
+    lines += pi_lines(edges)
+
     left_out = untimed(edges)
     if left_out:
         lines += [f"{_count(len(left_out), 'path')} could not be timed with our own Liberty:", ""]
@@ -142,6 +145,32 @@ def path_section(corner, edges, image):
     else:
         lines.append("Every path was timed with our own Liberty as well.")
     lines.append("")
+    return lines
+
+
+def pi_change(edge):
+    """The pi run's delay against the detailed gated run's, in percent, from their errors against ngspice."""
+    return 100.0 * ((1 + edge.errors[PI] / 100) / (1 + edge.errors[GATED] / 100) - 1)
+
+
+def pi_lines(edges):
+    """The pi run beside the detailed one: its worst error, its misses and its largest change."""
+    timed = [edge for edge in edges if edge.errors[PI] is not None and edge.errors[GATED] is not None]
+    if not timed:
+        return ["No path was timed with our pi models.", ""]
+    pi, detailed = worst_edge(timed, PI), worst_edge(timed, GATED)
+    change = max(timed, key=lambda edge: abs(pi_change(edge)))
+    lines = [f"With each net reduced to our pi model and Elmore delays, the worst path edge reads "
+             f"{_signed(pi.errors[PI])}% ({pi.path} {pi.edge}), against {_signed(detailed.errors[GATED])}% "
+             f"({detailed.path} {detailed.edge}) with the detailed SPEF. The largest change from the detailed run is "
+             f"{_signed(pi_change(change))}% ({change.path} {change.edge}).", ""]
+    missed = misses(timed, PI)
+    if missed:
+        lines += [f"{_count(len(missed), 'path edge')} of the pi run {_verb(len(missed), 'misses', 'miss')} the "
+                  f"{GATE_PCT:g}% gate:", ""]
+        lines += _table(["Path", "Edge", "Pi error (%)", "Detailed error (%)"],
+                        [[edge.path, edge.edge, _signed(edge.errors[PI]), _signed(edge.errors[GATED])]
+                         for edge in missed]) + [""]
     return lines
 
 

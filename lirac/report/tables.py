@@ -20,7 +20,7 @@ RUNS = {GATED: "gated (own Liberty)", KIT: "shipped Liberty", "case_only_error_p
         PI: "pi model"}
 
 # our own Liberty's columns, empty where own_liberty_reason says why it did not time the path
-OWN_COLUMNS = ("sta_ps", GATED, "worst_stage", "worst_stage_ps")
+OWN_COLUMNS = ("sta_ps", GATED, "worst_stage", "worst_stage_ps", PI)
 
 # in and the first cell's input pin are one node
 INPUT_STEP_PS = 1e-6
@@ -208,7 +208,9 @@ def read_correlation(path, corner):
         def own(column):
             return None if reason else _number(row[column], where, column)
 
-        errors = {column: own(column) if column == GATED else _number(row[column], where, column) for column in RUNS}
+        # the pi run reads our own Liberty too
+        errors = {column: own(column) if column in (GATED, PI) else _number(row[column], where, column)
+                  for column in RUNS}
         edges.append(PathEdge(row["path"], corner, row["edge"], row["stages"],
                               _number(row["ngspice_ps"], where, "ngspice_ps"), own("sta_ps"), errors,
                               row["worst_stage"] or None, own("worst_stage_ps"), reason,

@@ -7,11 +7,12 @@ proc read_path_design {} {
     }
     read_verilog $::env(LIRAC_VERILOG)
     link_design $::env(LIRAC_TOP)
-    # The pi run: our pi models and Elmore delays in place of the SPEF's networks.
+    read_spef $::env(LIRAC_SPEF)
+    # The pi run reads the reduced SPEF, each net's pi model and Elmore delays. OpenSTA 3.1.0 keeps a
+    # reduced net under the rising edge only, and a falling driver would see no wire (N8, R29), so the run
+    # sets the same models again with set_pi_model and set_elmore, which set both edges.
     if {[info exists ::env(LIRAC_PI)]} {
         source $::env(LIRAC_PI)
-    } else {
-        read_spef $::env(LIRAC_SPEF)
     }
     read_sdc $::env(LIRAC_SDC)
 

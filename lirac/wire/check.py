@@ -16,6 +16,10 @@ from lirac.wire import elmore, exact, reduce
 from lirac.wire.tree import Sink, branched, l_section_ladder
 
 BUILD_WIRES = Path("build/wires")
+# the stretch rows of D2M: its worst error against the exact t50, and the share of sinks at which it
+# should lie nearer that t50 than Elmore
+D2M_PCT = 10.0
+NEARER_PCT = 50.0
 GATE_PCT = 1.0
 
 # The source edge cancels in the integral of v(root) - v(node), so the ramp only has to be short
@@ -189,6 +193,12 @@ def worst(items):
     return max(items, key=lambda item: abs(item.error_pct)) if items else None
 
 
+def d2m_over_bound(items):
+    """Sinks whose D2M exceeds √2 ln 2 = 0.980 of their Elmore delay. Since μ2 ≥ μ1² on every RC tree,
+    D2M = ln 2 μ1² / √(μ2 / 2) can't, and such a sink is a bug (N9)."""
+    return [item for item in items if item.estimate == "elmore" and item.d2m > reduce.D2M_BOUND * item.elmore]
+
+
 def counterexamples(items):
     """Sinks whose exact t50 exceeds their Elmore delay, each once."""
     return [item for item in items if item.estimate == "elmore" and item.t50 > item.elmore]
@@ -201,9 +211,11 @@ def figures(items):
     sinks = [item for item in items if item.estimate == "elmore"]
     ratios = [item.ratio for item in sinks]
     d2m = max(sinks, key=lambda item: abs(item.d2m_error_pct))
+    nearer = [item for item in sinks if abs(item.d2m - item.t50) < abs(item.elmore - item.t50)]
     return {"elmore_moment_error_pct": found.error_pct, "t50_over_elmore_count": len(counterexamples(items)),
             "worst": describe(found), "t50_over_elmore_least": min(ratios), "t50_over_elmore_most": max(ratios),
-            "d2m_t50_error_pct": d2m.d2m_error_pct, "d2m_worst": describe_d2m(d2m)}
+            "d2m_error_pct": d2m.d2m_error_pct, "d2m_worst": describe_d2m(d2m),
+            "d2m_nearer_pct": 100.0 * len(nearer) / len(sinks), "d2m_over_bound_count": len(d2m_over_bound(items))}
 
 
 def describe(item):
@@ -220,11 +232,12 @@ def describe_d2m(item):
 def items_of(drawn, run, values):
     tree = drawn.tree
     delay = elmore.delays(tree)
+    moments = reduce.transfer_moments(tree)
     items = []
     for node, moment, _, spice_t50 in run.read(values):
         common = dict(tree=tree.name, kind=drawn.kind, sink=tree.sinks[node].name, layer=drawn.layer,
                       length_um=drawn.length_um, moment=moment, elmore=delay[node], t50=run.solution.t50(node),
-                      spice_t50=spice_t50, d2m=reduce.d2m(*run.solution.moments(node)))
+                      spice_t50=spice_t50, d2m=reduce.d2m(*moments[node]))
         items.append(Item(estimate="elmore", value=delay[node], **common))
         if drawn.ladder is not None:
             items.append(Item(estimate="closed_form", value=drawn.ladder.closed_form(), **common))
@@ -287,6 +300,8 @@ def run_study(study, jobs=2, run_id="", out=BUILD_WIRES, spice_root="build/spice
     report = {"run_id": run_id, "study": str(study.path), "trees": study.wires.check.trees,
               "ladders": study.wires.check.ladders, "items": len(items), "figures": found,
               "counterexamples": [describe_counterexample(item) for item in counterexamples(items)],
+              "d2m_over_bound": [describe_d2m(item) + f", Elmore {item.elmore * 1e12:.4g} ps"
+                                 for item in d2m_over_bound(items)],
               "misses": [describe(item) for item in items if abs(item.error_pct) > GATE_PCT],
               "seconds": round(time.monotonic() - started, 1), "cost": cost}
     write_tables(out, items, report)
