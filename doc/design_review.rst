@@ -610,7 +610,8 @@ reported) or *cost* (time or cores beyond the budget).
      - The pi models and Elmore delays of the pi run, and the reduced SPEF, take their pins from the Liberty
        that the run reads (``correlate.own_pi_files``); the other runs keep the shipped pins. The pi run then
        reads −6.36% at tt and −6.17% at ss, within 0.10% of the detailed run (run
-       ``20261221T024016Z-16d9069-dirty`` before the fix, the ``.ci/run`` of this release after it).
+       ``20261221T024016Z-16d9069-dirty`` before the fix, run ``20261221T030746Z-550a67a`` of the ``.ci/run``
+       of ``550a67a`` after it).
      - ``tests/test_pi_model.py``: the own pi's capacitance is the wire's and our Liberty's pins, and
        OpenSTA's own reduction of the detailed SPEF with our Liberty equals it within 0.5%.
    * - N25

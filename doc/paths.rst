@@ -115,7 +115,8 @@ two-pole          the shipped run with ``dmp_ceff_two_pole``
 arnoldi           the shipped run with ``arnoldi``
 SDF               the shipped run with the wire delays of ``path.sdf``
 D2M SDF           the shipped run with the D2M wire delays of ``path.d2m.sdf``
-pi model          the shipped run with ``path.pi.tcl`` in place of the SPEF
+pi model          the gated run with ``path.reduced.spef`` in place of the SPEF, and
+                  ``path.pi.tcl`` after it
 ================  ======================================================================
 
 The gated run and the shipped run differ only in the Liberty, so a path that
@@ -158,13 +159,25 @@ reads slow on long nets at ss (R6).
 The D2M run is a third run of the script with ``path.d2m.sdf`` in place of
 ``path.sdf``. Its entries are the D2M delay of each sink (``doc/wires.rst``),
 which follows the 50% point of a resistive net where Elmore overstates it. It
-is reported with its own stretch row, ``d2m_path_error_pct``.
+is reported with its own stretch row, ``sdf_d2m_path_error_pct``.
 
-The pi run reads no SPEF. ``read_path_design`` sources ``path.pi.tcl`` in its
-place, which gives every driver its pi model and every sink its Elmore delay
-(``doc/wires.rst``, "Pi model"), so OpenSTA's delay calculation starts from
-our reduction rather than its own. It is reported with the stretch row
-``pi_path_error_pct``.
+The pi run
+----------
+
+The pi run times the paths that the gated run times, with our own Liberty, and
+reads the reduced SPEF, ``path.reduced.spef``, in place of the detailed one:
+every net as an ``*R_NET`` with its pi model and each sink's Elmore delay
+(``doc/wires.rst``, "Pi model"). OpenSTA 3.1.0 reads it with no warning but keeps
+each pi under the rising edge alone, so that a falling driver sees no wire (N8,
+R29). ``read_path_design`` therefore sources ``path.pi.tcl`` after
+``read_spef``, which sets the same models again with ``sta::set_pi_model`` and
+``sta::set_elmore`` for both edges, in the Liberty's units. The pins inside
+the pi and the Elmore delays are our own Liberty's, the ones OpenSTA adds to
+the detailed SPEF of the gated run; with the shipped Liberty's pins the run read
+5.9% faster than the gated run on p22 (N24). The run is gated like the
+gated run, by ``pi_path_error_pct``, because the reduced SPEF is a model that
+Lirac writes, and ``pi_change_pct`` gives its largest change from the gated
+run.
 
 ngspice
 -------
@@ -218,7 +231,9 @@ folder.
 ``lirac paths STUDY`` builds and runs the whole set and writes
 ``build/paths/run.json`` with the run id, the figures, the cost and the misses
 beyond 10%: those of the gated run under ``misses``, those of the shipped run
-under ``kit_misses`` and those of the SDF run under ``sdf_misses``. It exits
+under ``kit_misses``, those of the SDF run under ``sdf_misses`` and those of the
+pi run under ``pi_misses``; ``pi_playback_misses`` lists by net each pi that
+misses its playback limit (``doc/wires.rst``). It exits
 non-zero when the gated run timed no path at a corner. ``lirac bench paths``
 prints the figures of the corner that signoff names in ``SIGNOFF_CORNER``,
 after checking ``SIGNOFF_VDD`` and ``SIGNOFF_TEMP`` against the corner table:
@@ -230,8 +245,11 @@ Figure                        Worst absolute error over paths and edges of   Sig
 ``kit_path_error_pct``        the shipped run                                stretch, 10
 ``case_only_path_error_pct``  the case-only run                              stretch, 10
 ``sdf_path_error_pct``        the SDF run                                    stretch, 10
-``d2m_path_error_pct``        the D2M SDF run                                stretch, 10
-``pi_path_error_pct``         the pi model run                               stretch, 10
+``sdf_d2m_path_error_pct``    the D2M SDF run                                stretch, 10
+``pi_path_error_pct``         the pi model run, over the paths it timed      at most 10
+``pi_change_pct``             the pi model run against the gated run         stretch, 2
+``pi_playback_miss_count``    nets whose pi misses 5% or 2 ps when played    stretch, 0
+                              back (a count)
 ``sta_wire_error_pct``        ``dmp_ceff_elmore``'s wire delay with our own  stretch, 10
                               Liberty against ngspice's, over the length
                               sweep (``doc/wires.rst``)

@@ -717,55 +717,85 @@ order's aim for a stage is 2%. The miss stands on ``signoff/pending`` as
 D2M
 ---
 
-D2M, ln 2 m1² / √m2, from run ``20261221T000400Z-d7269c8`` of ``lirac wires
-studies/release.toml`` and the path run above, both in the ``.ci/run`` of
-``d7269c8``. Neither is gated.
+D2M, ln 2 m1² / √m2, with its moments from the linear passes of
+``lirac/wire/reduce.py``, from run ``20261221T031046Z-550a67a`` of ``lirac wires
+studies/release.toml`` and run ``20261221T030746Z-550a67a`` of ``lirac paths``,
+both in the ``.ci/run`` of ``550a67a`` on a fresh clone (1381 s on 2 cores).
+The exact t50 is the eigen solver's.
 
 ==================================================  ==========================================
 Figure                                              Value
 ==================================================  ==========================================
-``d2m_t50_error_pct``, D2M against the exact t50,   +84.19%, tree t30 sink s0 (Metal5,
-163 sinks of the trees and ladders                  170 µm), 0.328 ps against 0.178 ps
+``d2m_over_bound_count`` (max 0), sinks above       0; the largest D2M / Elmore is 0.766
+0.980 Elmore
+``d2m_error_pct`` (stretch, 10), D2M against the    +84.19%, tree t30 sink s0 (Metal5,
+exact t50, 163 sinks of the trees and ladders       170 µm), 0.3276 ps against 0.1779 ps
 the same, median and range                          +0.41%, −2.67% to +84.19%; 130 of 163
-                                                    within 5%
-``d2m_path_error_pct``, the D2M SDF run             +11.70% (tt), +12.19% (ss), both p09
+                                                    within 5%, 16 beyond 10%
+Elmore against the exact t50, median and range      +42.84%, +28.49% to +247.08%
+``d2m_nearer_pct`` (stretch, at least 50)           100%: D2M is nearer the t50 than Elmore at
+                                                    every sink
+``sdf_d2m_path_error_pct``, the D2M SDF run         +11.70% (tt), +12.19% (ss), both p09
 R6 case at ss, D2M SDF run                          −1.50% rising, −0.67% falling
 R6 case at ss, Elmore SDF run                       +13.52% rising, +15.68% falling
 ==================================================  ==========================================
 
 D2M holds the 50% point of the step response closely at far-end sinks and
 misses at sinks near a branch point, where t50 is a small fraction of Elmore
-(t30 s0 has the least ratio of the set, 0.288). On the R6 case it takes the
-SDF run from 13.5% and 15.7% slow to within 1.5%. In the release set the D2M
-run misses on p09 alone, through the shipped buf_8 tables as the other runs do.
+(t30 s0 has the least ratio of the set, 0.288). Its stretch row misses there,
+and the miss stands on ``signoff/pending`` as ``miss:d2m:t50_error``. On the R6
+case it takes the SDF run from 13.5% and 15.7% slow to within 1.5%. In the
+release set the D2M run misses on p09 alone, through the shipped buf_8 tables
+as the other runs do.
+
+The planted fault ``tests/faults/d2m_second_moment.patch``, which returns m2
+where μ2 belongs, puts 99 of the 163 sinks above 0.980 Elmore in signoff's
+``faults`` check of the same ``.ci/run``, and fails
+``spec:d2m_over_bound_count``.
 
 Pi model
 --------
 
-The pi model from three admittance moments, from the path run above.
+The pi model from three admittance moments, from the path run above. The pi
+run reads our own Liberty and the reduced SPEF, with each driver's pi and each
+sink's Elmore delay set again for both edges (``doc/paths.rst``, "The pi run").
 
 ================================================  =============================================
 Figure                                            Value
 ================================================  =============================================
-``pi_path_error_pct``, OpenSTA given our pi and   +11.27% (tt), +11.75% (ss), both p09
-Elmore delays
-R6 case at ss, pi run                             −0.09% rising, +0.10% falling
+``pi_path_error_pct`` (max 10)                    −6.36% (tt), −6.17% (ss), both p22 rising
+the detailed run beside it, ``path_error_pct``    −6.38% (tt), −6.17% (ss), both p22 rising
+``pi_change_pct`` (stretch, 2), the largest       +0.099% (tt, p12 rising), +0.082% (ss, p14
+change from the detailed run                      falling)
+median of the pi run, and its magnitude           −1.84% and 1.93% (tt), −1.64% and 1.70% (ss)
+R6 case at ss, pi run                             −0.51% rising, +0.18% falling, as the detailed
+                                                  run
+N5 case, pi run                                   −4.21% and −1.86% (tt), −4.31% and −2.06% (ss)
+before N24: the pi with the shipped Liberty's     −11.43% (tt), −11.25% (ss), p22 rising, 5.89%
+pins, run ``20261221T024016Z-16d9069-dirty``      faster than the detailed run
 played back, driver delay, worst of 192 stage     −1.39% (tt, p23 u3, inv_4 into out),
 edges a corner                                    −0.48% (ss, p19 u0)
 played back, driver slew, worst                   −9.64% (tt, p03 u0, buf_8 into a branched
                                                   Metal2 net, 725 and 869 µm to its sinks),
                                                   −5.20% (ss, same stage, input falling)
+``pi_playback_miss_count`` (stretch, 0)           1 at each corner: p03 n1
 played back, R6 case at ss                        delay +10.48% rising, +9.05% falling; slew
                                                   −16.44% rising
 ================================================  =============================================
 
-Where a weak cell drives a net, the pi holds the driver's delay to a few
-millionths, so 125 of the 192 stage edges at tt read a delay error below
-0.00005%. The pi loses accuracy where a strong driver meets a
-long resistive line, as on the R6 case and in the 1500 µm Metal2 case of
-``tests/test_playback.py`` (+11.5% rising), because three moments cannot hold
-the near end's fast first step. Our pi agrees with OpenSTA's own reduction of
-the same SPEF within 0.5% when the pins are taken at the top of their range
-(``tests/test_pi_model.py``). OpenSTA reads the reduced SPEF but keeps its pi
-for the rising edge only (R29), so the pi run goes through
-``sta::set_pi_model`` and ``sta::set_elmore``.
+With the pins of the Liberty that times the path, the pi run is the detailed
+run to 0.1%: OpenSTA reduces the detailed SPEF to a pi by the same three
+moments, so both runs hand its delay calculation the same load. The pi run
+read 5.9% fast on p22 while its pi held the shipped Liberty's pins, which are
+2.4% (xor2_1 A) to 23.2% (nand3_1 A) smaller than ours at tt, 11.4% on the
+inv_4 A of every load inverter (N24).
+
+Played back in ngspice, where a weak cell drives a net the pi holds the
+driver's delay to a few millionths. The pi loses accuracy where a strong
+driver meets a long resistive line, as on p03 n1, on the R6 case and in the
+1500 µm Metal2 case of ``tests/test_playback.py`` (+11.5% rising), because
+three moments can't hold the near end's fast first step. p03 n1 misses the
+limit of 5% or 2 ps on its slew and stands on ``signoff/pending`` as
+``miss:pi_playback:p03_n1``, with the R6 case's net (N26). The same limit
+would show in OpenSTA's own reduction of the detailed SPEF, which uses the
+same three moments; on the R6 case both runs read within 0.6% of ngspice.

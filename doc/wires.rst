@@ -104,7 +104,7 @@ t50_over_elmore_count      sinks whose exact 50% time exceeds their Elmore      
                            delay, each listed by tree and sink
 =========================  ====================================================  =====
 
-Both rows are in ``signoff/lirac.toml`` with the bench marked ``no_corners``,
+Both rows, and the three rows of D2M below, are in ``signoff/lirac.toml`` with the bench marked ``no_corners``,
 since no transistor, model, supply or temperature bears on a bare RC tree. Two
 planted faults must each fail ``spec:elmore_moment_error_pct``:
 ``tests/faults/elmore_full_path.patch`` weights each capacitor by its own full
@@ -117,43 +117,81 @@ D2M
 
 D2M is a delay metric from the first two moments of a sink's impulse
 response, ln 2 m1² / √m2, where m1 = μ1 and m2 = μ2 / 2 are the s and s²
-coefficients of H(s). A single pole of time constant RC gives exactly
-0.693 RC. ``lirac/wire/reduce.py`` takes μ1 and μ2 from the exact solver, so
-the pin capacitances count as they do in Elmore.
+coefficients of H(s) = 1 − μ1 s + m2 s² − ... A single pole of time constant
+RC gives exactly 0.693 RC. ``lirac/wire/reduce.py`` takes μ1 and μ2 of every
+node in two linear passes over the tree, each the Elmore pass with other
+weights: μ1 = Σ R_ik C_k, and m2 = Σ R_ik C_k μ1_k, with R_ik the resistance
+that the paths from the driver to i and to k share. The pin capacitances count
+as they do in Elmore. The passes equal the exact solver's moments from its
+matrices, G⁻¹ C, to 10⁻¹² (``tests/test_reduce.py``).
 
-The wire check sets D2M beside the exact t50 of every tree sink and prints the
-worst as ``d2m_t50_error_pct``, which is reported and not gated. The reference
-is the exact step response and not the t50 that ngspice measures on the same
-tree, because the deck's 1 ps ramp is long against a tree of a few tenths of
-a picosecond. There the measured t50 moves toward μ1, and D2M read 33% low on
-a 20 µm tree (R28). D2M also goes into a second SDF of every path, which
-OpenSTA reads in the D2M run (``doc/paths.rst``).
+The wire check sets D2M beside the exact t50 of every sink and prints three
+figures:
+
+=========================  ===============================================  ===========
+Figure                     What it counts                                   Row
+=========================  ===============================================  ===========
+``d2m_over_bound_count``   sinks whose D2M exceeds √2 ln 2 = 0.980 of       at most 0
+                           their Elmore delay
+``d2m_error_pct``          the worst error of D2M against the exact t50     stretch, 10
+``d2m_nearer_pct``         the share of sinks where D2M is nearer the       stretch, at
+                           exact t50 than Elmore                            least 50
+=========================  ===============================================  ===========
+
+Since μ2 ≥ μ1² on every RC tree (the impulse response is a density on t ≥ 0,
+and μ2 − μ1² its variance), D2M ≤ √2 ln 2 μ1 at every sink, so a sink above the
+bound is a bug in the moments or in D2M, and fails the bench (N9). The planted
+fault ``tests/faults/d2m_second_moment.patch`` returns m2 where μ2 belongs, so
+every D2M reads √2 long, and must fail ``spec:d2m_over_bound_count``.
+
+The reference is the exact step response and not the t50 that ngspice measures
+on the same tree, because the deck's 1 ps ramp is long against a tree of a few
+tenths of a picosecond. There the measured t50 moves toward μ1, and D2M read
+33% low on a 20 µm tree (R28). D2M also goes into a second SDF of every path,
+which OpenSTA reads in the D2M run (``doc/paths.rst``).
 
 Pi model
 --------
 
-The pi model stands in for a net at its driver: C1 at the driver pin, then R
-to C2. ``reduce.pi_model`` matches it to the first three moments of the
-driver's admittance Y(s) = y1 s + y2 s² + y3 s³, where each capacitor C_k
-draws C_k s H_k(s), so y1 is the total capacitance, y2 = −Σ C_k m1_k and
-y3 = Σ C_k m2_k. Then C2 = y2² / y3, C1 = y1 − C2 and R = −y3² / y2³. A
-uniform line gives C1 = C/6, R = 12R/25 and C2 = 5C/6, and a single RC is its
-own pi with C1 = 0. The pin capacitances are included, as in Elmore.
+The pi model stands in for a net at its driver. In SPEF's names it is C2 at the
+driver pin, then R1 to C1. ``reduce.pi_model`` matches it to the first three
+moments of the driver's admittance Y(s) = y1 s + y2 s² + y3 s³ (O'Brien and
+Savarino), where each capacitor C_k draws C_k s H_k(s), so y1 is the total
+capacitance, y2 = −Σ C_k μ1_k and y3 = Σ C_k m2_k, from the same linear
+passes. Then C1 = y2² / y3, R1 = −y3² / y2³ and C2 = y1 − C1. A uniform line
+gives C2 = C/6, R1 = 12R/25 and C1 = 5C/6, and a single R and C is its own pi
+with C2 = 0. The pin capacitances are included, as in Elmore.
+
+On any tree y1 y3 ≥ y2², so a negative C2 comes from rounding alone: one R and
+C gave −2e-25 F (N10). ``reduce.pi_from_moments`` writes a C2 within
+±1e-9 y1 as 0, and refuses a more negative one, a negative R1 or C1, or a
+non-finite element, naming the net; nothing is clipped. A net with no
+capacitance beyond a resistor has y2 = y3 = 0 and is written as its lumped
+load, ``*C2_R1_C1 C 0 0`` (N25).
 
 Each path is written a second time as a reduced SPEF, ``path.reduced.spef``,
 with a ``*R_NET`` for every net: the pi as ``*C2_R1_C1`` with the driver's side
 first, as OpenSTA reads it, and the Elmore delay to each sink as ``*RC``.
-OpenSTA 3.1.0 reads that form but keeps the pi under the rising edge only, so a
-falling output sees the bare pins (R29). The pi run therefore hands the same
-values to OpenSTA as ``sta::set_pi_model`` and ``sta::set_elmore`` commands in
-``path.pi.tcl``, which set both edges (``doc/paths.rst``).
+OpenSTA 3.1.0 reads that form with no warning but keeps the pi under the rising
+edge only, so a falling output sees the bare pins (N8, R29): buf_8 into
+2000 µm of Metal4 then reads 0.128 ns falling at tt, against 0.390 ns with the
+detailed SPEF. The pi run therefore reads the reduced SPEF and then hands the
+same values to OpenSTA as ``sta::set_pi_model`` and ``sta::set_elmore``
+commands in ``path.pi.tcl``, which set both edges; the same path then reads
+0.388 ns (``doc/paths.rst``, ``tests/test_pi_model.py``). The pi run reads our
+own Liberty, and its pi models and Elmore delays hold that Liberty's pin
+capacitance (N24).
 
 OpenSTA makes its own pi from the SPEF by the same three moments. With each
 pin at the top of its Liberty capacitance range, as OpenSTA's max analysis
 takes it, our pi and OpenSTA's agree within 0.5% on a branched 300 µm Metal3
 net (``tests/test_pi_model.py``). Lirac's trees carry the pin's
 ``capacitance`` attribute instead, 17% below that top on the inv_4 input at
-tt (R30).
+tt (R30). That holds for the shipped Liberty's pins. Our own Liberty gives each
+input pin a ``rise_capacitance`` and ``fall_capacitance`` with no range, both
+within 1.2% of its ``capacitance`` (within 0.003% on inv_4 A, buf_8 A and
+nand3_1 A), and with that Liberty OpenSTA's pi of the
+detailed SPEF and the pi run's own agree within 0.5% on the same net.
 
 The pi is also played back in ngspice, stage by stage (``lirac/paths/playback.py``).
 Each stage's cell drives its whole net and, beside it in the same run, the
@@ -168,6 +206,12 @@ with a ramp and loads with capacitors, its whole-net delay is not the path's
 own: at the first stage, where both see the same ideal ramp, they agree within
 5%, and further down, where the path's input edge has the long tail of an RC
 net, the bench read up to 30% faster.
+
+The driver pin's 50% delay and its slew with the pi must agree with the whole
+net's within 5% or 2 ps, whichever is larger. ``lirac paths`` and the bench
+list each net that misses, with its driver and each input edge's measures
+beyond the limit, and the stretch row ``pi_playback_miss_count`` counts them
+at each corner.
 
 Wire-estimate report
 --------------------

@@ -7,7 +7,7 @@ import pytest
 
 from lirac import cli
 from lirac.kit import Kit
-from lirac.paths import correlate, timing
+from lirac.paths import correlate, playback, timing
 from lirac.paths.generate import LOAD_CELL, LOAD_PIN, GenerationError, Tap, read_case
 from lirac.study import StudyError, read_study
 from path_cases import RELEASE, ROOT
@@ -144,11 +144,14 @@ def test_cases_run_at_each_of_their_corners(monkeypatch, tmp_path, study, functi
             result = correlate.PathResult(path)
             for edge in timing.EDGES:
                 result.edges[edge] = edge_result(path, edge, 1e-9 if corner == "tt" else 2e-9, 5.0)
+            # the R6 net's pi played back 10% slow at the driver, beyond 5% or 2 ps
+            result.playback = [playback.Row(corner, path.name, "u0", "sg13g2_buf_8", "n1", "rise", 133.0,
+                                            146.3 if path.name.startswith("r6") else 133.0, 100.0, 100.0)]
             results.append(result)
         return results
 
     monkeypatch.setattr(correlate, "correlate_corner", correlate_corner)
-    found, kit_misses, slew_misses = correlate.run_cases(study, None, cases, out=tmp_path / "cases")
+    found, kit_misses, slew_misses, played = correlate.run_cases(study, None, cases, out=tmp_path / "cases")
 
     assert calls == [("tt", ["n5_a21oi_xor2_nand3"]), ("ss", ["r6_buf8_metal2_2000um", "n5_a21oi_xor2_nand3"])]
     assert list(found) == ["r6_buf8_metal2_2000um", "n5_a21oi_xor2_nand3"]
@@ -160,6 +163,8 @@ def test_cases_run_at_each_of_their_corners(monkeypatch, tmp_path, study, functi
     assert n5["corners"]["tt"]["edges"]["rise"]["path_error_pct"] == pytest.approx(5.0)
     assert list(found["r6_buf8_metal2_2000um"]["corners"]) == ["ss"]
     assert kit_misses == [] and slew_misses == []
+    assert played == ["r6_buf8_metal2_2000um/n1 ss (u0 buf_8): input rise: delay +10.00% (146.30 ps against "
+                      "133.00 ps); beyond 5% or 2 ps"]
 
     # lirac paths prints a line for every case, corner and edge
     report = {"run_id": "r", "paths": 0, "figures": {}, "seconds": 0.0, "misses": [], "kit_misses": [],

@@ -189,7 +189,6 @@ def own_liberty(corner, folder=BUILD_LIB):
     return files, cells
 
 
-
 @dataclass
 class EdgeResult:
     edge: str
@@ -701,11 +700,11 @@ def read_cases(study, kit, cost=None):
 
 def run_cases(study, kit, cases, jobs=2, cost=None, out=BUILD_PATHS / CASES):
     """Time and simulate every case at each of its corners: the figures of each edge by case and corner, the
-    kit's path misses and its slew misses."""
+    kit's path misses, its slew misses and the nets whose pi misses its playback limit."""
     # The folder holds this run's cases only, so that the report finds none of a case since dropped.
     shutil.rmtree(out, ignore_errors=True)
     found = {case.path.name: {"file": case.file, "stages": describe(case.path), "corners": {}} for case in cases}
-    kit_found, slews = [], []
+    kit_found, slews, played = [], [], []
     for corner in study.corners:
         chosen = [case for case in cases if corner in case.corners]
         if not chosen:
@@ -713,12 +712,13 @@ def run_cases(study, kit, cases, jobs=2, cost=None, out=BUILD_PATHS / CASES):
         results = correlate_corner(study, kit, corner, [case.path for case in chosen], jobs, out=out, cost=cost)
         kit_found += kit_misses(results, corner)
         slews += kit_slew_misses(results, corner, {case.path.name: case.slews for case in chosen})
+        played += playback.describe_misses([row for result in results for row in result.playback])
         for case, result in zip(chosen, results):
             found[case.path.name]["corners"][corner] = {
                 "edges": {edge_name: {"ngspice_ns": edge.ngspice * 1e9,
                                       **{figure: edge.error_pct(name) for figure, name in RUN_NAMES.items()}}
                           for edge_name, edge in result.edges.items()}}
-    return found, kit_found, slews
+    return found, kit_found, slews, played
 
 
 def run_study(study, jobs=2, run_id="", progress=None):
@@ -752,8 +752,10 @@ def run_study(study, jobs=2, run_id="", progress=None):
                                      if result.own_reason]
         if progress:
             progress(f"{corner}: {len(results)} paths timed and simulated")
-    report["cases"], case_misses, report["kit_slew_misses"] = run_cases(study, kit, cases, jobs, cost)
+    report["cases"], case_misses, report["kit_slew_misses"], case_played = run_cases(study, kit, cases, jobs, cost)
     report["kit_misses"] += case_misses
+    # the cases' nets are listed as well, after the path set's; the bench's count holds the path set alone
+    report["pi_playback_misses"] += case_played
     if progress and report["cases"]:
         progress(f"{len(report['cases'])} cases timed and simulated")
     report["seconds"] = round(time.monotonic() - started, 1)

@@ -16,8 +16,8 @@ SETTINGS = {
     "arnoldi_error_pct": "as the shipped Liberty run, with the arnoldi delay calculator",
     SDF: "as the shipped Liberty run, with our Elmore wire delays read from SDF (reported, not gated)",
     D2M: "as the shipped Liberty run, with our D2M wire delays read from SDF (reported, not gated)",
-    PI: "as gated, with our pi models and Elmore delays given by set_pi_model and set_elmore in place of the SPEF "
-        "(gated at 10% as well)",
+    PI: "as gated, with the reduced SPEF of our pi models and Elmore delays in place of the detailed one, set again "
+        "for both edges by set_pi_model and set_elmore (gated at 10% as well)",
 }
 EDGE_WORDS = {"rise": "rising", "fall": "falling"}
 STAGE_HEADER = ["Stage", "Cell ngspice (ps)", "Cell shipped (ps)", "Cell own (ps)", "Wire ngspice (ps)",
