@@ -18,7 +18,8 @@ measurement of the landed six-cell Liberty. N14 to N17 come from the review of
 the characterisation cost, and N18 was found while its order was built. N19 to N23 were found while the
 wire-estimate report's length sweep and stage split were built. N8 to N10 come from the review of the
 reduced nets before the release that gates them, and N24 to N26 were found while that release was built,
-in which the pi run moved from the kit's shipped Liberty to our own. A part that is not built yet names
+in which the pi run moved from the kit's shipped Liberty to our own. N30 comes from the review of the ff
+corner, the combinational cells and CCS, and was built with the ff corner. A part that is not built yet names
 the pending row that holds it, and its test comes with the part.
 
 Severity is *blocks* (a use case or CI cannot work), *wrong* (a wrong result is
@@ -630,3 +631,16 @@ reported) or *cost* (time or cores beyond the budget).
        ``miss:pi_playback:p03_n1``.
      - ``tests/test_playback.py``: the limit just past and just inside 5% and 2 ps, misses listed by net, and
        1500 µm of Metal2 from buf_8 apart from its pi.
+   * - N30
+     - A cell left out of a written Liberty breaks the Yosys mapping: the tt Liberty without sg13g2_xor2_1
+       stops Yosys on the 4-bit ALU with "Module \\sg13g2_xor2_1 ... is not part of the design", because
+       ``abc -g NAND,XOR,MUX,AOI3`` and the fixed techmap named five cells. A cell that misses at one corner
+       would then fail CI through the mapping test.
+     - blocks
+     - ``lirac/formats/mapping.py`` builds the ``abc -g`` list and the techmap from the cells that the
+       Liberty holds: XOR, MUX and AOI3 are dropped with their cell. NOT (inv_4) and NAND (nand3_1) are
+       needed by every mapping, so a Liberty without one is refused with ``MappingMiss`` naming the cell,
+       and that corner's mapping is a listed miss tied to the cell's ``present`` row.
+     - ``tests/test_mapping.py``: the tt Liberty without xor2_1 maps the 4-bit ALU with no xor2_1 and
+       proves it equal; without inv_4 it is refused naming inv_4, before Yosys runs. ``tests/test_liberty_writer.py``: each committed Liberty maps and proves equal, or its refusal
+       names the missing cell and ``signoff/pending`` holds that cell's ``present`` row.

@@ -17,10 +17,13 @@ Corner    Model section  VDD (V)   Temperature (°C)  Shipped Liberty read for t
 ========  =============  ========  ================  ===================================
 tt        mos_tt         1.20      25                sg13g2_stdcell_typ_1p20V_25C
 ss        mos_ss         1.08      125               sg13g2_stdcell_slow_1p08V_125C
+ff        mos_ff         1.32      -40               sg13g2_stdcell_fast_1p32V_m40C
 ========  =============  ========  ================  ===================================
 
-The ff corner (mos_ff, 1.32 V, -40 °C) is in the corner table for a later
-release and is not characterised yet.
+Every corner is characterised by the same method: its grid is seeded by its own
+shipped Liberty's index points, its window is sized by that Liberty's tables,
+and the kit median is taken against them. A corner name that is not in the table
+is refused with the names that are.
 
 Thresholds and units
 --------------------

@@ -3,7 +3,7 @@ Path correlation
 
 The path set asks whether OpenSTA, reading Liberty and the nets as SPEF,
 gives the same path delays as ngspice does with the kit's transistor netlists
-and the very same R and C. Every path is timed and simulated at tt and at ss,
+and the very same R and C. Every path is timed and simulated at tt, ss and ff,
 for the input rising and for it falling, and the error of a path is
 (OpenSTA − ngspice) / ngspice. The gate holds the models that Lirac writes:
 with the Liberty we characterised for the corner, the worst error over every
@@ -47,6 +47,11 @@ shipped Liberty and the constant-disabled arcs switched off as below. A net can
 be within ``max_capacitance`` and still slew far beyond ``max_transition`` at
 ss (N6). An illegal path is drawn again, at most 20 times, and a set that
 cannot be drawn stops the run. The release set took 28 draws for its 24 paths.
+ff joined the study after the set was first drawn. Every draw that was legal at
+tt and ss was legal at ff too, so the set is the same draw for draw, and the
+sweep keeps all 48 of its points. ``tests/test_path_set.py`` pins each path's
+name and net lengths, so a change of the study, the generator or the shipped
+Liberty that moves a draw fails there and never passes unseen.
 
 One net, every view
 -------------------
@@ -315,7 +320,7 @@ sections:
 
 .. code-block:: toml
 
-   corner = "ss"
+   corners = ["ss", "ff"]
    input_slew = 0.1  # ns
    load = 0.01  # pF
 
@@ -365,6 +370,6 @@ before any case is timed. The release study holds two cases:
 ==========================================  =================================
 case file                                   path
 ==========================================  =================================
-``tests/cases/r6_buf8_metal2_2000um.toml``  the long Metal2 net of R6, at ss
-``tests/cases/n5_a21oi_xor2_nand3.toml``    the probe path of N5, at tt and ss
+``tests/cases/r6_buf8_metal2_2000um.toml``  the long Metal2 net of R6, at ss and ff
+``tests/cases/n5_a21oi_xor2_nand3.toml``    the probe path of N5, at tt, ss and ff
 ==========================================  =================================

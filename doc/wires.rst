@@ -220,7 +220,7 @@ The wire-estimate report (use case 3) sets each quick estimate of a net's
 delay beside the quantity it estimates, for every sink of every net of the
 path set and for a length sweep, at each corner. ``lirac paths`` writes it to
 ``build/paths/<corner>/wire_estimate.csv``, one row a sink, from the same
-runs as the path correlation, and ``lirac report`` copies both corners into
+runs as the path correlation, and ``lirac report`` copies every corner into
 ``wire_estimate.csv`` of the report and summarises it. The ``group`` column
 says whether a row is of the path set (``paths``) or of the sweep
 (``sweep``).

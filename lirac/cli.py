@@ -102,6 +102,9 @@ def _characterise(arguments):
     print(f"run {report['run_id']}: characterised {len(report['cells'])} cell corners in {report['seconds']} s: "
           f"{report['runs']} runs ({report['runs_simulated']} simulated), {report['instance_transients']} "
           f"instance transients ({report['instance_transients_simulated']} simulated)")
+    for corner, found in report["corners"].items():
+        print(f"{corner}: {found['seconds']} s, {found['runs']} runs ({found['runs_simulated']} simulated), "
+              f"{found['instance_transients']} instance transients, {found['instance_steps']} instance time steps")
     return 0
 
 

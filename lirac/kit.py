@@ -34,7 +34,6 @@ class Corner:
         return f"lirac_sg13g2_{self.name}_{volts}V_{temp}C"
 
 
-# ff is named for a later release and is not characterised yet
 CORNERS = {
     "tt": Corner("tt", "mos_tt", 1.20, 25, "sg13g2_stdcell_typ_1p20V_25C"),
     "ss": Corner("ss", "mos_ss", 1.08, 125, "sg13g2_stdcell_slow_1p08V_125C"),
@@ -176,7 +175,7 @@ class Kit:
 
     def corner(self, name):
         if name not in CORNERS:
-            raise KitError(f"corner {name!r} is not in the corner table")
+            raise KitError(f"corner {name!r} is not in the corner table; the corners are {', '.join(CORNERS)}")
         return CORNERS[name]
 
     def shipped(self, corner, cells=None):

@@ -50,8 +50,11 @@ def characterise(study, jobs=None, keep_waveforms=False, spice_root=SPICE_ROOT, 
     started = time.monotonic()
     left_out, summary, unseen_rows = [], [], []
     totals = characterisation.Stats()
+    by_corner = {}
 
     for corner_name in study.corners:
+        corner_started = time.monotonic()
+        corner_totals = characterisation.Stats()
         corner = kit.corner(corner_name)
         header = kit.header(corner_name)
         shipped = kit.shipped(corner_name, cells=study.cells)
@@ -71,8 +74,9 @@ def characterise(study, jobs=None, keep_waveforms=False, spice_root=SPICE_ROOT, 
                                     error.load, f"{error.table_value:.6g}", f"{error.ngspice_value:.6g}",
                                     f"{error.error_pct:.3f}"])
             stats = characteriser.stats
-            for key in ("runs", "simulated", "instances", "instances_simulated"):
-                setattr(totals, key, getattr(totals, key) + getattr(stats, key))
+            for key in ("runs", "simulated", "instances", "instances_simulated", "instance_steps"):
+                for total in (totals, corner_totals):
+                    setattr(total, key, getattr(total, key) + getattr(stats, key))
             summary.append({
                 "cell": name, "corner": corner_name,
                 "index_1": len(characteriser.index_1), "index_2": len(characteriser.index_2),
@@ -80,6 +84,7 @@ def characterise(study, jobs=None, keep_waveforms=False, spice_root=SPICE_ROOT, 
                 "worst_unseen": _describe(worst, header.time_unit),
                 "runs": stats.runs, "runs_simulated": stats.simulated,
                 "instance_transients": stats.instances, "instance_transients_simulated": stats.instances_simulated,
+                "instance_steps": round(stats.instance_steps),
                 "seconds": round(time.monotonic() - cell_started, 1),
                 "written": worst_miss is None,
             })
@@ -101,6 +106,11 @@ def characterise(study, jobs=None, keep_waveforms=False, spice_root=SPICE_ROOT, 
         if cells:
             library = model.Library(corner.library_name, corner, header, cells)
             liberty.write_library(library, folder / f"{corner.library_name}.lib", generated_by(study.path))
+        by_corner[corner_name] = {"runs": corner_totals.runs, "runs_simulated": corner_totals.simulated,
+                                  "instance_transients": corner_totals.instances,
+                                  "instance_transients_simulated": corner_totals.instances_simulated,
+                                  "instance_steps": round(corner_totals.instance_steps),
+                                  "seconds": round(time.monotonic() - corner_started, 1)}
 
     # run reports
     out.mkdir(parents=True, exist_ok=True)
@@ -113,6 +123,7 @@ def characterise(study, jobs=None, keep_waveforms=False, spice_root=SPICE_ROOT, 
               "runs": totals.runs, "runs_simulated": totals.simulated,
               "instance_transients": totals.instances,
               "instance_transients_simulated": totals.instances_simulated,
+              "instance_steps": round(totals.instance_steps), "corners": by_corner,
               "seconds": round(time.monotonic() - started, 1), "jobs": jobs}
     (out / "characterisation.json").write_text(json.dumps(report, indent=2) + "\n")
     return report, left_out

@@ -87,7 +87,8 @@ def read_study(path):
     corners = _names(path, data, "corners", "corner", "tt")
     for corner in corners:
         if corner not in CORNERS:
-            raise StudyError(f"{path}: corner {corner!r} is not in the corner table")
+            raise StudyError(f"{path}: corner {corner!r} is not in the corner table; the corners are "
+                             f"{', '.join(CORNERS)}")
     cells = _names(path, data, "cells", "cell", "sg13g2_inv_4")
 
     characterise = data.get("characterise", {})

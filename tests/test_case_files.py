@@ -73,17 +73,17 @@ def test_r6_case_reads(study, functions):
     case = read_case(R6, study, functions)
     tree = case.path.nets[0].tree(lambda tap: 0.0)
 
-    assert case.corners == ("ss",)
+    assert case.corners == ("ss", "ff")
     assert [(stage.cell, stage.pin, stage.sides) for stage in case.path.stages] == [
         ("sg13g2_buf_8", "A", ()), ("sg13g2_xor2_1", "A", (("B", 0),))]
     assert tree.resistance == pytest.approx(5070.0)
     assert tree.wire_capacitance == pytest.approx(338e-15)
 
 
-def test_n5_case_reads_at_both_corners(study, functions):
+def test_n5_case_reads_at_every_corner(study, functions):
     case = read_case(N5_CASE, study, functions)
 
-    assert case.corners == ("tt", "ss")
+    assert case.corners == ("tt", "ss", "ff")
     assert case.path.name == "n5_a21oi_xor2_nand3"
     assert [(stage.cell, stage.pin, stage.sides) for stage in case.path.stages] == [
         ("sg13g2_a21oi_2", "B1", (("A1", 0), ("A2", 0))), ("sg13g2_xor2_1", "B", (("A", 0),)),
@@ -118,8 +118,8 @@ def test_n5_case_is_the_n5_path(study, functions):
 
 def test_release_cases_are_legal(study):
     cases = correlate.read_cases(study, Kit())
-    assert [(case.path.name, case.corners) for case in cases] == [("r6_buf8_metal2_2000um", ("ss",)),
-                                                                  ("n5_a21oi_xor2_nand3", ("tt", "ss"))]
+    assert [(case.path.name, case.corners) for case in cases] == [("r6_buf8_metal2_2000um", ("ss", "ff")),
+                                                                  ("n5_a21oi_xor2_nand3", ("tt", "ss", "ff"))]
 
 
 def test_release_study_names_the_cases(study):
@@ -153,18 +153,19 @@ def test_cases_run_at_each_of_their_corners(monkeypatch, tmp_path, study, functi
     monkeypatch.setattr(correlate, "correlate_corner", correlate_corner)
     found, kit_misses, slew_misses, played = correlate.run_cases(study, None, cases, out=tmp_path / "cases")
 
-    assert calls == [("tt", ["n5_a21oi_xor2_nand3"]), ("ss", ["r6_buf8_metal2_2000um", "n5_a21oi_xor2_nand3"])]
+    assert calls == [("tt", ["n5_a21oi_xor2_nand3"]), ("ss", ["r6_buf8_metal2_2000um", "n5_a21oi_xor2_nand3"]),
+                     ("ff", ["r6_buf8_metal2_2000um", "n5_a21oi_xor2_nand3"])]
     assert list(found) == ["r6_buf8_metal2_2000um", "n5_a21oi_xor2_nand3"]
     n5 = found["n5_a21oi_xor2_nand3"]
     assert n5["file"] == str(N5_CASE)
     assert n5["stages"].startswith("a21oi_2 B1 (A1=0,A2=0), xor2_1 B (A=0)")
-    assert list(n5["corners"]) == ["tt", "ss"]
+    assert list(n5["corners"]) == ["tt", "ss", "ff"]
     assert n5["corners"]["ss"]["edges"]["fall"]["ngspice_ns"] == pytest.approx(2.0)
     assert n5["corners"]["tt"]["edges"]["rise"]["path_error_pct"] == pytest.approx(5.0)
-    assert list(found["r6_buf8_metal2_2000um"]["corners"]) == ["ss"]
+    assert list(found["r6_buf8_metal2_2000um"]["corners"]) == ["ss", "ff"]
     assert kit_misses == [] and slew_misses == []
-    assert played == ["r6_buf8_metal2_2000um/n1 ss (u0 buf_8): input rise: delay +10.00% (146.30 ps against "
-                      "133.00 ps); beyond 5% or 2 ps"]
+    assert played == [f"r6_buf8_metal2_2000um/n1 {corner} (u0 buf_8): input rise: delay +10.00% (146.30 ps "
+                      "against 133.00 ps); beyond 5% or 2 ps" for corner in ("ss", "ff")]
 
     # lirac paths prints a line for every case, corner and edge
     report = {"run_id": "r", "paths": 0, "figures": {}, "seconds": 0.0, "misses": [], "kit_misses": [],
@@ -177,9 +178,11 @@ def test_cases_run_at_each_of_their_corners(monkeypatch, tmp_path, study, functi
     printed = [line for line in capsys.readouterr().out.splitlines() if line.startswith("case ")]
     assert [" ".join(line.split()[1:4]) for line in printed] == [
         "r6_buf8_metal2_2000um ss input", "r6_buf8_metal2_2000um ss input",
+        "r6_buf8_metal2_2000um ff input", "r6_buf8_metal2_2000um ff input",
         "n5_a21oi_xor2_nand3 tt input", "n5_a21oi_xor2_nand3 tt input",
-        "n5_a21oi_xor2_nand3 ss input", "n5_a21oi_xor2_nand3 ss input"]
-    assert printed[2].startswith("case n5_a21oi_xor2_nand3 tt input rise: ngspice 1.0000 ns, path_error_pct = ")
+        "n5_a21oi_xor2_nand3 ss input", "n5_a21oi_xor2_nand3 ss input",
+        "n5_a21oi_xor2_nand3 ff input", "n5_a21oi_xor2_nand3 ff input"]
+    assert printed[4].startswith("case n5_a21oi_xor2_nand3 tt input rise: ngspice 1.0000 ns, path_error_pct = ")
 
 
 def test_missing_case_file_is_refused(tmp_path, study, functions):
@@ -189,7 +192,7 @@ def test_missing_case_file_is_refused(tmp_path, study, functions):
 
 @pytest.mark.parametrize("old, new, message", [
     ('length_um = 60\n', 'length_um = 60\n[[net\n', "cannot be read"),
-    ('corner = "tt"', 'corner = "ff"', "corner 'ff'"),
+    ('corner = "tt"', 'corner = "xx"', "corner 'xx' is not one of the study's tt, ss, ff"),
     ("input_slew = 0.1\n", "", "input_slew"),
     ("load = 0.01", "load = -0.01", "load must be a number above zero"),
     ('pin = "A"\n', 'pin = "Y"\n', "no input pin 'Y'"),
@@ -213,7 +216,7 @@ def test_garbled_case_is_refused(tmp_path, study, functions, old, new, message):
     ('corner = "tt"\n', "", "exactly one of corner and corners"),
     ('corner = "tt"', "corners = []", "corners must be a list"),
     ('corner = "tt"', 'corners = "tt"', "corners must be a list"),
-    ('corner = "tt"', 'corners = ["tt", "nokit"]', "corner 'nokit' is not one of the study's tt, ss"),
+    ('corner = "tt"', 'corners = ["tt", "nokit"]', "corner 'nokit' is not one of the study's tt, ss, ff"),
     ('corner = "tt"', 'corners = ["ss", "tt", "ss"]', "corner 'ss' is listed twice"),
 ])
 def test_bad_corners_are_refused(tmp_path, study, functions, old, new, message):

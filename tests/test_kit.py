@@ -124,3 +124,34 @@ def test_kit_area(kit):
 def test_kit_cells(kit):
     assert {"sg13g2_inv_4", "sg13g2_buf_8"} <= kit.cells
     assert "sg13g2_inv_99" not in kit.cells
+
+
+# Corner table
+
+@pytest.mark.parametrize("name, section, vdd, temp, shipped, library", [
+    ("tt", "mos_tt", 1.20, 25, "sg13g2_stdcell_typ_1p20V_25C", "lirac_sg13g2_tt_1p20V_25C"),
+    ("ss", "mos_ss", 1.08, 125, "sg13g2_stdcell_slow_1p08V_125C", "lirac_sg13g2_ss_1p08V_125C"),
+    ("ff", "mos_ff", 1.32, -40, "sg13g2_stdcell_fast_1p32V_m40C", "lirac_sg13g2_ff_1p32V_m40C"),
+])
+def test_corner_table(kit, name, section, vdd, temp, shipped, library):
+    corner = kit.corner(name)
+
+    assert (corner.name, corner.section, corner.vdd, corner.temp) == (name, section, vdd, temp)
+    assert corner.shipped == shipped
+    assert corner.library_name == library
+    assert kit.shipped_path(name).is_file()
+    assert kit.shipped(name, cells=()).args[0].strip('"') == shipped
+
+
+def test_corner_not_in_the_table_is_refused(kit):
+    with pytest.raises(KitError, match=r"corner 'xx' is not in the corner table; the corners are tt, ss, ff$"):
+        kit.corner("xx")
+
+
+def test_ff_header_is_read_from_the_fast_library(kit):
+    header = kit.header("ff")
+
+    assert (header.input_rise, header.output_fall) == pytest.approx((0.5, 0.5))
+    assert (header.slew_lower_rise, header.slew_upper_fall) == pytest.approx((0.2, 0.8))
+    assert header.time_unit == pytest.approx(1e-9)
+    assert header.capacitance_unit == pytest.approx(1e-12)

@@ -1,4 +1,3 @@
-import json
 import os
 import re
 import shutil
@@ -11,11 +10,12 @@ import pytest
 from lirac.cells.model import Arc, Cell, Leakage, Library, Pin, Table
 from lirac.formats import liberty as writer
 from lirac.formats.liberty import LibertyWriteError, read_library, write_library
+from lirac.formats.mapping import GATES, MappingMiss, library_cells, map_design
 from lirac.kit import CORNERS, Header
+from lirac.pending import NAME, read_rows
 
 ROOT = Path(__file__).resolve().parents[1]
 READ_SCRIPT = ROOT / "lirac/tcl/read_liberty.tcl"
-MAP_SCRIPT = ROOT / "lirac/tcl/map_design.tcl"
 MAP_CASE = ROOT / "tests/cases/map_inv_buf.v"
 LOGIC_CASE = ROOT / "tests/cases/alu4.v"
 
@@ -78,9 +78,29 @@ def library():
     return make_library()
 
 
+def with_nand(library):
+    # every mapping needs a NAND, so the mapping tests get a nand3_1 beside the inverter and buffer
+    inputs = ("A", "B", "C")
+    nand = Cell(
+        name="sg13g2_nand3_1",
+        area=9.072,
+        pins=[Pin(name, "input", rise_capacitance=0.0031, fall_capacitance=0.0029, max_transition=2.5074)
+              for name in inputs] + [Pin("Y", "output", function="!(A&B&C)", max_capacitance=0.6)],
+        arcs=[arc(name, "Y", "negative_unate", 12 + 6 * k) for k, name in enumerate(inputs)],
+        leakage=[Leakage("!A&!B&!C", 21.5), Leakage("A&B&C", 98.25)],
+    )
+    library.cells.append(nand)
+    return library
+
+
 @pytest.fixture
 def written(tmp_path, library):
     return write_library(library, tmp_path / "lib" / "tt" / "lirac_tt.lib", GENERATED_BY)
+
+
+@pytest.fixture
+def mappable(tmp_path, library):
+    return write_library(with_nand(library), tmp_path / "lib" / "tt" / "lirac_tt.lib", GENERATED_BY)
 
 
 def six_digits(values):
@@ -263,17 +283,6 @@ def test_yosys_reads_without_warning(written):
     assert "Imported 2 cell types from liberty file." in log
 
 
-def map_design(liberty, design, top, folder):
-    netlist = folder / f"{top}.json"
-    code, log = run([tool("yosys"), "-c", str(MAP_SCRIPT)], LIRAC_LIBERTY=str(liberty), LIRAC_DESIGN=str(design),
-                    LIRAC_TOP=top, LIRAC_NETLIST=str(netlist))
-    types = []
-    if netlist.is_file():
-        cells = json.loads(netlist.read_text())["modules"][top]["cells"]
-        types = sorted(cell["type"] for cell in cells.values())
-    return code, log, types
-
-
 def swap_function(text, cell, change):
     assert f"cell ({cell})" in text, f"{cell} is not in the library"
     start = text.index(f"cell ({cell})")
@@ -285,21 +294,40 @@ def swap_function(text, cell, change):
     return text[:head] + change(text[head:tail]) + text[tail:]
 
 
+def cut_cell(text, cell):
+    """text without the whole group of cell, its end found by counting braces."""
+    assert f"cell ({cell})" in text, f"{cell} is not in the library"
+    start = text.rfind("\n", 0, text.index(f"cell ({cell})")) + 1
+    depth = 0
+    for end in range(text.index("{", start), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[end], 0)
+        if depth == 0:
+            break
+    assert depth == 0, f"the group of {cell} does not close"
+    return text[:start] + text[text.index("\n", end) + 1:]
+
+
 PROVEN = "SAT proof finished - no model found: SUCCESS!"
 REFUTED = "SAT proof finished - model found: FAIL!"
 
 
-def test_yosys_maps_onto_inverter_and_buffer(written, tmp_path):
-    code, log, types = map_design(written, MAP_CASE, "map_inv_buf", tmp_path)
+def test_yosys_maps_onto_inverter_and_buffer(mappable, tmp_path):
+    code, log, types = map_design(mappable, MAP_CASE, "map_inv_buf", tmp_path)
     assert code == 0, log
     assert complaints(log) == [], log
     assert types == ["sg13g2_buf_8", "sg13g2_inv_4"], types
     assert PROVEN in log, log
 
 
-def test_proof_reads_inverter_function(written, tmp_path):
+def test_inverter_and_buffer_alone_are_refused(written, tmp_path):
+    with pytest.raises(MappingMiss, match="holds no sg13g2_nand3_1,"):
+        map_design(written, MAP_CASE, "map_inv_buf", tmp_path / "map")
+    assert not (tmp_path / "map").exists()
+
+
+def test_proof_reads_inverter_function(mappable, tmp_path):
     wrong = tmp_path / "wrong.lib"
-    wrong.write_text(swap_function(written.read_text(), "sg13g2_inv_4", lambda function: "A"))
+    wrong.write_text(swap_function(mappable.read_text(), "sg13g2_inv_4", lambda function: "A"))
     code, log, _ = map_design(wrong, MAP_CASE, "map_inv_buf", tmp_path)
     assert code != 0, log
     assert REFUTED in log, log
@@ -311,11 +339,28 @@ def test_proof_reads_inverter_function(written, tmp_path):
 COMMITTED = sorted((ROOT / "liberty").glob("*.lib"))
 TYPICAL = ROOT / "liberty/lirac_sg13g2_tt_1p20V_25C.lib"
 CELLS = ("sg13g2_inv_4", "sg13g2_buf_8", "sg13g2_nand3_1", "sg13g2_a21oi_2", "sg13g2_mux2_1", "sg13g2_xor2_1")
+PENDING = ROOT / "signoff/pending"
+
+
+def refusal_faults(path, refusal, pending):
+    """Where a refused mapping of a committed library is not tied to the present rows of the cells it lacks."""
+    corner = re.search(r"_(tt|ss|ff)_", path.name)
+    assert corner, f"{path.name} names no corner"
+    keys = {key for key, _ in read_rows(pending)}
+    missing = sorted({gate.cell for gate in GATES if gate.needed} - library_cells(path))
+    faults = [] if missing else [f"{path.name} holds every needed cell but was refused: {refusal}"]
+    for cell in missing:
+        if cell not in str(refusal):
+            faults.append(f"the refusal does not name {cell}: {refusal}")
+        key = f"{NAME}:liberty:{cell}/{corner.group(1)}/present"
+        if key not in keys:
+            faults.append(f"{pending.name} holds no row {key}")
+    return faults
 
 
 def test_committed_libraries_are_there():
     names = sorted(path.name for path in COMMITTED)
-    assert names == ["lirac_sg13g2_ss_1p08V_125C.lib", "lirac_sg13g2_tt_1p20V_25C.lib"]
+    assert names == ["lirac_sg13g2_ff_1p32V_m40C.lib", "lirac_sg13g2_ss_1p08V_125C.lib", "lirac_sg13g2_tt_1p20V_25C.lib"]
     for path in COMMITTED:
         assert path.read_text().startswith("/* Generated by `lirac characterise studies/release.toml`")
 
@@ -340,7 +385,11 @@ def test_yosys_reads_committed_library(path):
 
 @pytest.mark.parametrize("path", COMMITTED, ids=lambda path: path.stem)
 def test_yosys_maps_logic_onto_committed_library(path, tmp_path):
-    code, log, types = map_design(path, LOGIC_CASE, "alu4", tmp_path)
+    try:
+        code, log, types = map_design(path, LOGIC_CASE, "alu4", tmp_path)
+    except MappingMiss as refusal:
+        assert refusal_faults(path, refusal, PENDING) == []
+        return
     assert code == 0, log
     assert complaints(log) == [], log
     assert not [name for name in types if name.startswith("$")], types
@@ -356,3 +405,24 @@ def test_proof_reads_xor_function(tmp_path):
     assert code != 0, log
     assert REFUTED in log, log
     assert PROVEN not in log, log
+
+
+def test_refusal_is_tied_to_the_present_row(tmp_path):
+    path = tmp_path / TYPICAL.name
+    path.write_text(cut_cell(TYPICAL.read_text(), "sg13g2_inv_4"))
+    with pytest.raises(MappingMiss) as refusal:
+        map_design(path, LOGIC_CASE, "alu4", tmp_path / "map")
+    pending = tmp_path / "pending"
+
+    pending.write_text("lirac:liberty:sg13g2_inv_4/tt/present  left out at tt\n")
+    assert refusal_faults(path, refusal.value, pending) == []
+
+    pending.write_text("lirac:liberty:sg13g2_inv_4/ss/present  left out at ss\n")
+    faults = refusal_faults(path, refusal.value, pending)
+    assert faults == ["pending holds no row lirac:liberty:sg13g2_inv_4/tt/present"]
+
+    pending.write_text("lirac:liberty:sg13g2_inv_4/tt/present  left out at tt\n")
+    wrong = MappingMiss(["sg13g2_nand3_1"], path)
+    assert refusal_faults(path, wrong, pending) == [f"the refusal does not name sg13g2_inv_4: {wrong}"]
+    faults = refusal_faults(TYPICAL, wrong, pending)
+    assert faults == [f"{TYPICAL.name} holds every needed cell but was refused: {wrong}"]

@@ -18,6 +18,37 @@ INPUTS = {
     "sg13g2_xor2_1": ["A", "B"],
 }
 
+# The release set as drawn with tt, ss and ff in the study: each path's name and the drawn length of
+# every net, in um. The legality rule of N6 holds a draw at every corner of the study, and adding ff
+# left the set as it was with tt and ss; a change to the study, the generator or the shipped
+# Liberty that moves a draw shows here.
+RELEASE_NETS_UM = {
+    "p00": (997.4, 943.8, 20.1, 40.3),
+    "p01": (748.9, 367.8, 179.0, 583.4),
+    "p02": (32.2, 1162.7, 481.3, 206.7),
+    "p03": (1141.7, 41.5, 102.8, 1458.2),
+    "p04": (20.7, 1108.5, 28.1, 41.0),
+    "p05": (986.7, 40.1, 827.9),
+    "p06": (32.2, 738.8, 160.8),
+    "p07": (203.9, 183.4, 30.8),
+    "p08": (294.3, 295.2, 481.7, 127.5),
+    "p09": (26.2, 57.3, 30.2),
+    "p10": (198.5, 119.8, 65.0, 1241.1),
+    "p11": (719.3, 318.7, 400.7, 52.7, 67.3),
+    "p12": (28.4, 54.0, 747.5, 325.0),
+    "p13": (576.1, 117.8, 848.2, 25.3, 34.1),
+    "p14": (28.9, 41.6, 66.6, 524.9),
+    "p15": (193.4, 178.2, 259.5, 151.0),
+    "p16": (117.8, 35.3, 1144.9, 170.1),
+    "p17": (63.6, 36.3, 688.8, 22.6, 622.1),
+    "p18": (118.5, 25.7, 336.5, 117.1, 69.5),
+    "p19": (775.7, 38.9, 241.1),
+    "p20": (36.7, 202.0, 229.3),
+    "p21": (388.7, 283.0, 26.6, 236.0, 706.4),
+    "p22": (104.9, 60.8, 289.5, 50.9, 680.3),
+    "p23": (40.0, 139.9, 640.7, 668.6),
+}
+
 
 @pytest.fixture(scope="module")
 def release():
@@ -42,6 +73,13 @@ def test_release_set_size(release):
     assert len(paths) == 24
     assert all(3 <= len(path.stages) <= 5 for path in paths)
     assert len({path.name for path in paths}) == 24
+
+
+def test_release_set_names_and_net_lengths(release):
+    study, _, paths = release
+
+    assert study.corners == ("tt", "ss", "ff")
+    assert {path.name: tuple(net.length_um for net in path.nets) for path in paths} == RELEASE_NETS_UM
 
 
 def test_release_set_covers_every_cell_and_pin(release):

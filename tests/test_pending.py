@@ -20,10 +20,12 @@ def slew_miss(path, pin, kit_ps, spice_ps, corner="tt", edge="rise"):
     return {"path": path, "pin": pin, "corner": corner, "edge": edge, "kit_slew_ps": kit_ps, "ngspice_slew_ps": spice_ps}
 
 
-# What the last release path run found: the shipped Liberty misses on p09 at both corners, and its
-# a21oi_2 B1 fall slew on the N5 case at tt.
-RELEASE_RUN = {"kit_misses": [path_miss("p09", 12.25, "tt"), path_miss("p09", 12.54, "ss")],
-               "kit_slew_misses": [slew_miss("n5_a21oi_xor2_nand3", "u0/Y", 111.2, 97.1)]}
+# What the last release path run found: the shipped Liberty misses on p09 at every corner, and its
+# a21oi_2 B1 fall slew on the N5 case at tt and ff.
+RELEASE_RUN = {"kit_misses": [path_miss("p09", 12.25, "tt"), path_miss("p09", 12.54, "ss"),
+                              path_miss("p09", 12.90, "ff")],
+               "kit_slew_misses": [slew_miss("n5_a21oi_xor2_nand3", "u0/Y", 111.2, 97.1),
+                                   slew_miss("n5_a21oi_xor2_nand3", "u0/Y", 85.7, 72.2, "ff")]}
 
 
 def write_run(folder, run):
@@ -60,7 +62,7 @@ def test_committed_list_passes(files, capsys):
 
     assert found == []
     assert not any(key.endswith("/present") for key, _ in rows)
-    assert any(key == "unbuilt:corner:ff" for key, _ in rows)
+    assert not any(key.startswith("unbuilt:corner") for key, _ in rows)
     assert run_check(files) == 0
     assert capsys.readouterr().err == ""
 
@@ -157,8 +159,9 @@ def without_kit_rows(folder):
 @pytest.mark.parametrize("run, key", [
     ({"kit_misses": [path_miss("p03", 10.01)], "kit_slew_misses": []}, "kit:path:p03"),
     ({"kit_misses": [path_miss("p03", -10.01, "ss", "fall")], "kit_slew_misses": []}, "kit:path:p03"),
+    ({"kit_misses": [path_miss("p03", 10.01, "ff")], "kit_slew_misses": []}, "kit:path:p03"),
     ({"kit_misses": [], "kit_slew_misses": [slew_miss("n5", "u0/Y", 111.2, 97.1)]}, "kit:slew:n5:u0/Y"),
-], ids=["path", "path_fast_at_ss", "slew"])
+], ids=["path", "path_fast_at_ss", "path_at_ff_alone", "slew"])
 def test_kit_miss_without_its_row_fails_and_with_it_passes(files, capsys, run, key):
     without_kit_rows(files)
     write_run(files, run)

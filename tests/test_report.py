@@ -226,9 +226,10 @@ def inputs(tmp_path, monkeypatch):
     paths, signoff = tmp_path / "paths", tmp_path / "signoff"
     write_correlation(paths, "tt", [3.0, -4.5, 1.0])
     write_correlation(paths, "ss", [2.0, 6.0])
-    for corner in ("tt", "ss"):
+    write_correlation(paths, "ff", [-1.5, 0.5])
+    for corner in ("tt", "ss", "ff"):
         write_csv(signoff / "models" / f"reference.{corner}.csv", REFERENCE_HEADER, reference_rows())
-    (signoff / "report.json").write_text(json.dumps(signoff_report(["tt", "ss"])))
+    (signoff / "report.json").write_text(json.dumps(signoff_report(["tt", "ss", "ff"])))
     return paths, signoff, tmp_path / "reports"
 
 
@@ -247,10 +248,10 @@ def test_folder_holds_summary_and_histograms(inputs):
 
     assert folder == inputs[2] / RUN_ID
     names = sorted(path.name for path in folder.iterdir())
-    assert names == ["arc_error.ss.png", "arc_error.tt.png", "d2m_elmore_t50.png", "path_error.ss.png",
-                     "path_error.tt.png",
+    assert names == ["arc_error.ff.png", "arc_error.ss.png", "arc_error.tt.png", "d2m_elmore_t50.png",
+                     "path_error.ff.png", "path_error.ss.png", "path_error.tt.png",
                      "stage_split.csv", "summary.md", "t50_over_elmore.png", "wire_estimate.csv",
-                     "wire_estimates.ss.png", "wire_estimates.tt.png"]
+                     "wire_estimates.ff.png", "wire_estimates.ss.png", "wire_estimates.tt.png"]
     images = [name for name in names if name.endswith(".png")]
     for name in images + ["summary.md"]:
         assert RUN_ID.encode() in (folder / name).read_bytes(), name
@@ -855,13 +856,14 @@ def test_estimate_section_counts_the_unsafe_rows_and_the_shortest_length(inputs)
     assert "](wire_estimates.tt.png)" in section
 
 
-def test_report_writes_every_wire_row_of_both_corners(inputs):
+def test_report_writes_every_wire_row_of_every_corner(inputs):
     folder = write_report(*inputs, RUN_ID)
     with open(folder / "wire_estimate.csv", newline="") as handle:
         rows = list(csv.DictReader(handle))
     assert list(rows[0]) == estimate.COLUMNS
     assert [(row["corner"], row["group"]) for row in rows].count(("ss", "sweep")) == 4
-    assert len(rows) == 14
+    assert [(row["corner"], row["group"]) for row in rows].count(("ff", "sweep")) == 4
+    assert [row["corner"] for row in rows] == ["tt"] * 7 + ["ss"] * 7 + ["ff"] * 7
 
 
 @pytest.mark.parametrize("group", ["paths", "sweep"])
@@ -939,10 +941,10 @@ def test_playback_section_gives_the_worst_and_the_median(inputs):
     section = text[text.index("## Pi model played back"):]
     assert ("| tt | 3 | +4.00 | p00 u0 (buf_8, net n1, input rise) | 1.000 | -10.00 | "
             "p00 u0 (buf_8, net n1, input rise) |") in section
-    assert "6 stage edges in all" in section
-    # the slew of p00's net n1 reads 45 ps against 50 ps, beyond 5% (2.5 ps) and 2 ps, at both corners
-    assert "2 nets miss by corner:" in section
-    for corner in ("tt", "ss"):
+    assert "9 stage edges in all" in section
+    # the slew of p00's net n1 reads 45 ps against 50 ps, beyond 5% (2.5 ps) and 2 ps, at every corner
+    assert "3 nets miss by corner:" in section
+    for corner in ("tt", "ss", "ff"):
         assert (f"- p00/n1 {corner} (u0 buf_8): input rise: slew -10.00% (45.00 ps against 50.00 ps); "
                 "beyond 5% or 2 ps") in section
     assert "p01/out" not in section

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from lirac.cells.characterise import CellCharacteriser
-from lirac.cells.transition import RUN_COST, Transient, cut
+from lirac.cells.transition import RUN_COST, Stats, Transient, cut
 from lirac.kit import Kit
 from lirac.study import read_study
 
@@ -86,3 +86,15 @@ def test_every_grid_of_the_release_study_gives_at_least_four_runs(kit, cell, cor
     runs = cut(found, [(slew, load) for slew in found.index_1 for load in found.index_2])
     print(f"{cell} {corner}: {len(runs)} runs of the grid")
     assert len(runs) >= 4
+
+
+def test_stats_add_the_runs_instance_time_steps(a21oi_2):
+    runs = cut(a21oi_2, unequal_batch(a21oi_2))
+    stats = Stats()
+    stats.add(runs)
+
+    # every point's steps by hand: instances times stop time over maximum step
+    by_hand = sum(cost_of(a21oi_2, point) for point in unequal_batch(a21oi_2))
+    assert stats.instance_steps == pytest.approx(by_hand, rel=1e-12)
+    assert stats.runs == len(runs)
+    assert stats.instances == sum(2 * len(a21oi_2.all_states()) * len(run.points) for run in runs)

@@ -40,7 +40,7 @@ def workdir(tmp_path, monkeypatch):
 def test_release_study_reads():
     study = read_study(ROOT / "studies/release.toml")
 
-    assert study.corners == ("tt", "ss")
+    assert study.corners == ("tt", "ss", "ff")
     assert study.cells == ("sg13g2_inv_4", "sg13g2_buf_8", "sg13g2_nand3_1", "sg13g2_a21oi_2", "sg13g2_mux2_1",
                            "sg13g2_xor2_1")
     assert study.jobs == 2
@@ -87,3 +87,8 @@ def test_characterise_refuses_study(workdir, capsys, changes, message):
     assert code != 0
     assert re.search(r"^lirac: study\.toml: .*" + re.escape(message), error, re.M), error
     assert not (workdir / "build").exists()
+
+
+def test_study_corner_not_in_the_table_names_those_that_are(tmp_path):
+    with pytest.raises(StudyError, match=r"corner 'xx' is not in the corner table; the corners are tt, ss, ff"):
+        read_study(write_study(tmp_path, study_text(corners='["tt", "xx"]')))

@@ -85,7 +85,7 @@ def test_sweep_whose_longest_point_breaks_max_transition_at_ss_is_cut(release):
     assert [(item.driver, item.length_um) for item, _ in cut] == [("sg13g2_buf_8", 3000.0), ("sg13g2_inv_4", 2700.0)]
     for _, reasons in cut:
         assert any(re.match(r"ss: max slew at u1/A [\d.]+ over 2\.5074$", reason) for reason in reasons), reasons
-        assert all(re.match(r"(tt|ss): max slew at u1/A [\d.]+ over 2\.5074$", reason) for reason in reasons), reasons
+        assert all(re.match(r"(tt|ss|ff): max slew at u1/A [\d.]+ over 2\.5074$", reason) for reason in reasons), reasons
 
 
 def test_release_sweep_ends_at_the_longest_legal_length(release):

@@ -110,6 +110,25 @@ def test_table_names_the_unsafe_estimates(tmp_path):
     assert float(found[0]["elmore_margin_pct"]) == pytest.approx(-100 / 31, abs=1e-4)
 
 
+def test_table_reads_an_estimate_equal_to_its_reference_in_the_digits_written(tmp_path):
+    # ff p04 out: OpenSTA's arnoldi 0.6355 ps against ngspice's 0.63550004 ps, below it by 6e-5%
+    close = row(ngspice_rise_ps=0.63550004, ngspice_fall_ps=0.6329, sta_arnoldi_rise_ps=0.6355,
+                sta_arnoldi_fall_ps=0.6357)
+    assert estimate.margin(close, "sta_arnoldi").unsafe
+    estimate.write(tmp_path / "wire_estimate.csv", [close])
+    with open(tmp_path / "wire_estimate.csv", newline="") as handle:
+        found, = csv.DictReader(handle)
+    assert "sta_arnoldi" not in found["unsafe"].split()
+    assert float(found["sta_arnoldi_margin_pct"]) == 0.0
+
+    # a miss in the sixth digit is written and read as unsafe
+    below = dataclasses.replace(close, ngspice_rise_ps=0.635501)
+    estimate.write(tmp_path / "wire_estimate.csv", [below])
+    with open(tmp_path / "wire_estimate.csv", newline="") as handle:
+        found, = csv.DictReader(handle)
+    assert "sta_arnoldi" in found["unsafe"].split()
+
+
 # References
 
 def test_sink_lengths_of_a_branched_net_by_hand():

@@ -298,6 +298,7 @@ class LeakageRun:
     each input held high."""
 
     instance_transients = 0
+    cost = 0.0
 
     def __init__(self, cell):
         self.cell = cell
@@ -344,11 +345,13 @@ class Stats:
     simulated: int = 0
     instances: int = 0
     instances_simulated: int = 0
+    instance_steps: float = 0.0  # instances times stop time over maximum step, summed over the runs
 
     def add(self, plans):
         for plan in plans:
             self.runs += 1
             self.instances += plan.instance_transients
+            self.instance_steps += plan.cost
             if not plan.run.cached():
                 self.simulated += 1
                 self.instances_simulated += plan.instance_transients

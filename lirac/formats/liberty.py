@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +27,7 @@ THRESHOLDS = (
 )
 
 SIGNIFICANT_DIGITS = 6
+_CELL = re.compile(r'^\s*cell\s*\(\s*"?(\w+)"?\s*\)', re.M)
 
 
 class LibertyWriteError(Exception):
@@ -369,6 +371,11 @@ def check_library(parsed, library):
 
 def read_library(path) -> Group:
     return parse_liberty(Path(path).read_text())
+
+
+def cell_names(text):
+    """The names of the cell groups in a Liberty text, without parsing the rest."""
+    return set(_CELL.findall(text))
 
 
 def write_library(library, path, generated_by) -> Path:

@@ -4,7 +4,6 @@ import csv
 import dataclasses
 import json
 import os
-import re
 import shutil
 import time
 from dataclasses import dataclass, field
@@ -13,6 +12,7 @@ from pathlib import Path
 from lirac import spice
 from lirac.cells import arcs
 from lirac.formats import sdc, sdf, spef, verilog
+from lirac.formats.liberty import cell_names
 from lirac.kit import Kit, parse_liberty_text, read_header
 from lirac.paths import generate, playback, simulate, timing
 from lirac.study import check_cells
@@ -185,7 +185,7 @@ def own_liberty(corner, folder=BUILD_LIB):
     files = sorted((Path(folder) / corner).glob("*.lib"))
     cells = set()
     for path in files:
-        cells |= set(re.findall(r'^\s*cell\s*\(\s*"?([\w]+)"?\s*\)', path.read_text(), re.M))
+        cells |= cell_names(path.read_text())
     return files, cells
 
 

@@ -7,6 +7,7 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
+from lirac.kit import CORNERS
 from lirac.paths import correlate
 from lirac.paths.correlate import CASES, COLUMNS, GATE_PCT
 
@@ -219,13 +220,19 @@ def read_correlation(path, corner):
     return edges
 
 
+def corner_order(name):
+    """Corners in the order of the corner table (tt, ss, ff), then any other by name."""
+    order = list(CORNERS)
+    return (order.index(name) if name in order else len(order), name)
+
+
 def read_paths(folder):
-    """{corner: [PathEdge]} from every corner folder under folder, tt first and then by name."""
+    """{corner: [PathEdge]} from every corner folder under folder, in the corner table's order."""
     folder = Path(folder)
     if not folder.is_dir():
         raise ReportError(f"{folder} does not exist; run lirac paths first")
     corners = sorted((entry.name for entry in folder.iterdir() if entry.is_dir() and entry.name != CASES),
-                     key=lambda name: (name != "tt", name))
+                     key=corner_order)
     if not corners:
         raise ReportError(f"{folder} holds no corner folder")
     return {corner: read_correlation(folder / corner / "correlation.csv", corner) for corner in corners}
@@ -279,7 +286,7 @@ def read_cases(folder):
     cases = folder / CASES
     edges = []
     if cases.is_dir():
-        corners = sorted(entry.name for entry in cases.iterdir() if entry.is_dir())
+        corners = sorted((entry.name for entry in cases.iterdir() if entry.is_dir()), key=corner_order)
         if not corners:
             raise ReportError(f"{cases} holds no corner folder")
         for corner in corners:

@@ -1,7 +1,7 @@
 # Map a Verilog design onto one Liberty file and prove the netlist equal to its source
 
 # Inputs from the environment
-foreach name {LIRAC_LIBERTY LIRAC_DESIGN LIRAC_TOP} {
+foreach name {LIRAC_LIBERTY LIRAC_DESIGN LIRAC_TOP LIRAC_GATES LIRAC_TECHMAP} {
   if {![info exists ::env($name)]} {
     puts "ERROR: set $name"
     exit 1
@@ -10,7 +10,8 @@ foreach name {LIRAC_LIBERTY LIRAC_DESIGN LIRAC_TOP} {
 set liberty $::env(LIRAC_LIBERTY)
 set source $::env(LIRAC_DESIGN)
 set top $::env(LIRAC_TOP)
-set cells [file join [file dirname [info script]] cells_techmap.v]
+set gates $::env(LIRAC_GATES)
+set cells $::env(LIRAC_TECHMAP)
 
 # Source
 yosys read_liberty -lib $liberty
@@ -21,11 +22,11 @@ yosys design -save source
 
 # Mapping
 # abc -liberty fails on these six cells, which hold no two-input NAND or NOR,
-# so ABC maps to plain gates and the techmap places the cells. scorr and
-# dretime are left out of ABC's default script because on logic without flops
-# they only print a warning.
+# so ABC maps to the plain gates whose cell the Liberty holds and the techmap
+# places the cells. scorr and dretime are left out of ABC's default script
+# because on logic without flops they only print a warning.
 yosys synth -top $top -noabc
-yosys abc -g NAND,XOR,MUX,AOI3 -script {+strash;&get,-n;&fraig,-x;&put;dc2;strash;&get,-n;&dch,-f;&nf;&put}
+yosys abc -g $gates -script {+strash;&get,-n;&fraig,-x;&put;dc2;strash;&get,-n;&dch,-f;&nf;&put}
 yosys techmap -map $cells
 yosys opt_clean
 yosys hierarchy -check -top $top

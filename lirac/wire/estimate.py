@@ -163,11 +163,20 @@ def wire_error_pct(rows, calculator=CALCULATORS[0]):
 COLUMNS = [item.name for item in fields(Row)] + [f"{estimate}_margin_pct" for estimate in ESTIMATES] + ["unsafe"]
 
 
+def written(row):
+    """The row as the table holds it, every delay to six significant digits."""
+    return Row(**{key: (float(f"{value:.6g}") if isinstance(value, float) else value)
+                  for key, value in asdict(row).items()})
+
+
 def write(path, table):
     with open(path, "w", newline="") as handle:
         writer = csv.DictWriter(handle, COLUMNS)
         writer.writeheader()
         for row in table:
+            # Margins come from the digits written, so that an estimate equal to its reference there (as an
+            # OpenSTA delay of four digits can be) reads the same to the report that reads the table back.
+            row = written(row)
             margins = {estimate: margin(row, estimate) for estimate in ESTIMATES}
             values = {key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in asdict(row).items()}
             values.update({f"{estimate}_margin_pct": f"{found.pct:.4f}" for estimate, found in margins.items()})

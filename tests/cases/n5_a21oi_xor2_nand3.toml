@@ -1,6 +1,6 @@
 # The probe path of N5 in doc/design_review.rst: a21oi_2 B1, xor2_1 B, nand3_1 A, a21oi_2 A1, a21oi_2 B1.
 # OpenSTA 3.1.0 merged into an output pin's slew the slews of arcs that the tied side inputs switch off.
-corners = ["tt", "ss"]
+corners = ["tt", "ss", "ff"]
 input_slew = 0.1  # ns
 load = 0.01  # pF
 # the outputs whose slew the shipped Liberty must give within 10% of ngspice

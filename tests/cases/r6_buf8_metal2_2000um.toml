@@ -1,6 +1,6 @@
 # R6 in doc/design_review.rst: buf_8 drives 2000 um of Metal2 (5.07 kOhm, 338 fF) into xor2_1 at ss.
-# The path is legal, since OpenSTA's max_transition and max_capacitance checks are clean at tt and ss.
-corner = "ss"
+# The path is legal, since OpenSTA's max_transition and max_capacitance checks are clean at tt, ss and ff.
+corners = ["ss", "ff"]
 input_slew = 0.1  # ns
 load = 0.01  # pF
 
