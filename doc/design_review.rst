@@ -12,7 +12,8 @@ built, and N4 also from a separate measurement of the first committed Liberty.
 R17 to R21 were found while the side-state cells were built, R22 to R25 while
 path correlation was built, R26 while the wire check was built, R27 while the
 wire-estimate report was built, R28 while D2M was built, R29 to R31 while
-the pi model was built, and R32 and R33 while the path gate was landed. N12 comes
+the pi model was built, R32 and R33 while the path gate was landed, and R34 when the path set first ran
+at ff. N12 comes
 from the review of the path gate and the orders after it, and N13 from a separate
 measurement of the landed six-cell Liberty. N14 to N17 come from the review of
 the characterisation cost, and N18 was found while its order was built. N19 to N23 were found while the
@@ -424,6 +425,16 @@ reported) or *cost* (time or cores beyond the budget).
        delays, which are gated, carry the effect of the tails.
      - ``tests/test_case_files.py``: ``slews`` names cell outputs of the path once each, or the case is
        refused; ``tests/test_path_gate.py``: a slew miss is listed only at a named pin.
+   * - R34
+     - Found when the path set first ran at ff: ``lirac report`` refused ``build/paths/ff/wire_estimate.csv``
+       at p04's net out, whose ``unsafe`` column named ``sta_arnoldi`` where the delays written gave it no
+       shortfall. OpenSTA's arnoldi read 0.6355 ps and ngspice 0.63550004 ps, so the writer, working on
+       full values, marked a margin of −6e-5% unsafe, and the report, reading six digits back, found none.
+     - blocks
+     - The writer takes every margin and the ``unsafe`` column from the values as it writes them, to six
+       significant digits, so the table agrees with itself and the report reads what the file holds.
+     - ``tests/test_wire_estimate.py``: that row is written without ``sta_arnoldi`` unsafe and a margin
+       of 0, and a miss in the sixth digit is written unsafe.
    * - N12
      - Running each input edge alone removes the crossing that the planted xor2 path fault needs. With one
        edge a run, each pin crosses once, so a wrong sense would fail its measure and the run, and a fault

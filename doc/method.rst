@@ -23,7 +23,10 @@ ff        mos_ff         1.32      -40               sg13g2_stdcell_fast_1p32V_m
 Every corner is characterised by the same method: its grid is seeded by its own
 shipped Liberty's index points, its window is sized by that Liberty's tables,
 and the kit median is taken against them. A corner name that is not in the table
-is refused with the names that are.
+is refused with the names that are. At ff all six cells met the bound on grids
+of 14 × 14 to 15 × 16 points, as at tt and ss, and none was left out (run
+``20261221T064715Z-784d9fa``). ``doc/results.rst``, "The ff corner", gives each cell's grid,
+worst unseen point and kit median.
 
 Thresholds and units
 --------------------
@@ -247,8 +250,9 @@ File                                              Contents
                                                   with liberty-parser before it is saved
 ``build/lib/unseen.csv``                          every unseen point with its table value, ngspice value
                                                   and error
-``build/lib/characterisation.json``               run id, grid sizes, splits, worst unseen error, runs and
-                                                  instance transients per cell and corner
+``build/lib/characterisation.json``               run id, grid sizes, splits, worst unseen error, runs,
+                                                  instance transients, instance time steps and seconds per
+                                                  cell and per corner
 ``build/lib/left_out.json``                       cells left out, with their worst point
 ``liberty/*.lib``                                 the committed copies, held to the built ones by signoff
 ================================================  =========================================================

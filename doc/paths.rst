@@ -264,6 +264,13 @@ The bench runs the same flow as ``lirac paths``, so ``make test`` runs the
 path set first and the bench finds every ngspice and OpenSTA run in its
 cache.
 
+In path run ``20261221T064718Z-784d9fa`` the gate holds at every corner. ``path_error_pct``
+reads −6.38% at tt, −6.17% at ss (both p22 rising) and −6.81% at ff (p05
+falling), and ``pi_path_error_pct`` −6.36%, −6.17% and −6.81%. The shipped
+Liberty misses on p09 at all three corners, worst +12.90% at ff.
+``doc/results.rst`` gives the medians, the other runs and the stages behind
+them.
+
 Stage split
 -----------
 

@@ -13,6 +13,189 @@ wire run ``20261221T000400Z-d7269c8`` and the sign-off and report
 a fresh clone of commit ``d7269c8``, with an empty HOME and pinned to 2 cores.
 ngspice runs are deterministic here, so a warm rerun reads the same logs and
 writes the same Liberty.
+The third corner, ff, came with commit ``784d9fa``, and its figures are in
+"The ff corner" below.
+
+The ff corner
+-------------
+
+ff is mos_ff at 1.32 V and −40 °C, compared with
+``sg13g2_stdcell_fast_1p32V_m40C``. It was characterised by the method as it
+stands, with no change of the grid rule, the unseen points, the split rule or
+the start of every edge from its DC operating point. The figures come from the
+``.ci/run`` of commit ``784d9fa`` on a fresh clone, with an empty HOME and
+pinned to 2 cores: characterisation run ``20261221T064715Z-784d9fa``, path run
+``20261221T064718Z-784d9fa``, wire run ``20261221T065438Z-784d9fa`` and report
+``reports/20261221T070304Z-784d9fa``. That run wrote the tt and ss Liberty
+byte for byte as committed, so the tt and ss figures in the sections below
+still hold.
+
+Every cell met the bound of 5% or 2 ps at its unseen points, so none was left
+out and ``liberty/lirac_sg13g2_ff_1p32V_m40C.lib`` holds all six. The kit
+median is the median magnitude of (ours − kit) / kit over every delay and slew
+entry of the cell's tables, from signoff's ``models/reference.ff.csv``. Our
+tables are faster than the kit's at the median for every cell, as at tt and ss.
+
+==============  =======  ===============================  =========  ==========  =======  ========  ==========
+Cell            Grid     Worst unseen table, arc          Slew (ns)  Load (pF)   Error    Error     Kit median
+==============  =======  ===============================  =========  ==========  =======  ========  ==========
+sg13g2_inv_4    15 x 16  rise_transition                  0.023475   0.00389375  −2.78%   −0.27 ps  6.99%
+sg13g2_buf_8    14 x 14  cell_fall                        0.02835    0.024275    −2.31%   −1.11 ps  5.06%
+sg13g2_nand3_1  14 x 16  rise_transition, A when B&C      0.02835    0.0017      +2.98%   +0.45 ps  3.79%
+sg13g2_a21oi_2  15 x 16  fall_transition, B1 when A1&!A2  0.023475   0.00243125  +2.72%   +0.29 ps  4.74%
+sg13g2_mux2_1   14 x 14  fall_transition, A1 when !A0&S   0.02835    0.0038      −2.68%   −0.67 ps  1.91%
+sg13g2_xor2_1   14 x 15  fall_transition, B when A        0.02835    0.0024      +1.94%   +0.51 ps  1.95%
+==============  =======  ===============================  =========  ==========  =======  ========  ==========
+
+The kit median of the whole corner is 2.64% against signoff's bar of 25%
+(``kit_median_error_ff_plain_pct``), beside 2.34% at tt and 1.91% at ss. The
+per-cell medians at tt and ss, from the same run, are 6.80% and 6.18% for
+inv_4, 5.16% and 4.94% for buf_8, 3.26% and 2.85% for nand3_1, 4.89% and 4.39%
+for a21oi_2, 1.61% and 1.33% for mux2_1, and 1.74% and 1.32% for xor2_1. Every
+worst unseen point at ff sits at a slew below 30 ps, where the output edge is
+short, and is within 1.2 ps, inside the 2 ps floor.
+
+``signoff run signoff/lirac.toml`` ended ``SIGNOFF PASS`` with the three
+corners: rebuilt (3 items), liberty, logic, reference, arcs (741 items, 246
+more than with two corners), spec and all five planted faults. The arc item of
+each ff cell nearest its bound, from ``build/signoff/lirac/report.json``:
+
+==============  ======================================  ========  =======  =========
+Cell            Item                                    Error     Error    ngspice
+==============  ======================================  ========  =======  =========
+sg13g2_inv_4    slew A-Y fall, between points           −3.28 ps  −1.58%   207.8 ps
+sg13g2_buf_8    slew A-X fall, between points           −0.57 ps  −0.54%   105.1 ps
+sg13g2_nand3_1  slew A-Y fall, between points           −5.11 ps  −1.25%   407.1 ps
+sg13g2_a21oi_2  slew B1-Y when A1=A2=0 fall, between    −1.64 ps  −1.41%   116.4 ps
+sg13g2_mux2_1   delay S-X when A0&!A1 rise, between     −1.42 ps  −0.63%   225.7 ps
+sg13g2_xor2_1   slew A-X when B rise, between           −4.20 ps  −1.17%   359.6 ps
+==============  ======================================  ========  =======  =========
+
+Every ff cell's nearest item is within 32% of its bound (inv_4).
+
+A corner that silently ran the tt models or 1.2 V would not be seen by these
+figures alone, so ``tests/test_ff_corner.py`` holds one grid point of two arcs
+of the committed ff Liberty, the middle of each axis, against a deck of one
+instance that makes one edge from the DC operating point with a 0.5 ps step,
+and runs the same deck at tt. Each table value agrees with its ff deck within
+0.05 ps against a limit of 0.5 ps, and lies 20% to 28% below the tt deck's, far
+beyond the test's 5%. The leakage of inv_4 is held to the supply current of an
+operating point of our own deck times VDD, plus the held-high input's current
+times its level, to a millionth of its value against the test's 0.1%. At ff
+it reads 296.625 and 627.693 pW, where the tt Liberty gives 160.916 and
+320.097 pW.
+
+=================================================  ===========  ============  ============
+Arc and point, input edge                          ff table     ff, from DC   tt, from DC
+=================================================  ===========  ============  ============
+inv_4 A, 0.2517 ns, 0.2076 pF, rise (cell_fall)    187.60 ps    187.62 ps     235.45 ps
+inv_4 A, 0.2517 ns, 0.2076 pF, fall (cell_rise)    198.03 ps    198.04 ps     260.19 ps
+a21oi_2 B1 when !A1&!A2, 0.2517 ns, 0.1038 pF,     188.83 ps    188.86 ps     237.20 ps
+rise (cell_fall)
+a21oi_2 B1 when !A1&!A2, 0.2517 ns, 0.1038 pF,     241.26 ps    241.26 ps     333.41 ps
+fall (cell_rise)
+inv_4 leakage, A low / A high, operating point     296.625 /    296.625 /     \-
+I × V                                              627.693 pW   627.693 pW
+=================================================  ===========  ============  ============
+
+The mapping of ``tests/cases/alu4.v`` onto the ff Liberty gives the same netlist
+as at tt and ss, 15 nand3_1, 12 xor2_1, 11 a21oi_2, 11 inv_4 and 2 mux2_1
+(625.968 µm²), and the proof ends in SUCCESS.
+
+Paths at ff
+~~~~~~~~~~~
+
+The path set and the cases ran at ff in path run ``20261221T064718Z-784d9fa``.
+The gate holds at ff as at tt and ss, with our own Liberty and SPEF and with
+each net reduced to its pi model:
+
+============================  ====================  =======  ====================  ====================
+Figure                        ff worst              median   tt worst              ss worst
+============================  ====================  =======  ====================  ====================
+``path_error_pct`` (max 10)   −6.81% (p05 fall)     −1.93%   −6.38% (p22 rise)     −6.17% (p22 rise)
+``pi_path_error_pct`` (max    −6.81% (p05 fall)     −1.93%   −6.36% (p22 rise)     −6.17% (p22 rise)
+10)
+``pi_change_pct`` (stretch,   +0.038% (p14 fall)             +0.099% (p12 rise)    +0.082% (p14 fall)
+2)
+shipped Liberty               +12.90% (p09 rise)    +2.49%   +12.25% (p09 rise)    +12.54% (p09 rise)
+SDF run, shipped Liberty      +13.78% (p03 fall)    +2.88%   +12.19% (p09 rise)    +12.54% (p09 rise)
+D2M SDF run                   +11.93% (p09 rise)    +0.09%   +11.70% (p09 rise)    +12.19% (p09 rise)
+case analysis alone           +21.37% (p09 rise)    +2.99%   +22.37% (p09 rise)    +23.66% (p09 rise)
+============================  ====================  =======  ====================  ====================
+
+At ff the worst own-Liberty path is p05 with the input falling (nand3_1 A,
+xor2_1 B, buf_8 A), not p22. Behind it is the same stage as the largest cell
+part at every corner, p05's u2 buf_8 A, whose input slew reads 286.5 ps in
+OpenSTA against 409.3 ps in ngspice: the buf_8 switches early, −47.72 ps
+(−29.86%) on its cell part. With the input rising that part is −65.09 ps
+(−33.37%), the largest of the corner. It stands with the tt and ss figures on
+``miss:stage_split:cell_part`` (N22).
+
+The shipped Liberty misses 10% at ff on p09 only, +12.90% rising and +10.23%
+falling, where ours gives −4.22% and −1.76%. Rising, the first buf_8 is again
+the stage at fault (45.3 ps shipped, 37.4 ps own, 37.6 ps in ngspice); falling,
+it is u1 a21oi_2 B1 (56.9, 53.3 and 49.6 ps). Both edges stand under
+``kit:path:p09``. On the N5 case the shipped a21oi_2 B1 slew misses at ff as at
+tt, +18.73% (85.72 ps against 72.20 ps, 70.76 ps in ours), under
+``kit:slew:n5_a21oi_xor2_nand3:u0/Y``. The N5 case's gated errors at ff are
+−3.74% and −1.70%.
+
+The Elmore SDF run misses 10% at ff on p03 (buf_8 A into 1141.7 µm, inv_4 A,
+nand3_1 A, buf_8 A into 1458.2 µm), +12.79% rising and +13.78% falling, where
+the shipped SPEF run of the same Liberty gives +0.24% and +2.55%. The same
+path reads +7.48% and +9.91% at tt and +4.45% and +6.33% at ss in the SDF run.
+Elmore, the first moment, overstates the 50% point of a long net behind a
+strong driver (R6). The R6 case itself reads +19.95% and +21.72% in the SDF
+run at ff, against +13.52% and +15.68% at ss, and −2.75% and −3.33% gated. D2M
+takes it to within 0.81%. The p03 miss stands as ``miss:sdf:p03_ff``.
+
+Played back in ngspice, three pi models miss 5% or 2 ps on the driver's slew
+at ff, all behind a buf_8 on a long net: p03 n1 (−8.29% rising), p03 out
+(−10.06% rising) and p05 out (−5.33% rising), so ``pi_playback_miss_count`` is
+3 at ff against 1 at tt and ss. p03 n1 stands as before, and the two nets out
+join it as ``miss:pi_playback:p03_out`` and ``miss:pi_playback:p05_out``
+(N26). The R6 net misses at ff too, delay +12.18% rising.
+
+On the length sweep ``sta_wire_error_pct`` reads +26.43% at ff, on 10 µm of
+Metal5 from buf_8 (0.0952 ps against 0.0753 ps), and the long wires read low,
+to −11.68% on 1409.1 µm of Metal4 from inv_4, within ``miss:sta_wire:sweep``.
+No sweep point was cut at ff.
+
+Cost of the third corner
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cold characterisation of the ``.ci/run`` of ``784d9fa`` (run
+``20261221T064715Z-784d9fa``, 2 workers pinned to 2 cores), by corner. An
+instance time step is one instance over one maximum step of a transient, the
+unit by which runs are cut. The ngspice seconds add up the time each run's log
+took to write, so over two workers they show how full the pool was.
+
+======  =======  ====  ===================  ===================  ===============
+Corner  Seconds  Runs  Instance transients  Instance time steps  ngspice seconds
+======  =======  ====  ===================  ===================  ===============
+tt      723.3    195   10812                4130361              1338.2
+ss      749.3    202   10560                4358037              1365.7
+ff      630.4    179   10704                3783619              1130.8
+all     2103.2   576   32076                12272017             3834.7
+======  =======  ====  ===================  ===================  ===============
+
+ff's edges are the fastest of the three, so its steps are the shortest, and it
+holds 0.916 of tt's instance time steps for almost the same instance
+transients. It took 0.872 of tt's time. The pool was busy 91% of the time, so
+running the cells side by side would save little.
+
+That ``.ci/run`` took 3693 s for ``make test``: 541 s of pytest, 2103 s of
+characterisation, 436 s of paths at three corners (762 ngspice and 763 OpenSTA
+runs), 5 s of wire check and about 500 s of sign-off, of which the five
+faults took 381 s. That is past the 45 minutes the order sets, and the host
+was the cause. The characterisation of ``3c52bee``, the commit before, with the
+same cells at tt and ss and no change of code, took 1468.4 s on the same host
+in the same hour (run ``20261221T071453Z-3c52bee``, 2 workers pinned to two
+other cores), where it had taken 749.4 s and 822.0 s in the ``.ci/run`` of
+``550a67a`` and of ``3c52bee``. The host ran 1.79 to 1.96 times slower, and
+scaled by that the ``.ci/run`` of ``784d9fa`` comes to 1885 to 2063 s (31 to
+34 minutes), near the 35 to 40 minutes planned with ff, the new cells' pytest
+points and ``prima``. Nothing was cut.
 
 Unseen points
 -------------
@@ -218,8 +401,9 @@ Logic design
 ------------
 
 ``tests/test_liberty_writer.py`` maps a 4-bit ALU (``tests/cases/alu4.v``) onto
-each committed Liberty through ``abc -g`` and the techmap of
-``lirac/tcl/cells_techmap.v``, and proves the netlist equal to its source with
+each committed Liberty through ``abc -g`` and a techmap that
+``lirac/formats/mapping.py`` builds from the cells the Liberty holds (N30), and
+proves the netlist equal to its source with
 ``miter -equiv`` and ``sat -prove`` against the cells built from the Liberty's
 own functions. With the Liberty of ``d7269c8``, at both corners the netlist
 holds 15 nand3_1, 12 xor2_1, 11 a21oi_2, 11 inv_4 and 2 mux2_1 (area

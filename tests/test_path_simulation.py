@@ -122,8 +122,10 @@ def test_each_edge_keeps_its_own_deck(n5_folder, n5_results):
 def test_left_out_cell_still_gives_the_gated_figure(tmp_path, capsys):
     study = tmp_path / "study.toml"
     text = (ROOT / "studies/release.toml").read_text()
-    text = text.replace('corners = ["tt", "ss"]', 'corners = ["tt"]').replace("count = 24", "count = 4")
-    text = text.replace("stages = [3, 5]", "stages = [4, 5]")
+    for old, new in (('corners = ["tt", "ss", "ff"]', 'corners = ["tt"]'), ("count = 24", "count = 4"),
+                     ("stages = [3, 5]", "stages = [4, 5]")):
+        assert old in text, f"the release study no longer holds {old}"
+        text = text.replace(old, new)
     study.write_text(text)
     lib = own_folder(tmp_path, ("tt",), leave_out="sg13g2_xor2_1")
 

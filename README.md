@@ -2,9 +2,9 @@
 
 Lirac (Ladder and Interconnect RC Correlator) is the kit our library team runs before each IHP sg13g2_stdcell release. It characterises cells of the ihp-sg13g2 kit into Liberty from its own ngspice runs, and asks whether OpenSTA's path delays through real RC nets agree with ngspice at transistor level.
 
-This release characterises six cells at the tt and ss corners: sg13g2_inv_4, sg13g2_buf_8, sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_mux2_1 and sg13g2_xor2_1, with a conditional arc for every side state of the multi-input cells. Each ngspice run parses a cell once and then runs one transient for each of its points. Yosys maps a 4-bit ALU onto each written library and proves it equal to its source. The written libraries are committed under `liberty/`, and their figures are in `doc/results.rst`.
+This release characterises six cells at the tt, ss and ff corners: sg13g2_inv_4, sg13g2_buf_8, sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_mux2_1 and sg13g2_xor2_1, with a conditional arc for every side state of the multi-input cells. Each ngspice run parses a cell once and then runs one transient for each of its points. Yosys maps a 4-bit ALU onto each written library, through plain gates and a techmap built from the cells that library holds, and proves it equal to its source. The written libraries are committed under `liberty/`, and their figures are in `doc/results.rst`.
 
-A seeded set of 24 paths of three to five stages, with a ladder or branched RC net after every stage, and two hand-drawn cases are timed by OpenSTA from Liberty and SPEF and simulated by ngspice with the same R and C, at tt and ss (`doc/paths.rst`). With the Liberty that Lirac wrote, the worst whole-path error must be within 10%. The same paths are timed with the kit's shipped Liberty too, and each path on which the shipped tables miss 10% is a finding for the kit, listed in `signoff/pending` with its worst stage. The wire check holds our Elmore engine, which also writes the paths' SDF, to the first moment that ngspice measures on 50 seeded trees and 10 ladders, within 1% (`doc/wires.rst`). A second SDF carries the D2M delay of each sink, ln 2 m1² / √m2 from the first two moments, held on the wire check's trees to the bound of 0.980 Elmore. A third run times the paths with our own Liberty and a reduced SPEF, each net's pi model from three admittance moments with its Elmore delays, and is held to the same 10%; each pi is also played back in ngspice against the whole net behind its own driver. The wire-estimate report sets 0.38 r c L², the loaded-line form, Elmore, D2M and OpenSTA's own wire delay (three delay calculators, with our own Liberty) beside the delay each of them estimates, for every sink of the path nets and for a length sweep on each layer from 10 µm to the longest length legal at ss, and names the shortest length on each layer where each estimate falls short; it also splits each own-Liberty path error into its stages' cell and wire parts. What is not built yet, and each figure not yet met, stands in `signoff/pending`.
+A seeded set of 24 paths of three to five stages, with a ladder or branched RC net after every stage, and two hand-drawn cases are timed by OpenSTA from Liberty and SPEF and simulated by ngspice with the same R and C, at tt, ss and ff (`doc/paths.rst`). With the Liberty that Lirac wrote, the worst whole-path error must be within 10%. The same paths are timed with the kit's shipped Liberty too, and each path on which the shipped tables miss 10% is a finding for the kit, listed in `signoff/pending` with its worst stage. The wire check holds our Elmore engine, which also writes the paths' SDF, to the first moment that ngspice measures on 50 seeded trees and 10 ladders, within 1% (`doc/wires.rst`). A second SDF carries the D2M delay of each sink, ln 2 m1² / √m2 from the first two moments, held on the wire check's trees to the bound of 0.980 Elmore. A third run times the paths with our own Liberty and a reduced SPEF, each net's pi model from three admittance moments with its Elmore delays, and is held to the same 10%; each pi is also played back in ngspice against the whole net behind its own driver. The wire-estimate report sets 0.38 r c L², the loaded-line form, Elmore, D2M and OpenSTA's own wire delay (three delay calculators, with our own Liberty) beside the delay each of them estimates, for every sink of the path nets and for a length sweep on each layer from 10 µm to the longest length legal at ss, and names the shortest length on each layer where each estimate falls short; it also splits each own-Liberty path error into its stages' cell and wire parts. What is not built yet, and each figure not yet met, stands in `signoff/pending`.
 
 ## Set-up
 
@@ -19,7 +19,7 @@ Both create `.venv` and install Lirac into it. They need `PDK_ROOT` to hold ihp-
 
 `signoff` is a tool the project needs: `make test` runs `signoff run signoff/lirac.toml` on what it has just built. Only a last line of `SIGNOFF PASS` is signed off. Its verdict covers the checks it makes. The parts not built yet stand in `signoff/pending` under keys of the project's own, and while that list holds a row no release is cut.
 
-Use case 1's 10% is met with Lirac's own Liberty: the worst path reads −6.38% at tt and −6.17% at ss (run `20261221T000126Z-d7269c8`, `doc/results.rst`), and with each net reduced to its pi model −6.36% and −6.17% (run `20261221T030746Z-550a67a`). It is missed with the kit's shipped Liberty on one path, p09, at +12.25% at tt and +12.54% at ss, because the shipped sg13g2_buf_8 tables read 10 to 16 ps slower than the kit's own netlist (R22 in `doc/design_review.rst`). That miss stands on `signoff/pending` as `kit:path:p09`, and the shipped a21oi_2 B1 slew on the N5 case as a `kit:slew` row, so no library release is cut while they stand.
+Use case 1's 10% is met with Lirac's own Liberty: the worst path reads −6.38% at tt, −6.17% at ss and −6.81% at ff, and with each net reduced to its pi model −6.36%, −6.17% and −6.81% (run `20261221T064718Z-784d9fa`, `doc/results.rst`). It is missed with the kit's shipped Liberty on one path, p09, at +12.25% at tt, +12.54% at ss and +12.90% at ff, because the shipped sg13g2_buf_8 tables read 10 to 16 ps slower than the kit's own netlist (R22 in `doc/design_review.rst`). That miss stands on `signoff/pending` as `kit:path:p09`, and the shipped a21oi_2 B1 slew on the N5 case as a `kit:slew` row, so no library release is cut while they stand.
 
 ## Documents
 
