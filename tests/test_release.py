@@ -1,0 +1,52 @@
+import dataclasses
+from pathlib import Path
+
+from lirac import release
+from lirac.cells import characterise as characterisation
+from lirac.cells.transition import Stats
+from lirac.study import read_study
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ("sg13g2_inv_4", "sg13g2_buf_8")
+
+# unequal counts for every cell and corner, so that a total taken over the wrong corner shows
+COUNTS = {("sg13g2_inv_4", "tt"): (13, 594, 164189.4), ("sg13g2_buf_8", "tt"): (10, 470, 160259.2),
+          ("sg13g2_inv_4", "ff"): (7, 300, 1000.0), ("sg13g2_buf_8", "ff"): (5, 200, 20.6)}
+
+
+class Fake:
+    """A characteriser that runs nothing: its stats are COUNTS, and its one unseen point misses by 6%."""
+
+    def __init__(self, kit, corner, header, shipped, name, spice_root, jobs):
+        self.name, self.corner = name, corner
+        self.index_1, self.index_2, self.split = [0.1, 0.2], [0.01, 0.02], {}
+        runs, instances, steps = COUNTS[(name, corner.name)]
+        self.stats = Stats(runs=runs, simulated=runs, instances=instances, instances_simulated=instances,
+                           instance_steps=steps)
+
+    def characterise(self):
+        return [characterisation.Unseen(self.name, self.corner.name, "A", None, "cell_rise", 0.15, 0.015,
+                                        1.06, 1.0)]
+
+
+def test_totals_by_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterisation, "CellCharacteriser", Fake)
+    study = dataclasses.replace(read_study(ROOT / "studies/release.toml"), corners=("tt", "ff"), cells=CELLS)
+    report, left_out = release.characterise(study, jobs=1, spice_root=tmp_path / "spice", out=tmp_path / "lib")
+
+    for corner in ("tt", "ff"):
+        found = report["corners"][corner]
+        assert found["runs"] == sum(COUNTS[(cell, corner)][0] for cell in CELLS)
+        assert found["instance_transients"] == sum(COUNTS[(cell, corner)][1] for cell in CELLS)
+        assert found["instance_steps"] == round(sum(COUNTS[(cell, corner)][2] for cell in CELLS))
+        assert found["seconds"] >= 0
+    assert report["corners"]["tt"]["instance_steps"] == 324449
+    assert report["corners"]["ff"]["instance_steps"] == 1021
+    assert report["instance_steps"] == 325469
+    assert report["runs"] == 35
+    assert [entry["instance_steps"] for entry in report["cells"]] == [164189, 160259, 1000, 21]
+
+    # every cell missed by 6%, so none was written and each is listed
+    assert [(entry["cell"], entry["corner"]) for entry in left_out] == [
+        (cell, corner) for corner in ("tt", "ff") for cell in CELLS]
+    assert not list((tmp_path / "lib" / "tt").iterdir())
