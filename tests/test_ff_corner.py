@@ -5,6 +5,7 @@ import pytest
 
 from lirac import spice
 from lirac.cells.transition import LeakageRun, spice_number
+from lirac.formats.liberty import read_library, text_of
 from lirac.kit import Kit
 from test_dc_start import from_dc, written
 
@@ -72,14 +73,10 @@ def operating_point(kit, root, cell, level):
 def test_ff_leakage_of_inv_4_is_current_times_voltage(kit, tmp_path):
     header, _ = written(kit, "ff")
     vdd = kit.corner("ff").vdd
-    library = (ROOT / "liberty").glob("lirac_sg13g2_ff_*.lib")
-    text = next(library).read_text()
-    start = text.index("cell (sg13g2_inv_4)")
-    tables = {}
-    for when in ("!A", "A"):
-        found = text.index(f'when : "{when}";', start)
-        value = text.index("value :", found)
-        tables[when] = float(text[value + len("value :"):text.index(";", value)])
+    path, = (ROOT / "liberty").glob("lirac_sg13g2_ff_*.lib")
+    cell = read_library(path).get_group("cell", "sg13g2_inv_4")
+    tables = {text_of(state["when"]).strip('"'): float(state["value"]) for state in cell.get_groups("leakage_power")}
+    assert set(tables) == {"!A", "A"}
 
     by_hand = {}
     for when, level in (("!A", 0.0), ("A", vdd)):
