@@ -7,7 +7,7 @@ JOBS ?= 2
 
 export PDK := ihp-sg13g2
 
-.PHONY: run test venv characterise paths wires report signoff clean
+.PHONY: run test venv characterise library paths wires report signoff clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -22,6 +22,14 @@ run: venv
 
 characterise: venv
 	$(LIRAC) characterise $(STUDY) --jobs $(JOBS)
+
+# the combinational study, outside CI: its Liberty into build/combinational/<corner>/, signed off
+# whatever the verdict, then its report; JOBS sets the local workers, SCHEDULER a dask.distributed one
+LIBRARY_STUDY ?= studies/combinational.toml
+library: venv
+	$(LIRAC) characterise $(LIBRARY_STUDY) --jobs $(JOBS) $(if $(SCHEDULER),--scheduler $(SCHEDULER))
+	signoff run signoff/combinational.toml; verdict=$$?; \
+	$(LIRAC) library-report && exit $$verdict
 
 paths: venv
 	$(LIRAC) paths $(STUDY) --jobs $(JOBS)

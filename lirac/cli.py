@@ -103,8 +103,9 @@ def _characterise(arguments):
           f"{report['runs']} runs ({report['runs_simulated']} simulated), {report['instance_transients']} "
           f"instance transients ({report['instance_transients_simulated']} simulated)")
     for corner, found in report["corners"].items():
-        print(f"{corner}: {found['seconds']} s, {found['runs']} runs ({found['runs_simulated']} simulated), "
-              f"{found['instance_transients']} instance transients, {found['instance_steps']} instance time steps")
+        print(f"{corner}: {found['runs']} runs ({found['runs_simulated']} simulated), "
+              f"{found['instance_transients']} instance transients, {found['instance_steps']} instance time steps, "
+              f"ngspice {found['setup_seconds']} s to set up and {found['transient_seconds']} s of transients")
     return 0
 
 

@@ -19,7 +19,7 @@ DONE_MARK = "lirac_done"
 LOG_NAME = "deck.log"
 DECK_NAME = "deck.sp"
 
-_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?(?:nan|inf)"
+NUMBER = _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?(?:nan|inf)"
 _VALUE_LINE = re.compile(r"^(\w+)\s+=\s+(\S+)(.*)$")
 _ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\bfailed!?\s*$|^\s*\S+ +: *no such|singular matrix|timestep too small|"
                          r"simulation\(s\) aborted", re.I)

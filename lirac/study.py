@@ -21,6 +21,7 @@ class Study:
     jobs: int
     wires: "Wires" = None
     paths: "Paths" = None
+    library: Path = Path("build/lib")  # the written Liberty by corner, with the run's reports
 
 
 @dataclass(frozen=True)
@@ -97,6 +98,12 @@ def read_study(path):
     jobs = characterise.get("jobs", 2)
     if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
         raise StudyError(f"{path}: characterise.jobs must be a whole number of at least 1")
+    unknown = set(characterise) - {"jobs", "library"}
+    if unknown:
+        raise StudyError(f"{path}: unknown keys in [characterise]: {', '.join(sorted(unknown))}")
+    library = characterise.get("library", "build/lib")
+    if not isinstance(library, str) or not library.startswith("build/"):
+        raise StudyError(f"{path}: characterise.library must be a folder under build/, such as \"build/lib\"")
     wires = _wires(path, data["wires"]) if "wires" in data else None
     paths = _paths(path, data["paths"]) if "paths" in data else None
     if paths and not wires:
@@ -110,7 +117,7 @@ def read_study(path):
         for cell in paths.sweep.drivers + (paths.sweep.sink,):
             if cell not in cells:
                 raise StudyError(f"{path}: the sweep's cell {cell!r} is not one of the study's cells")
-    return Study(path, data["kit"], corners, cells, jobs, wires, paths)
+    return Study(path, data["kit"], corners, cells, jobs, wires, paths, Path(library))
 
 
 def check_cells(study, kit):

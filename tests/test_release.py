@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("sg13g2_inv_4", "sg13g2_buf_8")
 
 # unequal counts for every cell and corner, so that a total taken over the wrong corner shows
-COUNTS = {("sg13g2_inv_4", "tt"): (13, 594, 164189.4), ("sg13g2_buf_8", "tt"): (10, 470, 160259.2),
-          ("sg13g2_inv_4", "ff"): (7, 300, 1000.0), ("sg13g2_buf_8", "ff"): (5, 200, 20.6)}
+COUNTS = {("sg13g2_inv_4", "tt"): (13, 594, 164189.4, 3.5, 40.2), ("sg13g2_buf_8", "tt"): (10, 470, 160259.2, 2.0, 7.0),
+          ("sg13g2_inv_4", "ff"): (7, 300, 1000.0, 0.7, 1.5), ("sg13g2_buf_8", "ff"): (5, 200, 20.6, 9.0, 100.0)}
 
 
 class Fake:
@@ -20,13 +20,17 @@ class Fake:
     def __init__(self, kit, corner, header, shipped, name, spice_root, jobs):
         self.name, self.corner = name, corner
         self.index_1, self.index_2, self.split = [0.1, 0.2], [0.01, 0.02], {}
-        runs, instances, steps = COUNTS[(name, corner.name)]
+        runs, instances, steps, setup, transient = COUNTS[(name, corner.name)]
         self.stats = Stats(runs=runs, simulated=runs, instances=instances, instances_simulated=instances,
-                           instance_steps=steps)
+                           instance_steps=steps, setup_seconds=setup, transient_seconds=transient)
 
-    def characterise(self):
+    def all_states(self):
+        return ["A"]
+
+    def procedure(self):
         return [characterisation.Unseen(self.name, self.corner.name, "A", None, "cell_rise", 0.15, 0.015,
                                         1.06, 1.0)]
+        yield  # a procedure that asks for no run
 
 
 def test_totals_by_corner(tmp_path, monkeypatch):
@@ -39,12 +43,16 @@ def test_totals_by_corner(tmp_path, monkeypatch):
         assert found["runs"] == sum(COUNTS[(cell, corner)][0] for cell in CELLS)
         assert found["instance_transients"] == sum(COUNTS[(cell, corner)][1] for cell in CELLS)
         assert found["instance_steps"] == round(sum(COUNTS[(cell, corner)][2] for cell in CELLS))
-        assert found["seconds"] >= 0
+        assert found["setup_seconds"] == sum(COUNTS[(cell, corner)][3] for cell in CELLS)
+        assert found["transient_seconds"] == sum(COUNTS[(cell, corner)][4] for cell in CELLS)
     assert report["corners"]["tt"]["instance_steps"] == 324449
     assert report["corners"]["ff"]["instance_steps"] == 1021
     assert report["instance_steps"] == 325469
     assert report["runs"] == 35
     assert [entry["instance_steps"] for entry in report["cells"]] == [164189, 160259, 1000, 21]
+    assert report["corners"]["tt"]["setup_seconds"] == 5.5
+    assert report["corners"]["ff"]["transient_seconds"] == 101.5
+    assert report["setup_seconds"] == 15.2
 
     # every cell missed by 6%, so none was written and each is listed
     assert [(entry["cell"], entry["corner"]) for entry in left_out] == [

@@ -63,8 +63,25 @@ def combined_sense(states):
     return senses.pop() if len(senses) == 1 else "non_unate"
 
 
+class CellRefused(ValueError):
+    """A cell whose function Lirac cannot take, refused before any of it is characterised."""
+
+
+# groups that give a cell a state of its own
+STATE_GROUPS = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
+
+
 def from_liberty(cell_group):
-    """The cell's inputs, its one output and that output's function."""
+    """The cell's inputs, its one output and that output's function.
+
+    A cell with a state (a flip-flop, a latch or a state table), a three-state output, a pin that is
+    neither input nor output, more than one output or an output without a function is refused by name.
+    """
+    cell = str(cell_group.args[0]).strip('"')
+    for kind in STATE_GROUPS:
+        if cell_group.get_groups(kind):
+            raise CellRefused(f"{cell}: has a {kind} group, a state of its own; Lirac characterises "
+                              f"combinational cells only")
     inputs, outputs = [], []
     for pin in cell_group.get_groups("pin"):
         name = str(pin.args[0]).strip('"')
@@ -72,8 +89,17 @@ def from_liberty(cell_group):
         if direction == "input":
             inputs.append(name)
         elif direction == "output":
+            if pin.get("three_state") is not None:
+                raise CellRefused(f"{cell}: output {name} is three-state; Lirac characterises outputs that "
+                                  f"always drive")
+            if pin.get("function") is None:
+                raise CellRefused(f"{cell}: output {name} has no function")
             outputs.append((name, str(pin.get("function")).strip('"')))
+        else:
+            raise CellRefused(f"{cell}: pin {name} has direction {direction}; Lirac takes inputs and one output")
     if len(outputs) != 1:
-        raise ValueError(f"{cell_group.args[0]}: {len(outputs)} outputs; only single-output cells are handled")
+        raise CellRefused(f"{cell}: {len(outputs)} outputs; Lirac characterises single-output cells only")
+    if not inputs:
+        raise CellRefused(f"{cell}: no input, so no timing arc; Lirac characterises cells with inputs")
     output, function = outputs[0]
-    return CellFunction(str(cell_group.args[0]).strip('"'), tuple(inputs), output, function)
+    return CellFunction(cell, tuple(inputs), output, function)

@@ -6,7 +6,7 @@ import numpy as np
 
 from lirac.cells import arcs, grid, measures, model
 from lirac.cells.measures import POWER, TIMING
-from lirac.cells.transition import Stats, cut, execute
+from lirac.cells.transition import Stats, cut, execute, execute_all
 
 BOUND_PCT, BOUND_PS = 5.0, 2.0
 SPLIT_PCT, SPLIT_PS = 2.5, 1.0
@@ -52,6 +52,31 @@ def split_plan(errors, index_1, index_2, time_unit):
                          key=lambda error: -abs(error.error_pct))
     return (grid.split(index_1, [error.axes[1] for error in worst_first if 1 in error.axes]),
             grid.split(index_2, [error.axes[2] for error in worst_first if 2 in error.axes]))
+
+
+def characterise_all(cells, jobs):
+    """Characterise the cells side by side: each round runs the next step of every cell's procedure in
+    one pool, so no worker waits for one cell's last run while another cell has runs to give.
+
+    Each cell's runs are the ones it would make alone, and its stats count its own. Returns each
+    cell's final unseen errors, in order.
+    """
+    steps = [cell.procedure() for cell in cells]
+    done = [None] * len(cells)
+    unseen = [None] * len(cells)
+    active = list(range(len(cells)))
+    while active:
+        asked = []
+        for k in active:
+            try:
+                asked.append((k, steps[k].send(done[k])))
+            except StopIteration as end:
+                unseen[k] = end.value
+        active = [k for k, _ in asked]
+        found = execute_all([(plans, cells[k].stats) for k, plans in asked], jobs)
+        for (k, _), values in zip(asked, found):
+            done[k] = values
+    return unseen
 
 
 class CellCharacteriser:
@@ -140,10 +165,14 @@ class CellCharacteriser:
 
     def characterise(self):
         """Every measurement in turn; returns the final unseen errors of the timing tables."""
-        self.leakage_states = self.drive(measures.leakage)
-        self.timing = self.drive(measures.delay_and_slew)
-        self.power = self.drive(measures.energy)
-        self.capacitances = self.drive(measures.input_capacitance)
+        return characterise_all([self], self.jobs)[0]
+
+    def procedure(self):
+        """Every measurement in turn, as one procedure; returns the final unseen errors."""
+        self.leakage_states = yield from measures.leakage(self)
+        self.timing = yield from measures.delay_and_slew(self)
+        self.power = yield from measures.energy(self)
+        self.capacitances = yield from measures.input_capacitance(self)
         return self.unseen
 
     # tables

@@ -37,6 +37,14 @@ POINT_MARK = "lirac_point"
 # cost, and never the worker count, sets how a batch is cut, so the cache holds for any --jobs.
 RUN_COST = 2.5e4
 
+# Side states of one run at most. ngspice loads and parses every instance before the first point,
+# and a 128-instance sg13g2_mux4_1 run takes 6.9 s to do so, so a cell with more states has its runs
+# cut by groups of states too, each run then carrying several points (N31). The release cells have
+# at most 6 states (mux2_1), so their runs are the same as without groups.
+STATES_PER_RUN = 8
+
+_ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = *(\S+)", re.M)
+
 
 @dataclass(frozen=True)
 class Measured:
@@ -199,7 +207,20 @@ class TransitionRun:
             text = self.run.text()
         except spice.SpiceError as error:
             raise spice.SpiceError(f"{error}, {self._stopped_in()}") from None
-        return self.parse(text)
+        found = self.parse(text)
+        self.setup_seconds, self.transient_seconds = self.seconds(text)
+        return found
+
+    def seconds(self, text, folder=None):
+        """ngspice's elapsed time to load and parse the circuit, and then over its transients."""
+        found = _ELAPSED.findall(text)
+        if len(found) != 2 or not all(re.fullmatch(spice.NUMBER, number) for number in found):
+            raise spice.SpiceError(f"{folder or self.run.folder}: the log gives {len(found)} elapsed times, "
+                                   f"not the two of its set-up and its end")
+        setup, end = (float(number) for number in found)
+        if not 0 <= setup <= end:
+            raise spice.SpiceError(f"{folder or self.run.folder}: elapsed times {setup} and {end} out of order")
+        return setup, end - setup
 
     def _stopped_in(self):
         """The point in which the log of a failed process ends."""
@@ -273,13 +294,38 @@ class TransitionRun:
         return result
 
 
+def state_groups(states, most=STATES_PER_RUN):
+    """The side states in order, cut into as few runs' worth as hold at most `most` each, of sizes
+    that differ by one at most."""
+    states = list(states)
+    count = max(1, math.ceil(len(states) / most))
+    size, extra = divmod(len(states), count)
+    groups, start = [], 0
+    for k in range(count):
+        end = start + size + (1 if k < extra else 0)
+        groups.append(states[start:end])
+        start = end
+    return groups
+
+
 def cut(cell, points, states=None, run_cost=RUN_COST):
-    """Runs of about run_cost each that hold the points between them, with about equal costs, longest first.
+    """Runs that hold every point for every side state, longest first.
+
+    The states are cut into groups of at most STATES_PER_RUN, and each group's points into runs of
+    about run_cost each, with about equal costs.
+    """
+    runs = [run for group in state_groups(states or cell.all_states())
+            for run in _cut_points(cell, points, group, run_cost)]
+    return sorted(runs, key=lambda run: -run.cost)
+
+
+def _cut_points(cell, points, states, run_cost):
+    """Runs of one group of states, of about run_cost each, that hold the points between them.
 
     The points are sorted by cost before they are dealt, each to the run that costs least so far, so
     the runs are the same in whatever order the points come.
     """
-    states = list(states or cell.all_states())
+    states = list(states)
     pins = list(dict.fromkeys(state.pin for state in states))
     costs = {point: 2 * len(states) * Transient(cell, pins, *point).time_steps for point in dict.fromkeys(points)}
     order = sorted(costs, key=lambda point: (-costs[point], point))
@@ -289,8 +335,7 @@ def cut(cell, points, states=None, run_cost=RUN_COST):
         least = min(range(count), key=lambda i: (totals[i], i))
         shares[least].append(point)
         totals[least] += costs[point]
-    runs = [TransitionRun(cell, share, states) for share in shares if share]
-    return sorted(runs, key=lambda run: -run.cost)
+    return [TransitionRun(cell, share, states) for share in shares if share]
 
 
 class LeakageRun:
@@ -299,6 +344,8 @@ class LeakageRun:
 
     instance_transients = 0
     cost = 0.0
+    # an operating point's deck carries no rusage, so its time is not counted
+    setup_seconds = transient_seconds = 0.0
 
     def __init__(self, cell):
         self.cell = cell
@@ -346,6 +393,8 @@ class Stats:
     instances: int = 0
     instances_simulated: int = 0
     instance_steps: float = 0.0  # instances times stop time over maximum step, summed over the runs
+    setup_seconds: float = 0.0  # ngspice's elapsed time to load and parse, from the transition runs' logs
+    transient_seconds: float = 0.0  # and over their transients
 
     def add(self, plans):
         for plan in plans:
@@ -356,29 +405,43 @@ class Stats:
                 self.simulated += 1
                 self.instances_simulated += plan.instance_transients
 
+    def time(self, plan):
+        """Add a read transition run's set-up and transient seconds, as its log gives them."""
+        self.setup_seconds += plan.setup_seconds
+        self.transient_seconds += plan.transient_seconds
+
 
 def execute(plans, jobs, stats):
-    """What each plan read, in order; a point whose outputs had not settled is run again, in a run of
-    its own with its window doubled, at most WINDOW_DOUBLINGS times.
+    """What each plan read, in order; see execute_all."""
+    return execute_all([(plans, stats)], jobs)[0]
 
-    A transition run gives a dict of Measured by (side state, slew, load), which holds the values of
-    its retried points too, each from the window in which it settled.
+
+def execute_all(batches, jobs):
+    """What each plan of each (plans, stats) batch read, by batch and in order, all batches' runs in
+    one pool, longest first.
+
+    A point whose outputs had not settled is run again, in a run of its own with its window doubled,
+    at most WINDOW_DOUBLINGS times. A transition run gives a dict of Measured by (side state, slew,
+    load), which holds the values of its retried points too, each from the window in which it settled.
     """
-    found = [None] * len(plans)
-    pending = list(enumerate(plans))
+    found = [[None] * len(plans) for plans, _ in batches]
+    pending = [(b, i, plan) for b, (plans, _) in enumerate(batches) for i, plan in enumerate(plans)]
     for doubling in range(WINDOW_DOUBLINGS + 1):
-        stats.add(plan for _, plan in pending)
-        spice.simulate_all([plan.run for _, plan in pending], jobs=jobs)
+        for b, (_, stats) in enumerate(batches):
+            stats.add(plan for c, _, plan in pending if c == b)
+        order = sorted(pending, key=lambda item: -item[2].cost)
+        spice.simulate_all([plan.run for _, _, plan in order], jobs=jobs)
         late = []
-        for i, plan in pending:
+        for b, i, plan in pending:
             values, unsettled = plan.read()
-            found[i] = values if found[i] is None else {**found[i], **values}
-            late += [(i, plan, point) for point in unsettled]
+            batches[b][1].time(plan)
+            found[b][i] = values if found[b][i] is None else {**found[b][i], **values}
+            late += [(b, i, plan, point) for point in unsettled]
         if not late:
             return found
         if doubling == WINDOW_DOUBLINGS:
-            _, plan, point = late[0]
+            _, _, plan, point = late[0]
             raise spice.SpiceError(f"{plan.run.folder}: {plan.describe(point)}: output not settled after "
                                    f"{WINDOW_DOUBLINGS} window doublings")
-        pending = [(i, plan.retry(point)) for i, plan, point in late]
+        pending = [(b, i, plan.retry(point)) for b, i, plan, point in late]
     return found

@@ -16,7 +16,11 @@ vfall in_fall 0 pwl(0 {vdd})
 $instances
 
 .control
+* ngspice's own elapsed time, here once the circuit is loaded and parsed and again after the last
+* point, so that a run's set-up and its transients are told apart; a cost figure, never a result
+rusage totalcputime
 $points
+rusage totalcputime
 echo $done
 quit
 .endc
