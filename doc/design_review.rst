@@ -12,15 +12,16 @@ built, and N4 also from a separate measurement of the first committed Liberty.
 R17 to R21 were found while the side-state cells were built, R22 to R25 while
 path correlation was built, R26 while the wire check was built, R27 while the
 wire-estimate report was built, R28 while D2M was built, R29 to R31 while
-the pi model was built, R32 and R33 while the path gate was landed, and R34 when the path set first ran
-at ff. N12 comes
+the pi model was built, R32 and R33 while the path gate was landed, R34 when the path set first ran
+at ff, and R35 to R37 while the combinational study was built. N12 comes
 from the review of the path gate and the orders after it, and N13 from a separate
 measurement of the landed six-cell Liberty. N14 to N17 come from the review of
 the characterisation cost, and N18 was found while its order was built. N19 to N23 were found while the
 wire-estimate report's length sweep and stage split were built. N8 to N10 come from the review of the
 reduced nets before the release that gates them, and N24 to N26 were found while that release was built,
 in which the pi run moved from the kit's shipped Liberty to our own. N30 comes from the review of the ff
-corner, the combinational cells and CCS, and was built with the ff corner. A part that is not built yet names
+corner, the combinational cells and CCS, and was built with the ff corner; N31 comes from the same review
+and was built with the combinational study. A part that is not built yet names
 the pending row that holds it, and its test comes with the part.
 
 Severity is *blocks* (a use case or CI cannot work), *wrong* (a wrong result is
@@ -435,6 +436,36 @@ reported) or *cost* (time or cores beyond the budget).
        significant digits, so the table agrees with itself and the report reads what the file holds.
      - ``tests/test_wire_estimate.py``: that row is written without ``sta_arnoldi`` unsafe and a margin
        of 0, and a miss in the sixth digit is written unsafe.
+   * - R35
+     - Found while the combinational study was built: the characterisation drove one cell at a time, and
+       each step of a cell (its grid, each round of unseen points, each split) waited for its last run
+       before the next began, so the workers stood idle at the tail of every step. With 27 cells at three
+       corners, 81 cells in a row would each pay that tail several times over.
+     - cost
+     - Every cell at every corner runs side by side: each round takes the next request of every cell, and
+       all their runs go to one pool, costliest first. A cell's runs are those it would make alone.
+     - The combinational run {COMB_RUN} (8 workers). ``tests/test_release.py``: totals by cell and corner
+       from characterisers that run side by side; CI's ``[[rebuilt]]`` item holds the release Liberty,
+       characterised side by side, equal byte for byte to the committed files made one cell at a time.
+   * - R36
+     - Found by probe while any combinational function was built: ``sg13g2_ebufn_2`` passed the function
+       reader as a one-output cell, its ``three_state`` ignored, and would have been characterised as a
+       buffer that always drives; ``sg13g2_tiehi`` has no input and stopped with an ``IndexError``.
+     - wrong
+     - ``CellRefused`` names the cell and the reason: a flip-flop, latch or state table, a three-state
+       output, a pin that is neither input nor output, more than one output, an output without a function
+       or no input. Every cell of a study is read before the first run.
+     - ``tests/test_functions.py``: ebufn_2 and dfrbp_1 are refused by name, and a study of inv_4 and either
+       of them runs nothing and writes nothing.
+   * - R37
+     - Once cells run side by side, a cell's wall-clock seconds in ``characterisation.json`` no longer
+       measure that cell: they would span every cell of its rounds.
+     - wrong
+     - Each transition deck prints ngspice's elapsed time after its set-up and after its last point
+       (``rusage totalcputime``), and the report sums per cell and corner the set-up and transient seconds
+       of its runs' logs. The run's own wall-clock seconds and worker count stay, for the whole run.
+     - ``tests/test_run_cut.py``: the two times of a log by hand, and a log with none, one, three, a garbled
+       or a non-finite time, or the two out of order, fails.
    * - N12
      - Running each input edge alone removes the crossing that the planted xor2 path fault needs. With one
        edge a run, each pin crosses once, so a wrong sense would fail its measure and the run, and a fault
@@ -655,3 +686,17 @@ reported) or *cost* (time or cores beyond the budget).
      - ``tests/test_mapping.py``: the tt Liberty without xor2_1 maps the 4-bit ALU with no xor2_1 and
        proves it equal; without inv_4 it is refused naming inv_4, before Yosys runs. ``tests/test_liberty_writer.py``: each committed Liberty maps and proves equal, or its refusal
        names the missing cell and ``signoff/pending`` holds that cell's ``present`` row.
+   * - N31
+     - The combinational study's budget was half the cost. The plan took 20 s per side state and corner,
+       but the cost grows with a cell's devices too: mux2_1 took 25.8 s per state and corner and inv_4
+       7.5 s, and mux4_1 has 26 devices against mux2_1's 12. One run of all 128 mux4_1 instances takes
+       about 7 s to load and parse and carries one point at the cost per run, so a point a run would add
+       about 12 minutes a corner of set-up alone.
+     - cost
+     - The budget by devices times instance steps, and a cell's side states cut into groups of at most 8
+       before its points are cut into runs, so that a mux4_1 run holds 16 instances and several points.
+       Each cell's set-up and transient seconds are read from its runs' logs (R37). {N31_PROBE}
+     - The combinational run {COMB_RUN}: set-up and transient seconds, instances a run, runs and instance
+       transients per cell and corner in ``doc/results.rst``. ``tests/test_run_cut.py``: groups of at most
+       8 in order, one group for each release cell, and mux4_1's grid rows cut into runs of 16 instances
+       that hold every point once per group and at least three points a run on average.

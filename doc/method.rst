@@ -126,6 +126,24 @@ four runs (inv_4 at tt, the cheapest, costs 96,400 and gives four). The runs
 go to the pool costliest first. Points added by a split or an unseen-point
 round form a batch of their own, so the runs already done stay in the cache.
 
+Before the points are dealt, a cell's side states are cut into groups of at most
+8, in order and of sizes that differ by one at most, and each group's points are
+cut into runs as above (N31). ngspice loads and parses every instance before
+its first transient, and one run of all 128 instances of sg13g2_mux4_1 spends
+about 7 s doing so and carries one point at the cost per run, so its set-up
+would be paid once a point. In groups of 8 states a mux4_1 run holds 16
+instances and several points. sg13g2_a221oi_1's 21 states make three groups of
+7 and sg13g2_a22oi_1's 12 two of 6. The release cells have at most 6 states
+(mux2_1), so each is one group and their runs are what they were.
+
+Each transition deck prints ngspice's elapsed time (``rusage totalcputime``)
+once its circuit is loaded and parsed and again after its last point, so the
+characterisation report gives, per cell and corner, ngspice's seconds to set
+the runs up and over their transients, summed over the runs from their logs. A
+cached run gives the times of the process that made its log. A log without the
+two times fails like any other unread value. These are cost figures and never
+enter a table.
+
 Time step
 ---------
 
@@ -226,6 +244,24 @@ not run again, so energy and input capacitance read the runs of the timing
 grid. A new arc type, such as a setup check, is one more procedure with its own
 runs.
 
+The procedures of one cell run as one chain, and the chains of every cell at
+every corner of a study run side by side: each round takes the next request of
+every cell that has one, and all their runs go to the pool together, costliest
+first. A cell's runs are those it would make alone, so the cache and the tables
+do not depend on how many cells share a round; what changes is that no worker
+waits for one cell's last run while another cell has runs to give. Every cell
+at every corner is read, and its function taken, before the first run, so a
+study that names a cell Lirac cannot take stops before anything is
+characterised.
+
+Lirac takes any combinational function with one output, whatever its number of
+inputs, inverted inputs included: sg13g2_nand2b_1 is ``!(!A_N & B)``, so its
+A_N arc is positive_unate, the sense of the function and not of the pin's name.
+A cell with a flip-flop, latch or state table, a three-state output (such as
+sg13g2_ebufn_2, whose Z carries ``three_state``), a pin that is neither input
+nor output, more than one output or no input is refused with its name
+(``CellRefused``).
+
 Run folders and the cache
 -------------------------
 
@@ -240,6 +276,17 @@ finite number, or leaves a log without the done mark. A transition run names
 the point at which it failed, and keeps no value of its other points. The runs go through a
 joblib pool, two workers by default.
 
+With ``--scheduler ADDRESS``, ``lirac characterise`` and ``lirac run`` send the
+same runs through joblib's Dask backend to the ``dask.distributed`` scheduler at
+that address instead. Each worker runs ngspice in the run's own folder, and the
+client reads the logs, so ``build/spice`` must lie on a path that every worker
+reads and writes under the same name, and each worker should have one thread
+(``dask worker ADDRESS --nthreads 1``). The runs, their cache keys and the
+Liberty are those of the local pool; ``tests/test_scheduler.py`` holds this on a
+``LocalCluster`` of two single-thread workers. A scheduler that does not answer
+within ten seconds stops the run with its address named; the ten seconds decide
+only whether the run starts.
+
 Outputs
 -------
 
@@ -250,9 +297,16 @@ File                                              Contents
                                                   with liberty-parser before it is saved
 ``build/lib/unseen.csv``                          every unseen point with its table value, ngspice value
                                                   and error
-``build/lib/characterisation.json``               run id, grid sizes, splits, worst unseen error, runs,
-                                                  instance transients, instance time steps and seconds per
-                                                  cell and per corner
+``build/lib/characterisation.json``               run id, grid sizes, splits, worst unseen error, side
+                                                  states, instances a run, runs, instance transients,
+                                                  instance time steps and ngspice's set-up and transient
+                                                  seconds per cell and per corner, and the run's own
+                                                  seconds and workers
 ``build/lib/left_out.json``                       cells left out, with their worst point
 ``liberty/*.lib``                                 the committed copies, held to the built ones by signoff
 ================================================  =========================================================
+
+A study's ``[characterise] library`` names the folder of these files, ``build/lib``
+unless given. The combinational study, ``studies/combinational.toml``, writes
+them under ``build/combinational/``, where ``signoff/combinational.limits.toml``
+looks for its Liberty.

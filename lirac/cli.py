@@ -9,7 +9,7 @@ from lirac.kit import KitError
 from lirac.paths import correlate
 from lirac.paths.generate import GenerationError
 from lirac.paths.timing import StaError
-from lirac.report import changes
+from lirac.report import changes, library
 from lirac.report.tables import ReportError
 from lirac.study import StudyError, read_study
 from lirac.wire import check as wire_check
@@ -30,6 +30,9 @@ def main(argv=None):
         command.add_argument("study")
         command.add_argument("--jobs", type=int)
         command.add_argument("--keep-waveforms", action="store_true")
+        command.add_argument("--scheduler", metavar="ADDRESS",
+                             help="send the characterisation's runs to this dask.distributed scheduler, with "
+                                  "build/spice on a path that every worker reads")
 
     command = commands.add_parser("paths")
     command.add_argument("study")
@@ -61,6 +64,14 @@ def main(argv=None):
     command.add_argument("--limits", default="signoff/lirac.limits.toml")
     command.add_argument("--left-out", default=str(release.BUILD_LIB / "left_out.json"))
     command.add_argument("--paths-run", default=str(correlate.BUILD_PATHS / "run.json"))
+    command.add_argument("--combinational", default="doc/combinational.json",
+                         help="the committed summary of the combinational run")
+
+    command = commands.add_parser("library-report", help="report of a combinational run, and its committed summary")
+    command.add_argument("--library", default="build/combinational")
+    command.add_argument("--signoff", default="build/signoff/combinational")
+    command.add_argument("--out", default="reports")
+    command.add_argument("--summary", default="doc/combinational.json")
 
     command = commands.add_parser("changes", help="largest table change per cell between two Liberty files")
     command.add_argument("old")
@@ -86,6 +97,11 @@ def main(argv=None):
             return _bench(arguments)
         if arguments.command == "report":
             return _report(arguments)
+        if arguments.command == "library-report":
+            folder, found = library.write(arguments.library, arguments.signoff, arguments.out, arguments.summary)
+            print(f"wrote {folder / 'combinational.md'} and {arguments.summary} of run {found['run_id']}: "
+                  f"{len(found['left_out'])} cell corners left out, {len(found['kit_findings'])} kit findings")
+            return 0
         if arguments.command == "changes":
             print("\n".join(changes.lines(changes.largest(arguments.old, arguments.new), arguments.corner)))
             return 0
@@ -97,8 +113,14 @@ def main(argv=None):
 
 
 def _characterise(arguments):
-    report, _ = release.characterise(read_study(arguments.study), arguments.jobs, arguments.keep_waveforms,
-                                     progress=lambda line: print(line, flush=True))
+    study = read_study(arguments.study)
+    if arguments.scheduler:
+        spice.use_scheduler(arguments.scheduler)
+    try:
+        report, _ = release.characterise(study, arguments.jobs, arguments.keep_waveforms,
+                                         progress=lambda line: print(line, flush=True))
+    finally:
+        spice.stop_scheduler()
     print(f"run {report['run_id']}: characterised {len(report['cells'])} cell corners in {report['seconds']} s: "
           f"{report['runs']} runs ({report['runs_simulated']} simulated), {report['instance_transients']} "
           f"instance transients ({report['instance_transients_simulated']} simulated)")
@@ -246,7 +268,8 @@ def _pending(arguments):
     if not arguments.check:
         return 0
     study = read_study(arguments.study)
-    _, found = pending.check(arguments.file, arguments.left_out, study.cells, arguments.limits, arguments.paths_run)
+    _, found = pending.check(arguments.file, arguments.left_out, study.cells, arguments.limits, arguments.paths_run,
+                             arguments.combinational)
     for problem in found:
         print(f"lirac pending: {problem}", file=sys.stderr)
     return 1 if found else 0

@@ -5,7 +5,12 @@ import re
 import tomllib
 from pathlib import Path
 
+from lirac.report import library
+from lirac.report.tables import ReportError
+
 NAME = "lirac"
+# signoff's name of the combinational study's configuration, signoff/combinational.toml
+LIBRARY_NAME = "combinational"
 GATED_CHECKS = ("arcs", "reference")
 ACCURACY_SPECS = ("path_error_pct", "elmore_moment_error_pct", "t50_over_elmore_count", "pi_path_error_pct",
                   "d2m_over_bound_count")
@@ -13,6 +18,8 @@ _PRESENT = re.compile(rf"^{NAME}:liberty:([^/]+)/([^/]+)/present$")
 KIT = "kit"
 _KIT_PATH = re.compile(r"^kit:path:([A-Za-z_]\w*)$")
 _KIT_SLEW = re.compile(r"^kit:slew:([A-Za-z_]\w*):(\w+/\w+)$")
+_KIT_TABLE = re.compile(r"^kit:table:(\w+)/(\w+)$")
+_LIBRARY_PRESENT = re.compile(rf"^{LIBRARY_NAME}:liberty:([^/]+)/([^/]+)/present$")
 
 
 class PendingError(Exception):
@@ -43,7 +50,7 @@ def problems(rows, left_out, study_cells, all_cells):
     keys = [key for key, _ in rows]
     for key in keys:
         parts = key.split(":")
-        if len(parts) >= 2 and parts[0] in (NAME, "*") and parts[1] in GATED_CHECKS:
+        if len(parts) >= 2 and parts[0] in (NAME, LIBRARY_NAME, "*") and parts[1] in GATED_CHECKS:
             found.append(f"{key}: an accuracy check may not stand on the list")
         if "spec" in parts and any(part.startswith(spec) for part in parts for spec in ACCURACY_SPECS):
             found.append(f"{key}: an accuracy spec row may not stand on the list")
@@ -80,8 +87,11 @@ def kit_problems(rows, run):
     for key, _ in rows:
         if not key.startswith(f"{KIT}:"):
             continue
+        if _KIT_TABLE.match(key):
+            continue  # held to the combinational summary by library_problems
         if not (_KIT_PATH.match(key) or _KIT_SLEW.match(key)):
-            found.append(f"{key}: not a kit row; the keys are kit:path:<path> and kit:slew:<path>:<pin>")
+            found.append(f"{key}: not a kit row; the keys are kit:path:<path>, kit:slew:<path>:<pin> and "
+                         f"kit:table:<cell>/<corner>")
             continue
         listed.add(key)
         if key not in expected:
@@ -110,7 +120,32 @@ def read_path_run(path):
     return run
 
 
-def check(pending_path, left_out_path, study_cells, limits_path, paths_run_path):
+def library_problems(rows, summary):
+    """The combinational study's rows against its committed summary, both ways: a left-out cell is a
+    combinational:liberty:<cell>/<corner>/present row, and a cell whose shipped tables lie beyond the
+    reference bar at the median a kit:table:<cell>/<corner> row."""
+    found = []
+    keys = {key for key, _ in rows}
+    expected = {f"{LIBRARY_NAME}:liberty:{entry['cell']}/{entry['corner']}/present": entry
+                for entry in summary["left_out"]}
+    listed = {key for key in keys if _LIBRARY_PRESENT.match(key)}
+    for key in sorted(set(expected) - listed):
+        entry = expected[key]
+        found.append(f"{key}: left out of the combinational run {summary['run_id']} ({entry['pin']} {entry['table']} "
+                     f"{entry['error_pct']:+.2f}%) but not on the list")
+    for key in sorted(listed - set(expected)):
+        found.append(f"{key}: on the list but the combinational run {summary['run_id']} left no such cell out")
+    findings = {f"{KIT}:table:{entry['cell']}/{entry['corner']}": entry for entry in summary["kit_findings"]}
+    tables = {key for key in keys if _KIT_TABLE.match(key)}
+    for key in sorted(set(findings) - tables):
+        found.append(f"{key}: the shipped tables lie {findings[key]['median_pct']:.2f}% from ours at the median in "
+                     f"the combinational run {summary['run_id']} but the row is not on the list")
+    for key in sorted(tables - set(findings)):
+        found.append(f"{key}: on the list but the combinational run {summary['run_id']} finds no such median")
+    return found
+
+
+def check(pending_path, left_out_path, study_cells, limits_path, paths_run_path, summary_path):
     rows = read_rows(pending_path)
     if not Path(left_out_path).is_file():
         raise PendingError(f"{left_out_path} does not exist; run lirac characterise first")
@@ -122,4 +157,9 @@ def check(pending_path, left_out_path, study_cells, limits_path, paths_run_path)
                                              for entry in left_out):
         raise PendingError(f"{left_out_path} is not a list of left-out cells")
     run = read_path_run(paths_run_path)
-    return rows, problems(rows, left_out, study_cells, locked_cells(limits_path)) + kit_problems(rows, run)
+    try:
+        summary = library.read_summary(summary_path)
+    except ReportError as error:
+        raise PendingError(str(error)) from None
+    return rows, (problems(rows, left_out, study_cells, locked_cells(limits_path)) + kit_problems(rows, run)
+                  + library_problems(rows, summary))

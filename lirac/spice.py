@@ -11,7 +11,7 @@ from importlib import resources
 from pathlib import Path
 from string import Template
 
-from joblib import Parallel, delayed
+from joblib import Parallel, delayed, parallel_config
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 from tqdm import tqdm
 
@@ -254,6 +254,39 @@ def simulate_all(runs, jobs=2, keep_waveforms=False, label="ngspice"):
     _pool(_simulate, runs, jobs, label, keep_waveforms)
 
 
+# How long a dask.distributed client tries to reach its scheduler before the run stops. It decides
+# only whether the run starts, never a result.
+CONNECT_SECONDS = 10
+_scheduler = {}
+
+
+def use_scheduler(address):
+    """Send the runs of every later pool through joblib's Dask backend to the dask.distributed
+    scheduler at address, in place of the local pool.
+
+    The run folders must lie under a path that every worker reads and writes, as each worker runs
+    ngspice in the run's own folder; the runs, their cache keys and what is read from their logs are
+    the local pool's. Each worker should have one thread, so that one ngspice runs on each core.
+    """
+    from distributed import Client
+
+    try:
+        client = Client(address, timeout=CONNECT_SECONDS, set_as_default=False)
+    except (OSError, TimeoutError) as error:
+        raise SpiceError(f"no dask.distributed scheduler answers at {address}: {error}") from None
+    _scheduler.clear()
+    _scheduler.update(address=address, client=client)
+    return client
+
+
+def stop_scheduler():
+    """Back to the local pool, closing the client of use_scheduler."""
+    client = _scheduler.pop("client", None)
+    _scheduler.clear()
+    if client is not None:
+        client.close()
+
+
 def _pool(task, runs, jobs, label, *arguments):
     runs = list(runs)
     if not runs:
@@ -262,9 +295,19 @@ def _pool(task, runs, jobs, label, *arguments):
     # no bar where the output is not a terminal, as in CI logs
     progress = tqdm(total=len(runs), desc=f"{label} ({fresh} to simulate)", unit="run", leave=False, disable=None)
     results = []
-    pool = Parallel(n_jobs=jobs, return_as="generator")
+    if _scheduler:
+        with parallel_config(backend="dask", client=_scheduler["client"]):
+            pool = Parallel(n_jobs=-1, return_as="generator")
+            results = _gather(pool, task, runs, arguments, progress)
+    else:
+        results = _gather(Parallel(n_jobs=jobs, return_as="generator"), task, runs, arguments, progress)
+    progress.close()
+    return results
+
+
+def _gather(pool, task, runs, arguments, progress):
+    results = []
     for result in pool(delayed(task)(run, *arguments) for run in runs):
         results.append(result)
         progress.update()
-    progress.close()
     return results

@@ -33,6 +33,12 @@ def written(kit, corner):
 
 def from_dc(kit, root, cell, corner_name, pin, sides, slew, load, edge, output_edge):
     """Delay and 20-80% slew of one instance whose input makes one edge from the operating point, in seconds."""
+    values = dc_run(kit, root, cell, corner_name, pin, sides, slew, load, edge, output_edge).execute()
+    return values["delay"], values["slew"] / kit.header(corner_name).slew_derate
+
+
+def dc_run(kit, root, cell, corner_name, pin, sides, slew, load, edge, output_edge):
+    """The run of one instance whose input makes one edge from the operating point; it prints delay and slew."""
     corner, header = kit.corner(corner_name), kit.header(corner_name)
     vdd = corner.vdd
     lower, upper = ((header.slew_lower_rise, header.slew_upper_rise) if edge == "rise"
@@ -57,8 +63,7 @@ def from_dc(kit, root, cell, corner_name, pin, sides, slew, load, edge, output_e
         input_level=f"{(header.input_rise if edge == 'rise' else header.input_fall) * vdd:.9g}",
         output_level=f"{(header.output_rise if output_edge == 'rise' else header.output_fall) * vdd:.9g}",
         slew_from=f"{slew_from:.9g}", slew_to=f"{slew_to:.9g}", done=spice.DONE_MARK)
-    values = spice.Run(deck, kit, root=root, expect=("delay", "slew")).execute()
-    return values["delay"], values["slew"] / header.slew_derate
+    return spice.Run(deck, kit, root=root, expect=("delay", "slew"))
 
 
 INTERPOLATION = pytest.mark.xfail(

@@ -34,7 +34,7 @@ def write_run(folder, run):
 
 @pytest.fixture
 def files(tmp_path):
-    for name in ("signoff/pending", "signoff/lirac.limits.toml", "studies/release.toml"):
+    for name in ("signoff/pending", "signoff/lirac.limits.toml", "studies/release.toml", "doc/combinational.json"):
         shutil.copyfile(ROOT / name, tmp_path / Path(name).name)
     (tmp_path / "left_out.json").write_text("[]\n")
     write_run(tmp_path, RELEASE_RUN)
@@ -46,7 +46,8 @@ def run_check(folder):
                  "--left-out", str(folder / "left_out.json"),
                  "--study", str(folder / "release.toml"),
                  "--limits", str(folder / "lirac.limits.toml"),
-                 "--paths-run", str(folder / "run.json")])
+                 "--paths-run", str(folder / "run.json"),
+                 "--combinational", str(folder / "combinational.json")])
 
 
 def add_row(folder, row):
@@ -58,7 +59,7 @@ def add_row(folder, row):
 
 def test_committed_list_passes(files, capsys):
     rows, found = pending.check(files / "pending", files / "left_out.json", STUDY_CELLS,
-                                files / "lirac.limits.toml", files / "run.json")
+                                files / "lirac.limits.toml", files / "run.json", files / "combinational.json")
 
     assert found == []
     assert not any(key.endswith("/present") for key, _ in rows)
@@ -91,7 +92,7 @@ def test_forbidden_row_fails(files, capsys, key):
 def test_left_out_cell_without_a_row_fails(files, capsys):
     (files / "left_out.json").write_text(json.dumps(BUF_8_SS))
     _, found = pending.check(files / "pending", files / "left_out.json", STUDY_CELLS,
-                             files / "lirac.limits.toml", files / "run.json")
+                             files / "lirac.limits.toml", files / "run.json", files / "combinational.json")
 
     assert found == ["lirac:liberty:sg13g2_buf_8/ss/present: left out of the Liberty but not on the list"]
     assert run_check(files) != 0
@@ -130,7 +131,7 @@ def test_missing_left_out_fails(files, capsys):
     (files / "left_out.json").unlink()
     with pytest.raises(pending.PendingError):
         pending.check(files / "pending", files / "left_out.json", STUDY_CELLS, files / "lirac.limits.toml",
-                      files / "run.json")
+                      files / "run.json", files / "combinational.json")
 
     assert run_check(files) != 0
     assert "left_out.json" in capsys.readouterr().err
@@ -183,7 +184,7 @@ def test_kit_row_whose_path_no_longer_misses_fails(files, capsys):
 def test_kit_row_of_one_path_does_not_stand_for_another(files):
     write_run(files, {**RELEASE_RUN, "kit_misses": [path_miss("p10", 12.0)]})
     _, found = pending.check(files / "pending", files / "left_out.json", STUDY_CELLS,
-                             files / "lirac.limits.toml", files / "run.json")
+                             files / "lirac.limits.toml", files / "run.json", files / "combinational.json")
 
     assert sorted(problem.split(":", 3)[2] for problem in found) == ["p09", "p10"]
 
@@ -202,9 +203,106 @@ def test_garbled_kit_row_fails(files, capsys, key):
                          ids=["missing", "cut_off", "no_kit_misses", "slew_without_fields", "not_a_list", "not_a_table"])
 def test_missing_or_garbled_path_run_fails(files, capsys, run):
     if run is None:
-        (files / "run.json").unlink()
+        (files / "run.json", files / "combinational.json").unlink()
     else:
-        (files / "run.json").write_text(run if isinstance(run, str) else json.dumps(run))
+        (files / "run.json", files / "combinational.json").write_text(run if isinstance(run, str) else json.dumps(run))
 
     assert run_check(files) != 0
     assert "run.json" in capsys.readouterr().err
+
+
+# The combinational study's rows, held to its committed summary
+
+LEFT_OUT_NOR4 = {"cell": "sg13g2_nor4_1", "corner": "ss", "pin": "D", "when": "!A&!B&!C", "table": "fall_transition",
+                 "slew": 1.2, "load": 0.3, "error_pct": -6.1, "error_ps": -40.2}
+
+
+def edit_summary(folder, change):
+    found = json.loads((folder / "combinational.json").read_text())
+    change(found)
+    (folder / "combinational.json").write_text(json.dumps(found))
+
+
+def without_rows(folder, prefix):
+    lines = (folder / "pending").read_text().splitlines()
+    (folder / "pending").write_text("\n".join(line for line in lines if not line.startswith(prefix)) + "\n")
+
+
+def test_left_out_combinational_cell_without_a_row_fails(files, capsys):
+    without_rows(files, "combinational:liberty:")
+    edit_summary(files, lambda found: found.update(left_out=[LEFT_OUT_NOR4]))
+
+    assert run_check(files) != 0
+    assert "combinational:liberty:sg13g2_nor4_1/ss/present: left out" in capsys.readouterr().err
+
+
+def test_combinational_row_without_a_left_out_cell_fails(files, capsys):
+    without_rows(files, "combinational:liberty:")
+    edit_summary(files, lambda found: found.update(left_out=[]))
+    add_row(files, "combinational:liberty:sg13g2_nor4_1/ss/present    worst unseen -6.1%")
+
+    assert run_check(files) != 0
+    assert "sg13g2_nor4_1/ss/present: on the list but" in capsys.readouterr().err
+
+
+def test_left_out_combinational_cell_with_its_row_passes(files):
+    without_rows(files, "combinational:liberty:")
+    edit_summary(files, lambda found: found.update(left_out=[LEFT_OUT_NOR4]))
+    add_row(files, "combinational:liberty:sg13g2_nor4_1/ss/present    worst unseen -6.1%")
+
+    assert run_check(files) == 0
+
+
+def test_kit_table_finding_and_its_row_agree_both_ways(files, capsys):
+    without_rows(files, "kit:table:")
+    edit_summary(files, lambda found: found.update(kit_findings=[{"cell": "sg13g2_or4_1", "corner": "ff",
+                                                                  "median_pct": 25.01}]))
+    assert run_check(files) != 0
+    assert "kit:table:sg13g2_or4_1/ff: the shipped tables lie 25.01%" in capsys.readouterr().err
+
+    add_row(files, "kit:table:sg13g2_or4_1/ff    median 25.01%")
+    assert run_check(files) == 0
+
+    edit_summary(files, lambda found: found.update(kit_findings=[]))
+    assert run_check(files) != 0
+    assert "kit:table:sg13g2_or4_1/ff: on the list but" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("change", [
+    lambda found: found.pop("left_out"),
+    lambda found: found.update(version=0),
+    lambda found: found.update(run_id=""),
+    lambda found: found.update(left_out=[{"cell": "sg13g2_nor4_1", "corner": "ss"}]),
+    lambda found: found.update(left_out=[{**LEFT_OUT_NOR4, "corner": "xx"}]),
+    lambda found: found.update(kit_findings=[{"cell": "sg13g2_or4_1", "corner": "ff", "median_pct": 25.0}]),
+    lambda found: found.update(kit_findings=[{"cell": "sg13g2_or4_1", "corner": "ff", "median_pct": "30"}]),
+], ids=["no left_out", "wrong version", "empty run id", "left-out cell without its error", "unknown corner",
+        "kit finding at the bar", "kit median as text"])
+def test_garbled_combinational_summary_fails(files, capsys, change):
+    edit_summary(files, change)
+
+    assert run_check(files) != 0
+    assert "combinational.json" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", ["", "{", "[]", '{"version": 1}'])
+def test_unreadable_combinational_summary_fails(files, capsys, text):
+    (files / "combinational.json").write_text(text)
+
+    assert run_check(files) != 0
+    assert "combinational.json" in capsys.readouterr().err
+
+
+def test_missing_combinational_summary_fails(files, capsys):
+    (files / "combinational.json").unlink()
+
+    assert run_check(files) != 0
+    assert "combinational.json does not exist" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("key", ["combinational:arcs:sg13g2_nor4_1/ss", "combinational:reference"])
+def test_combinational_accuracy_row_may_not_stand(files, capsys, key):
+    add_row(files, f"{key}    waiting")
+
+    assert run_check(files) != 0
+    assert key in capsys.readouterr().err

@@ -98,3 +98,79 @@ def test_stats_add_the_runs_instance_time_steps(a21oi_2):
     assert stats.instance_steps == pytest.approx(by_hand, rel=1e-12)
     assert stats.runs == len(runs)
     assert stats.instances == sum(2 * len(a21oi_2.all_states()) * len(run.points) for run in runs)
+
+
+# Groups of side states (N31)
+
+def test_state_groups_hold_at_most_eight_states_in_order():
+    from lirac.cells.transition import STATES_PER_RUN, state_groups
+
+    assert STATES_PER_RUN == 8
+    for count, sizes in ((1, [1]), (6, [6]), (8, [8]), (9, [5, 4]), (12, [6, 6]), (21, [7, 7, 7]), (64, [8] * 8),
+                         (65, [8] * 2 + [7] * 7)):
+        groups = state_groups(list(range(count)))
+        assert [len(group) for group in groups] == sizes, count
+        assert [state for group in groups for state in group] == list(range(count))
+
+
+def test_release_cells_keep_one_group_and_their_runs(kit):
+    from lirac.cells.transition import state_groups
+
+    for cell in RELEASE.cells:
+        found = characteriser(kit, cell, "tt")
+        assert len(state_groups(found.all_states())) == 1, cell
+
+
+@pytest.fixture(scope="module")
+def mux4_1(kit):
+    return characteriser(kit, "sg13g2_mux4_1", "tt")
+
+
+def test_mux4_runs_are_cut_by_groups_of_states_and_points(mux4_1):
+    points = [(slew, load) for slew in mux4_1.index_1[:4] for load in mux4_1.index_2]
+    runs = cut(mux4_1, points)
+
+    # every run holds 8 of the 64 states, 16 instances, and each group holds every point once
+    assert {run.instances for run in runs} == {16}
+    by_group = {}
+    for run in runs:
+        by_group.setdefault(tuple(run.states), []).extend(point.point for point in run.points)
+    assert len(by_group) == 8
+    held_states = [state for group in by_group for state in group]
+    assert len(held_states) == 64 and set(held_states) == set(mux4_1.all_states())
+    for held in by_group.values():
+        assert sorted(held) == sorted(points)
+    # several points a run, which is the point of the groups
+    assert sum(len(run.points) for run in runs) / len(runs) >= 3
+    assert [run.cost for run in runs] == sorted((run.cost for run in runs), reverse=True)
+
+
+# ngspice's set-up and transient seconds, from the rusage lines of a log
+
+ELAPSED = "Total elapsed time (seconds) = {} \n"
+
+
+def test_seconds_of_a_log(a21oi_2):
+    run, = cut(a21oi_2, [(a21oi_2.index_1[3], a21oi_2.index_2[3])])
+    text = "Circuit: x\n" + ELAPSED.format("0.412") + "lirac_point 0\n...\n" + ELAPSED.format("3.130") + "lirac_done\n"
+    assert run.seconds(text) == pytest.approx((0.412, 2.718))
+
+
+@pytest.mark.parametrize("times", [[], ["0.4"], ["0.4", "1.0", "2.0"], ["0.4", "x1"], ["2.0", "1.0"], ["nan", "1"]],
+                         ids=["none", "one", "three", "garbled", "out of order", "not a number"])
+def test_log_without_two_good_elapsed_times_fails(a21oi_2, times):
+    from lirac.spice import SpiceError
+
+    run, = cut(a21oi_2, [(a21oi_2.index_1[3], a21oi_2.index_2[3])])
+    text = "".join(ELAPSED.format(value) for value in times) + "lirac_done\n"
+    with pytest.raises(SpiceError, match="elapsed"):
+        run.seconds(text, folder="log")
+
+
+def test_stats_add_the_seconds_of_read_runs(a21oi_2):
+    run, = cut(a21oi_2, [(a21oi_2.index_1[3], a21oi_2.index_2[3])])
+    stats = Stats()
+    for setup, transient in ((0.5, 2.25), (1.0, 7.5)):
+        run.setup_seconds, run.transient_seconds = setup, transient
+        stats.time(run)
+    assert (stats.setup_seconds, stats.transient_seconds) == (1.5, 9.75)

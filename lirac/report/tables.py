@@ -469,7 +469,7 @@ def reference_path(signoff, corner):
 def read_reference(signoff, corner):
     path = reference_path(signoff, corner)
     if not path.is_file():
-        raise ReportError(f"{path} is missing; run signoff run signoff/lirac.toml --only reference")
+        raise ReportError(f"{path} is missing; run signoff on this Liberty first")
     entries = []
     for where, row in _read_csv(path, REFERENCE_COLUMNS):
         for column in ("cell", "arc", "table"):

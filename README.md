@@ -13,6 +13,8 @@ make run     # characterise the default study, studies/release.toml, into build/
 make test    # pytest, the characterisation, the path set, the wire check, the sign-off, the report and the pending check, as CI runs them
 ```
 
+`make library` runs the combinational study outside CI: one cell of each of the 27 logic functions of the kit's combinational cells (`studies/combinational.toml`) at tt, ss and ff, characterised into `build/combinational/<corner>/`, signed off by `signoff run signoff/combinational.toml`, and reported by `lirac library-report`, which writes `reports/<run-id>/combinational.md` and the committed summary `doc/combinational.json`. `JOBS=8 make library` sets the local workers. With `SCHEDULER=ADDRESS` (`lirac characterise STUDY --scheduler ADDRESS`) the runs go through joblib's Dask backend to a `dask.distributed` scheduler instead, with `build/spice` on a path that every worker reads; the runs and the Liberty are the local pool's. CI keeps the six cells of `studies/release.toml` as its fixed sample.
+
 Both create `.venv` and install Lirac into it. They need `PDK_ROOT` to hold ihp-sg13g2, and ngspice, OpenSTA (`sta`), Yosys and `signoff` on PATH. Within the venv, `lirac paths STUDY` runs the path set alone, `lirac bench paths --corner tt` prints its sign-off figures, `lirac wires STUDY` and `lirac bench wires` do the same for the wire check, and `lirac report` writes `reports/<run-id>/` with a summary, histograms and the tables `wire_estimate.csv` and `stage_split.csv`. `.ci/run` checks for these tools and stops with the missing tool's name.
 
 ## Sign-off
@@ -29,6 +31,7 @@ Use case 1's 10% is met with Lirac's own Liberty: the worst path reads −6.38% 
 | `doc/paths.rst` | the path correlation: the path set, its files, the OpenSTA and ngspice runs and the gate |
 | `doc/wires.rst` | the wire check: the Elmore engine, the exact solver, the tree set and its gate; the wire-estimate report |
 | `doc/results.rst` | measured figures, each with the run that made it |
+| `doc/combinational.json` | the summary of the last combinational run, written by `lirac library-report`, that `lirac pending --check` holds the list to |
 | `doc/design_review.rst` | the review table: failing cases, their fixes and the tests that cover them |
 
 Lirac is licensed GPL-3.0-or-later.
