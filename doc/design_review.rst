@@ -439,12 +439,13 @@ reported) or *cost* (time or cores beyond the budget).
    * - R35
      - Found while the combinational study was built: the characterisation drove one cell at a time, and
        each step of a cell (its grid, each round of unseen points, each split) waited for its last run
-       before the next began, so the workers stood idle at the tail of every step. With 27 cells at three
-       corners, 81 cells in a row would each pay that tail several times over.
+       before the next began, so the workers stood idle at the tail of every step. The release run of
+       ``784d9fa`` kept its 2 workers busy 91% of the time; 81 cell corners on 8 workers would each pay that
+       tail several times over.
      - cost
      - Every cell at every corner runs side by side: each round takes the next request of every cell, and
        all their runs go to one pool, costliest first. A cell's runs are those it would make alone.
-     - The combinational run {COMB_RUN} (8 workers). ``tests/test_release.py``: totals by cell and corner
+     - The combinational run ``20261221T124015Z-35b0604``: 8 workers busy 94.5% of its 6276.4 s. ``tests/test_release.py``: totals by cell and corner
        from characterisers that run side by side; CI's ``[[rebuilt]]`` item holds the release Liberty,
        characterised side by side, equal byte for byte to the committed files made one cell at a time.
    * - R36
@@ -695,8 +696,13 @@ reported) or *cost* (time or cores beyond the budget).
      - cost
      - The budget by devices times instance steps, and a cell's side states cut into groups of at most 8
        before its points are cut into runs, so that a mux4_1 run holds 16 instances and several points.
-       Each cell's set-up and transient seconds are read from its runs' logs (R37). {N31_PROBE}
-     - The combinational run {COMB_RUN}: set-up and transient seconds, instances a run, runs and instance
+       Each cell's set-up and transient seconds are read from its runs' logs (R37). A probe
+       outside the study, two mux4_1 points at tt (slew 0.3294 ns, the fifth and sixth loads of the grid)
+       run four ways at once on this 8-core host, gave 8.5 s of set-up and 110.3 s of transients as one
+       run of 128 instances, 12.3 s and 81.3 s as 4 runs of 32, 12.7 s and 70.5 s as 8 runs of 16, and
+       15.4 s and 62.1 s as 16 runs of 8: smaller runs cost less in transients too. 8 states keep the
+       release cells' runs as they were.
+     - The combinational run ``20261221T124015Z-35b0604``: set-up and transient seconds, instances a run, runs and instance
        transients per cell and corner in ``doc/results.rst``. ``tests/test_run_cut.py``: groups of at most
        8 in order, one group for each release cell, and mux4_1's grid rows cut into runs of 16 instances
        that hold every point once per group and at least three points a run on average.

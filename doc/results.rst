@@ -14,7 +14,207 @@ a fresh clone of commit ``d7269c8``, with an empty HOME and pinned to 2 cores.
 ngspice runs are deterministic here, so a warm rerun reads the same logs and
 writes the same Liberty.
 The third corner, ff, came with commit ``784d9fa``, and its figures are in
-"The ff corner" below.
+"The ff corner" below. The combinational study, 27 cells at three corners run
+outside CI, came with commit ``35b0604``; its figures are in "The combinational
+study".
+
+The combinational study
+-----------------------
+
+``studies/combinational.toml`` names one cell of each of the 27 logic functions
+of the kit's combinational cells, the six release cells and 21 more, at tt, ss
+and ff. It runs outside CI. Its figures come from the characterisation run
+``20261221T124015Z-35b0604`` (commit ``35b0604``, 8 local workers on this
+8-core host, nothing pinned), the sign-off ``signoff run
+signoff/combinational.toml`` on the Liberty it wrote, and ``lirac
+library-report``, which wrote ``reports/20261221T124015Z-35b0604/`` and
+``doc/combinational.json`` from them.
+
+Every one of the 81 cell corners met the bound of 5% or 2 ps at its unseen
+points, so no cell was left out and each corner's Liberty holds all 27 cells.
+The worst unseen point of any of them is +4.17% (nor2_1 at tt, B fall_transition
+at slew 28.35 ps and 2.4 fF, within 1 ps). The sign-off ended in SIGNOFF PASS:
+lock, liberty (255 of 255 items), logic (81 of 81), arcs (5328 of 5328) and
+reference (3 of 3). The release cells' runs are the same in both studies, so
+``lirac characterise studies/release.toml`` afterwards read all 576 of its runs
+from this run's cache and wrote the three committed Liberty files byte for
+byte (run ``20261221T124706Z-80efef5-dirty``, whose tree differed from
+``80efef5`` in documents and the report only).
+
+The kit's tables against ours
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+For every cell and corner, the kit's shipped delay and slew tables are set
+against ours at the kit's own grid points, where both are table entries and
+neither is interpolated: our index holds every point of the kit's. The error is
+(ours − kit's) / kit's, as in signoff's reference check. A ``when`` arc is set
+against the kit's arc of the same side state, and our arc without ``when``, the
+slowest of its states, against the slowest of the kit's arcs of that pin. The
+kit median of each cell and corner is the median magnitude over all those
+entries. It runs from 0.87% (or4_1 at ss) to 6.03% (inv_4 at ss); no cell's
+shipped tables lie beyond signoff's 25% at the median, so none stands on
+``signoff/pending`` as a ``kit:table`` row. Signoff's own figure sets the kit's
+tables, interpolated, against every entry of ours, and so reads the release
+cells a little higher (6.80% for inv_4 at tt, in "The ff corner").
+
+The medians hide single entries far from ours. Each cell's worst shipped entry
+is in the tables below; the largest are these, by cell, arc and point (slew
+index, load index of the kit's own grid):
+
+=================  ======  ===================================================  ==========  =========  ========
+Cell               Corner  Arc and table, point                                 Kit        Ours       Error
+=================  ======  ===================================================  ==========  =========  ========
+sg13g2_mux4_1      ss      S1 when !A0&A1&A2&A3&!S0 fall_transition (6 0)       49.8 ps     116.9 ps   +134.7%
+sg13g2_nand4_1     ff      A cell_rise (6 0)                                    53.0 ps     14.0 ps    −73.6%
+sg13g2_mux4_1      ff      S0 when A0&!A1&!A2&A3&!S1 rise_transition (6 0)      63.7 ps     22.4 ps    −64.8%
+sg13g2_o21ai_1     ff      B1 when A1&!A2 cell_fall (6 0)                       98.6 ps     161.5 ps   +63.9%
+sg13g2_o21ai_1     tt      B1 when A1&!A2 cell_fall (6 0)                       139.6 ps    228.3 ps   +63.6%
+sg13g2_nand3_1     ff      A cell_rise (6 0)                                    51.2 ps     21.1 ps    −58.7%
+sg13g2_a221oi_1    ff      C1 when A1&!A2&B1&!B2 rise_transition (0 0)          37.3 ps     54.8 ps    +46.9%
+sg13g2_a22oi_1     ss      A2 when A1&!B1&B2 fall_transition (0 0)              53.8 ps     78.1 ps    +45.1%
+=================  ======  ===================================================  ==========  =========  ========
+
+Each lies at a corner of the kit's grid: its slowest input (slew index 6,
+2.5074 ns) with its smallest load, where the delay is small against the input's
+ramp, or its fastest input with its smallest load, where the output's edge is
+the shortest. The o21ai_1 B1 entries read the kit 39% below ours at tt and ff in
+the state where only A1's transistor carries the output's pull-down
+(A1&!A2). These are findings of the product against the kit's tables; none
+moves a cell's median past the bar.
+
+Per cell and corner, with the grid, the side states and instances a run, the
+runs, the instance transients, ngspice's own set-up and transient seconds summed
+over the cell's runs (R37), the worst unseen point and the kit median with the
+kit's worst entry (kit / ours, at the kit's slew and load index):
+
+The tables below were generated by ``lirac library-report`` from the combinational run
+``20261221T124015Z-35b0604`` (``reports/20261221T124015Z-35b0604/combinational.rst``).
+
+At tt:
+
+====================  =======  ======  =====  ====  ==========  ========  ======  ======  ==========  ==============================================================
+Cell                  Grid     States  A run  Runs  Transients  Set-up s  Tran s  Unseen  Kit median  Kit's worst entry, kit / ours
+====================  =======  ======  =====  ====  ==========  ========  ======  ======  ==========  ==============================================================
+sg13g2_inv_4          15 x 16  1       2      13    594         3         12      +2.51%  5.75%       A fall_transition (0 0) 7.5 / 5.8 ps
+sg13g2_buf_8          14 x 14  1       2      10    470         2         18      -2.47%  5.18%       A fall_transition (1 0) 19.0 / 13.9 ps
+sg13g2_nand3_1        14 x 15  3       6      27    1578        10        115     +2.65%  3.12%       B rise_transition (6 6) 1677.6 / 1452.6 ps
+sg13g2_a21oi_2        14 x 16  5       10     51    2910        22        223     +3.96%  4.38%       B1 when !A1&!A2 fall_transition (0 0) 9.8 / 7.3 ps
+sg13g2_mux2_1         15 x 15  6       12     49    3204        38        538     -1.70%  1.56%       A1 when !A0&S rise_transition (2 0) 32.1 / 21.8 ps
+sg13g2_xor2_1         13 x 15  4       8      45    2056        23        323     +1.74%  1.48%       B when A fall_transition (5 4) 834.5 / 713.4 ps
+sg13g2_nand2_1        14 x 15  2       4      17    1052        4         39      +3.64%  3.83%       A fall_transition (5 4) 827.5 / 706.4 ps
+sg13g2_nor2_1         14 x 15  2       4      21    1052        6         51      +4.17%  3.57%       B fall_transition (5 5) 799.8 / 650.4 ps
+sg13g2_and2_1         13 x 14  2       4      16    924         5         59      -1.86%  1.43%       B fall_transition (1 0) 17.5 / 15.6 ps
+sg13g2_or2_1          13 x 14  2       4      16    924         5         56      -1.65%  1.35%       A rise_transition (1 0) 18.3 / 16.0 ps
+sg13g2_nand2b_1       14 x 14  2       4      17    940         5         62      -2.40%  1.36%       B rise_transition (6 6) 1675.6 / 1450.0 ps
+sg13g2_nor2b_1        14 x 15  2       4      26    1052        8         97      +4.02%  1.37%       A fall_transition (2 1) 109.5 / 89.0 ps
+sg13g2_xnor2_1        13 x 15  4       8      72    2360        35        321     -1.05%  1.58%       A when !B cell_fall (6 0) 254.3 / 285.1 ps
+sg13g2_nand3b_1       14 x 14  3       6      28    1410        11        159     -1.97%  1.44%       B rise_transition (6 6) 1677.8 / 1452.6 ps
+sg13g2_nor3_1         14 x 15  3       6      36    1578        13        150     +3.58%  2.84%       C fall_transition (2 1) 108.8 / 88.0 ps
+sg13g2_and3_1         13 x 14  3       6      25    1386        8         122     -1.96%  1.40%       A fall_transition (1 0) 18.0 / 15.8 ps
+sg13g2_or3_1          14 x 14  3       6      22    1410        9         136     -1.93%  1.32%       B rise_transition (1 0) 18.8 / 16.4 ps
+sg13g2_a21o_1         13 x 14  5       10     37    2310        18        212     -2.03%  1.45%       B1 when !A1&!A2 fall_transition (1 0) 19.5 / 17.3 ps
+sg13g2_o21ai_1        14 x 15  5       10     46    2630        20        202     +3.10%  3.93%       B1 when A1&!A2 cell_fall (6 0) 139.6 / 228.3 ps
+sg13g2_nand4_1        14 x 15  4       8      40    2104        18        256     +1.76%  2.43%       A fall_transition (0 0) 51.0 / 57.8 ps
+sg13g2_nor4_1         14 x 15  4       8      57    2104        26        311     +2.84%  2.14%       D fall_transition (5 5) 804.6 / 653.0 ps
+sg13g2_and4_1         13 x 14  4       8      31    1848        15        245     -1.98%  1.29%       A fall_transition (1 0) 18.9 / 16.3 ps
+sg13g2_or4_1          14 x 14  4       8      30    1880        15        239     -2.05%  1.23%       A rise_transition (2 0) 23.4 / 20.4 ps
+sg13g2_a22oi_1        14 x 15  12      12     92    6264        54        574     +1.29%  3.89%       A2 when A1&!B1&B2 fall_transition (0 0) 33.1 / 47.9 ps
+sg13g2_a221oi_1       14 x 15  21      14     214   11074       147       1573    +3.41%  3.33%       C1 when A1&!A2&B1&!B2 rise_transition (0 0) 56.9 / 83.0 ps
+sg13g2_mux4_1         14 x 14  64      16     450   30080       714       11195   -1.88%  1.37%       S0 when A0&!A1&!A2&A3&!S1 rise_transition (6 0) 81.4 / 30.0 ps
+sg13g2_dlygate4sd3_1  13 x 13  1       2      10    410         2         36      -2.46%  1.93%       A cell_fall (2 0) 438.2 / 412.0 ps
+====================  =======  ======  =====  ====  ==========  ========  ======  ======  ==========  ==============================================================
+
+At ss:
+
+====================  =======  ======  =====  ====  ==========  ========  ======  ======  ==========  ==============================================================
+Cell                  Grid     States  A run  Runs  Transients  Set-up s  Tran s  Unseen  Kit median  Kit's worst entry, kit / ours
+====================  =======  ======  =====  ====  ==========  ========  ======  ======  ==========  ==============================================================
+sg13g2_inv_4          15 x 16  1       2      14    594         3         10      +3.20%  6.03%       A fall_transition (0 0) 10.0 / 7.2 ps
+sg13g2_buf_8          15 x 15  1       2      12    534         3         23      -1.39%  4.66%       A rise_transition (1 0) 25.3 / 18.0 ps
+sg13g2_nand3_1        13 x 15  3       6      30    1542        12        127     +1.92%  2.33%       A rise_transition (6 5) 1592.4 / 1365.5 ps
+sg13g2_a21oi_2        14 x 15  5       10     50    2630        22        213     +3.42%  4.12%       A1 fall_transition (1 0) 49.8 / 39.6 ps
+sg13g2_mux2_1         15 x 15  6       12     50    3204        38        548     -1.65%  1.25%       A1 when A0&S rise_transition (6 0) 94.2 / 126.5 ps
+sg13g2_xor2_1         13 x 15  4       8      46    2056        25        337     -1.12%  1.09%       B when A fall_transition (5 3) 841.6 / 713.5 ps
+sg13g2_nand2_1        14 x 16  2       4      20    1148        5         45      +1.52%  2.96%       A fall_transition (5 3) 829.7 / 703.3 ps
+sg13g2_nor2_1         14 x 15  2       4      22    1044        8         58      +1.52%  2.73%       B fall_transition (5 4) 801.2 / 644.7 ps
+sg13g2_and2_1         13 x 14  2       4      16    924         4         62      -1.94%  1.07%       A rise_transition (2 0) 34.6 / 30.6 ps
+sg13g2_or2_1          13 x 14  2       4      16    924         5         58      -1.82%  0.97%       A rise_transition (2 0) 29.6 / 25.5 ps
+sg13g2_nand2b_1       13 x 14  2       4      18    924         6         75      -2.41%  1.00%       B rise_transition (6 5) 1592.6 / 1365.9 ps
+sg13g2_nor2b_1        14 x 15  2       4      27    1044        8         93      +1.52%  1.00%       A fall_transition (5 4) 801.2 / 644.7 ps
+sg13g2_xnor2_1        13 x 15  4       8      36    2056        18        277     -1.03%  1.07%       A when !B fall_transition (6 4) 1345.7 / 1189.8 ps
+sg13g2_nand3b_1       13 x 14  3       6      32    1386        12        171     -1.80%  0.98%       B rise_transition (6 5) 1597.6 / 1369.7 ps
+sg13g2_nor3_1         13 x 15  3       6      39    1542        14        168     +3.59%  2.01%       C fall_transition (5 4) 786.0 / 630.5 ps
+sg13g2_and3_1         13 x 14  3       6      25    1386        9         141     -2.12%  1.01%       B fall_transition (2 0) 29.4 / 25.9 ps
+sg13g2_or3_1          13 x 14  3       6      24    1386        9         121     -2.02%  0.92%       B rise_transition (2 0) 30.3 / 26.0 ps
+sg13g2_a21o_1         13 x 15  5       10     42    2570        22        247     -1.42%  1.05%       B1 when !A1&A2 rise_transition (2 0) 28.4 / 25.2 ps
+sg13g2_o21ai_1        13 x 15  5       10     50    2570        22        216     +1.80%  3.23%       B1 when A1&!A2 fall_transition (0 0) 31.6 / 48.3 ps
+sg13g2_nand4_1        13 x 14  4       8      43    1848        19        251     -2.28%  2.03%       C fall_transition (0 0) 84.5 / 97.4 ps
+sg13g2_nor4_1         13 x 15  4       8      64    2056        29        352     +1.95%  1.82%       D fall_transition (5 4) 807.2 / 649.0 ps
+sg13g2_and4_1         13 x 14  4       8      32    1848        15        232     -2.22%  1.07%       A fall_transition (2 0) 31.0 / 26.5 ps
+sg13g2_or4_1          14 x 14  4       8      32    1880        15        226     -2.14%  0.87%       D rise_transition (2 0) 30.5 / 26.5 ps
+sg13g2_a22oi_1        13 x 15  12      12     99    6168        54        569     -1.08%  3.32%       A2 when A1&!B1&B2 fall_transition (0 0) 53.8 / 78.1 ps
+sg13g2_a221oi_1       14 x 16  21      14     261   12110       174       1880    +1.69%  2.58%       C1 when A1&!A2&B1&!B2 rise_transition (0 0) 87.6 / 126.7 ps
+sg13g2_mux4_1         14 x 15  64      16     531   33664       816       11997   -1.01%  1.04%       S1 when !A0&A1&A2&A3&!S0 fall_transition (6 0) 49.8 / 116.9 ps
+sg13g2_dlygate4sd3_1  13 x 13  1       2      10    410         2         36      -2.27%  1.78%       A cell_fall (3 0) 733.6 / 687.8 ps
+====================  =======  ======  =====  ====  ==========  ========  ======  ======  ==========  ==============================================================
+
+At ff:
+
+====================  =======  ======  =====  ====  ==========  ========  ======  ======  ==========  ==============================================================
+Cell                  Grid     States  A run  Runs  Transients  Set-up s  Tran s  Unseen  Kit median  Kit's worst entry, kit / ours
+====================  =======  ======  =====  ====  ==========  ========  ======  ======  ==========  ==============================================================
+sg13g2_inv_4          15 x 16  1       2      13    594         3         11      -2.77%  5.81%       A cell_rise (6 0) 33.2 / 19.7 ps
+sg13g2_buf_8          14 x 14  1       2      10    470         2         19      -2.31%  5.28%       A fall_transition (1 0) 14.6 / 11.5 ps
+sg13g2_nand3_1        14 x 16  3       6      28    1746        10        113     +2.98%  3.06%       A cell_rise (6 0) 51.2 / 21.1 ps
+sg13g2_a21oi_2        15 x 16  5       10     45    2970        21        213     +2.72%  4.37%       B1 when A1&!A2 fall_transition (0 0) 11.1 / 8.4 ps
+sg13g2_mux2_1         14 x 14  6       12     42    2820        28        423     -2.68%  1.87%       A1 when A0&S fall_transition (1 0) 22.1 / 15.5 ps
+sg13g2_xor2_1         14 x 15  4       8      41    2104        20        297     +1.94%  1.84%       B when A fall_transition (5 5) 922.4 / 799.5 ps
+sg13g2_nand2_1        14 x 16  2       4      18    1164        6         48      +2.64%  3.76%       A cell_rise (6 0) 46.6 / 32.3 ps
+sg13g2_nor2_1         14 x 15  2       4      18    1052        5         43      +2.85%  3.44%       B fall_transition (5 6) 871.1 / 722.5 ps
+sg13g2_and2_1         13 x 14  2       4      15    924         5         69      -1.39%  1.62%       B fall_transition (1 0) 13.2 / 12.1 ps
+sg13g2_or2_1          13 x 14  2       4      15    924         4         62      +1.98%  1.51%       A rise_transition (1 0) 13.9 / 12.7 ps
+sg13g2_nand2b_1       14 x 15  2       4      20    1052        5         67      +2.34%  1.52%       B rise_transition (3 3) 237.4 / 206.0 ps
+sg13g2_nor2b_1        14 x 15  2       4      24    1052        7         88      +2.84%  1.60%       A fall_transition (5 6) 870.5 / 722.4 ps
+sg13g2_xnor2_1        14 x 15  4       8      35    2096        18        272     +1.22%  1.99%       B when !A rise_transition (6 6) 1953.7 / 1762.6 ps
+sg13g2_nand3b_1       14 x 15  3       6      32    1578        13        177     +2.47%  1.55%       B rise_transition (3 3) 239.3 / 207.5 ps
+sg13g2_nor3_1         14 x 15  3       6      30    1578        11        133     +2.98%  2.91%       C cell_fall (6 0) 59.1 / 42.6 ps
+sg13g2_and3_1         13 x 14  3       6      23    1386        9         154     -1.34%  1.68%       C fall_transition (1 0) 13.8 / 12.4 ps
+sg13g2_or3_1          13 x 14  3       6      23    1386        8         124     -1.77%  1.49%       A rise_transition (1 0) 14.7 / 13.1 ps
+sg13g2_a21o_1         14 x 14  5       10     36    2350        18        215     -1.48%  1.62%       A1 rise_transition (1 0) 16.8 / 15.1 ps
+sg13g2_o21ai_1        14 x 15  5       10     41    2630        18        191     +3.87%  3.97%       B1 when A1&!A2 cell_fall (6 0) 98.6 / 161.5 ps
+sg13g2_nand4_1        14 x 16  4       8      42    2328        20        232     +2.52%  2.60%       A cell_rise (6 0) 53.0 / 14.0 ps
+sg13g2_nor4_1         14 x 15  4       8      47    2104        23        290     +3.05%  2.50%       D cell_fall (6 0) 61.4 / 40.0 ps
+sg13g2_and4_1         13 x 14  4       8      31    1848        16        258     -1.78%  1.39%       D fall_transition (1 0) 14.7 / 12.9 ps
+sg13g2_or4_1          14 x 14  4       8      30    1880        14        218     -1.91%  1.50%       A rise_transition (1 0) 15.3 / 13.6 ps
+sg13g2_a22oi_1        14 x 15  12      12     83    6312        48        531     +3.01%  3.86%       A1 when A2&!B1&B2 cell_rise (6 0) 101.8 / 147.1 ps
+sg13g2_a221oi_1       14 x 15  21      14     181   11060       126       1418    +3.18%  3.46%       C1 when A1&!A2&B1&!B2 rise_transition (0 0) 37.3 / 54.8 ps
+sg13g2_mux4_1         14 x 14  64      16     435   30080       708       11772   -1.98%  1.61%       S0 when A0&!A1&!A2&A3&!S1 rise_transition (6 0) 63.7 / 22.4 ps
+sg13g2_dlygate4sd3_1  13 x 13  1       2      9     410         2         45      -2.64%  1.90%       A cell_fall (1 0) 282.1 / 265.1 ps
+====================  =======  ======  =====  ====  ==========  ========  ======  ======  ==========  ==============================================================
+
+Cost of the combinational run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The run made 4506 runs and 260,950 instance transients over the three corners
+(tt 1498 runs and 85,604, ss 1641 and 89,448, ff 1367 and 85,898). ngspice
+spent 3774 s setting the runs up and 53,339 s in their transients, summed over
+the runs; set-up is 6.6% of the whole. sg13g2_mux4_1 alone is 65% of it:
+714 s of set-up and 11,195 s of transients at tt, 816 s and 11,997 s at ss,
+708 s and 11,772 s at ff, in runs of 16 instances, 450, 531 and 435 runs. A
+run of all 128 instances a point, as before N31, would carry one point a run.
+The runs of a221oi_1 hold 14 instances and those of a22oi_1 12.
+
+It ran in two processes. The first, on 6 workers, was stopped after 29
+minutes, when the grid's progress showed that 6 workers would end too late for
+this session; the 605 runs it had finished stayed in the cache. The second,
+run ``20261221T124015Z-35b0604`` on 8 workers from 10:55 to 12:40 UTC, took
+6276.4 s, simulated the other 3820 runs and read the 686 cached ones, with
+its workers busy 94.5% of the time (47,458 s of ngspice over 8 × 6276.4 s).
+Cold on 8 workers it comes to about 6276 + 9656 / 8 ≈ 7480 s, just over two
+hours, on this host, which ran 1.8 to 2.0 times slower than the host of the
+earlier CI figures (see "Cost of the third corner"). N31's estimate, 1.8 hours
+on 6 workers of that host, is about 1.35 hours on 8, or 2.4 to 2.6 hours here:
+the run came in under it.
 
 The ff corner
 -------------

@@ -69,7 +69,6 @@ def main(argv=None):
 
     command = commands.add_parser("library-report", help="report of a combinational run, and its committed summary")
     command.add_argument("--library", default="build/combinational")
-    command.add_argument("--signoff", default="build/signoff/combinational")
     command.add_argument("--out", default="reports")
     command.add_argument("--summary", default="doc/combinational.json")
 
@@ -98,7 +97,7 @@ def main(argv=None):
         if arguments.command == "report":
             return _report(arguments)
         if arguments.command == "library-report":
-            folder, found = library.write(arguments.library, arguments.signoff, arguments.out, arguments.summary)
+            folder, found = library.write(arguments.library, arguments.out, arguments.summary)
             print(f"wrote {folder / 'combinational.md'} and {arguments.summary} of run {found['run_id']}: "
                   f"{len(found['left_out'])} cell corners left out, {len(found['kit_findings'])} kit findings")
             return 0

@@ -203,9 +203,9 @@ def test_garbled_kit_row_fails(files, capsys, key):
                          ids=["missing", "cut_off", "no_kit_misses", "slew_without_fields", "not_a_list", "not_a_table"])
 def test_missing_or_garbled_path_run_fails(files, capsys, run):
     if run is None:
-        (files / "run.json", files / "combinational.json").unlink()
+        (files / "run.json").unlink()
     else:
-        (files / "run.json", files / "combinational.json").write_text(run if isinstance(run, str) else json.dumps(run))
+        (files / "run.json").write_text(run if isinstance(run, str) else json.dumps(run))
 
     assert run_check(files) != 0
     assert "run.json" in capsys.readouterr().err

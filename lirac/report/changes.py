@@ -48,18 +48,25 @@ def read(path):
     except Exception as error:  # the parser raises its own types on a garbled file
         raise ChangeError(f"{path}: not a Liberty library ({type(error).__name__}: {error})") from None
 
+    return header, tables_of(library, path)
+
+
+def tables_of(library, path, kinds=None):
+    """{cell: {(related pin, when, table): (index_1, index_2, values)}} of a parsed library; kinds, when
+    given, reads those tables only."""
     cells = {}
     for cell in library.get_groups("cell"):
         name = text_of(cell.args[0]).strip('"')
         found = cells.setdefault(name, {})
         for pin in cell.get_groups("pin"):
             for parent in pin.get_groups("timing"):
-                found.update(_tables(path, name, parent, TIMING))
-            for parent in pin.get_groups("internal_power"):
-                found.update(_tables(path, name, parent, POWER))
+                found.update(_tables(path, name, parent, kinds or TIMING))
+            if kinds is None:
+                for parent in pin.get_groups("internal_power"):
+                    found.update(_tables(path, name, parent, POWER))
     if not cells:
         raise ChangeError(f"{path}: no cell")
-    return header, cells
+    return cells
 
 
 def _tables(path, cell, parent, kinds):

@@ -6,7 +6,9 @@ import json
 import statistics
 from pathlib import Path
 
-from lirac.report import tables
+from lirac.cells.measures import TIMING
+from lirac.kit import Kit
+from lirac.report import changes, tables
 from lirac.report.tables import REFERENCE_PCT, ReportError
 
 SUMMARY_VERSION = 1
@@ -52,10 +54,65 @@ def read_characterisation(library):
     return run, left_out
 
 
+def _state(when):
+    """The assignment that a when names, whatever its syntax: "!A1&!A2" and "(!A1 * !A2)" are one state."""
+    text = when.replace("(", "").replace(")", "").replace(" ", "")
+    if not text:
+        return frozenset()
+    terms = text.replace("*", "&").split("&")
+    if any(not term or "|" in term or "+" in term for term in terms):
+        raise ReportError(f"when {when!r} is not a conjunction of pins")
+    return frozenset((term.lstrip("!"), not term.startswith("!")) for term in terms)
+
+
+def _position(value, index, where):
+    for n, other in enumerate(index):
+        if abs(value - other) <= 1e-9 * max(abs(value), abs(other)):
+            return n
+    raise ReportError(f"{where}: the kit's grid point {value} is not a point of our index")
+
+
+def kit_entries(own, kit, scale):
+    """Our delay and slew tables against the kit's at the kit's own grid points, as reference entries.
+
+    own and kit are {cell: {(pin, when, table): (index_1, index_2, values)}} of our Liberty and the
+    shipped one (changes.tables_of), scale takes their time unit to ps. Our index holds every point of
+    the kit's, so both sides are table entries there and neither is interpolated. An arc with when is
+    set against the kit's arc of the same state, whatever the syntax of its when; our arc without when,
+    the slowest of its states, against the slowest of the kit's arcs of that pin.
+    """
+    entries = []
+    for cell, tables_of_cell in own.items():
+        if cell not in kit:
+            raise ReportError(f"{cell} is not in the shipped Liberty")
+        for (pin, when, table), (index_1, index_2, values) in tables_of_cell.items():
+            if table not in TIMING:
+                continue
+            where = f"{cell} {pin} {when or 'default'} {table}"
+            theirs = [value for (related, other, kind), value in kit[cell].items()
+                      if related == pin and kind == table and (not when or _state(other) == _state(when))]
+            if when and len(theirs) != 1:
+                # the kit may hold a pin's arc only once, without when
+                theirs = [value for (related, other, kind), value in kit[cell].items()
+                          if related == pin and kind == table and not other]
+            if not theirs or (when and len(theirs) != 1):
+                raise ReportError(f"{where}: {len(theirs)} matching tables in the shipped Liberty, not one")
+            kit_1, kit_2, _ = theirs[0]
+            if any(list(other_1) != list(kit_1) or list(other_2) != list(kit_2) for other_1, other_2, _ in theirs):
+                raise ReportError(f"{where}: the shipped tables of {pin} differ in index")
+            arc = f"{pin} when {when}" if when else pin
+            for k, x in enumerate(kit_1):
+                i = _position(x, index_1, where)
+                for m, y in enumerate(kit_2):
+                    j = _position(y, index_2, where)
+                    entries.append(tables.Entry(cell, arc, "combinational", table, f"{k} {m}", values[i][j] * scale,
+                                                max(value[k][m] for _, _, value in theirs) * scale))
+    return entries
+
+
 def kit_by_cell(entries):
-    """Per cell, the delay and slew entries of signoff's reference table: their count, the median of their
-    magnitudes and the entry of largest magnitude, each error as signoff's reference check takes it,
-    (ours - kit's) / kit's."""
+    """Per cell, the delay and slew entries: their count, the median of their magnitudes and the entry of
+    largest magnitude, each error as signoff's reference check takes it, (ours - kit's) / kit's."""
     found = {}
     for entry in entries:
         if entry.judged:
@@ -66,32 +123,46 @@ def kit_by_cell(entries):
         result[cell] = {"entries": len(judged),
                         "median_pct": round(statistics.median(abs(entry.error_pct) for entry in judged), 3),
                         "worst": {"arc": worst.arc, "table": worst.table, "index": worst.index,
-                                  "kit_ps": worst.kit_ps, "own_ps": worst.own_ps,
+                                  "kit_ps": round(worst.kit_ps, 4), "own_ps": round(worst.own_ps, 4),
                                   "error_pct": round(worst.error_pct, 3)}}
     return result
 
 
-def summary(run, left_out, signoff):
+def read_kit_entries(library, corner, kit=None):
+    """The entries of kit_entries for the one Liberty file of library/corner."""
+    kit = kit or Kit()
+    own = sorted((Path(library) / corner).glob("*.lib"))
+    if len(own) != 1:
+        raise ReportError(f"{Path(library) / corner} holds {len(own)} Liberty files, not one")
+    try:
+        header, ours = changes.read(own[0])
+        theirs = changes.tables_of(kit.shipped(corner, cells=list(ours)), kit.shipped_path(corner), kinds=TIMING)
+    except changes.ChangeError as error:
+        raise ReportError(str(error)) from None
+    if header.time_unit != kit.header(corner).time_unit:
+        raise ReportError(f"{own[0]}: time unit {header.time_unit} s, not the kit's {kit.header(corner).time_unit} s")
+    return kit_entries(ours, theirs, header.time_unit * 1e12)
+
+
+def summary(run, left_out, entries):
     """The short summary of one combinational run: cells, corners, left-out cells with their errors,
-    the cost by cell and corner, and the kit's tables against ours by cell and corner."""
+    the cost by cell and corner, and the kit's tables against ours by cell and corner, at the kit's
+    own grid points; entries gives each corner's (kit_entries)."""
     corners = list(dict.fromkeys(entry["corner"] for entry in run["cells"]))
     cells = list(dict.fromkeys(entry["cell"] for entry in run["cells"]))
     kit = {}
     for corner in corners:
-        by_cell = kit_by_cell(tables.read_reference(signoff, corner))
+        by_cell = kit_by_cell(entries[corner])
         for entry in run["cells"]:
             if entry["corner"] != corner:
                 continue
             if entry["written"] and entry["cell"] not in by_cell:
-                raise ReportError(f"{tables.reference_path(signoff, corner)} holds no entry of {entry['cell']}, "
-                                  f"which the run wrote")
+                raise ReportError(f"the Liberty of {corner} holds no table of {entry['cell']}, which the run wrote")
             if not entry["written"] and entry["cell"] in by_cell:
-                raise ReportError(f"{tables.reference_path(signoff, corner)} holds {entry['cell']}, which the run "
-                                  f"left out")
+                raise ReportError(f"the Liberty of {corner} holds {entry['cell']}, which the run left out")
         for cell, found in by_cell.items():
             if cell not in cells:
-                raise ReportError(f"{tables.reference_path(signoff, corner)} holds {cell}, which the run did not "
-                                  f"characterise")
+                raise ReportError(f"the Liberty of {corner} holds {cell}, which the run did not characterise")
             kit[(cell, corner)] = found
     rows = []
     for entry in run["cells"]:
@@ -101,11 +172,12 @@ def summary(run, left_out, signoff):
         rows.append(row)
     return {
         "version": SUMMARY_VERSION,
-        "generated_by": "lirac library-report, from the run's characterisation.json and left_out.json and "
-                        "signoff's reference tables; do not edit",
+        "generated_by": "lirac library-report, from the run's characterisation.json, left_out.json and Liberty "
+                        "and the kit's shipped Liberty; do not edit",
         "run_id": run["run_id"], "study": run["study"], "jobs": run["jobs"], "seconds": run["seconds"],
         "corners": corners, "cells": cells,
         "left_out": [{field: entry[field] for field in LEFT_OUT_FIELDS} for entry in left_out],
+        "kit_grid": "the kit's own grid points of each table, where its entries need no interpolation",
         "kit_findings": [{"cell": row["cell"], "corner": row["corner"], **row["kit"]} for row in rows
                          if row["kit"] and row["kit"]["median_pct"] > REFERENCE_PCT],
         "by_cell": rows,
@@ -148,7 +220,8 @@ def text(found):
     lines = [f"# Combinational study, run {found['run_id']}", "",
              f"Generated by `lirac library-report` from the characterisation run {found['run_id']} of "
              f"`{found['study']}` ({len(found['cells'])} cells at {', '.join(found['corners'])}, "
-             f"{found['jobs']} workers, {found['seconds']:.0f} s) and signoff's reference tables.", ""]
+             f"{found['jobs']} workers, {found['seconds']:.0f} s), its Liberty and the kit's shipped Liberty. The kit's "
+             f"tables are set against ours at the kit's own grid points, as (ours − kit's) / kit's.", ""]
     runs = sum(row["runs"] for row in found["by_cell"])
     transients = sum(row["instance_transients"] for row in found["by_cell"])
     setup = sum(row["setup_seconds"] for row in found["by_cell"])
@@ -217,10 +290,12 @@ def rst(found):
     return "\n".join(lines)
 
 
-def write(library, signoff, out, summary_path=None):
+def write(library, out, summary_path=None):
     """reports/<run id>/combinational.md and .rst, and the committed summary where summary_path is given."""
     run, left_out = read_characterisation(library)
-    found = summary(run, left_out, signoff)
+    corners = list(dict.fromkeys(entry["corner"] for entry in run["cells"]))
+    kit = Kit()
+    found = summary(run, left_out, {corner: read_kit_entries(library, corner, kit) for corner in corners})
     folder = Path(out) / run["run_id"]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "combinational.md").write_text(text(found))
