@@ -297,7 +297,7 @@ def test_missing_combinational_summary_fails(files, capsys):
     (files / "combinational.json").unlink()
 
     assert run_check(files) != 0
-    assert "combinational.json does not exist" in capsys.readouterr().err
+    assert "combinational.json is missing" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("key", ["combinational:arcs:sg13g2_nor4_1/ss", "combinational:reference"])

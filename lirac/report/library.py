@@ -15,17 +15,10 @@ SUMMARY_VERSION = 1
 LEFT_OUT_FIELDS = ("cell", "corner", "pin", "when", "table", "slew", "load", "error_pct", "error_ps")
 CELL_FIELDS = ("cell", "corner", "index_1", "index_2", "side_states", "instances_per_run", "runs",
                "instance_transients", "setup_seconds", "transient_seconds", "worst_unseen", "written")
-COUNT_FIELDS = ("runs", "instance_transients", "setup_seconds", "transient_seconds")
 
 
 def read_json(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise ReportError(f"{path} does not exist; {what}")
-    try:
-        return json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise ReportError(f"{path} cannot be read: {error}") from error
+    return tables._json_file(path, what)
 
 
 def read_characterisation(library):

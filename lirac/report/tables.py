@@ -238,11 +238,11 @@ def read_paths(folder):
     return {corner: read_correlation(folder / corner / "correlation.csv", corner) for corner in corners}
 
 
-def _json_file(path):
-    """A JSON file of lirac paths; a missing or garbled one fails."""
+def _json_file(path, missing="run lirac paths"):
+    """A JSON file of lirac paths, or of the run that `missing` names; a missing or garbled one fails."""
     path = Path(path)
     if not path.is_file():
-        raise ReportError(f"{path} is missing; run lirac paths")
+        raise ReportError(f"{path} is missing; {missing}")
     try:
         return json.loads(path.read_text())
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
