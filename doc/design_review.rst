@@ -652,7 +652,7 @@ reported) or *cost* (time or cores beyond the budget).
        p22's first net drives three load inverters besides nand3_1 B.
      - blocks
      - The pi models and Elmore delays of the pi run, and the reduced SPEF, take their pins from the Liberty
-       that the run reads (``correlate.own_pi_files``); the other runs keep the shipped pins. The pi run then
+       that the run reads (``runs.own_pi_files``); the other runs keep the shipped pins. The pi run then
        reads −6.36% at tt and −6.17% at ss, within 0.10% of the detailed run (run
        ``20261221T024016Z-16d9069-dirty`` before the fix, run ``20261221T030746Z-550a67a`` of the ``.ci/run``
        of ``550a67a`` after it).

@@ -6,7 +6,7 @@ import sys
 
 from lirac import pending, release, spice
 from lirac.kit import KitError
-from lirac.paths import correlate
+from lirac.paths import correlate, figures, runs
 from lirac.paths.generate import GenerationError
 from lirac.paths.timing import StaError
 from lirac.report import changes, library
@@ -63,7 +63,7 @@ def main(argv=None):
     command.add_argument("--study", default="studies/release.toml")
     command.add_argument("--limits", default="signoff/lirac.limits.toml")
     command.add_argument("--left-out", default=str(release.BUILD_LIB / "left_out.json"))
-    command.add_argument("--paths-run", default=str(correlate.BUILD_PATHS / "run.json"))
+    command.add_argument("--paths-run", default=str(runs.BUILD_PATHS / "run.json"))
     command.add_argument("--combinational", default="doc/combinational.json",
                          help="the committed summary of the combinational run")
 
@@ -149,7 +149,7 @@ def _paths(arguments):
     for line in report["misses"]:
         print(f"miss: {line}")
     for miss in report["kit_misses"]:
-        print(f"kit miss: {correlate.describe_kit_miss(miss)}")
+        print(f"kit miss: {figures.describe_kit_miss(miss)}")
     for line in report["sdf_misses"]:
         print(f"sdf miss: {line}")
     for line in report["pi_misses"]:
@@ -200,7 +200,7 @@ def _bench(arguments):
     for line in untimed:
         print(f"# not timed with the written Liberty: {line}")
     for miss in kit_misses:
-        print(f"# kit miss: {correlate.describe_kit_miss(miss)}")
+        print(f"# kit miss: {figures.describe_kit_miss(miss)}")
     if found["path_error_pct"] is None:
         print(f"lirac bench paths: the written Liberty of {corner} timed no path, so there is no path_error_pct",
               file=sys.stderr)

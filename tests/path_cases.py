@@ -7,8 +7,9 @@ from pathlib import Path
 
 from lirac import spice
 from lirac.kit import Kit
-from lirac.paths import correlate, timing
-from lirac.paths.generate import LOAD_CELL, LOAD_PIN, Net, Path as TimingPath, Stage, Tap
+from lirac.load import LOAD_CELL, LOAD_PIN
+from lirac.paths import runs, timing
+from lirac.paths.generate import Net, Path as TimingPath, Stage, Tap
 from lirac.study import read_study
 from lirac.wire.tree import Layer
 
@@ -72,7 +73,7 @@ def release_set():
     # into every generated file, so only then are the OpenSTA runs of the command found in the cache.
     study = read_study(os.path.relpath(RELEASE))
     kit = Kit()
-    paths, _ = correlate.generate_set(study, kit)
+    paths, _ = runs.generate_set(study, kit)
     return study, kit, tuple(paths)
 
 

@@ -7,8 +7,9 @@ import pytest
 
 from lirac import cli
 from lirac.kit import Kit
-from lirac.paths import correlate, playback, timing
-from lirac.paths.generate import LOAD_CELL, LOAD_PIN, GenerationError, Tap, read_case
+from lirac.load import LOAD_CELL, LOAD_PIN
+from lirac.paths import correlate, figures, playback, runs, timing
+from lirac.paths.generate import GenerationError, Tap, read_case
 from lirac.study import StudyError, read_study
 from path_cases import RELEASE, ROOT
 from path_n5 import N5_CASE, n5_path
@@ -47,7 +48,7 @@ def study():
 
 @pytest.fixture(scope="module")
 def functions(study):
-    return correlate.cell_functions(Kit(), study.corners[0], study.cells)
+    return runs.cell_functions(Kit(), study.corners[0], study.cells)
 
 
 def write(folder, text, name="hand.toml"):
@@ -127,10 +128,10 @@ def test_release_study_names_the_cases(study):
 
 
 def edge_result(path, edge, ngspice, error_pct):
-    sta = {name: ngspice * (1 + error_pct / 100) for name in correlate.RUN_NAMES.values()}
+    sta = {name: ngspice * (1 + error_pct / 100) for name in figures.RUN_NAMES.values()}
     pins = path.pins()
     stages = [(pin, k * ngspice / len(pins), k * ngspice / len(pins), 5e-11, 5e-11) for k, pin in enumerate(pins)]
-    return correlate.EdgeResult(edge, ngspice, sta, {correlate.OWN: stages, correlate.KIT: stages})
+    return figures.EdgeResult(edge, ngspice, sta, {runs.OWN: stages, runs.KIT: stages})
 
 
 def test_cases_run_at_each_of_their_corners(monkeypatch, tmp_path, study, functions, capsys):
@@ -141,7 +142,7 @@ def test_cases_run_at_each_of_their_corners(monkeypatch, tmp_path, study, functi
         calls.append((corner, [path.name for path in paths]))
         results = []
         for path in paths:
-            result = correlate.PathResult(path)
+            result = figures.PathResult(path)
             for edge in timing.EDGES:
                 result.edges[edge] = edge_result(path, edge, 1e-9 if corner == "tt" else 2e-9, 5.0)
             # the R6 net's pi played back 10% slow at the driver, beyond 5% or 2 ps

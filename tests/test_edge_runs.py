@@ -3,7 +3,8 @@ import dataclasses
 import pytest
 
 from lirac import spice
-from lirac.paths import correlate, generate, playback, simulate, timing
+from lirac.paths import figures, generate, playback, simulate, timing
+from lirac.paths.runs import OWN
 from path_cases import three_stages
 
 LEAD = 20e-12
@@ -37,10 +38,10 @@ def test_each_edge_is_read_in_its_own_run(runs):
     path, found = runs
     for edge in timing.EDGES:
         report = hand_report(path, edge)
-        result = correlate.edge_result(path, edge, found[edge], {timing.GATED: report, correlate.OWN: report})
+        result = figures.edge_result(path, edge, found[edge], {timing.GATED: report, OWN: report})
         assert result.ngspice == pytest.approx(7 * STEP[edge])
-        assert result.error_pct(correlate.OWN) == pytest.approx(2.0)
-        assert [stage[3] for stage in result.stages[correlate.OWN]] == \
+        assert result.error_pct(OWN) == pytest.approx(2.0)
+        assert [stage[3] for stage in result.stages[OWN]] == \
             pytest.approx([30e-12 + k * 1e-12 for k in range(8)])
 
 
@@ -52,9 +53,9 @@ def test_a_wrong_sense_reads_the_later_crossing(runs):
     wrong = dataclasses.replace(path, stages=path.stages[:2] + (xor,))
     for edge in timing.EDGES:
         report = hand_report(path, edge)
-        result = correlate.edge_result(wrong, edge, found[edge], {correlate.OWN: report})
+        result = figures.edge_result(wrong, edge, found[edge], {OWN: report})
         assert result.ngspice == pytest.approx(MIDDLE - LEAD + 7 * STEP[edge])
-        assert result.error_pct(correlate.OWN) < -90
+        assert result.error_pct(OWN) < -90
 
 
 def test_wire_rows_and_benches_take_each_pin_edge_from_its_first_run(runs):
@@ -77,7 +78,7 @@ def test_a_missing_crossing_names_the_path(runs):
     with pytest.raises(spice.SpiceError, match="hand3: the run from in fall has no crossing at u1/Y"):
         simulate.pin_crossings(found, path.name)
     with pytest.raises(spice.SpiceError, match="hand3: the run from in fall has no fall crossing at u1/Y"):
-        correlate.edge_result(path, "fall", found["fall"], {})
+        figures.edge_result(path, "fall", found["fall"], {})
 
 
 def test_a_garbled_crossing_names_the_path(runs):

@@ -5,7 +5,7 @@ import re
 import pytest
 
 from lirac.kit import Kit
-from lirac.paths import correlate, generate, timing
+from lirac.paths import generate, runs, timing
 from lirac.paths.simulate import LEAD_TIME, PathRun
 from lirac.wire import elmore
 from path_cases import three_stages
@@ -34,12 +34,12 @@ def path():
 
 @pytest.fixture(scope="module")
 def pins(kit):
-    return correlate.PinCapacitance(kit, "tt", CELLS)
+    return runs.PinCapacitance(kit, "tt", CELLS)
 
 
 @pytest.fixture(scope="module")
 def files(kit, path, pins):
-    return correlate.path_files(path, kit.header("tt"), pins.of(path), "hand3 for the tests")
+    return runs.path_files(path, kit.header("tt"), pins.of(path), "hand3 for the tests")
 
 
 def spef_totals(text, unit=1e-12):

@@ -1,17 +1,16 @@
 import pytest
 
 from lirac import cli
-from lirac.paths import correlate, timing
+from lirac.paths import correlate, figures, sweep, timing
+from lirac.paths.runs import KIT, OWN, PI, SDF
 from path_n5 import n5_path
-
-OWN, KIT = correlate.OWN, correlate.KIT
 
 
 def result_with(errors_pct, kit_pct=None):
     """A path result whose own-Liberty rise and fall errors are the given percentages of a 1 ns ngspice
     delay, and whose shipped-Liberty errors are kit_pct (the same where not given)."""
     path = n5_path()
-    result = correlate.PathResult(path)
+    result = figures.PathResult(path)
     pins = path.pins()
     for edge, error, kit in zip(timing.EDGES, errors_pct, kit_pct or errors_pct):
         runs = {}
@@ -21,34 +20,34 @@ def result_with(errors_pct, kit_pct=None):
                              for k, pin in enumerate(pins)]
         sta = {run: 1e-9 * (1 + value / 100) for run, value in ((OWN, error), (KIT, kit)) if value is not None}
         sta[timing.CASE_ONLY] = sta[KIT]
-        result.edges[edge] = correlate.EdgeResult(edge, 1e-9, sta, runs)
+        result.edges[edge] = figures.EdgeResult(edge, 1e-9, sta, runs)
     return result
 
 
 def test_path_just_past_the_gate_is_a_miss():
-    missed = correlate.misses([result_with([10.01, 9.99])], "tt")
+    missed = figures.misses([result_with([10.01, 9.99])], "tt")
     assert len(missed) == 1
     assert missed[0].startswith("n5 tt input rise: +10.01%")
-    assert correlate.misses([result_with([9.99, -9.99])], "tt") == []
-    assert len(correlate.misses([result_with([-10.01, 0.0])], "tt")) == 1
+    assert figures.misses([result_with([9.99, -9.99])], "tt") == []
+    assert len(figures.misses([result_with([-10.01, 0.0])], "tt")) == 1
 
 
 @pytest.mark.parametrize("errors", [([3.0, -12.0], [5.0, 1.0]), ([5.0, 1.0], [3.0, -12.0])])
 def test_worst_path_over_the_set_in_both_orders(errors):
     results = [result_with(pair) for pair in errors]
-    assert correlate.figures(results)["path_error_pct"] == pytest.approx(-12.0)
+    assert figures.figures(results)["path_error_pct"] == pytest.approx(-12.0)
 
 
 @pytest.mark.parametrize("own, kit", [([4.0, -2.0], [12.0, 3.0]), ([12.0, 3.0], [4.0, -2.0])])
 def test_gate_reads_the_own_liberty_and_the_kit_figure_the_shipped(own, kit):
-    found = correlate.figures([result_with(own, kit)])
+    found = figures.figures([result_with(own, kit)])
     assert found["path_error_pct"] == pytest.approx(own[0])
     assert found["kit_path_error_pct"] == pytest.approx(kit[0])
     assert found["case_only_path_error_pct"] == pytest.approx(kit[0])
 
 
 def test_gate_figure_is_none_when_the_own_liberty_timed_no_path():
-    found = correlate.figures([result_with([None, None], [1.0, 2.0])])
+    found = figures.figures([result_with([None, None], [1.0, 2.0])])
     assert found["path_error_pct"] is None
     assert found["kit_path_error_pct"] == pytest.approx(2.0)
 
@@ -144,10 +143,10 @@ def test_sweep_figures_keep_each_calculator_s_worst_with_its_sign():
                             10.0, 11.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 10.0, 10.0, elmore, 10.0, two_pole, 10.0,
                             10.0, 10.0)
 
-    found = correlate.sweep_figures([sweep_row(13.0, 0.0), sweep_row(8.0, 10.0)])
+    found = sweep.sweep_figures([sweep_row(13.0, 0.0), sweep_row(8.0, 10.0)])
     assert found == pytest.approx({"sta_wire_error_pct": 30.0, "two_pole_wire_error_pct": -100.0,
                                    "arnoldi_wire_error_pct": 0.0})
-    assert correlate.sweep_figures([]) == {"sta_wire_error_pct": None, "two_pole_wire_error_pct": None,
+    assert sweep.sweep_figures([]) == {"sta_wire_error_pct": None, "two_pole_wire_error_pct": None,
                                            "arnoldi_wire_error_pct": None}
 
 
@@ -155,23 +154,23 @@ def test_sdf_misses_stand_apart_from_the_gated_ones():
     result = result_with([2.0, -3.0])
     for edge, error in zip(timing.EDGES, [13.3, 9.0]):
         found = result.edges[edge]
-        found.sta[correlate.SDF] = found.ngspice * (1 + error / 100)
-        found.stages[correlate.SDF] = found.stages[OWN]
+        found.sta[SDF] = found.ngspice * (1 + error / 100)
+        found.stages[SDF] = found.stages[OWN]
 
-    assert correlate.misses([result], "ss") == []
-    missed = correlate.misses([result], "ss", run=correlate.SDF)
+    assert figures.misses([result], "ss") == []
+    missed = figures.misses([result], "ss", run=SDF)
     assert len(missed) == 1 and missed[0].startswith("n5 ss input rise: +13.30%")
-    assert correlate.figures([result])["sdf_path_error_pct"] == pytest.approx(13.3)
+    assert figures.figures([result])["sdf_path_error_pct"] == pytest.approx(13.3)
 
 
 # The kit's misses
 
 def test_kit_miss_just_past_the_limit_is_listed_with_its_worst_stage():
     result = result_with([2.0, -3.0], [10.01, -9.99])
-    found = correlate.kit_misses([result], "tt")
+    found = figures.kit_misses([result], "tt")
     assert [(miss["path"], miss["edge"], miss["error_pct"]) for miss in found] == [("n5", "rise", 10.01)]
     assert found[0]["own_error_pct"] == pytest.approx(2.0)
-    assert correlate.kit_misses([result_with([2.0, -3.0], [9.99, -10.0])], "tt") == []
+    assert figures.kit_misses([result_with([2.0, -3.0], [9.99, -10.0])], "tt") == []
 
 
 def test_kit_miss_gives_the_worst_stage_from_every_source():
@@ -186,11 +185,11 @@ def test_kit_miss_gives_the_worst_stage_from_every_source():
         own[k] -= 5e-12
     stages = {run: [(pin, spice[k], values[k], 5e-11, 6e-11 if run == KIT else 5.1e-11) for k, pin in enumerate(pins)]
               for run, values in ((KIT, kit), (OWN, own))}
-    result = correlate.PathResult(path)
+    result = figures.PathResult(path)
     ngspice = spice[-1]
-    result.edges["rise"] = correlate.EdgeResult("rise", ngspice, {KIT: kit[-1], OWN: own[-1]}, stages)
+    result.edges["rise"] = figures.EdgeResult("rise", ngspice, {KIT: kit[-1], OWN: own[-1]}, stages)
 
-    [miss] = correlate.kit_misses([result], "ss", limit=1.0)
+    [miss] = figures.kit_misses([result], "ss", limit=1.0)
     assert (miss["worst_stage"], miss["cell"], miss["pin"]) == ("u3", "sg13g2_a21oi_2", "A1")
     assert (miss["ngspice_ps"], miss["kit_ps"], miss["own_ps"]) == (100.0, 130.0, 95.0)
     assert (miss["ngspice_slew_ps"], miss["kit_slew_ps"], miss["own_slew_ps"]) == (50.0, 60.0, 51.0)
@@ -198,7 +197,7 @@ def test_kit_miss_gives_the_worst_stage_from_every_source():
 
 
 def test_kit_miss_on_a_path_the_own_liberty_did_not_time():
-    [miss] = correlate.kit_misses([result_with([None, None], [12.0, 1.0])], "tt")
+    [miss] = figures.kit_misses([result_with([None, None], [12.0, 1.0])], "tt")
     assert miss["own_error_pct"] is None and miss["own_ps"] is None
 
 
@@ -210,11 +209,11 @@ def test_kit_slew_miss_just_past_the_limit(slews, listed):
         table = result.edges[edge].stages[KIT]
         table[2] = (table[2][0], table[2][1], table[2][2], 5e-11, 5e-11 * (1 + error / 100))
         table[4] = (table[4][0], table[4][1], table[4][2], 5e-11, 5e-11)
-    found = correlate.kit_slew_misses([result], "tt", {"n5": ("u0/Y", "u1/X")})
+    found = figures.kit_slew_misses([result], "tt", {"n5": ("u0/Y", "u1/X")})
     assert [miss["edge"] for miss in found] == listed
     assert all(miss["pin"] == "u0/Y" and miss["cell"] == "sg13g2_a21oi_2" for miss in found)
-    assert correlate.kit_slew_misses([result], "tt", {"n5": ("u1/X",)}) == []
-    assert correlate.kit_slew_misses([result], "tt", {}) == []
+    assert figures.kit_slew_misses([result], "tt", {"n5": ("u1/X",)}) == []
+    assert figures.kit_slew_misses([result], "tt", {}) == []
 
 
 def test_bench_without_a_corner_fails(monkeypatch, capsys):
@@ -244,7 +243,7 @@ def test_worst_stage_in_every_order(differences, worst):
         for index in range(end + 1, len(pins)):
             spice[index], sta[index] = spice[end], sta[end]
     stages = [(pin, spice[k], sta[k], 5e-11, 5e-11) for k, pin in enumerate(pins)]
-    edge = correlate.EdgeResult("rise", spice[-1], {timing.GATED: sta[-1]}, {timing.GATED: stages})
+    edge = figures.EdgeResult("rise", spice[-1], {timing.GATED: sta[-1]}, {timing.GATED: stages})
     _, where, difference = edge.worst_stage(timing.GATED)
     assert where == worst[0]
     assert difference == pytest.approx(worst[1])
@@ -255,8 +254,8 @@ def test_worst_stage_in_every_order(differences, worst):
 def with_pi(result, pi_pct):
     """The result with a pi run whose delay is pi_pct off ngspice's 1 ns on each edge."""
     for edge, value in zip(timing.EDGES, pi_pct):
-        result.edges[edge].sta[correlate.PI] = 1e-9 * (1 + value / 100)
-        result.edges[edge].stages[correlate.PI] = [(pin, spice, spice * (1 + value / 100), *slews)
+        result.edges[edge].sta[PI] = 1e-9 * (1 + value / 100)
+        result.edges[edge].stages[PI] = [(pin, spice, spice * (1 + value / 100), *slews)
                                                    for pin, spice, _, *slews in result.edges[edge].stages[OWN]]
     return result
 
@@ -265,18 +264,18 @@ def with_pi(result, pi_pct):
 def test_pi_figures_are_the_worst_in_both_orders(order):
     # own +2% and -1%, pi +3% and -4%: changes of 1 / 1.02 and -3 / 0.99 percent
     results = [with_pi(result_with([2.0, -1.0]), [3.0, -4.0]), with_pi(result_with([0.5, 0.5]), [-2.5, 1.0])]
-    found = correlate.figures(results[::-1] if order else results)
+    found = figures.figures(results[::-1] if order else results)
     assert found["pi_path_error_pct"] == pytest.approx(-4.0)
     assert found["pi_change_pct"] == pytest.approx(100 * (0.96 / 0.99 - 1))
 
 
 def test_pi_just_past_the_gate_is_a_miss():
-    missed = correlate.misses([with_pi(result_with([2.0, 1.0]), [10.01, 9.99])], "tt", run=correlate.PI)
+    missed = figures.misses([with_pi(result_with([2.0, 1.0]), [10.01, 9.99])], "tt", run=PI)
     assert len(missed) == 1 and missed[0].startswith("n5 tt input rise: +10.01%")
 
 
 def test_no_pi_change_without_the_own_run():
     result = result_with([None, None], [1.0, 2.0])
     for edge in timing.EDGES:
-        result.edges[edge].sta[correlate.PI] = 1.03e-9
-    assert correlate.figures([result])["pi_change_pct"] is None
+        result.edges[edge].sta[PI] = 1.03e-9
+    assert figures.figures([result])["pi_change_pct"] is None

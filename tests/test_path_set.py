@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from lirac.paths import correlate, timing
+from lirac.paths import figures, runs, timing
 from lirac.paths.generate import GenerationError, Generator
 from lirac.study import StudyError, read_study
 from path_cases import release_set, slow_at_ss
@@ -58,7 +58,7 @@ def release():
 @pytest.fixture(scope="module")
 def functions(release):
     study, kit, _ = release
-    return correlate.cell_functions(kit, study.corners[0], study.cells)
+    return runs.cell_functions(kit, study.corners[0], study.cells)
 
 
 def drawn_stages(paths):
@@ -104,7 +104,7 @@ def test_release_set_holds_both_xor2_side_states(release):
 
 def test_release_set_is_drawn_again_alike(release):
     study, kit, paths = release
-    again, _ = correlate.generate_set(study, kit)
+    again, _ = runs.generate_set(study, kit)
     assert tuple(again) == paths
 
 
@@ -150,9 +150,9 @@ def test_path_legal_at_tt_only_is_refused(release):
     study, kit, _ = release
     path = slow_at_ss()
 
-    assert correlate.Legality(dataclasses.replace(study, corners=("tt",)), kit)(path) == []
+    assert runs.Legality(dataclasses.replace(study, corners=("tt",)), kit)(path) == []
 
-    reasons = correlate.Legality(dataclasses.replace(study, corners=("tt", "ss")), kit)(path)
+    reasons = runs.Legality(dataclasses.replace(study, corners=("tt", "ss")), kit)(path)
     assert reasons
     assert all(reason.startswith("ss: ") for reason in reasons)
     assert any("max slew" in reason for reason in reasons)
@@ -161,9 +161,9 @@ def test_path_legal_at_tt_only_is_refused(release):
 def test_middle_xor2_is_loaded_near_its_max_capacitance(release):
     study, kit, _ = release
     path = slow_at_ss()
-    capacitance = correlate.PinCapacitance(kit, "tt", study.cells).of(path)
-    files = correlate.path_files(path, kit.header("tt"), capacitance, correlate.generated_by(study.path))
-    run = correlate.sta_run(path, files, [kit.shipped_path("tt")])
+    capacitance = runs.PinCapacitance(kit, "tt", study.cells).of(path)
+    files = runs.path_files(path, kit.header("tt"), capacitance, runs.generated_by(study.path))
+    run = runs.sta_run(path, files, [kit.shipped_path("tt")])
     run.execute()
 
     # OpenSTA's load on u1/X against the 300 fF max_capacitance of xor2_1
@@ -176,12 +176,12 @@ def test_middle_xor2_is_loaded_near_its_max_capacitance(release):
 
 @pytest.mark.parametrize("errors", [[-12.0, 5.0], [5.0, -12.0]], ids=["negative_first", "positive_first"])
 def test_worst_keeps_the_sign_of_the_largest(errors):
-    assert correlate.worst(errors) == -12.0
+    assert figures.worst(errors) == -12.0
 
 
 def test_worst_of_nothing_is_none():
-    assert correlate.worst([]) is None
-    assert correlate.worst([None, None]) is None
+    assert figures.worst([]) is None
+    assert figures.worst([None, None]) is None
 
 
 # [wires] and [paths] of a study

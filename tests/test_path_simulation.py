@@ -5,7 +5,7 @@ import pytest
 
 from lirac import cli
 from lirac.kit import Kit
-from lirac.paths import correlate, timing
+from lirac.paths import correlate, figures, runs, timing
 from lirac.study import read_study
 from path_n5 import n5_case, n5_path
 
@@ -73,7 +73,7 @@ def slew_error_pct(result, edge, pin, run):
 def test_n5_output_slews_follow_ngspice(n5_results, corner, edge, pin):
     # the gated run: our own Liberty, with the constant-disabled arcs off
     results, _ = n5_results
-    assert abs(slew_error_pct(results[corner], edge, pin, correlate.OWN)) <= TOLERANCE_PCT
+    assert abs(slew_error_pct(results[corner], edge, pin, runs.OWN)) <= TOLERANCE_PCT
 
 
 @pytest.mark.parametrize("corner, edge, pin", [
@@ -81,15 +81,15 @@ def test_n5_output_slews_follow_ngspice(n5_results, corner, edge, pin):
 def test_n5_shipped_slews_follow_ngspice(n5_results, corner, edge, pin):
     # the same with the kit's shipped Liberty, whose misses stand as kit:slew rows
     results, _ = n5_results
-    assert abs(slew_error_pct(results[corner], edge, pin, correlate.KIT)) <= TOLERANCE_PCT
+    assert abs(slew_error_pct(results[corner], edge, pin, runs.KIT)) <= TOLERANCE_PCT
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_n5_path_within_gate(n5_results, corner):
     results, _ = n5_results
     for edge in results[corner].edges.values():
-        assert edge.error_pct(correlate.OWN) is not None
-        assert abs(edge.error_pct(correlate.OWN)) <= correlate.GATE_PCT
+        assert edge.error_pct(runs.OWN) is not None
+        assert abs(edge.error_pct(runs.OWN)) <= figures.GATE_PCT
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -136,6 +136,6 @@ def test_left_out_cell_still_gives_the_gated_figure(tmp_path, capsys):
     assert "\npath_error_pct = " in "\n" + printed
     untimed = [line for line in printed.splitlines() if line.startswith("# not timed with the written Liberty")]
     assert untimed and all("sg13g2_xor2_1 not in the written Liberty of tt" in line for line in untimed)
-    paths, _ = correlate.generate_set(read_study(study), Kit())
+    paths, _ = runs.generate_set(read_study(study), Kit())
     with_xor = {path.name for path in paths if "sg13g2_xor2_1" in path.cells()}
     assert {line.split(": ", 1)[1].split()[0] for line in untimed} == with_xor

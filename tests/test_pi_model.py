@@ -5,7 +5,7 @@ import pytest
 
 from lirac.formats import spef
 from lirac.kit import Kit
-from lirac.paths import correlate, timing
+from lirac.paths import runs, timing
 from lirac.wire import elmore, reduce
 from lirac.wire import tree as rc
 from lirac.paths.generate import Path as TimingPath
@@ -72,8 +72,8 @@ def kit():
 @pytest.fixture(scope="module")
 def files(kit):
     path = three_stages()
-    capacitance = correlate.PinCapacitance(kit, "tt", CELLS).of(path)
-    return path, correlate.path_files(path, kit.header("tt"), capacitance, "hand3 for the tests")
+    capacitance = runs.PinCapacitance(kit, "tt", CELLS).of(path)
+    return path, runs.path_files(path, kit.header("tt"), capacitance, "hand3 for the tests")
 
 
 def dcalc(kit, path, files, folder, parasitics):
@@ -162,8 +162,8 @@ def long_metal4():
 def long_net(kit, tmp_path_factory):
     """in to out falling, and the wire delay of u0/X to u1/A, read with each parasitic form."""
     path = long_metal4()
-    capacitance = correlate.PinCapacitance(kit, "tt", ("sg13g2_buf_8", "sg13g2_inv_4")).of(path)
-    written = correlate.path_files(path, kit.header("tt"), capacitance, "long Metal4 for the tests")
+    capacitance = runs.PinCapacitance(kit, "tt", ("sg13g2_buf_8", "sg13g2_inv_4")).of(path)
+    written = runs.path_files(path, kit.header("tt"), capacitance, "long Metal4 for the tests")
     found = {}
     for name, parasitics in (("detailed", ["read_spef path.spef"]),
                              ("reduced", ["read_spef path.reduced.spef", "source path.pi.tcl"]),
@@ -186,7 +186,7 @@ def test_falling_path_with_the_pi_commands_is_the_detailed_one(kit, long_net):
     # the detailed run, and our Elmore delays carry its capacitance (R30), through the line's 1262 ohm.
     path = long_metal4()
     sink = path.nets[0].sinks[0]
-    extra = range_maximum(kit, path)(sink) - correlate.PinCapacitance(kit, "tt", CELLS).of(path)(sink)
+    extra = range_maximum(kit, path)(sink) - runs.PinCapacitance(kit, "tt", CELLS).of(path)(sink)
     assert extra > 1e-15
     assert detailed[1] - reduced[1] == pytest.approx(METAL4.ohm_per_um * 2000.0 * extra, rel=0.1)
 
@@ -206,14 +206,14 @@ def test_own_pi_holds_our_own_liberty_s_pins(kit, files, tmp_path):
     """OpenSTA adds our own Liberty's pin capacitance to the detailed SPEF, so the pi of the own run holds
     those pins. OpenSTA's reduction of the detailed SPEF with that Liberty is then ours within 0.5%."""
     path, written = files
-    pins = correlate.PinCapacitance(kit, "tt", CELLS, [OWN_TT])
-    own = correlate.own_pi_files(path, written, pins, "hand3 for the tests")
+    pins = runs.PinCapacitance(kit, "tt", CELLS, [OWN_TT])
+    own = runs.own_pi_files(path, written, pins, "hand3 for the tests")
     net = path.nets[1]
     tree = net.tree(pins.of(path))
     ours = reduce.pi_model(tree)
     assert ours.near + ours.far == pytest.approx(tree.wire_capacitance + sum(pins.of(path)(tap) for tap in net.sinks))
     # inv_4 A reads 12.67 fF in our Liberty and 11.22 fF in the shipped one
-    shipped = correlate.PinCapacitance(kit, "tt", CELLS)
+    shipped = runs.PinCapacitance(kit, "tt", CELLS)
     assert pins.pin("sg13g2_inv_4", "A") - shipped.pin("sg13g2_inv_4", "A") > 1e-15
     assert own.pi_commands != written.pi_commands and own.spef == written.spef
 
@@ -230,7 +230,7 @@ def test_own_pi_holds_our_own_liberty_s_pins(kit, files, tmp_path):
 
 
 def test_own_pins_of_a_cell_missing_from_the_liberty_fail(kit, tmp_path):
-    pins = correlate.PinCapacitance(kit, "tt", CELLS, [OWN_TT])
+    pins = runs.PinCapacitance(kit, "tt", CELLS, [OWN_TT])
     with pytest.raises(ValueError, match="sg13g2_nokit_1 is in no Liberty"):
         pins.pin("sg13g2_nokit_1", "A")
     with pytest.raises(ValueError, match="sg13g2_inv_4 has no pin Q"):

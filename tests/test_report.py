@@ -4,7 +4,7 @@ import json
 import pytest
 
 from lirac.cli import main
-from lirac.paths.correlate import COLUMNS
+from lirac.paths.figures import COLUMNS
 from lirac.report import ReportError, summary, tables, write_report
 from lirac.report import estimates
 from lirac.report import wires as wire_report

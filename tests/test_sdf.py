@@ -5,7 +5,8 @@ import pytest
 
 from lirac.formats import sdf
 from lirac.kit import Kit
-from lirac.paths import correlate, timing
+from lirac.paths import timing
+from lirac.paths.runs import PinCapacitance, path_files, sdf_run, sta_run
 from lirac.paths.generate import Path as TimingPath
 from lirac.paths.timing import StaError
 from lirac.wire import exact, reduce
@@ -56,8 +57,8 @@ def test_ladder_entry_by_hand(kit):
 
 def test_every_sink_has_an_entry(kit):
     path = three_stages()
-    capacitance = correlate.PinCapacitance(kit, "tt", CELLS).of(path)
-    files = correlate.path_files(path, kit.header("tt"), capacitance, "hand3 for the tests")
+    capacitance = PinCapacitance(kit, "tt", CELLS).of(path)
+    files = path_files(path, kit.header("tt"), capacitance, "hand3 for the tests")
 
     assert set(read_sdf(files.sdf)) == {("u0/Y", "u1/A"), ("u1/Y", "u2/B"), ("u1/Y", "l1_0/A"), ("u1/Y", "l1_1/A"),
                                         ("u2/X", "out")}
@@ -75,14 +76,14 @@ def test_unknown_time_unit_is_refused():
 def timed(kit, tmp_path_factory):
     """The SDF run and the gated run of three_stages() at tt, in run folders of their own."""
     path = three_stages()
-    capacitance = correlate.PinCapacitance(kit, "tt", CELLS).of(path)
-    files = correlate.path_files(path, kit.header("tt"), capacitance, "hand3 for the tests")
+    capacitance = PinCapacitance(kit, "tt", CELLS).of(path)
+    files = path_files(path, kit.header("tt"), capacitance, "hand3 for the tests")
     root = tmp_path_factory.mktemp("sta")
     with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(correlate, "BUILD_STA", root)
-        runs = [correlate.sdf_run(path, files, [kit.shipped_path("tt")]),
-                correlate.sta_run(path, files, [kit.shipped_path("tt")]),
-                correlate.sdf_run(path, files, [kit.shipped_path("tt")], files.d2m_sdf)]
+        patch.setattr("lirac.paths.runs.BUILD_STA", root)
+        runs = [sdf_run(path, files, [kit.shipped_path("tt")]),
+                sta_run(path, files, [kit.shipped_path("tt")]),
+                sdf_run(path, files, [kit.shipped_path("tt")], files.d2m_sdf)]
     timing.run_all(runs, jobs=2)
     return path, files, runs
 
@@ -109,8 +110,8 @@ def test_sdf_run_takes_the_sdf_wire_delays(timed, edge):
 
 def test_sdf_with_a_pin_opensta_does_not_know_fails(kit, tmp_path):
     path = three_stages()
-    capacitance = correlate.PinCapacitance(kit, "tt", CELLS).of(path)
-    files = correlate.path_files(path, kit.header("tt"), capacitance, "hand3 for the tests")
+    capacitance = PinCapacitance(kit, "tt", CELLS).of(path)
+    files = path_files(path, kit.header("tt"), capacitance, "hand3 for the tests")
     wrong = files.sdf.replace("u2/X out", "u2/X hand3/out")
     run = timing.StaRun([kit.shipped_path("tt")], files.verilog, files.spef, files.sdc, path.name, root=tmp_path,
                         extra={"path.sdf": wrong}, environment={"LIRAC_SDF": "path.sdf"})
@@ -123,8 +124,8 @@ def test_sdf_with_a_pin_opensta_does_not_know_fails(kit, tmp_path):
 
 def test_entries_equal_the_exact_first_moment(kit):
     path = three_stages()
-    capacitance = correlate.PinCapacitance(kit, "tt", CELLS).of(path)
-    files = correlate.path_files(path, kit.header("tt"), capacitance, "hand3 for the tests")
+    capacitance = PinCapacitance(kit, "tt", CELLS).of(path)
+    files = path_files(path, kit.header("tt"), capacitance, "hand3 for the tests")
     entries = read_sdf(files.sdf)
 
     checked = 0

@@ -6,7 +6,7 @@ import subprocess
 import pytest
 
 from lirac import spice
-from lirac.paths import correlate, timing
+from lirac.paths import runs, timing
 from lirac.paths.timing import StaError, check_log, read_limits, read_path
 from path_cases import release_set
 
@@ -106,9 +106,9 @@ def text_report(run, kit, path, folder):
 def test_json_arrival_matches_the_text_report(tmp_path):
     study, kit, paths = release_set()
     path = paths[0]
-    capacitance = correlate.PinCapacitance(kit, "tt", study.cells).of(path)
-    files = correlate.path_files(path, kit.header("tt"), capacitance, correlate.generated_by(study.path))
-    run = correlate.sta_run(path, files, [kit.shipped_path("tt")])
+    capacitance = runs.PinCapacitance(kit, "tt", study.cells).of(path)
+    files = runs.path_files(path, kit.header("tt"), capacitance, runs.generated_by(study.path))
+    run = runs.sta_run(path, files, [kit.shipped_path("tt")])
     run.execute()
 
     from_json = read_path(run.report(timing.GATED, "rise"), path.pins())["out"][0] * 1e9

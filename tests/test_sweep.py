@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from lirac.paths import correlate, generate, timing
+from lirac.paths import generate, runs, sweep, timing
 from lirac.study import StudyError, read_study
 from lirac.wire import elmore, estimate
 from path_cases import release_set, sta_text
@@ -19,7 +19,7 @@ OWN_SS = ROOT / "liberty" / "lirac_sg13g2_ss_1p08V_125C.lib"
 @pytest.fixture(scope="module")
 def release():
     study, kit, _ = release_set()
-    return study, kit, correlate.cell_functions(kit, study.corners[0], study.cells)
+    return study, kit, runs.cell_functions(kit, study.corners[0], study.cells)
 
 
 def with_lengths(study, lengths):
@@ -78,7 +78,7 @@ def test_sweep_whose_longest_point_breaks_max_transition_at_ss_is_cut(release):
     """inv_4 into Metal2 is legal up to 2592.4 um and buf_8 up to 2712.0 um, by the sink's max_transition at ss."""
     study, kit, functions = release
     points = generate.sweep_points(with_lengths(study, {"Metal2": [10.0, 2592.0, 2700.0, 3000.0]}), functions)
-    kept, cut = generate.cut_sweep(points, correlate.Legality(study, kit))
+    kept, cut = generate.cut_sweep(points, runs.Legality(study, kit))
     assert sorted((item.driver, item.length_um) for item in kept) == [
         ("sg13g2_buf_8", 10.0), ("sg13g2_buf_8", 2592.0), ("sg13g2_buf_8", 2700.0),
         ("sg13g2_inv_4", 10.0), ("sg13g2_inv_4", 2592.0)]
@@ -91,7 +91,7 @@ def test_sweep_whose_longest_point_breaks_max_transition_at_ss_is_cut(release):
 def test_release_sweep_ends_at_the_longest_legal_length(release):
     """The last length of each layer is legal for both drivers, and 1% more is not legal for inv_4."""
     study, kit, functions = release
-    legal = correlate.Legality(study, kit)
+    legal = runs.Legality(study, kit)
     for layer, lengths in study.paths.sweep.lengths:
         for driver in study.paths.sweep.drivers:
             assert legal(point(study, functions, layer, driver, lengths[-1]).path) == [], (layer, driver)
@@ -156,8 +156,8 @@ def short_wire(release, tmp_path_factory):
     """buf_8 into 10 um of Metal4 at ss, timed with our own committed Liberty."""
     study, kit, functions = release
     found = point(study, functions, "Metal4", "sg13g2_buf_8", 10.0)
-    capacitance = correlate.PinCapacitance(kit, "ss", study.cells).of(found.path)
-    files = correlate.path_files(found.path, kit.header("ss"), capacitance, "sweep point for the tests")
+    capacitance = runs.PinCapacitance(kit, "ss", study.cells).of(found.path)
+    files = runs.path_files(found.path, kit.header("ss"), capacitance, "sweep point for the tests")
     run = timing.StaRun([OWN_SS], files.verilog, files.spef, files.sdc, found.path.name,
                         root=tmp_path_factory.mktemp("sta"))
     run.execute()
@@ -188,8 +188,8 @@ def test_two_pole_gives_a_detailed_net_no_wire_delay(release, tmp_path):
     Metal2 whose Elmore delay is 25 ps; report_edges and the path report both say so."""
     study, kit, functions = release
     found = point(study, functions, "Metal2", "sg13g2_buf_8", 280.7)
-    capacitance = correlate.PinCapacitance(kit, "ss", study.cells).of(found.path)
-    files = correlate.path_files(found.path, kit.header("ss"), capacitance, "sweep point for the tests")
+    capacitance = runs.PinCapacitance(kit, "ss", study.cells).of(found.path)
+    files = runs.path_files(found.path, kit.header("ss"), capacitance, "sweep point for the tests")
     run = timing.StaRun([OWN_SS], files.verilog, files.spef, files.sdc, found.path.name, root=tmp_path)
     run.execute()
     unit = kit.header("ss").time_unit
@@ -247,7 +247,7 @@ def test_short_wire_delay_within_ten_percent_of_ngspice(release, tmp_path):
     found = point(study, functions, "Metal5", "sg13g2_buf_8", 10.0)
     (tmp_path / "lib" / "ss").mkdir(parents=True)
     (tmp_path / "lib" / "ss" / OWN_SS.name).symlink_to(OWN_SS)
-    rows, untimed = correlate.sweep_corner(study, kit, "ss", [found], jobs=1, own_folder=tmp_path / "lib",
+    rows, untimed = sweep.sweep_corner(study, kit, "ss", [found], jobs=1, own_folder=tmp_path / "lib",
                                            spice_root=tmp_path / "spice", out=tmp_path / "out")
     assert untimed == [] and len(rows) == 1
     assert 0.04 < rows[0].ngspice_rise_ps < 0.1 and 0.04 < rows[0].ngspice_fall_ps < 0.1

@@ -4,7 +4,7 @@ import pytest
 
 from lirac import spice
 from lirac.kit import Kit
-from lirac.paths import correlate, second
+from lirac.paths import runs, second
 from lirac.study import read_study
 
 STUDY = Path(__file__).resolve().parents[1] / "studies/release.toml"
@@ -19,7 +19,7 @@ def second_runs(tmp_path_factory):
     spice.require_tool("ngspice")
     study = read_study(STUDY)
     kit = Kit(study.kit)
-    paths = {path.name: path for path in correlate.generate_set(study, kit)[0]}
+    paths = {path.name: path for path in runs.generate_set(study, kit)[0]}
     folder = tmp_path_factory.mktemp("second")
     found = {}
     for name in ("p00", "p20"):
@@ -42,7 +42,7 @@ def test_opensta_deck_agrees_with_ours(second_runs, name, edge):
 def test_wire_delays_agree_with_opensta_deck(second_runs):
     """The wire-estimate report's ngspice wire delay, from driver pin to sink pin, in a second simulation."""
     study = read_study(STUDY)
-    path = correlate.generate_set(study, Kit(study.kit))[0][0]
+    path = runs.generate_set(study, Kit(study.kit))[0][0]
     delays = second_runs[path.name]
 
     pins = path.pins()

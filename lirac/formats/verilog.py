@@ -1,6 +1,6 @@
 """Structural Verilog of a path."""
 
-from lirac.paths.generate import LOAD_OUTPUT
+from lirac.load import LOAD_OUTPUT
 
 
 def write_path(path, generated_by):

@@ -8,11 +8,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from lirac.load import LOAD_CELL, LOAD_PIN
 from lirac.wire import tree as rc
-
-LOAD_CELL = "sg13g2_inv_4"
-LOAD_PIN = "A"
-LOAD_OUTPUT = "Y"
 
 
 class GenerationError(ValueError):

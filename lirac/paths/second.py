@@ -6,7 +6,8 @@ from pathlib import Path
 
 from lirac import spice
 from lirac.cells.transition import spice_number
-from lirac.paths import correlate, generate, simulate, timing
+from lirac.paths import generate, simulate, timing
+from lirac.paths.runs import BUILD_STA, PinCapacitance, generated_by, path_files
 
 SCRIPT = "write_path_spice.tcl"
 SUBCKTS_NAME = "cells.spice"
@@ -31,7 +32,7 @@ def port_lists(kit):
     return "".join(f".subckt {cell} {' '.join(kit.ports(cell))}\n.ends\n" for cell in sorted(kit.cells))
 
 
-def deck_writer(path, files, liberty, kit, root=correlate.BUILD_STA):
+def deck_writer(path, files, liberty, kit, root=BUILD_STA):
     """The OpenSTA run that writes the path's decks, in a run folder of its own."""
     return timing.StaRun(liberty, files.verilog, files.spef, files.sdc, path.name, root=root, script=SCRIPT,
                          extra={SUBCKTS_NAME: port_lists(kit), MODELS_NAME: ""},
@@ -120,12 +121,12 @@ class DeckDelays:
         return 100.0 * (self.opensta - self.ours) / self.ours
 
 
-def compare(study, kit, corner_name, path, jobs=1, sta_root=correlate.BUILD_STA, spice_root="build/spice"):
+def compare(study, kit, corner_name, path, jobs=1, sta_root=BUILD_STA, spice_root="build/spice"):
     """OpenSTA's deck and our own deck of one path at one corner, as DeckDelays for each edge of in."""
     corner = kit.corner(corner_name)
     header = kit.header(corner_name)
-    capacitance = correlate.PinCapacitance(kit, corner_name, study.cells)
-    files = correlate.path_files(path, header, capacitance.of(path), correlate.generated_by(study.path))
+    capacitance = PinCapacitance(kit, corner_name, study.cells)
+    files = path_files(path, header, capacitance.of(path), generated_by(study.path))
     liberty = [kit.shipped_path(corner_name)]
 
     # our deck, with the window that correlate_corner gives it

@@ -2,7 +2,7 @@
 
 from lirac import spice
 from lirac.cells.transition import SETTLE_FRACTION, spice_number, step_for_edge
-from lirac.paths.generate import LOAD_OUTPUT
+from lirac.load import LOAD_OUTPUT
 from lirac.paths.timing import EDGES
 
 LEAD_TIME = 20e-12

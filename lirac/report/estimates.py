@@ -3,7 +3,7 @@ path set's nets and the length sweep."""
 
 import dataclasses
 
-from lirac.paths.correlate import ESTIMATES_FILE
+from lirac.paths.figures import ESTIMATES_FILE
 from lirac.report.summary import _count, _table
 from lirac.report.tables import ReportError, _number, corner_rows
 from lirac.wire import estimate

@@ -5,7 +5,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.ticker import MaxNLocator
 
-from lirac.paths.correlate import GATE_PCT
+from lirac.paths.figures import GATE_PCT
 from lirac.report.tables import REFERENCE_PCT, RUNS
 
 

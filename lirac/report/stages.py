@@ -5,7 +5,7 @@ import csv
 from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
-from lirac.paths import correlate
+from lirac.paths.runs import OWN
 from lirac.report.summary import EDGE_WORDS, _count, _signed, _table
 from lirac.report.tables import ReportError, read_stages, stage_cells
 
@@ -76,10 +76,10 @@ def read_split(folder, edges):
             if edge.sta_ps is None:
                 continue
             runs = table.get(edge.path, {}).get(edge.edge, {})
-            if correlate.OWN not in runs:
-                raise ReportError(f"{folder}/{corner}/stages.json holds no {correlate.OWN} run of {edge.path} "
+            if OWN not in runs:
+                raise ReportError(f"{folder}/{corner}/stages.json holds no {OWN} run of {edge.path} "
                                   f"{edge.edge}, which correlation.csv times")
-            found[corner][(edge.path, edge.edge)] = split(edge, runs[correlate.OWN])
+            found[corner][(edge.path, edge.edge)] = split(edge, runs[OWN])
     return found
 
 

@@ -2,7 +2,7 @@
 
 import statistics
 
-from lirac.paths.correlate import GATE_PCT
+from lirac.paths.figures import GATE_PCT
 from lirac.report.tables import D2M, GATED, KIT, PI, REFERENCE_PCT, RUNS, SDF
 
 WORST_ARCS = 10

@@ -8,8 +8,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from lirac.kit import CORNERS
-from lirac.paths import correlate
-from lirac.paths.correlate import CASES, COLUMNS, GATE_PCT
+from lirac.paths import runs as sta_runs
+from lirac.paths.correlate import CASES
+from lirac.paths.figures import COLUMNS, GATE_PCT
 
 GATED = "error_pct"
 KIT = "kit_error_pct"
@@ -380,8 +381,8 @@ def read_stages(path):
             raise ReportError(f"{path}: {name} is not a table of edges")
         for edge, runs in edges.items():
             where = f"{path}: {name} {edge}"
-            if not isinstance(runs, dict) or correlate.KIT not in runs:
-                raise ReportError(f"{where} holds no {correlate.KIT} run")
+            if not isinstance(runs, dict) or sta_runs.KIT not in runs:
+                raise ReportError(f"{where} holds no {sta_runs.KIT} run")
             for run in runs:
                 runs[run] = _stages(runs[run], f"{where} {run}")
     return found
@@ -441,13 +442,13 @@ def read_kit(folder, edges, cases):
         if runs is None:
             raise ReportError(f"{table} holds no {miss['edge']} edge of {miss['path']}, which {path} lists as a "
                               "kit miss")
-        shipped, own = runs[correlate.KIT], runs.get(correlate.OWN)
+        shipped, own = runs[sta_runs.KIT], runs.get(sta_runs.OWN)
         if (own is None) != (miss["own_error_pct"] is None):
-            raise ReportError(f"{where}: the {correlate.OWN} run is {'missing' if own is None else 'there'}, "
+            raise ReportError(f"{where}: the {sta_runs.OWN} run is {'missing' if own is None else 'there'}, "
                               f"but {path} gives own_error_pct {miss['own_error_pct']}")
         if own is not None and [(stage.instance, stage.pin) for stage in own] != \
                 [(stage.instance, stage.pin) for stage in shipped]:
-            raise ReportError(f"{where}: the {correlate.OWN} run has other stages than the {correlate.KIT} run")
+            raise ReportError(f"{where}: the {sta_runs.OWN} run has other stages than the {sta_runs.KIT} run")
         cells = stage_cells(miss["stages"], f"{path}: {miss['path']}")
         if [pin for _, pin in cells] != [stage.pin for stage in shipped]:
             raise ReportError(f"{where}: the stages {miss['stages']!r} of {path} are not those of the pins")
