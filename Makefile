@@ -45,7 +45,7 @@ signoff:
 
 test: venv
 	$(VENV)/bin/python -m pytest -q
-	$(LIRAC) characterise $(STUDY) --jobs $(JOBS)
+	$(LIRAC) characterise $(STUDY) --jobs $(JOBS) --committed liberty
 	$(LIRAC) paths $(STUDY) --jobs $(JOBS)
 	$(LIRAC) wires $(STUDY) --jobs $(JOBS)
 	# the report and the pending check run whatever signoff's verdict, and its exit status is kept

@@ -21,7 +21,9 @@ wire-estimate report's length sweep and stage split were built. N8 to N10 come f
 reduced nets before the release that gates them, and N24 to N26 were found while that release was built,
 in which the pi run moved from the kit's shipped Liberty to our own. N30 comes from the review of the ff
 corner, the combinational cells and CCS, and was built with the ff corner; N31 comes from the same review
-and was built with the combinational study. A part that is not built yet names
+and was built with the combinational study. N27 to N29 and N32 come from the same review and were built
+with the current tables and the prima run, while which R38 to R44 were found. A part that is not built yet
+names
 the pending row that holds it, and its test comes with the part.
 
 Severity is *blocks* (a use case or CI cannot work), *wrong* (a wrong result is
@@ -706,3 +708,127 @@ reported) or *cost* (time or cores beyond the budget).
        transients per cell and corner in ``doc/results.rst``. ``tests/test_run_cut.py``: groups of at most
        8 in order, one group for each release cell, and mux4_1's grid rows cut into runs of 16 instances
        that hold every point once per group and at least three points a run on average.
+   * - N27
+     - The prima run falls back where a stage is quicker than the first index point. On the release set
+       p09's u1 (a21oi_2 B1 after buf_8 and 26 µm of Metal2) sees 15.87 and 16.30 ps at tt in the
+       own-Liberty run, below the timing grid's first slew of 18.6 ps, and the shipped ff inv_4 drives
+       6.4 ps into 1 fF. On a small CCS test library ``prima`` at 15 ps returned dmp_ceff_elmore's
+       numbers to six digits, and from 18.6 ps up it did not.
+     - blocks
+     - The current grid's slews start at 4 ps, below the fastest transition of every written Liberty
+       (5.56 ps at ff), and end at the timing grid's last; its loads are the timing grid's first, last and
+       three between. ``check_ccs_grid`` refuses a Liberty whose grid starts at or above its fastest
+       transition or stops short of the timing grid, and the prima run checks every stage's slew and
+       load against the vectors' span.
+     - ``tests/test_ccs.py``: the grid of inv_4 at tt spans the timing grid and starts below the fastest
+       transition, and grids just short in each axis, or starting at the fastest slew, are refused.
+       ``tests/test_prima.py``: a slew just past either end of the span and a load just past either end
+       fail the stage by name.
+   * - N28
+     - A current vector started at 1% of its peak drops the Miller charge. On inv_4 at tt with the input
+       rising, integrated from its first sample as OpenSTA builds its voltage, such a vector gives
+       1.105 C × VDD at 18.6 ps and 1 fF, 1.080 at 10 fF and 1.028 at 50 ps and 30 fF, and moves the 50%
+       point by −0.94 to −2.44 ps; the output reaches 1.30 V.
+     - wrong
+     - Each vector starts where the output last crosses 0.1% of its swing, past the starting rail after
+       the bump, and samples fourteen levels of the swing (``CURRENT_LEVELS``).
+     - ``tests/test_ccs.py``: at the first slew and first load, at the timing grid's first slew and at a
+       middle point, both edges integrate to C × VDD within 2%, and each played back in ngspice as a
+       current source into the same load gives the measured delay within 1 ps and slew within 2 ps.
+   * - N29
+     - Equal digits against the dmp run do not find a fallback after the first stage. On a path of an
+       inverter with current tables, a net and a copy without them, the second cell read 53.045 ps and
+       79.041 ps under ``prima`` against dmp's 40.469 and 61.422 ps, and dmp_ceff_elmore at prima's own
+       input slew into that stage (0.121987 ns) gives 53.045 and 79.041 ps to every digit.
+     - wrong
+     - The prima run checks per stage and edge the conditions under which ``prima`` runs: both current
+       groups on every arc from the pin, ``VDD`` in ``voltage_map``, a SPEF net on the driver, and the
+       slew and the load that ``report_net`` gives inside the vectors' span. A stage must also appear in
+       OpenSTA's ``ccs_dcalc`` debug lines.
+     - ``tests/test_prima.py``: the committed tt Liberty with n5's middle stage (u2, nand3_1 A) stripped
+       of ``output_current_fall`` fails the run naming u2; the committed Liberty passes at every stage;
+       each condition alone fails its stage by name.
+   * - N32
+     - The worst stages come from the receivers' load, which ``prima`` cannot fix. p05's and p22's n2
+       are 15 to 22 µm long. Over twelve held-out paths the slew error is made at the driver pin (median
+       −7.9%, 72 of 192 beyond 10%), while the growth along the net is off by a median of 0.1%. An
+       inverter draws most of its Miller charge mid-edge: nand3_1 B into three inv_4 at tt slews 378 ps
+       with 2 fF on each inverter's output, like a lumped 46 fF, where the pins' charge over the swing
+       gives 38 fF. Raising every pin capacitance by 20% took the driver-pin slew median to −2.7% but put
+       56 of 96 cell delays at tt beyond 5% and 2 ps (from 41) and the worst path at 6.8% (from 4.9%).
+     - wrong
+     - The pin capacitance stays the charge over the swing. The stage split under ``prima`` names each
+       sink's slew error as made at the driver pin or along the net, and the receiver part is a finding
+       on ``signoff/pending``.
+     - ``tests/test_receivers_load.py``: nand3_1 B into three inv_4 over 22 µm of Metal3 at tt, ngspice
+       against OpenSTA with our Liberty: with 2 fF on each inverter's output ngspice's driver-pin slew
+       exceeds OpenSTA's by more than 10%, with 200 fF it does not. ``tests/test_prima.py``: p05's
+       u2 buf_8 A cell part under ``prima`` within 5%, a strict expected failure.
+   * - R38
+     - Current vectors on the timing grid's loads leave ``prima`` interpolating across wide gaps. buf_8's
+       timing grid holds nothing between 1 fF and 47.6 fF, and with loads of 1, 94, 187, 250, 312, 691
+       and 2400 fF the prima run put p00 at tt 27.9% slow, its buf_8 cell part 93% slow, and prima gave
+       buf_8 into 10 µm of Metal5 a 46 ps slew where dmp_ceff_elmore gives 18.5 ps.
+     - wrong
+     - Seven loads from the timing grid's first to its last, evenly on a log scale, each taken from the
+       timing grid within 15% and simulated in a row of its own otherwise.
+     - ``tests/test_ccs.py``: the loads of a four-point grid, a point 5% off taken and one 16% off not. The
+       prima run of the release set.
+   * - R39
+     - The sampled current rings under the trapezoid rule after a 4 ps ramp into a large load. sg13g2_nand3_1
+       at ss, 4 ps into 1.2 pF: the currents wander by 10% and change sign at the 99% and 99.9% levels,
+       where the same run under Gear's method is smooth at the same cost.
+     - blocks
+     - The current grid's 4 ps row runs apart under ``method=gear``; its measures never enter the timing
+       tables. A run that mixes such points with timing-grid points is refused.
+     - ``tests/test_ccs.py``: the 4 ps row's deck carries ``method=gear``, a grid point's does not, and a
+       mixed run is refused.
+   * - R40
+     - sg13g2_xor2_1 at ff (slew 0.174 ns, load 0.144 pF) dips 1.3 mV below its rail 100 ps before its
+       own falling edge, so the first crossing of the first level came with a current of the wrong sign.
+       Under a slow input (inv_4 at tt, 0.64 ns into 1 fF) the output creeps over 99.9% as the input
+       ends its ramp, with a current of +0.49 nA, at the solver's noise.
+     - blocks
+     - The vector takes the last crossing of each level, and ends where its current has decayed to 0.1% of
+       its peak. A vector whose times do not rise or whose currents change sign still fails its run.
+     - The characterisation of the release cells at tt, ss and ff, where every vector is checked.
+   * - R41
+     - Twelve levels put the played-back slew 3.0 ps off at inv_4's middle point at tt (0.174 ns,
+       0.259 pF, falling), and twenty made each committed Liberty 1.95 MB.
+     - wrong
+     - Fourteen levels: 1.3% of charge, 0.4 ps of delay and 1.9 ps of slew at most on the probe points.
+     - ``tests/test_ccs.py``: charge and playback at three points, both edges.
+   * - R42
+     - OpenSTA 3.1.0 prints the pins of the nets that ``prima`` builds at ``ccs_dcalc`` debug level 3 only,
+       and a report inside ``sta::redirect_string_begin`` takes the debug lines into its own file
+       (``wires.prima.txt``).
+     - blocks
+     - The prima run finds the delays with ``sta::find_delays`` under level 3 before any report, then
+       turns the debug lines off.
+     - ``tests/test_prima.py``: the committed Liberty is timed by ``prima`` at every stage of n5.
+   * - R43
+     - CI took 3818 s against the 60 minutes, and 1935 s of it was the characterisation of six cells at
+       three corners, mux2_1 and xor2_1 alone 69% of its ngspice time; the current tables and the prima
+       run add to it.
+     - cost
+     - CI characterises a fixed sample afresh (``[characterise] sample``: inv_4, buf_8, nand3_1 and
+       a21oi_2) and writes mux2_1 and xor2_1 as the committed Liberty holds them
+       (``lirac characterise --committed liberty``). ``[[rebuilt]]`` compares the written Liberty with
+       the committed one, signoff's arcs check simulates every cell of it again, and the full
+       characterisation runs with ``make run``.
+     - ``tests/test_release.py``: buf_8 taken from the committed tt Liberty as it stands, beside inv_4
+       from its own runs, which reproduce the committed cell. ``tests/test_liberty_writer.py``: every
+       committed Liberty reads back into the model that writes it again, byte for byte.
+   * - R44
+     - OpenSTA 3.1.0's ``prima`` drives the net by the current that the vectors give against the
+       driver's voltage alone, interpolated in slew and load, so a coarse current grid shows as a slow
+       input misread. With five slews (about a factor of 5 apart) by seven loads of the timing grid,
+       inv_4 A after a 319 ps input read −55% in its cell part on p12 at tt and the worst path −19.4%;
+       eight slews by five loads put p11 at +17.6%
+       at ff and two more path edges beyond 10%. Seven slews by six loads leave p11's rising edge alone,
+       +10.53% at tt and +16.81% at ff, whose first buf_8 sees 1.195 ns between the grid's 0.952 and
+       2.507 ns.
+     - wrong
+     - Seven slews by six loads, each Liberty under 1.5 MB (1.47 MB at most). ``prima_path_error_pct`` is a
+       stretch row while p11 misses, and p11 stands on ``signoff/pending`` as ``miss:prima:p11``.
+     - The path run ``20261221T171728Z``: every other path edge within 10% at every corner.

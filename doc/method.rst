@@ -262,6 +262,70 @@ sg13g2_ebufn_2, whose Z carries ``three_state``), a pin that is neither input
 nor output, more than one output or no input is refused with its name
 (``CellRefused``).
 
+Current tables
+--------------
+
+Every timing arc also carries CCS current tables, ``output_current_rise`` and
+``output_current_fall``, which OpenSTA's ``prima`` calculator drives the net
+with (``doc/paths.rst``, "The prima run"). Each holds one ``vector`` for every
+point of its own grid, the output current into the load against time at one
+input slew and load, in the driving sign: positive for a rising output and
+negative for a falling one. ``reference_time`` is the time at which the input
+ramp crosses its delay threshold, so prima's delay is the time of the output's
+threshold on the vector's voltage less ``reference_time``. The header gains
+``voltage_map`` for ``VDD`` and ``VSS`` and the ``output_current_template``
+``ccs_current`` on ``input_net_transition``, ``total_output_net_capacitance``
+and ``time``.
+
+``prima`` falls back to its table calculator without a word where a slew or
+load lies outside the vectors' axes, so the current grid's seven loads run
+from the timing grid's first to its last, evenly on a log scale, and its five
+slews are 4 ps and four points of the timing grid from its first to its last,
+spread the same way. 4 ps lies below the fastest edge that any written cell
+drives (5.56 ps at ff into the first load), since a stage can be quicker than
+the timing grid's first slew: p09's a21oi_2 sees 15.9 ps at tt (N27). A
+Liberty is not written where a cell's grid starts at or above the fastest
+transition of that Liberty, or stops short of the timing grid in either axis.
+
+The loads must be dense where the path set's nets lie. OpenSTA 3.1.0's
+``prima`` drives the net with the current that the vectors give at the
+driver's voltage, interpolated in load at an effective capacitance that it
+estimates step by step. buf_8's timing grid holds nothing between 1 fF and
+47.6 fF, and with the current grid's loads taken from it (1, 94, 187, 250,
+312, 691 and 2400 fF) the prima run put buf_8's cell part on p00 at tt 93%
+slow and p00 itself 27.9% slow. A load of the log spacing is taken from the timing
+grid where a point lies within 15% of it, and is simulated in a row of its own
+otherwise.
+
+Every run that holds a point of the current grid samples the current as it
+measures the delays: each instance's load hangs behind a 0 V sense source,
+and the deck reads the time and the current at which the output last crosses
+each of fourteen levels, 0.1%, 3%, 10%, 20%, 30%, 40%, 50%, 60%, 70%, 80%,
+90%, 96%, 99% and 99.9% of its swing. The first level lies just past the
+starting rail, so the vector starts where the output comes back through that
+rail after the Miller bump. A vector started where the current first reaches
+1% of its peak keeps the bump's charge: on inv_4 at tt it integrated to
+1.105 C × VDD at 18.6 ps and 1 fF and moved the 50% point by up to −2.4 ps
+(N28). The last crossing of each level, not the first, is taken, because an
+xor2_1 output at ff dips below its rail before its own edge. The levels close
+in on the far rail, where the current decays, so that a trapezoid over the
+samples still gives the load's charge. The vector ends at 99.9% or where the
+current has fallen to 0.1% of its peak: under a slow input the output creeps
+over its last levels as the input ends its ramp, with a current at the
+solver's noise, and OpenSTA takes the last sample as the far rail in any case.
+A vector whose times do not rise or whose currents change sign fails the run,
+since OpenSTA integrates it into a voltage that must rise.
+
+A sampled current rings under the trapezoid rule where a step spans much of
+the edge, so a point of the current grid keeps its step below a twentieth of
+the quickest output edge that the shipped tables expect. The 4 ps row runs apart
+and integrates by Gear's method, where the trapezoid rule rings in the sampled
+current after a ramp far quicker than the step into a large load; its measures
+never enter the timing tables. A
+``when`` arc carries its own side state's currents, and the arc without
+``when`` carries at each point the currents of the state whose delay is the
+largest there, as its delay tables take the slowest state.
+
 Run folders and the cache
 -------------------------
 

@@ -184,6 +184,56 @@ gated run, by ``pi_path_error_pct``, because the reduced SPEF is a model that
 Lirac writes, and ``pi_change_pct`` gives its largest change from the gated
 run.
 
+The prima run
+-------------
+
+The table calculators give the cell a delay and a slew at its output pin and
+push a ramp through the net. Along a long net the waveform that reaches the
+sink is not that ramp. OpenSTA's ``prima`` calculator drives a reduced model of
+the net with the cell's current, which it takes from CCS tables
+(``output_current_rise`` and ``output_current_fall``, ``doc/method.rst``,
+"Current tables"), and reads the delay and slew at every sink from that
+transient. The prima run times the paths and the cases that the gated run
+times, with the same Liberty, SPEF and SDC, under ``set_delay_calculator prima``
+alone. Its worst path error is ``prima_path_error_pct``, held to the 10% of
+``path_error_pct``. It is a stretch row while p11 misses it, because OpenSTA
+3.1.0's ``prima`` drives the net by the current that the vectors give against
+the driver's voltage alone, which a slow input into a two-stage cell does not
+follow (``doc/results.rst``, "Current tables and the prima run").
+
+OpenSTA 3.1.0 falls back to dmp_ceff_elmore without a message wherever
+``prima`` cannot run. Its numbers then look like prima's, and after the first
+stage they differ from the dmp run too, because the slew into the later
+stages differs between the runs (N29). The run therefore checks, for every
+stage and both input edges, the conditions under which ``prima`` runs, and
+fails with the stage named where one does not hold:
+
+* every arc of the stage's cell from its input pin has both current groups;
+* the Liberty's ``voltage_map`` names ``VDD``, the only supply that ``prima``
+  looks up;
+* the driver pin has a net in the SPEF;
+* the slew into the stage, from the prima report itself, and the load on the
+  driver, as ``report_net`` totals it over both edges' pin capacitance
+  (``loads.txt``), lie inside the span of the vectors' slews and loads.
+
+The run also turns on OpenSTA's ``ccs_dcalc`` debug lines, which name every
+driver pin that ``prima`` simulated, and a stage that meets the conditions but
+is not named there fails too. The load inverters off the path have no SPEF net
+and are not path stages. The length sweep's points are timed under ``prima``
+in the same way, and the wire-estimate report's ``sta_prima`` columns and
+``prima_wire_error_pct`` come from those runs.
+
+``prima`` fixes what happens along a net. At the driver pin of a short net the
+slew is set by the load that the receivers present, and an inverter draws most
+of its Miller charge while its own output swings, in the middle of its input's
+edge. sg13g2_nand3_1 B driving three sg13g2_inv_4 at tt slews like a lumped
+46 fF, where the pins' charge over the swing gives 38 fF, and no calculator of
+OpenSTA 3.1.0 takes a receiver's load from anything but its pin capacitance
+(N32, ``tests/test_receivers_load.py``). The report's stage split under prima
+therefore names each sink's slew error as made at the driver pin or along the
+net, by the larger of the two shares: the driver pin's slew error, and the
+error in the slew's growth from the driver pin to the sink.
+
 ngspice
 -------
 

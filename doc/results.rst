@@ -18,6 +18,89 @@ The third corner, ff, came with commit ``784d9fa``, and its figures are in
 outside CI, came with commit ``35b0604``; its figures are in "The combinational
 study".
 
+Current tables and the prima run
+--------------------------------
+
+The release Liberty carries CCS current tables on every arc
+(``doc/method.rst``, "Current tables"). The characterisation run
+``20261221T165903Z`` wrote them on 6 workers, and
+``20261221T171722Z`` read every run back from the cache and wrote the same
+three files byte for byte. The path run ``20261221T171728Z`` timed the path set,
+the cases and the length sweep under ``prima`` with them.
+
+Each arc carries seven slews (4 ps and six points of the timing grid from
+18.6 ps to 2.507 ns) by six loads (from the timing grid's first to its last,
+evenly on a log scale), with fourteen samples a vector. The current grid added
+these instance transients and instance time steps to the CI run
+``20261221T134833Z-34b0d1f`` that came before:
+
+=======  ==========================  ==========================  =========================
+Corner   Instance transients         Instance time steps         Liberty size (bytes)
+=======  ==========================  ==========================  =========================
+tt       10,812 to 11,800 (+988)     4.130 M to 4.644 M (+12.4%)  460,132 to 1,466,129
+ss       10,560 to 11,488 (+928)     4.358 M to 4.786 M (+9.8%)   450,281 to 1,453,573
+ff       10,704 to 11,684 (+980)     3.784 M to 4.316 M (+14.1%)  457,446 to 1,466,734
+=======  ==========================  ==========================  =========================
+
+Most of the added steps are the points of the current grid, whose step is held
+below a twentieth of the output edge, and the rows of loads between the timing
+grid's points. The CI time of this order is in the closing note of its run.
+
+The prima run timed every stage of the 24 paths, the two cases and the 48
+sweep points with ``prima`` itself, by its conditions and its debug lines
+(N29). Its figures, beside the gated dmp_ceff_elmore run of the same Liberty:
+
+==========================  ========  ========  ========
+Figure                      tt        ss        ff
+==========================  ========  ========  ========
+``path_error_pct``          −6.38%    −6.17%    −6.81%
+``prima_path_error_pct``    +10.53%   −7.35%    +16.81%
+``sta_wire_error_pct``      +33.14%   +38.20%   +26.43%
+``prima_wire_error_pct``    +66.01%   +38.20%   +74.13%
+``prima_stage_error_pct``   +553.6%   +609.2%   −100.0%
+==========================  ========  ========  ========
+
+``prima`` is within 10% on every path edge but one, p11 with its input rising
+(nand3_1 B, buf_8 A, buf_8 A, xor2_1 B, nand3_1 A), and the median error over
+the 48 path edges is 2.05% at tt, 1.69% at ss and 2.31% at ff. p11's first
+buf_8 sees a 1.195 ns input at tt, between the current grid's 0.952 and
+2.507 ns slews, and ``prima`` puts its cell part +35.1% at tt and +76.5% at ff.
+OpenSTA 3.1.0's ``prima`` drives the net by the current that the vectors give
+against the driver's voltage alone, and a slow input into a two-stage cell
+does not follow that. The row is a stretch row while p11 misses
+(``miss:prima:p11``).
+
+On the long wires ``prima`` does what the table calculators cannot: beyond
+1000 µm its wire delay is within +3.53% at tt, +5.14% at ss and +5.09% at ff
+of ngspice's, where dmp_ceff_elmore reads −12.51%, −12.41% and −11.68%. Its
+misses are the short wires of the sweep, 10 µm to 37 µm, whose delay of a
+fraction of a picosecond follows the sink's pin capacitance, as the
+dmp_ceff_elmore misses do. ``prima_stage_error_pct`` is set by sub-picosecond
+wire parts (1.00 ps against 0.15 ps on p00 at tt); its largest cell part is
+−49.73% at tt and −40.34% at ss (p07's u2 inv_4 A) and +76.54% at ff (p11's
+u1 buf_8 A).
+
+The stages that the stage split named before are not mended by ``prima``:
+
+==========  ================  ===================  ===================
+Corner      Stage             dmp_ceff_elmore      prima
+==========  ================  ===================  ===================
+tt          p05 u2 buf_8 A    −32.09%              −35.94%
+ss          p05 u2 buf_8 A    −29.50%              −28.52%
+ff          p05 u2 buf_8 A    −33.37%              −33.88%
+tt          p22 u2 buf_8 A    −25.02%              −25.87%
+ss          p22 u2 buf_8 A    −23.17%              −23.34%
+ff          p22 u2 buf_8 A    −26.35%              −26.85%
+==========  ================  ===================  ===================
+
+(each with the input rising). The slew into p05's u2 reads 608.0 ps under
+``prima`` and 588.8 ps under dmp_ceff_elmore against 723.5 ps in ngspice at
+tt, and it is made at the driver pin of the short net n2, by the load that
+its receivers present (N32). ``tests/test_receivers_load.py`` holds the
+finding: nand3_1 B into three inv_4 over 22 µm of Metal3 at tt slews more than
+10% slower in ngspice than OpenSTA says with 2 fF on each inverter's output,
+and not with 200 fF.
+
 The combinational study
 -----------------------
 

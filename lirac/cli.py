@@ -18,7 +18,8 @@ from lirac.wire.tree import TreeError
 
 
 BENCH_FIGURES = ("path_error_pct", "kit_path_error_pct", "case_only_path_error_pct", "sdf_path_error_pct",
-                 "sdf_d2m_path_error_pct", "pi_path_error_pct", "pi_change_pct")
+                 "sdf_d2m_path_error_pct", "pi_path_error_pct", "pi_change_pct", "prima_path_error_pct",
+                 "prima_stage_error_pct")
 
 
 def main(argv=None):
@@ -30,6 +31,9 @@ def main(argv=None):
         command.add_argument("study")
         command.add_argument("--jobs", type=int)
         command.add_argument("--keep-waveforms", action="store_true")
+        command.add_argument("--committed", metavar="FOLDER",
+                             help="characterise only the study's sample afresh and read its other cells from "
+                                  "the Liberty of each corner in this folder")
         command.add_argument("--scheduler", metavar="ADDRESS",
                              help="send the characterisation's runs to this dask.distributed scheduler, with "
                                   "build/spice on a path that every worker reads")
@@ -117,12 +121,15 @@ def _characterise(arguments):
         spice.use_scheduler(arguments.scheduler)
     try:
         report, _ = release.characterise(study, arguments.jobs, arguments.keep_waveforms,
-                                         progress=lambda line: print(line, flush=True))
+                                         progress=lambda line: print(line, flush=True),
+                                         committed=arguments.committed)
     finally:
         spice.stop_scheduler()
     print(f"run {report['run_id']}: characterised {len(report['cells'])} cell corners in {report['seconds']} s: "
           f"{report['runs']} runs ({report['runs_simulated']} simulated), {report['instance_transients']} "
           f"instance transients ({report['instance_transients_simulated']} simulated)")
+    for corner, names in report["committed"].items():
+        print(f"{corner}: {', '.join(names)} read from {arguments.committed} and written as committed")
     for corner, found in report["corners"].items():
         print(f"{corner}: {found['runs']} runs ({found['runs_simulated']} simulated), "
               f"{found['instance_transients']} instance transients, {found['instance_steps']} instance time steps, "
@@ -188,6 +195,10 @@ def _bench(arguments):
         print("# sta_wire_error_pct: no sweep point was timed")
     else:
         print(f"sta_wire_error_pct = {abs(found['sta_wire_error_pct']):.4f}")
+    if found["prima_wire_error_pct"] is None:
+        print("# prima_wire_error_pct: no sweep point was timed")
+    else:
+        print(f"prima_wire_error_pct = {abs(found['prima_wire_error_pct']):.4f}")
     if found["pi_playback_miss_count"] is None:
         print("# pi_playback_miss_count: no stage was played back")
     else:

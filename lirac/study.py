@@ -22,6 +22,7 @@ class Study:
     wires: "Wires" = None
     paths: "Paths" = None
     library: Path = Path("build/lib")  # the written Liberty by corner, with the run's reports
+    sample: tuple = ()  # the cells characterised afresh where the others come from a committed Liberty
 
 
 @dataclass(frozen=True)
@@ -98,12 +99,18 @@ def read_study(path):
     jobs = characterise.get("jobs", 2)
     if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
         raise StudyError(f"{path}: characterise.jobs must be a whole number of at least 1")
-    unknown = set(characterise) - {"jobs", "library"}
+    unknown = set(characterise) - {"jobs", "library", "sample"}
     if unknown:
         raise StudyError(f"{path}: unknown keys in [characterise]: {', '.join(sorted(unknown))}")
     library = characterise.get("library", "build/lib")
     if not isinstance(library, str) or not library.startswith("build/"):
         raise StudyError(f"{path}: characterise.library must be a folder under build/, such as \"build/lib\"")
+    sample = ()
+    if "sample" in characterise:
+        sample = _names(path, characterise, "sample", "cell", "sg13g2_inv_4")
+        for cell in sample:
+            if cell not in cells:
+                raise StudyError(f"{path}: characterise.sample names {cell!r}, not one of the study's cells")
     wires = _wires(path, data["wires"]) if "wires" in data else None
     paths = _paths(path, data["paths"]) if "paths" in data else None
     if paths and not wires:
@@ -117,7 +124,7 @@ def read_study(path):
         for cell in paths.sweep.drivers + (paths.sweep.sink,):
             if cell not in cells:
                 raise StudyError(f"{path}: the sweep's cell {cell!r} is not one of the study's cells")
-    return Study(path, data["kit"], corners, cells, jobs, wires, paths, Path(library))
+    return Study(path, data["kit"], corners, cells, jobs, wires, paths, Path(library), sample)
 
 
 def check_cells(study, kit):

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from lirac import spice
@@ -29,3 +31,14 @@ def characteriser_at_tt(characteriser_at):
 def inv_4_at_tt(characteriser_at_tt):
     """A characteriser of inv_4 at tt; call it with the worker count."""
     return lambda jobs: characteriser_at_tt(CELL, jobs)
+
+
+@pytest.fixture(scope="session")
+def inv_4_tt_in_cache():
+    """inv_4 at tt characterised in the project's cache, where the release characterisation and the Dask
+    test's local pool find the same runs, so that CI simulates them once."""
+    kit = Kit()
+    result = CellCharacteriser(kit, kit.corner("tt"), kit.header("tt"), kit.shipped("tt", cells=[CELL]), CELL,
+                               spice_root=str(Path(__file__).resolve().parents[1] / "build" / "spice"), jobs=2)
+    result.characterise()
+    return result

@@ -1,3 +1,4 @@
+from functools import lru_cache
 from pathlib import Path
 from string import Template
 
@@ -5,6 +6,7 @@ import pytest
 
 from lirac import spice
 from lirac.cells import grid
+from lirac.cells.characterise import CellCharacteriser
 from lirac.kit import Kit
 from lirac.report import changes
 
@@ -26,6 +28,13 @@ def kit():
     return Kit()
 
 
+@pytest.fixture(scope="module")
+def spice_root(tmp_path_factory):
+    """One run folder for the module, where the delay and the slew test of an edge find the same run."""
+    return tmp_path_factory.mktemp("spice")
+
+
+@lru_cache
 def written(kit, corner):
     path, = (ROOT / "liberty").glob(f"lirac_sg13g2_{corner}_*.lib")
     return changes.read(path)
@@ -37,15 +46,33 @@ def from_dc(kit, root, cell, corner_name, pin, sides, slew, load, edge, output_e
     return values["delay"], values["slew"] / kit.header(corner_name).slew_derate
 
 
-def dc_run(kit, root, cell, corner_name, pin, sides, slew, load, edge, output_edge):
-    """The run of one instance whose input makes one edge from the operating point; it prints delay and slew."""
+@lru_cache
+def shipped(kit, cell, corner_name):
+    """A characteriser of the cell, read only for the shipped tables that size a deck's stop time."""
+    return CellCharacteriser(kit, kit.corner(corner_name), kit.header(corner_name),
+                             kit.shipped(corner_name, cells=[cell]), cell)
+
+
+def dc_run(kit, root, cell, corner_name, pin, sides, slew, load, edge, output_edge, settle=None):
+    """The run of one instance whose input makes one edge from the operating point; it prints delay and slew.
+
+    settle is the shipped delay plus transition at the point, in seconds, where the caller holds a
+    characteriser that gives it.
+    """
     corner, header = kit.corner(corner_name), kit.header(corner_name)
     vdd = corner.vdd
     lower, upper = ((header.slew_lower_rise, header.slew_upper_rise) if edge == "rise"
                     else (header.slew_lower_fall, header.slew_upper_fall))
     ramp = slew * header.time_unit * header.slew_derate / (upper - lower)
     low, high = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
-    start, stop = 20e-12, 20e-12 + ramp + 2.5e-9
+
+    # The transient ends one shipped delay plus transition after the ramp, where every output has
+    # long crossed its last level. Nothing before that moves with the stop time, so the measures
+    # are those of a longer run. A stop too early fails the measures, never shifts them.
+    if settle is None:
+        settle = shipped(kit, cell, corner_name).shipped_settle(pin, slew, load)
+    start = 20e-12
+    stop = start + ramp + settle
     wave = [(0, low), (start, low), (start + ramp, high), (stop, high)]
     nets = {"VDD": "vdd", "VSS": "0", pin: "in", **{side: ("vdd" if value else "0") for side, value in sides.items()}}
     output, = [port for port in kit.ports(cell) if port not in nets]
@@ -98,10 +125,9 @@ def compare(kit, root, case, edge, quantity, slew, load):
     ("mux2_1_A0_tt", "rise", "delay"),
     ("mux2_1_A0_tt", "rise", "slew"),
 ])
-def test_table_agrees_with_one_instance_from_dc(kit, tmp_path_factory, case, edge, quantity):
+def test_table_agrees_with_one_instance_from_dc(kit, spice_root, case, edge, quantity):
     slew, load = CASES[case][-2:]
-    table, measured, line, (index_1, index_2) = compare(kit, tmp_path_factory.mktemp("spice"), case, edge,
-                                                        quantity, slew, load)
+    table, measured, line, (index_1, index_2) = compare(kit, spice_root, case, edge, quantity, slew, load)
     assert slew not in index_1 and index_1[0] < slew < index_1[-1]
     assert load not in index_2 and index_2[0] < load < index_2[-1]
     assert abs(table - measured) <= LIMIT_PS, line
@@ -110,11 +136,11 @@ def test_table_agrees_with_one_instance_from_dc(kit, tmp_path_factory, case, edg
 @pytest.mark.parametrize("quantity", ["delay", "slew"])
 @pytest.mark.parametrize("edge", ["fall", "rise"])
 @pytest.mark.parametrize("case", sorted(CASES))
-def test_grid_point_agrees_with_one_instance_from_dc(kit, tmp_path_factory, case, edge, quantity):
+def test_grid_point_agrees_with_one_instance_from_dc(kit, spice_root, case, edge, quantity):
     # the grid point above the off-grid one in both axes, where the table holds no interpolation
     cell, corner, pin, _, when, _, slew, load = CASES[case]
     _, cells = written(kit, corner)
     index_1, index_2, _ = cells[cell][(pin, when, "cell_rise")]
     above = (next(x for x in index_1 if x > slew), next(y for y in index_2 if y > load))
-    table, measured, line, _ = compare(kit, tmp_path_factory.mktemp("spice"), case, edge, quantity, *above)
+    table, measured, line, _ = compare(kit, spice_root, case, edge, quantity, *above)
     assert abs(table - measured) <= LIMIT_PS, line

@@ -7,11 +7,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lirac.cells.model import Arc, Cell, Leakage, Library, Pin, Table
+from lirac.cells.model import Arc, Cell, Currents, Leakage, Library, Pin, Table, Vector
 from lirac.formats import liberty as writer
 from lirac.formats.liberty import LibertyWriteError, read_library, write_library
 from lirac.formats.mapping import GATES, MappingMiss, library_cells, map_design
-from lirac.kit import CORNERS, Header
+from lirac.kit import CORNERS, Header, read_header
 from lirac.pending import NAME, read_rows
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -35,9 +35,21 @@ def table(offset):
     return Table(SLEWS, LOADS, offset + 0.1 * i + 0.37 * j + 0.0012345678 * (len(LOADS) * i + j))
 
 
-def arc(related_pin, output, sense, first):
+def currents(sign, first):
+    # a 2 x 2 grid of four-sample vectors, every time and current its own
+    vectors = {}
+    for k, (x, y) in enumerate((x, y) for x in SLEWS[:2] for y in LOADS[:2]):
+        start = 0.01 * (first + k + 1)
+        vectors[(x, y)] = Vector(0.5 * start, [start + 0.0123 * n for n in range(4)],
+                                 [sign * (100.0 + 10.0 * k + n * 3.3) for n in range(4)])
+    return Currents(SLEWS[:2], LOADS[:2], vectors)
+
+
+def arc(related_pin, output, sense, first, with_currents=False):
     names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
     tables = {name: table(1.7 * (first + k)) for k, name in enumerate(names)}
+    if with_currents:
+        tables.update(output_current_rise=currents(1.0, first), output_current_fall=currents(-1.0, first + 4))
     return Arc(related_pin=related_pin, output=output, sense=sense, when=None, **tables)
 
 
@@ -56,7 +68,7 @@ def make_library():
             Pin("A", "input", rise_capacitance=0.0112346, fall_capacitance=0.0108765, max_transition=2.5074),
             Pin("Y", "output", function="!A", max_capacitance=1.2),
         ],
-        arcs=[arc("A", "Y", "negative_unate", 0)],
+        arcs=[arc("A", "Y", "negative_unate", 0, with_currents=True)],
         leakage=[Leakage("!A", 174.153), Leakage("A", 329.627)],
     )
     buffer = Cell(
@@ -426,3 +438,54 @@ def test_refusal_is_tied_to_the_present_row(tmp_path):
     assert refusal_faults(path, wrong, pending) == [f"the refusal does not name sg13g2_inv_4: {wrong}"]
     faults = refusal_faults(TYPICAL, wrong, pending)
     assert faults == [f"{TYPICAL.name} holds every needed cell but was refused: {wrong}"]
+
+
+# CCS current tables
+
+def test_current_tables_are_written_with_their_header(written):
+    text = written.read_text()
+    assert "voltage_map (VDD, 1.2);" in text and "voltage_map (VSS, 0);" in text
+    assert "output_current_template (ccs_current)" in text
+    assert text.count("vector (ccs_current)") == 8
+    assert 'index_3 ("0.01, 0.0223, 0.0346, 0.0469");' in text
+    assert 'values ("-100, -103.3, -106.6, -109.9");' in text
+
+
+def test_vector_whose_times_do_not_rise_is_refused(tmp_path, library):
+    vector = library.cells[0].arcs[0].output_current_rise.vectors[(SLEWS[0], LOADS[0])]
+    vector.times[2] = vector.times[1]
+    with pytest.raises(LibertyWriteError, match="times do not increase"):
+        write_library(library, tmp_path / "lirac_tt.lib", GENERATED_BY)
+    assert not (tmp_path / "lirac_tt.lib").exists()
+
+
+def test_current_grid_with_a_point_missing_is_refused():
+    found = currents(1.0, 0)
+    del found.vectors[(SLEWS[1], LOADS[0])]
+    with pytest.raises(ValueError, match="do not fill"):
+        Currents(found.index_1, found.index_2, found.vectors)
+
+
+def test_written_library_reads_back_into_the_model_that_writes_it_again(tmp_path, written, library):
+    cells = writer.read_cells(written, [cell.name for cell in library.cells])
+    again = Library(library.name, library.corner, library.header, [cells[cell.name] for cell in library.cells])
+    rewritten = write_library(again, tmp_path / "again.lib", GENERATED_BY)
+    assert rewritten.read_text() == written.read_text()
+
+
+def test_committed_liberty_reads_back_into_the_model_that_writes_it_again(tmp_path):
+    for path in COMMITTED:
+        text = path.read_text()
+        names = sorted(writer.cell_names(text), key=text.index)
+        cells = writer.read_cells(path, names)
+        corner = next(corner for corner in CORNERS.values() if corner.library_name == path.stem)
+        header = read_header(read_library(path))
+        again = Library(corner.library_name, corner, header, [cells[name] for name in names])
+        first_line = text.splitlines()[0]
+        rewritten = write_library(again, tmp_path / path.name, first_line.removeprefix("/* ").removesuffix(" */"))
+        assert rewritten.read_text() == text, path.name
+
+
+def test_a_cell_missing_from_the_committed_liberty_is_refused(written):
+    with pytest.raises(LibertyWriteError, match="no cell sg13g2_nand3_1"):
+        writer.read_cells(written, ["sg13g2_inv_4", "sg13g2_nand3_1"])

@@ -13,7 +13,9 @@ from pathlib import Path
 import pytest
 
 from lirac import spice
+from lirac.cells.characterise import CellCharacteriser
 from lirac.cells.transition import Stats, cut, execute
+from lirac.kit import Kit
 from test_dc_start import LIMIT_PS, dc_run
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,15 +29,28 @@ def other(edge):
     return "fall" if edge == "rise" else "rise"
 
 
+@pytest.fixture(scope="module")
+def characteriser_of(tmp_path_factory):
+    """Characterisers at tt, each with a spice root of its own; call with the cell.
+
+    The shipped Liberty is parsed once for all the cells, as a parse takes about 2 s whether it keeps
+    one cell or all 21.
+    """
+    spice.require_tool("ngspice")
+    kit = Kit()
+    library = kit.shipped("tt", cells=NEW_CELLS)
+    return lambda cell: CellCharacteriser(kit, kit.corner("tt"), kit.header("tt"), library, cell,
+                                          spice_root=str(tmp_path_factory.mktemp("spice")), jobs=2)
+
+
 @pytest.mark.parametrize("cell", NEW_CELLS)
-def test_middle_point_agrees_with_one_instance_per_state_from_dc(characteriser_at_tt, tmp_path, cell):
-    characteriser = characteriser_at_tt(cell, jobs=2)
+def test_middle_point_agrees_with_one_instance_per_state_from_dc(characteriser_of, tmp_path, cell):
+    characteriser = characteriser_of(cell)
     slew = characteriser.index_1[len(characteriser.index_1) // 2]
     load = characteriser.index_2[len(characteriser.index_2) // 2]
-    found = {}
-    for measured in execute(cut(characteriser, [(slew, load)]), 2, Stats()):
-        found.update(measured)
+    plans = cut(characteriser, [(slew, load)])
 
+    # lone decks
     cases, runs = [], []
     chosen = [characteriser.states[pin][-1] for pin in characteriser.function.inputs]
     for state in chosen:
@@ -43,7 +58,14 @@ def test_middle_point_agrees_with_one_instance_per_state_from_dc(characteriser_a
             output_edge = edge if state.sense == "positive_unate" else other(edge)
             cases.append((state, edge, output_edge))
             runs.append(dc_run(characteriser.kit, tmp_path, cell, "tt", state.pin, dict(state.values), slew, load,
-                               edge, output_edge))
+                               edge, output_edge, characteriser.shipped_settle(state.pin, slew, load)))
+
+    # Most cells cut into one run, so the lone decks go into its pool to keep the second core busy.
+    # Both then read their logs from the cache, as they would have simulated them alone.
+    spice.simulate_all([plan.run for plan in plans] + runs, jobs=2)
+    found = {}
+    for measured in execute(plans, 2, Stats()):
+        found.update(measured)
     values = spice.run_all(runs, jobs=2)
 
     derate = characteriser.header.slew_derate

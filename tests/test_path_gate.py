@@ -57,7 +57,8 @@ def bench_found(own, kit):
             "sdf_path_error_pct": 12.0, "sdf_d2m_path_error_pct": 3.0, "pi_path_error_pct": 9.0,
             "pi_change_pct": -0.4, "pi_playback_miss_count": 0,
             "pi_playback_delay_error_pct": None, "pi_playback_slew_error_pct": None, "sta_wire_error_pct": 31.45,
-            "two_pole_wire_error_pct": -100.0, "arnoldi_wire_error_pct": 30.3}
+            "two_pole_wire_error_pct": -100.0, "arnoldi_wire_error_pct": 30.3, "prima_path_error_pct": -5.5,
+            "prima_stage_error_pct": -21.0, "prima_wire_error_pct": 12.25}
 
 
 def printed_figure(lines, name):
@@ -138,16 +139,18 @@ def test_bench_without_a_sweep_row_prints_no_wire_figure(monkeypatch, capsys):
 def test_sweep_figures_keep_each_calculator_s_worst_with_its_sign():
     from lirac.wire import estimate
 
-    def sweep_row(elmore, two_pole):
+    def sweep_row(elmore, two_pole, prima):
         return estimate.Row("tt", "sweep", "sweep_metal2_buf_8_0", "n1", "Metal2", "sg13g2_buf_8", "u0/X", "u1/A",
                             10.0, 11.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 10.0, 10.0, elmore, 10.0, two_pole, 10.0,
-                            10.0, 10.0)
+                            10.0, 10.0, prima, 10.0)
 
-    found = sweep.sweep_figures([sweep_row(13.0, 0.0), sweep_row(8.0, 10.0)])
+    found = sweep.sweep_figures([sweep_row(13.0, 0.0, 9.4), sweep_row(8.0, 10.0, 10.5)])
     assert found == pytest.approx({"sta_wire_error_pct": 30.0, "two_pole_wire_error_pct": -100.0,
-                                   "arnoldi_wire_error_pct": 0.0})
+                                   "arnoldi_wire_error_pct": 0.0, "prima_wire_error_pct": -6.0})
+    found = sweep.sweep_figures([sweep_row(13.0, 0.0, 10.5), sweep_row(8.0, 10.0, 9.4)])
+    assert found["prima_wire_error_pct"] == pytest.approx(-6.0)
     assert sweep.sweep_figures([]) == {"sta_wire_error_pct": None, "two_pole_wire_error_pct": None,
-                                           "arnoldi_wire_error_pct": None}
+                                           "arnoldi_wire_error_pct": None, "prima_wire_error_pct": None}
 
 
 def test_sdf_misses_stand_apart_from_the_gated_ones():

@@ -58,3 +58,33 @@ def test_totals_by_corner(tmp_path, monkeypatch):
     assert [(entry["cell"], entry["corner"]) for entry in left_out] == [
         (cell, corner) for corner in ("tt", "ff") for cell in CELLS]
     assert not list((tmp_path / "lib" / "tt").iterdir())
+
+
+def test_committed_cells_are_written_as_committed_beside_the_fresh_sample(tmp_path):
+    from lirac.formats.liberty import cell_names
+
+    study = dataclasses.replace(read_study(ROOT / "studies/release.toml"), corners=("tt",), cells=CELLS,
+                                sample=("sg13g2_inv_4",))
+    report, left_out = release.characterise(study, jobs=2, out=tmp_path / "lib", committed=ROOT / "liberty")
+    committed = (ROOT / "liberty" / "lirac_sg13g2_tt_1p20V_25C.lib").read_text()
+    built = (tmp_path / "lib" / "tt" / "lirac_sg13g2_tt_1p20V_25C.lib").read_text()
+    assert left_out == [] and report["committed"] == {"tt": ["sg13g2_buf_8"]}
+    assert [entry["cell"] for entry in report["cells"]] == ["sg13g2_inv_4"]
+    assert cell_names(built) == set(CELLS)
+
+    def block(text, cell):
+        start = text.index(f"cell ({cell})")
+        end = text.find("\n  cell (", start)
+        return text[start:end if end > 0 else len(text)]
+
+    # buf_8 as committed, and inv_4 from its own runs, which reproduce the committed cell too
+    assert block(built, "sg13g2_buf_8").rstrip("}\n ") == block(committed, "sg13g2_buf_8").rstrip("}\n ")
+    assert block(built, "sg13g2_inv_4") == block(committed, "sg13g2_inv_4")
+
+
+def test_committed_run_needs_a_sample(tmp_path):
+    import pytest
+
+    study = dataclasses.replace(read_study(ROOT / "studies/release.toml"), corners=("tt",), cells=CELLS, sample=())
+    with pytest.raises(ValueError, match="names no \\[characterise\\] sample"):
+        release.characterise(study, jobs=1, out=tmp_path / "lib", committed=ROOT / "liberty")

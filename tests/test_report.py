@@ -21,7 +21,8 @@ def path_row(path, corner, edge, error, kit=None, reason="", sdf=None):
     """A row of correlation.csv; error is our own Liberty's (gated) and left out where reason is given."""
     kit = error - 0.5 if kit is None else kit
     own = {"sta_ps": f"{500 * (1 + error / 100):.2f}", "error_pct": f"{error:.3f}", "worst_stage": "u1",
-           "worst_stage_ps": "+12.50", "pi_error_pct": f"{error * 0.9:.3f}"}
+           "worst_stage_ps": "+12.50", "pi_error_pct": f"{error * 0.9:.3f}",
+           "prima_error_pct": f"{error * 0.8:.3f}"}
     if reason:
         own = {column: "" for column in own}
     return {"path": path, "corner": corner, "edge": edge, "stages": STAGES, "ngspice_ps": "500.00", **own,
@@ -72,6 +73,8 @@ def write_stages(folder, rows):
                 "sdf": pin_table(row["stages"], 62.0, ngspice, ngspice * (1 + float(row["sdf_error_pct"]) / 100))}
         if not row["own_liberty_reason"]:
             runs["own"] = pin_table(row["stages"], 60.5, ngspice, float(row["sta_ps"]))
+            runs["prima"] = pin_table(row["stages"], 60.4, ngspice,
+                                      ngspice * (1 + float(row["prima_error_pct"]) / 100))
         found.setdefault(row["path"], {})[row["edge"]] = runs
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "stages.json").write_text(json.dumps(found))

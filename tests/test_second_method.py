@@ -5,9 +5,7 @@ from string import Template
 import pytest
 
 from lirac import spice
-from lirac.cells.characterise import CellCharacteriser
 from lirac.cells.transition import EDGES, TransitionRun, spice_number
-from lirac.kit import Kit
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -27,14 +25,8 @@ ENERGY_SLEW = 0.0186
 
 
 @pytest.fixture(scope="module")
-def characteriser():
-    # in the project's cache, where the release characterisation and the Dask test's local pool find
-    # the same runs of inv_4 at tt, so that CI simulates them once
-    kit = Kit()
-    result = CellCharacteriser(kit, kit.corner("tt"), kit.header("tt"), kit.shipped("tt", cells=[CELL]), CELL,
-                               spice_root=str(ROOT / "build" / "spice"), jobs=2)
-    result.characterise()
-    return result
+def characteriser(inv_4_tt_in_cache):
+    return inv_4_tt_in_cache
 
 
 def render(name, characteriser, **fields):

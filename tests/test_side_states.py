@@ -4,7 +4,7 @@ import pytest
 from lirac.cells import arcs
 from lirac.cells import measures
 from lirac.cells.characterise import TIMING, CellCharacteriser, slowest
-from lirac.cells.transition import Measured
+from lirac.cells.transition import Measured, Vector
 from lirac.cells.model import Leakage, Table
 from lirac.kit import Kit
 
@@ -111,7 +111,9 @@ def test_xor2_cell_has_when_arcs_and_a_non_unate_default(kit):
                     delay_rise=base * 1e-9, delay_fall=2 * base * 1e-9, slew_rise=3 * base * 1e-9,
                     slew_fall=4 * base * 1e-9, charge_input_rise=3e-15 * (1 + offset),
                     charge_input_fall=2e-15 * (1 + offset), supply_rise=5e-15, supply_fall=6e-15, swing_rise=0.0,
-                    window=1e-9)
+                    window=1e-9,
+                    current_rise=Vector(1e-11, (2e-11, 3e-11), (base * 1e-3, base * 2e-3)),
+                    current_fall=Vector(1e-11, (2e-11, 3e-11), (-base * 1e-3, -base * 2e-3)))
     characteriser.leakage_states = [Leakage("!A&!B", 1.0), Leakage("!A&B", 2.0), Leakage("A&!B", 3.0),
                                     Leakage("A&B", 4.0)]
     characteriser.supply_leakage = {(("A", a), ("B", b)): 0.0 for a in (0, 1) for b in (0, 1)}
@@ -121,6 +123,9 @@ def test_xor2_cell_has_when_arcs_and_a_non_unate_default(kit):
                             for state in characteriser.all_states()}
     characteriser.power = characteriser.drive(measures.energy)
     characteriser.capacitances = characteriser.drive(measures.input_capacitance)
+    characteriser.ccs_index_1, characteriser.ccs_index_2 = characteriser.index_1, characteriser.index_2
+    characteriser.currents = {state: {edge: characteriser.currents_of(state, edge) for edge in ("rise", "fall")}
+                              for state in characteriser.all_states()}
     assert characteriser.stats.runs == 0
 
     result = characteriser.cell()
@@ -134,3 +139,11 @@ def test_xor2_cell_has_when_arcs_and_a_non_unate_default(kit):
     # the slowest state changes from one slew to the other, so both states show in the default
     assert default.cell_rise.values[0, 0] == conditioned[0].cell_rise.values[0, 0]
     assert default.cell_rise.values[1, 0] == conditioned[1].cell_rise.values[1, 0]
+
+    # its currents at each point are those of the state whose delay it took there, in both orders
+    for x, slower in ((0.1, conditioned[0]), (0.2, conditioned[1])):
+        for edge in ("rise", "fall"):
+            taken = getattr(default, f"output_current_{edge}").vectors[(x, 0.01)]
+            assert taken == getattr(slower, f"output_current_{edge}").vectors[(x, 0.01)]
+    assert conditioned[0].output_current_rise.vectors[(0.1, 0.01)] != conditioned[1].output_current_rise.vectors[
+        (0.1, 0.01)]

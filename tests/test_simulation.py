@@ -126,7 +126,9 @@ def test_each_point_sets_its_ramps_and_loads_before_its_transient(a21oi_2):
     for k in range(5):
         for edge in EDGES:
             assert f"vsin{k}{edge[0]} in_{edge} in{k}{edge[0]} 0" in deck
-            assert f"cload{k}{edge[0]} out{k}{edge[0]} 0 0" in deck
+            # the load hangs behind a 0 V sense source, which reads the output current of the CCS grid
+            assert f"vso{k}{edge[0]} out{k}{edge[0]} load{k}{edge[0]} 0" in deck
+            assert f"cload{k}{edge[0]} load{k}{edge[0]} 0 0" in deck
 
     # N13: each instance makes its one edge from the DC operating point of every transient
     for n, point in enumerate(plan.points):
@@ -422,7 +424,8 @@ def test_process_that_dies_is_named_by_the_point_its_log_ends_in(characteriser, 
 # Windows
 
 def test_unsettled_point_is_rerun_alone_with_its_window_doubled(characteriser, monkeypatch):
-    slew = characteriser.index_1[0]
+    # a slew off the CCS grid, whose points settle only at their last current level
+    slew = next(x for x in characteriser.index_1 if x not in characteriser.ccs_index_1)
     light, heavy = characteriser.index_2[0], characteriser.index_2[-1]
     state, = characteriser.all_states()
     reference = settled(TransitionRun(characteriser, [(slew, light), (slew, heavy)]))

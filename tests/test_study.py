@@ -63,7 +63,10 @@ def test_study_on_unknown_kit_is_refused(tmp_path):
     study_text(cells="[]"),
     study_text() + "[characterise]\njobs = 0\n",
     study_text() + "[characterise]\njobs = true\n",
-], ids=["unknown_corner", "unknown_key", "no_cells", "cell_twice", "no_cell", "no_jobs", "jobs_not_a_number"])
+    study_text() + '[characterise]\nsample = ["sg13g2_mux2_1"]\n',
+    study_text() + "[characterise]\nsample = []\n",
+], ids=["unknown_corner", "unknown_key", "no_cells", "cell_twice", "no_cell", "no_jobs", "jobs_not_a_number",
+        "sample_not_a_study_cell", "empty_sample"])
 def test_bad_study_is_refused(tmp_path, text):
     with pytest.raises(StudyError):
         read_study(write_study(tmp_path, text))

@@ -238,18 +238,34 @@ def test_bad_sweep_is_refused(tmp_path, old, new, message):
 
 # OpenSTA's wire delay against ngspice on the shortest point
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="miss:sta_wire:sweep: dmp_ceff_elmore reads 10 um of Metal5 38% slow at ss")
-def test_short_wire_delay_within_ten_percent_of_ngspice(release, tmp_path):
-    """buf_8 into 10 um of Metal5 at ss, timed with our own committed Liberty and simulated: OpenSTA's wire
-    delay against ngspice's in the path, both edges, within the 10% of sta_wire_error_pct."""
+@pytest.fixture(scope="module")
+def short_wire_rows(release, tmp_path_factory):
+    """buf_8 into 10 um of Metal5 at ss, timed with our own committed Liberty and simulated."""
     study, kit, functions = release
+    tmp_path = tmp_path_factory.mktemp("short_wire")
     found = point(study, functions, "Metal5", "sg13g2_buf_8", 10.0)
     (tmp_path / "lib" / "ss").mkdir(parents=True)
     (tmp_path / "lib" / "ss" / OWN_SS.name).symlink_to(OWN_SS)
     rows, untimed = sweep.sweep_corner(study, kit, "ss", [found], jobs=1, own_folder=tmp_path / "lib",
-                                           spice_root=tmp_path / "spice", out=tmp_path / "out")
+                                       spice_root=tmp_path / "spice", out=tmp_path / "out")
     assert untimed == [] and len(rows) == 1
     assert 0.04 < rows[0].ngspice_rise_ps < 0.1 and 0.04 < rows[0].ngspice_fall_ps < 0.1
-    error, _, _ = estimate.wire_error_pct(rows)
+    return rows
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="miss:sta_wire:sweep: dmp_ceff_elmore reads 10 um of Metal5 38% slow at ss")
+def test_short_wire_delay_within_ten_percent_of_ngspice(short_wire_rows):
+    """OpenSTA's dmp_ceff_elmore wire delay against ngspice's in the path, both edges, within the 10% of
+    sta_wire_error_pct."""
+    error, _, _ = estimate.wire_error_pct(short_wire_rows)
+    assert abs(error) <= 10.0
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="miss:sta_wire:sweep: prima reads 10 um of Metal5 38% slow at ss, from the same pin "
+                          "capacitance")
+def test_short_wire_delay_under_prima_within_ten_percent_of_ngspice(short_wire_rows):
+    """prima's wire delay on the same point, within the 10% of prima_wire_error_pct."""
+    error, _, _ = estimate.wire_error_pct(short_wire_rows, "prima")
     assert abs(error) <= 10.0

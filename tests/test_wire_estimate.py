@@ -18,7 +18,7 @@ def row(**values):
                  loaded_t50_ps=20.0, loaded_exact_ps=20.2, elmore_ps=30.0, d2m_ps=28.0, ngspice_rise_ps=29.0,
                  ngspice_fall_ps=31.0, sta_dmp_ceff_elmore_rise_ps=28.0, sta_dmp_ceff_elmore_fall_ps=30.5,
                  sta_dmp_ceff_two_pole_rise_ps=29.5, sta_dmp_ceff_two_pole_fall_ps=31.5, sta_arnoldi_rise_ps=29.5,
-                 sta_arnoldi_fall_ps=31.5)
+                 sta_arnoldi_fall_ps=31.5, sta_prima_rise_ps=29.2, sta_prima_fall_ps=31.2)
     found.update(values)
     return estimate.Row(**found)
 
@@ -194,6 +194,7 @@ def test_one_row_by_hand():
     assert (found.ngspice_rise_ps, found.ngspice_fall_ps) == pytest.approx((30.0, 35.0))
     assert (found.sta_dmp_ceff_elmore_rise_ps, found.sta_dmp_ceff_elmore_fall_ps) == pytest.approx((29.0, 33.0))
     assert (found.sta_dmp_ceff_two_pole_rise_ps, found.sta_arnoldi_fall_ps) == pytest.approx((30.0, 35.0))
+    assert (found.sta_prima_rise_ps, found.sta_prima_fall_ps) == pytest.approx((32.0, 36.0))
     assert (found.group, found.driver_cell) == ("paths", "sg13g2_inv_4")
 
 

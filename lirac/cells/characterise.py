@@ -1,5 +1,6 @@
 """Characterisation of combinational cells into delay, slew, capacitance, energy and leakage tables."""
 
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -10,6 +11,55 @@ from lirac.cells.transition import Stats, cut, execute, execute_all
 
 BOUND_PCT, BOUND_PS = 5.0, 2.0
 SPLIT_PCT, SPLIT_PS = 2.5, 1.0
+
+# The CCS grid. prima falls back to its table calculator, without a word, where a slew or load lies
+# outside the vectors' axes, so the loads span the timing grid's and the slews start below the
+# fastest edge any cell drives (5.56 ps at ff into the first load) and end at the timing grid's last
+# (N27). Past the first slew the points are the timing grid's own, so their runs give the currents.
+CCS_FIRST_SLEW = 4e-12
+CCS_SLEWS, CCS_LOADS = 7, 6
+SNAP = 0.15
+
+
+def spread(index, count):
+    """count points of index, the first and the last among them, each the point nearest in ratio to an
+    even spacing on a log scale, so that no interval spans much more of the range than another."""
+    if count < 2 or len(index) < count:
+        raise ValueError(f"{count} points cannot be spread over an index of {len(index)}")
+    first, last = math.log(index[0]), math.log(index[-1])
+    chosen = [0]
+    for k in range(1, count - 1):
+        target = first + k * (last - first) / (count - 1)
+        rest = range(chosen[-1] + 1, len(index) - (count - 1 - k))
+        chosen.append(min(rest, key=lambda n: (abs(math.log(index[n]) - target), n)))
+    return [index[n] for n in chosen + [len(index) - 1]]
+
+
+def log_loads(index, count):
+    """count loads from the first of index to its last, evenly spaced on a log scale, each taken as the
+    point of index within SNAP of it where there is one, so that its runs serve both tables."""
+    first, last = math.log(index[0]), math.log(index[-1])
+    found = []
+    for k in range(count):
+        target = math.exp(first + k * (last - first) / (count - 1))
+        nearest = min(index, key=lambda value: abs(math.log(value / target)))
+        found.append(nearest if abs(math.log(nearest / target)) <= math.log(1 + SNAP)
+                     else float(f"{target:.3g}"))
+    if any(b <= a for a, b in zip(found, found[1:])):
+        raise ValueError(f"the CCS loads {found} do not rise")
+    return found
+
+
+def check_ccs_grid(index_1, index_2, timing_1, timing_2, fastest):
+    """Refuse a CCS grid whose loads do not span the timing grid's, whose slews end short of its last,
+    or whose first slew is not below fastest, the fastest slew it must serve (N27)."""
+    if index_2[0] > timing_2[0] or index_2[-1] < timing_2[-1]:
+        raise ValueError(f"the CCS loads {index_2[0]:g} to {index_2[-1]:g} do not span the timing grid's "
+                         f"{timing_2[0]:g} to {timing_2[-1]:g}")
+    if index_1[-1] < timing_1[-1]:
+        raise ValueError(f"the CCS slews end at {index_1[-1]:g}, short of the timing grid's {timing_1[-1]:g}")
+    if index_1[0] >= fastest:
+        raise ValueError(f"the CCS slews start at {index_1[0]:g}, not below the fastest slew {fastest:g}")
 
 
 @dataclass
@@ -96,6 +146,9 @@ class CellCharacteriser:
         first = self._shipped_tables(self.function.inputs[0])["cell_rise"]
         self.index_1 = grid.with_midpoints(first[0])
         self.index_2 = grid.with_midpoints(first[1])
+        self.ccs_index_1 = [CCS_FIRST_SLEW / header.time_unit] + spread(self.index_1, CCS_SLEWS - 1)
+        self.ccs_index_2 = log_loads(self.index_2, CCS_LOADS)
+        self.current_points = {(x, y) for x in self.ccs_index_1 for y in self.ccs_index_2}
         self.points = {}
         self.supply_leakage = {}
         self.stats = Stats()
@@ -173,6 +226,7 @@ class CellCharacteriser:
         self.timing = yield from measures.delay_and_slew(self)
         self.power = yield from measures.energy(self)
         self.capacitances = yield from measures.input_capacitance(self)
+        self.currents = yield from measures.currents(self)
         return self.unseen
 
     # tables
@@ -187,6 +241,25 @@ class CellCharacteriser:
                       "fall_transition": "slew_fall"}[kind]
         unit = self.header.time_unit
         return self.table_of(state, lambda load, point: getattr(point, field_name) / unit)
+
+    def currents_of(self, state, edge, choose=None):
+        """output_current_rise or _fall of a side state over the CCS grid, in library units; with choose,
+        each point's vector is that of the state choose(x, y) picks there."""
+        vectors = {}
+        for x in self.ccs_index_1:
+            for y in self.ccs_index_2:
+                vector = getattr(self.points[(choose(x, y) if choose else state, x, y)], f"current_{edge}")
+                vectors[(x, y)] = model.Vector(vector.reference_time / self.header.time_unit,
+                                               [time / self.header.time_unit for time in vector.times],
+                                               [current / model.CURRENT_UNIT for current in vector.currents])
+        return model.Currents(list(self.ccs_index_1), list(self.ccs_index_2), vectors)
+
+    def slowest_state(self, states, edge):
+        """A picker of the state whose delay of the output's edge is the largest at a point, the first
+        of equals, as the arc without when took that delay."""
+        def choose(x, y):
+            return max(states, key=lambda state: getattr(self.points[(state, x, y)], f"delay_{edge}"))
+        return choose
 
     def supply_current(self, state, value):
         """Supply leakage current with the related pin at value and the side inputs at state."""
@@ -221,10 +294,15 @@ class CellCharacteriser:
                                   max_transition=self.index_1[-1]))
             states = self.states[pin]
             tables = {state: {**self.timing[state], **self.power[state]} for state in states}
+            currents = {state: {f"output_current_{edge}": self.currents[state][edge] for edge in ("rise", "fall")}
+                        for state in states}
             if len(states) > 1:
                 for state in states:
-                    cell_arcs.append(model.Arc(pin, self.function.output, state.sense, state.when, **tables[state]))
+                    cell_arcs.append(model.Arc(pin, self.function.output, state.sense, state.when, **tables[state],
+                                               **currents[state]))
             default = {kind: slowest([tables[state][kind] for state in states]) for kind in TIMING + POWER}
+            default.update({f"output_current_{edge}": self.currents_of(None, edge, self.slowest_state(states, edge))
+                            for edge in ("rise", "fall")})
             cell_arcs.append(model.Arc(pin, self.function.output, arcs.combined_sense(states), None, **default))
         pins.append(model.Pin(self.function.output, "output", function=self.function.function,
                               max_capacitance=self.index_2[-1]))

@@ -81,6 +81,18 @@ def energy(cell):
             for state in cell.all_states()}
 
 
+def currents(cell):
+    """output_current_rise and output_current_fall of every side state on the CCS grid.
+
+    The grid's points that are points of the timing grid sampled their currents in its runs. The first
+    slew's row lies below the timing grid and runs apart, by Gear's method, and the loads between the
+    timing grid's run in rows of their own.
+    """
+    yield from cell.measure([(cell.ccs_index_1[0], cell.ccs_index_2)])
+    yield from cell.measure([(slew, cell.ccs_index_2) for slew in cell.ccs_index_1[1:]])
+    return {state: {edge: cell.currents_of(state, edge) for edge in ("rise", "fall")} for state in cell.all_states()}
+
+
 def input_capacitance(cell):
     """rise_capacitance and fall_capacitance of every input pin, the largest over its side states,
     from the input's charge at the middle slew and load."""

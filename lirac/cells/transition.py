@@ -31,6 +31,19 @@ def step_for_edge(edge):
 
 
 KINDS = ("d", "s", "qi", "qs", "vz", "vo")
+
+# Output levels, as fractions of the swing, at which a point of the CCS grid samples its output
+# current. The first lies just past the starting rail, so a vector starts where the output comes back
+# through that rail after the Miller bump; a vector started at 1% of the current's peak keeps the
+# bump's charge and moves the 50% point by up to -2.4 ps (N28). The levels close in on the far rail,
+# where the current decays, so that a trapezoid over the samples still holds the load's charge.
+# Fourteen levels keep the charge within 1.3%, the 50% point within 0.4 ps and the slew within 2 ps on
+# inv_4 at tt up to a 200 ps edge; twelve put that slew 3.7 ps off, and twenty made the committed
+# Liberty 1.95 MB.
+CURRENT_LEVELS = (0.001, 0.03, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.96, 0.99, 0.999)
+SETTLED_CURRENT = 1e-3
+CURRENT_STEPS_PER_EDGE = 20
+MIN_CURRENT_SAMPLES = 8
 POINT_MARK = "lirac_point"
 
 # Cost of one run, in instance time steps (instances times stop time over maximum step). A fixed
@@ -64,6 +77,19 @@ class Measured:
     supply_fall: float
     swing_rise: float  # how far the rising output moved over the window
     window: float  # seconds over which the charges were taken
+    current_rise: "Vector | None" = None  # output current of the rising output, at the CURRENT_LEVELS
+    current_fall: "Vector | None" = None
+
+
+@dataclass(frozen=True)
+class Vector:
+    """Output current against time over one output edge, in seconds and amperes, in the driving sign
+    (positive into the load on a rising output), and the time at which the input crossed its
+    threshold."""
+
+    reference_time: float
+    times: tuple
+    currents: tuple
 
 
 class Transient:
@@ -77,6 +103,7 @@ class Transient:
     def __init__(self, cell, pins, slew, load, window_scale=1, step_scale=1):
         header = cell.header
         self.slew, self.load = slew, load
+        self.currents = (slew, load) in getattr(cell, "current_points", ())
         self.ramp = {
             "rise": slew * header.time_unit * header.slew_derate / (header.slew_upper_rise - header.slew_lower_rise),
             "fall": slew * header.time_unit * header.slew_derate / (header.slew_upper_fall - header.slew_lower_fall),
@@ -91,11 +118,19 @@ class Transient:
         # lands on their corners as breakpoints.
         edge = min(min(cell.shipped_transitions(pin, slew, load)) for pin in pins)
         self.max_step = step_scale * step_for_edge(edge)
+
+        # a sampled current rings under the trapezoid rule where a step spans much of the edge
+        if self.currents:
+            self.max_step = min(self.max_step, step_scale * edge / CURRENT_STEPS_PER_EDGE)
         self.time_steps = self.end / self.max_step
 
     @property
     def point(self):
         return self.slew, self.load
+
+    def reference_time(self, edge, header):
+        """When the input ramp of edge crosses its delay threshold."""
+        return self.ramp[edge] * (header.input_rise if edge == "rise" else 1.0 - header.input_fall)
 
     def wave(self, edge, vdd):
         """The ramp from the operating point's level, which holds at the other rail after its one corner."""
@@ -122,11 +157,20 @@ class TransitionRun:
             raise ValueError(f"{cell.name}: a run needs points, each once: {list(points)}")
         self.cost = self.instances * sum(point.time_steps for point in self.points)
 
+        # The trapezoid rule rings in the sampled current after a ramp far quicker than the step, as the
+        # CCS grid's first row makes into a large load, so such a run integrates by Gear's method. Its
+        # measures never go into the timing tables, whose runs keep the trapezoid rule.
+        grid = getattr(cell, "index_1", None)
+        below = [point.slew < grid[0] for point in self.points] if grid else [False]
+        if any(below) and not all(below):
+            raise ValueError(f"{cell.name}: a run mixes points below the timing grid with points on it")
+        integration = " method=gear" if all(below) else ""
+
         corner = cell.corner
         self.deck = spice.render(
             "transition",
             cell=cell.name, pins=" ".join(self.pins), count=len(self.points), corner=corner.name,
-            models=cell.kit.models, section=corner.section, cells=cell.kit.cell_netlist,
+            models=cell.kit.models, section=corner.section, cells=cell.kit.cell_netlist, integration=integration,
             temp=spice_number(corner.temp), vdd=spice_number(corner.vdd),
             instances="\n".join(self._instance(k, edge, state)
                                 for k, state in enumerate(self.states) for edge in EDGES),
@@ -164,7 +208,7 @@ class TransitionRun:
             nets[pin] = "vdd" if value else "0"
         ports = " ".join(nets[port] for port in cell.kit.ports(cell.name))
         return (f"vsin{name} in_{edge} in{name} 0\nvsdd{name} vdd vdd{name} 0\n"
-                f"x{name} {ports} {cell.name}\ncload{name} out{name} 0 0")
+                f"x{name} {ports} {cell.name}\nvso{name} out{name} load{name} 0\ncload{name} load{name} 0 0")
 
     def _control(self, n, point):
         vdd = self.cell.corner.vdd
@@ -191,7 +235,14 @@ class TransitionRun:
         else:
             first, second = header.slew_upper_fall * vdd, header.slew_lower_fall * vdd
         span = f"from={spice_number(point.start)} to={spice_number(point.stop)}"
-        return [
+        currents = []
+        if point.currents:
+            for j, fraction in enumerate(CURRENT_LEVELS):
+                level = spice_number((fraction if output == "rise" else 1.0 - fraction) * vdd)
+                # the last crossing, after any bump or glitch before the output's own edge
+                currents += [f"meas tran ct{name}_{n}_{j} when v(out{name})={level} {output}=last",
+                             f"meas tran ci{name}_{n}_{j} find i(vso{name}) when v(out{name})={level} {output}=last"]
+        return currents + [
             f"meas tran d{name}_{n} trig v(in_{edge}) val={spice_number(input_level)} {edge}=1 "
             f"targ v(out{name}) val={spice_number(output_level)} {output}=1",
             f"meas tran s{name}_{n} trig v(out{name}) val={spice_number(first)} {output}=1 "
@@ -248,18 +299,22 @@ class TransitionRun:
             missed = []
             values = spice.parse_log(sections[n], f"{folder}: {self.describe(point.point)}", missed, done=None)
             names = [f"{kind}{k}{edge[0]}_{n}" for k in range(len(self.states)) for edge in EDGES for kind in KINDS]
+            if point.currents:
+                names += [f"c{kind}{k}{edge[0]}_{n}_{j}" for k in range(len(self.states)) for edge in EDGES
+                          for kind in ("t", "i") for j in range(len(CURRENT_LEVELS))]
             absent = [name for name in names if name not in values and name not in missed]
             if absent:
                 raise spice.SpiceError(f"{folder}: {self.describe(point.point)}: no value for {', '.join(absent[:5])}")
 
-            # an output that has not crossed its thresholds in the window fails its measures too
-            if self._unsettled(n, values, folder):
+            # an output that has not crossed its thresholds in the window fails its measures too, and
+            # a point of the CCS grid has settled only once its output has crossed the last level
+            if self._unsettled(n, values, folder) or any(name.startswith("ct") for name in missed):
                 late.append(point.point)
             elif missed:
                 raise spice.SpiceError(f"{folder}: {self.describe(point.point)}: measure {', '.join(missed[:5])} "
                                        f"failed in a settled window")
             else:
-                measured.update(self._measured(n, point, values))
+                measured.update(self._measured(n, point, values, folder))
         if len(sections) > len(self.points) or spice.DONE_MARK not in sections[-1]:
             raise spice.SpiceError(f"{folder}: {self.describe(self.points[-1].point)}: the log ends before "
                                    f"{spice.DONE_MARK}")
@@ -278,7 +333,7 @@ class TransitionRun:
                     return True
         return False
 
-    def _measured(self, n, point, values):
+    def _measured(self, n, point, values, folder):
         derate = self.cell.header.slew_derate
         result = {}
         for k, state in enumerate(self.states):
@@ -290,8 +345,35 @@ class TransitionRun:
                 charge_input_rise=values[f"qi{k}r_{n}"], charge_input_fall=-values[f"qi{k}f_{n}"],
                 supply_rise=values[f"qs{rising}_{n}"], supply_fall=values[f"qs{falling}_{n}"],
                 swing_rise=values[f"vo{rising}_{n}"] - values[f"vz{rising}_{n}"], window=point.window,
+                **({"current_rise": self._vector(n, point, k, rising, values, folder),
+                    "current_fall": self._vector(n, point, k, falling, values, folder)} if point.currents else {}),
             )
         return result
+
+    def _vector(self, n, point, k, name, values, folder):
+        """The output current of instance name at the CURRENT_LEVELS, which must start at its rail, run
+        forward in time and keep the driving sign throughout, since OpenSTA builds its waveform from it."""
+        vdd = self.cell.corner.vdd
+        edge = EDGES[0] if name.endswith("r") else EDGES[1]
+        output = self.output_edge(self.states[k], edge)
+        rail = 0.0 if output == "rise" else vdd
+        where = f"{folder}: {self.describe(point.point)}: instance {name}"
+        if abs(values[f"vz{name}_{n}"] - rail) > 0.5 * CURRENT_LEVELS[0] * vdd:
+            raise spice.SpiceError(f"{where} starts at {values[f'vz{name}_{n}']:.6g} V, off its rail {rail:g} V")
+        times = [values[f"ct{name}_{n}_{j}"] for j in range(len(CURRENT_LEVELS))]
+        currents = [values[f"ci{name}_{n}_{j}"] for j in range(len(CURRENT_LEVELS))]
+        sign = 1.0 if output == "rise" else -1.0
+
+        # Under a slow input the output's last levels are reached as the input ends its ramp, with a
+        # current at the solver's noise, so the vector ends where the current has decayed to
+        # SETTLED_CURRENT of its peak; OpenSTA takes its last sample as the far rail.
+        peak = max(sign * current for current in currents)
+        while len(times) > MIN_CURRENT_SAMPLES and sign * currents[-1] < SETTLED_CURRENT * peak:
+            times.pop()
+            currents.pop()
+        if any(b <= a for a, b in zip(times, times[1:])) or any(sign * current <= 0 for current in currents):
+            raise spice.SpiceError(f"{where}: its output current is not one {output} edge at the CCS levels")
+        return Vector(point.reference_time(edge, self.cell.header), tuple(times), tuple(currents))
 
 
 def state_groups(states, most=STATES_PER_RUN):

@@ -1,7 +1,7 @@
 * lirac transition run: $cell, pins $pins, $count points, corner $corner
 .lib "$models" $section
 .include "$cells"
-.options num_threads=1 reltol=1e-4 trtol=1
+.options num_threads=1 reltol=1e-4 trtol=1$integration
 * No minbreak: ngspice's tran command takes every option but minbreak from .options, so the
 * ramps start at t = 0, where no step has to land on their first corner.
 .temp $temp

@@ -9,8 +9,13 @@ import numpy as np
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
+from lirac.cells.model import CURRENT_UNIT, Arc, Cell, Currents, Leakage, Pin, Table, Vector
+
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
+CURRENT_TABLES = ("output_current_rise", "output_current_fall")
+CURRENT_TEMPLATE = "ccs_current"
+CURRENT_UNITS = {1e-6: "1uA", 1e-3: "1mA"}
 
 CAPACITANCE_UNITS = {1e-12: "pf", 1e-15: "ff"}
 VOLTAGE_UNITS = {1.0: "1V", 1e-3: "1mV"}
@@ -146,7 +151,36 @@ def timing_group(arc, where):
         ]
     tables = [table_group(name, delay_template(table_shape(table)), table, f"{where}/{name}")
               for name, table in arc_tables(arc, DELAY_TABLES)]
+    tables += [current_group(name, currents, f"{where}/{name}")
+               for name, currents in arc_tables(arc, CURRENT_TABLES) if currents is not None]
     return Group("timing", [], attributes=attributes, groups=tables)
+
+
+def current_group(kind, currents, where):
+    """output_current_rise or _fall: one vector a (slew, load), on the CCS grid's full product."""
+    vectors = []
+    for x in currents.index_1:
+        for y in currents.index_2:
+            vector = currents.vectors[(x, y)]
+            place = f"{where} at {x:g}, {y:g}"
+            times = checked_row(vector.times, place)
+            if any(b <= a for a, b in zip(times, times[1:])):
+                raise LibertyWriteError(f"{place}: times do not increase")
+            vectors.append(Group("vector", [CURRENT_TEMPLATE], attributes=[
+                Attribute("reference_time", number(vector.reference_time)),
+                Attribute("index_1", [quoted(number(x))]),
+                Attribute("index_2", [quoted(number(y))]),
+                Attribute("index_3", [quoted(row(times))]),
+                Attribute("values", [quoted(row(checked_row(vector.currents, place)))]),
+            ]))
+    return Group(kind, [], groups=vectors)
+
+
+def checked_row(values, where):
+    values = [float(value) for value in values]
+    if not all(math.isfinite(value) for value in values):
+        raise LibertyWriteError(f"{where}: a value is not finite")
+    return values
 
 
 def power_group(arc, where):
@@ -211,7 +245,7 @@ def build_groups(library) -> Group:
         Attribute("delay_model", "table_lookup"),
         Attribute("time_unit", EscapedString(header.time_unit_text)),
         Attribute("voltage_unit", EscapedString(voltage_text)),
-        Attribute("current_unit", EscapedString("1uA")),
+        Attribute("current_unit", EscapedString(unit_text(CURRENT_UNIT, CURRENT_UNITS, "current"))),
         Attribute("leakage_power_unit", EscapedString(header.leakage_power_unit_text)),
         Attribute("capacitive_load_unit", [1, capacitance_text]),
         Attribute("pulling_resistance_unit", EscapedString(header.resistance_unit_text)),
@@ -224,6 +258,9 @@ def build_groups(library) -> Group:
         Attribute("nom_temperature", number(corner.temp)),
         Attribute("default_operating_conditions", library.name),
     ]
+    # prima takes its supply from the voltage map, by the name VDD
+    if has_currents(library):
+        attributes += [Attribute("voltage_map", ["VDD", nominal_voltage]), Attribute("voltage_map", ["VSS", 0])]
 
     # operating conditions and templates
     groups = [Group("operating_conditions", [library.name], attributes=[
@@ -236,9 +273,19 @@ def build_groups(library) -> Group:
                for shape, table in delay.items()]
     groups += [template_group("power_lut_template", energy_template(shape), "input_transition_time", table)
                for shape, table in power.items()]
+    if has_currents(library):
+        groups.append(Group("output_current_template", [CURRENT_TEMPLATE], attributes=[
+            Attribute("variable_1", "input_net_transition"),
+            Attribute("variable_2", "total_output_net_capacitance"),
+            Attribute("variable_3", "time"),
+        ]))
 
     groups += [cell_group(cell) for cell in library.cells]
     return Group("library", [library.name], attributes=attributes, groups=groups)
+
+
+def has_currents(library):
+    return any(getattr(arc, name) is not None for cell in library.cells for arc in cell.arcs for name in CURRENT_TABLES)
 
 
 def format_library(groups, generated_by):
@@ -318,6 +365,31 @@ def check_arcs(where, pin, arcs, kind, names, templates):
             if len(tables) != 1:
                 raise LibertyWriteError(f"{place}: {len(tables)} {name} tables")
             check_table(f"{place}/{name}", tables[0], table, templates)
+        if kind == "timing":
+            for name, currents in arc_tables(arc, CURRENT_TABLES):
+                check_currents(f"{place}/{name}", group.get_groups(name), currents)
+
+
+def check_currents(where, groups, currents):
+    if currents is None:
+        if groups:
+            raise LibertyWriteError(f"{where}: {len(groups)} groups where the model has none")
+        return
+    if len(groups) != 1:
+        raise LibertyWriteError(f"{where}: {len(groups)} groups")
+    vectors = groups[0].get_groups("vector")
+    points = [(x, y) for x in currents.index_1 for y in currents.index_2]
+    if len(vectors) != len(points):
+        raise LibertyWriteError(f"{where}: {len(vectors)} vectors, model {len(points)}")
+    for group, (x, y) in zip(vectors, points):
+        place = f"{where} at {x:g}, {y:g}"
+        if not group.args or text_of(group.args[0]) != CURRENT_TEMPLATE:
+            raise LibertyWriteError(f"{place}: template {group.args}, not {CURRENT_TEMPLATE}")
+        vector = currents.vectors[(x, y)]
+        compare_numbers(f"{place}/reference_time", [group.get("reference_time")], [vector.reference_time])
+        for key, model in (("index_1", [[x]]), ("index_2", [[y]]), ("index_3", [vector.times]),
+                           ("values", [vector.currents])):
+            compare_numbers(f"{place}/{key}", array_of(group.get(key), f"{place}/{key}"), model)
 
 
 def check_pin(where, group, cell, pin, templates):
@@ -398,3 +470,89 @@ def write_library(library, path, generated_by) -> Path:
         temporary.unlink(missing_ok=True)
         raise
     return path
+
+
+# Reading our own Liberty back into the model
+
+def _number_of(group, key, where):
+    value = group.get(key)
+    if value is None:
+        raise LibertyWriteError(f"{where}: no {key}")
+    try:
+        return float(text_of(value))
+    except ValueError:
+        raise LibertyWriteError(f"{where}: {key} is {value!r}, not a number") from None
+
+
+def _table_of(group, where):
+    index_1 = array_of(group.get("index_1"), f"{where}/index_1")[0]
+    index_2 = array_of(group.get("index_2"), f"{where}/index_2")[0]
+    return Table(list(index_1), list(index_2), array_of(group.get("values"), f"{where}/values"))
+
+
+def _currents_of(group, where):
+    vectors = {}
+    for vector in group.get_groups("vector"):
+        x = array_of(vector.get("index_1"), f"{where}/index_1")[0]
+        y = array_of(vector.get("index_2"), f"{where}/index_2")[0]
+        if len(x) != 1 or len(y) != 1:
+            raise LibertyWriteError(f"{where}: a vector of {len(x)} slews and {len(y)} loads")
+        vectors[(float(x[0]), float(y[0]))] = Vector(
+            _number_of(vector, "reference_time", where), list(array_of(vector.get("index_3"), where)[0]),
+            list(array_of(vector.get("values"), where)[0]))
+    return Currents(sorted({x for x, _ in vectors}), sorted({y for _, y in vectors}), vectors)
+
+
+def _one_of(group, kind, where):
+    found = group.get_groups(kind)
+    if len(found) != 1:
+        raise LibertyWriteError(f"{where}: {len(found)} {kind} groups")
+    return found[0]
+
+
+def _optional_text(value):
+    return None if value is None else text_of(value)
+
+
+def read_cell(group):
+    """A cell group that Lirac wrote, as the model that writes it again."""
+    name = text_of(group.args[0])
+    leakage = [Leakage(text_of(state.get("when")), _number_of(state, "value", f"{name}/leakage_power"))
+               for state in group.get_groups("leakage_power")]
+    pins, arcs = [], []
+    for pin in group.get_groups("pin"):
+        pin_name, where = text_of(pin.args[0]), f"{name}/{text_of(pin.args[0])}"
+        direction = text_of(pin.get("direction"))
+        if direction == "input":
+            pins.append(Pin(pin_name, direction, rise_capacitance=_number_of(pin, "rise_capacitance", where),
+                            fall_capacitance=_number_of(pin, "fall_capacitance", where),
+                            max_transition=_number_of(pin, "max_transition", where),
+                            written_capacitance=_number_of(pin, "capacitance", where)))
+            continue
+        pins.append(Pin(pin_name, direction, function=_optional_text(pin.get("function")),
+                        max_capacitance=_number_of(pin, "max_capacitance", where)))
+        timings, powers = pin.get_groups("timing"), pin.get_groups("internal_power")
+        if len(timings) != len(powers):
+            raise LibertyWriteError(f"{where}: {len(timings)} timing and {len(powers)} internal_power groups")
+        for position, (timing, power) in enumerate(zip(timings, powers)):
+            place = f"{where}/timing {position}"
+            related, when = text_of(timing.get("related_pin")), _optional_text(timing.get("when"))
+            if text_of(power.get("related_pin")) != related or _optional_text(power.get("when")) != when:
+                raise LibertyWriteError(f"{place}: its internal_power group is of another arc")
+            tables = {kind: _table_of(_one_of(timing, kind, place), f"{place}/{kind}") for kind in DELAY_TABLES}
+            tables.update({kind: _table_of(_one_of(power, kind, place), f"{place}/{kind}") for kind in POWER_TABLES})
+            currents = {kind: _currents_of(_one_of(timing, kind, place), f"{place}/{kind}")
+                        for kind in CURRENT_TABLES if timing.get_groups(kind)}
+            arcs.append(Arc(related, pin_name, text_of(timing.get("timing_sense")), when, **tables, **currents))
+    written = _number_of(group, "cell_leakage_power", name) if group.get("cell_leakage_power") is not None else None
+    return Cell(name, _number_of(group, "area", name), pins, arcs, leakage, written)
+
+
+def read_cells(path, names):
+    """The named cells of a Liberty file that Lirac wrote, as the model, by name."""
+    parsed = parse_liberty(Path(path).read_text())
+    found = {text_of(group.args[0]): group for group in parsed.get_groups("cell")}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise LibertyWriteError(f"{path}: no cell {', '.join(missing)}")
+    return {name: read_cell(found[name]) for name in names}

@@ -8,12 +8,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from lirac.kit import Kit
-from lirac.paths import generate, playback, simulate, timing
+from lirac.paths import generate, playback, prima, simulate, timing
 from lirac.paths.figures import (RUN_NAMES, PathResult, describe, edge_result, figures, kit_misses,
                                  kit_slew_misses, misses, wire_rows, write_estimates, write_tables)
-from lirac.paths.runs import (BUILD_LIB, BUILD_PATHS, D2M, OWN, PI, SDF, Legality, PinCapacitance,
+from lirac.paths.runs import (BUILD_LIB, BUILD_PATHS, D2M, OWN, PI, PRIMA, SDF, Legality, PinCapacitance,
                               cell_functions, generate_set, generated_by, own_liberty, own_pi_files, path_files,
-                              pi_run, sdf_run, sta_run)
+                              pi_run, prima_run, sdf_run, sta_run)
 from lirac.paths.sweep import sweep_corner, sweep_figures, sweep_set
 from lirac.study import check_cells
 from lirac.wire import estimate
@@ -43,7 +43,7 @@ def correlate_corner(study, kit, corner_name, paths, jobs=2, own_folder=BUILD_LI
     shipped_runs = {path.name: sta_run(path, files[path.name], shipped) for path in paths}
     sdf_runs = {path.name: sdf_run(path, files[path.name], shipped) for path in paths}
     d2m_runs = {path.name: sdf_run(path, files[path.name], shipped, files[path.name].d2m_sdf) for path in paths}
-    own_runs, pi_runs, own_reasons = {}, {}, {}
+    own_runs, pi_runs, prima_runs, own_reasons = {}, {}, {}, {}
     # The pi run reads our own Liberty, so its pi models and Elmore delays hold that Liberty's pin
     # capacitance, as OpenSTA adds it to the detailed SPEF, and set_pi_model and set_elmore take its units.
     own_pins = PinCapacitance(kit, corner_name, study.cells, own_files) if own_files else None
@@ -55,10 +55,11 @@ def correlate_corner(study, kit, corner_name, paths, jobs=2, own_folder=BUILD_LI
             own_reasons[path.name] = f"{', '.join(missing)} not in the written Liberty of {corner_name}"
         else:
             own_runs[path.name] = sta_run(path, files[path.name], own_files)
+            prima_runs[path.name] = prima_run(path, files[path.name], own_files)
             files[path.name] = own_pi_files(path, files[path.name], own_pins, stamp)
             pi_runs[path.name] = pi_run(path, files[path.name], own_files)
     sta_runs = list(shipped_runs.values()) + list(sdf_runs.values()) + list(d2m_runs.values()) + \
-        list(pi_runs.values()) + list(own_runs.values())
+        list(pi_runs.values()) + list(own_runs.values()) + list(prima_runs.values())
     fresh = sum(not run.cached() for run in sta_runs)
     timing.run_all(sta_runs, jobs)
 
@@ -80,7 +81,12 @@ def correlate_corner(study, kit, corner_name, paths, jobs=2, own_folder=BUILD_LI
                 found[OWN] = timing.read_path(run.report(timing.GATED, edge), pins, f"{run.folder} own.{edge}")
                 run = pi_runs[path.name]
                 found[PI] = timing.read_path(run.report(timing.GATED, edge), pins, f"{run.folder} pi.{edge}")
+                run = prima_runs[path.name]
+                found[PRIMA] = timing.read_path(run.report(PRIMA, edge), pins, f"{run.folder} prima.{edge}")
             reports[path.name][edge] = found
+    prima.check_runs(paths, prima_runs, {name: {edge: found[PRIMA] for edge, found in by_edge.items()}
+                                         for name, by_edge in reports.items() if name in prima_runs},
+                     own_files, header.time_unit)
 
     def make_run(path, first, scale):
         gated = [reports[path.name][edge][timing.GATED] for edge in timing.EDGES]
@@ -117,18 +123,18 @@ def correlate_corner(study, kit, corner_name, paths, jobs=2, own_folder=BUILD_LI
             result.edges[edge] = edge_result(path, edge, crossings[path.name][edge], reports[path.name][edge])
         if path.name in own_runs:
             result.wires = wire_rows(estimate.PATHS, corner_name, path, files[path.name].trees, own_runs[path.name],
-                                     header, first_crossings[path.name])
+                                     prima_runs[path.name], header, first_crossings[path.name])
         result.playback = playback.rows(corner_name, [(bench, played[bench.name][1]) for bench in benches
                                                       if bench.path == path.name])
         results.append(result)
         decks = {first: run.deck for first, (run, _) in simulated[path.name].items()}
         _keep(out / corner_name / path.name, files[path.name], decks, shipped_runs[path.name], sdf_runs[path.name],
-              d2m_runs[path.name], pi_runs.get(path.name), own_runs.get(path.name))
+              d2m_runs[path.name], pi_runs.get(path.name), own_runs.get(path.name), prima_runs.get(path.name))
     write_tables(out / corner_name, corner_name, results)
     return results
 
 
-def _keep(folder, files, decks, shipped, sdf_timed, d2m_timed, pi_timed, own):
+def _keep(folder, files, decks, shipped, sdf_timed, d2m_timed, pi_timed, own, prima_timed):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "path.v").write_text(files.verilog)
     (folder / "path.spef").write_text(files.spef)
@@ -140,6 +146,7 @@ def _keep(folder, files, decks, shipped, sdf_timed, d2m_timed, pi_timed, own):
     # The pi run reads our own Liberty; where that did not time the path, no report of an earlier build stays.
     for edge in timing.EDGES:
         (folder / f"sta.{PI}.{edge}.json").unlink(missing_ok=True)
+        (folder / f"sta.{PRIMA}.{edge}.json").unlink(missing_ok=True)
     # A path.sp of an earlier build held both edges in one run, and is dropped so that it is not taken for either.
     (folder / "path.sp").unlink(missing_ok=True)
     for first, deck in decks.items():
@@ -154,6 +161,7 @@ def _keep(folder, files, decks, shipped, sdf_timed, d2m_timed, pi_timed, own):
         for edge in timing.EDGES:
             (folder / f"sta.own.{edge}.json").write_text(own.report(timing.GATED, edge))
             (folder / f"sta.{PI}.{edge}.json").write_text(pi_timed.report(timing.GATED, edge))
+            (folder / f"sta.{PRIMA}.{edge}.json").write_text(prima_timed.report(PRIMA, edge))
 
 
 def check_signoff_corner(corner):

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 from lirac import spice
 from lirac.paths import generate, playback, timing
-from lirac.paths.runs import D2M, KIT, OWN, PI, SDF
+from lirac.paths.runs import D2M, KIT, OWN, PI, PRIMA, SDF
 from lirac.wire import estimate
 
 GATE_PCT = 10.0
@@ -43,6 +43,25 @@ class EdgeResult:
                 worst, number = sta_step - spice_step, (k - 1) // 2
         return number, stages[1 + 2 * number][0].split("/")[0], worst
 
+    def parts(self, run):
+        """Each stage's cell part (input pin to output pin) and wire part (output pin to the next input
+        pin or out) in a run, against ngspice: (stage number, part, ngspice s, OpenSTA s, error %).
+        None where the run did not time the path."""
+        if run not in self.stages:
+            return []
+        stages = self.stages[run]
+        found = []
+        for number in range((len(stages) - 2) // 2):
+            for part, (start, end) in (("cell", (1 + 2 * number, 2 + 2 * number)),
+                                       ("wire", (2 + 2 * number, 3 + 2 * number))):
+                spice_part = stages[end][1] - stages[start][1]
+                sta_part = stages[end][2] - stages[start][2]
+                if not spice_part > 0:
+                    raise spice.SpiceError(f"the {part} part of stage {number} is {spice_part} s in ngspice; "
+                                           f"a delay must be above zero")
+                found.append((number, part, spice_part, sta_part, 100.0 * (sta_part - spice_part) / spice_part))
+        return found
+
     def cell_delay(self, run, number):
         """Input pin to output pin of stage number in a run: (ngspice, OpenSTA) delay and output slew, seconds."""
         stages = self.stages[run]
@@ -76,15 +95,17 @@ def edge_result(path, edge, crossings, found):
     slew = {pin: crossing(pin, f"slew_{pin_edge}") for pin, pin_edge in zip(pins, edges)}
     stages = {run_name: [(pin, arrival[pin], found[run_name][pin][0], slew[pin], found[run_name][pin][1])
                          for pin in pins]
-              for run_name in (timing.GATED, SDF, OWN, PI) if run_name in found}
+              for run_name in (timing.GATED, SDF, OWN, PI, PRIMA) if run_name in found}
     return EdgeResult(edge, arrival["out"], {name: report["out"][0] for name, report in found.items()}, stages)
 
 
-def wire_rows(group, corner_name, path, trees, timed, header, crossings, nets=None):
+def wire_rows(group, corner_name, path, trees, timed, prima_timed, header, crossings, nets=None):
     """The wire-estimate rows of the first nets of a path (all by default), with OpenSTA's wire delays of
-    each calculator from the run timed, which reads Lirac's own Liberty."""
-    wires = {name: timing.read_wires(timed.wires(name), header.time_unit, f"{timed.folder}/wires.{name}.txt")
-             for name in estimate.CALCULATORS}
+    each table calculator from the run timed, which reads Lirac's own Liberty, and prima's from the prima
+    run of that Liberty."""
+    runs = {name: prima_timed if name == PRIMA else timed for name in estimate.CALCULATORS}
+    wires = {name: timing.read_wires(run.wires(name), header.time_unit, f"{run.folder}/wires.{name}.txt")
+             for name, run in runs.items()}
     return [row for net, tree in list(zip(path.nets, trees))[:nets]
             for row in estimate.rows(group, corner_name, path.name, net, tree, crossings, wires)]
 
@@ -100,7 +121,8 @@ def describe(path):
 # The gate and the pi run read our own Liberty; every other run reads the kit's shipped Liberty.
 RUN_NAMES = {"path_error_pct": OWN, "kit_path_error_pct": KIT, "case_only_path_error_pct": timing.CASE_ONLY,
              "two_pole_path_error_pct": "dmp_ceff_two_pole", "arnoldi_path_error_pct": "arnoldi",
-             "sdf_path_error_pct": SDF, "sdf_d2m_path_error_pct": D2M, "pi_path_error_pct": PI}
+             "sdf_path_error_pct": SDF, "sdf_d2m_path_error_pct": D2M, "pi_path_error_pct": PI,
+             "prima_path_error_pct": PRIMA}
 
 
 def worst(errors):
@@ -116,6 +138,8 @@ def figures(results):
     found = {figure: worst(edge.error_pct(name) for result in results for edge in result.edges.values())
              for figure, name in RUN_NAMES.items()}
     found["pi_change_pct"] = worst(edge.change_pct(PI) for result in results for edge in result.edges.values())
+    found["prima_stage_error_pct"] = worst(part[-1] for result in results for edge in result.edges.values()
+                                           for part in edge.parts(PRIMA))
     played = [row for result in results for row in result.playback]
     for figure, attribute in (("pi_playback_delay_error_pct", "delay_error_pct"),
                               ("pi_playback_slew_error_pct", "slew_error_pct")):
@@ -203,7 +227,7 @@ def describe_kit_miss(miss):
 
 COLUMNS = ["path", "corner", "edge", "stages", "ngspice_ps", "sta_ps", "error_pct", "kit_sta_ps", "kit_error_pct",
            "case_only_error_pct", "two_pole_error_pct", "arnoldi_error_pct", "sdf_error_pct", "d2m_error_pct",
-           "pi_error_pct", "worst_stage", "worst_stage_ps", "kit_worst_stage", "kit_worst_stage_ps",
+           "pi_error_pct", "prima_error_pct", "worst_stage", "worst_stage_ps", "kit_worst_stage", "kit_worst_stage_ps",
            "own_liberty_reason"]
 
 
@@ -230,6 +254,7 @@ def rows(results, corner):
                           "case_only_error_pct": pct(timing.CASE_ONLY),
                           "two_pole_error_pct": pct("dmp_ceff_two_pole"), "arnoldi_error_pct": pct("arnoldi"),
                           "sdf_error_pct": pct(SDF), "d2m_error_pct": pct(D2M), "pi_error_pct": pct(PI),
+                          "prima_error_pct": pct(PRIMA),
                           **dict(zip(("worst_stage", "worst_stage_ps"), stage(OWN))),
                           **dict(zip(("kit_worst_stage", "kit_worst_stage_ps"), stage(KIT))),
                           "own_liberty_reason": result.own_reason})

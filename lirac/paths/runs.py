@@ -21,6 +21,7 @@ KIT = timing.GATED
 SDF = "sdf"
 D2M = "d2m"
 PI = "pi"
+PRIMA = "prima"
 
 
 def generated_by(study_path):
@@ -133,6 +134,13 @@ def pi_run(path, files, liberty):
     files.reduced_spef and files.pi_commands must hold (own_pi_files)."""
     return timing.StaRun(liberty, files.verilog, files.reduced_spef, files.sdc, path.name, root=BUILD_STA,
                          extra={"path.pi.tcl": files.pi_commands}, environment={"LIRAC_PI": "path.pi.tcl"})
+
+
+def prima_run(path, files, liberty):
+    """The same script under OpenSTA's prima calculator alone, with our own CCS Liberty and the detailed
+    SPEF: the prima run. Its report of prima is read under the name timing.PRIMA."""
+    return timing.StaRun(liberty, files.verilog, files.spef, files.sdc, path.name, root=BUILD_STA,
+                         environment={"LIRAC_PRIMA": "1"})
 
 
 class Legality:

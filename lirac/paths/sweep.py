@@ -2,10 +2,10 @@
 
 import shutil
 
-from lirac.paths import generate, simulate, timing
+from lirac.paths import generate, prima, simulate, timing
 from lirac.paths.figures import wire_rows
-from lirac.paths.runs import (BUILD_LIB, BUILD_PATHS, Legality, PinCapacitance, cell_functions, generated_by,
-                              own_liberty, path_files, sta_run)
+from lirac.paths.runs import (BUILD_LIB, BUILD_PATHS, PRIMA, Legality, PinCapacitance, cell_functions, generated_by,
+                              own_liberty, path_files, prima_run, sta_run)
 from lirac.wire import estimate
 
 SWEEP_FOLDER = "sweep"
@@ -36,7 +36,7 @@ def sweep_corner(study, kit, corner_name, points, jobs=2, own_folder=BUILD_LIB, 
     capacitance = PinCapacitance(kit, corner_name, study.cells)
     stamp = generated_by(study.path)
     own_files, own_cells = own_liberty(corner_name, own_folder)
-    files, runs, untimed = {}, {}, []
+    files, runs, prima_runs, untimed = {}, {}, {}, []
     for point in points:
         path = point.path
         missing = sorted(path.cells() - own_cells)
@@ -47,12 +47,17 @@ def sweep_corner(study, kit, corner_name, points, jobs=2, own_folder=BUILD_LIB, 
         else:
             files[path.name] = path_files(path, header, capacitance.of(path), stamp)
             runs[path.name] = sta_run(path, files[path.name], own_files)
-    fresh = sum(not run.cached() for run in runs.values())
-    timing.run_all(runs.values(), jobs)
+            prima_runs[path.name] = prima_run(path, files[path.name], own_files)
+    every = list(runs.values()) + list(prima_runs.values())
+    fresh = sum(not run.cached() for run in every)
+    timing.run_all(every, jobs)
     timed = [point.path for point in points if point.path.name in runs]
     reports = {path.name: [timing.read_path(runs[path.name].report(timing.GATED, edge), path.pins(),
                                             f"{runs[path.name].folder} own.{edge}") for edge in timing.EDGES]
                for path in timed}
+    prima.check_runs(timed, prima_runs, {path.name: {edge: timing.read_path(
+        prima_runs[path.name].report(PRIMA, edge), path.pins(), f"{prima_runs[path.name].folder} prima.{edge}")
+        for edge in timing.EDGES} for path in timed}, own_files, header.time_unit)
 
     def make_run(path, first, scale):
         return simulate.PathRun(path, files[path.name].trees, kit, corner, header,
@@ -62,7 +67,7 @@ def sweep_corner(study, kit, corner_name, points, jobs=2, own_folder=BUILD_LIB, 
     counts = {}
     simulated = simulate.simulate_paths(timed, make_run, jobs, counts)
     if cost is not None:
-        cost.sta_runs += len(runs)
+        cost.sta_runs += len(every)
         cost.sta_run_fresh += fresh
         cost.ngspice_runs += counts["runs"]
         cost.ngspice_simulated += counts["simulated"]
@@ -72,8 +77,8 @@ def sweep_corner(study, kit, corner_name, points, jobs=2, own_folder=BUILD_LIB, 
     for path in timed:
         crossings = {first: found for first, (_, found) in simulated[path.name].items()}
         # the swept ladder alone; the sink's own net to out is the same at every point
-        rows += wire_rows(estimate.SWEEP, corner_name, path, files[path.name].trees, runs[path.name], header,
-                          simulate.pin_crossings(crossings, path.name), nets=1)
+        rows += wire_rows(estimate.SWEEP, corner_name, path, files[path.name].trees, runs[path.name],
+                          prima_runs[path.name], header, simulate.pin_crossings(crossings, path.name), nets=1)
         folder = out / corner_name / SWEEP_FOLDER / path.name
         folder.mkdir(parents=True, exist_ok=True)
         for name in ("verilog", "spef", "sdc"):
@@ -82,12 +87,13 @@ def sweep_corner(study, kit, corner_name, points, jobs=2, own_folder=BUILD_LIB, 
             (folder / f"path.{first}.sp").write_text(run.deck)
         for edge in timing.EDGES:
             (folder / f"sta.own.{edge}.json").write_text(runs[path.name].report(timing.GATED, edge))
+            (folder / f"sta.{PRIMA}.{edge}.json").write_text(prima_runs[path.name].report(PRIMA, edge))
     return rows, untimed
 
 
 # OpenSTA's wire delay against ngspice's over the length sweep, by calculator
 SWEEP_FIGURES = {"sta_wire_error_pct": "dmp_ceff_elmore", "two_pole_wire_error_pct": "dmp_ceff_two_pole",
-                 "arnoldi_wire_error_pct": "arnoldi"}
+                 "arnoldi_wire_error_pct": "arnoldi", "prima_wire_error_pct": "prima"}
 
 
 def sweep_figures(rows):

@@ -105,6 +105,9 @@ class StaRun:
     def limits(self):
         return (self.folder / "limits.txt").read_text()
 
+    def loads(self):
+        return (self.folder / "loads.txt").read_text()
+
     def wires(self, calculator=GATED):
         return (self.folder / f"wires.{calculator}.txt").read_text()
 

@@ -27,6 +27,7 @@ def write_report(paths, signoff, out, run_id, wires="build/wires"):
     wire_check = wire_report.read_wires(wires)
     wire_estimates = estimates.read_estimates(paths, list(corners))
     split = stages.read_split(paths, edges)
+    prima_split = stages.read_prima(paths, edges)
     played = playback.read_playback(paths, list(corners))
 
     # matplotlib is imported here only, so that the other lirac commands start quickly.
@@ -54,6 +55,7 @@ def write_report(paths, signoff, out, run_id, wires="build/wires"):
     text = summary.text(run_id, paths, signoff, corners, checked, images, cases, kit)
     text += "\n" + "\n".join(wire_report.summary_lines(wire_check, wire_image, error_image)).rstrip() + "\n"
     text += "\n" + "\n".join(stages.summary_lines(edges, split)).rstrip() + "\n"
+    text += "\n" + "\n".join(stages.prima_lines(edges, prima_split)).rstrip() + "\n"
     text += "\n" + "\n".join(estimates.summary_lines(paths, wire_estimates, estimate_images)).rstrip() + "\n"
     text += "\n" + "\n".join(playback.summary_lines(paths, played)).rstrip() + "\n"
     (folder / "summary.md").write_text(text)

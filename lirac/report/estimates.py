@@ -39,6 +39,7 @@ SHORT_NAMES = {
     "sta_dmp_ceff_elmore": "dmp_ceff_elmore / path",
     "sta_dmp_ceff_two_pole": "dmp_ceff_two_pole / path",
     "sta_arnoldi": "arnoldi / path",
+    "sta_prima": "prima / path",
 }
 
 

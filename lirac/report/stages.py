@@ -6,8 +6,9 @@ from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
 from lirac.paths.runs import OWN
+from lirac.paths.runs import PRIMA as PRIMA_RUN
 from lirac.report.summary import EDGE_WORDS, _count, _signed, _table
-from lirac.report.tables import ReportError, read_stages, stage_cells
+from lirac.report.tables import PRIMA, ReportError, read_stages, stage_cells
 
 # correlation.csv keeps two decimals of each delay, so the parts may differ from its error by one rounding
 # of each of the two delays.
@@ -142,5 +143,121 @@ def summary_lines(edges, corners):
             lines.append(f"- the {name} part furthest from ngspice is {most.path} {most.edge} {_name(most)}, "
                          f"{most.error_ps:+.2f} ps ({_pct(most)}% of {most.ngspice_ps:.2f} ps); the largest in % is "
                          f"{widest.path} {widest.edge} {_name(widest)}, {_pct(widest)}% ({widest.error_ps:+.2f} ps)")
+        lines.append("")
+    return lines
+
+
+# The stage split under prima
+
+SLEW_PCT = 10.0
+DRIVER, NET = "driver pin", "along the net"
+
+
+@dataclass(frozen=True)
+class SlewSplit:
+    """A stage's slew at its driver pin and at its sink in ngspice and one run, in ps, and where the
+    run's sink slew error was made: at the driver pin (the receivers' load) or along the net."""
+
+    ngspice: tuple  # (driver pin, sink)
+    sta: tuple
+
+    @property
+    def driver_error_ps(self):
+        return self.sta[0] - self.ngspice[0]
+
+    @property
+    def net_error_ps(self):
+        return (self.sta[1] - self.sta[0]) - (self.ngspice[1] - self.ngspice[0])
+
+    @property
+    def sink_error_pct(self):
+        return 100.0 * (self.sta[1] - self.ngspice[1]) / self.ngspice[1]
+
+    @property
+    def made_at(self):
+        return DRIVER if abs(self.driver_error_ps) >= abs(self.net_error_ps) else NET
+
+
+def slew_split(stage):
+    return SlewSplit((stage.slew_ps[0], stage.sink_slew_ps[0]), (stage.slew_ps[1], stage.sink_slew_ps[1]))
+
+
+def read_prima(folder, edges):
+    """{corner: {(path, edge): {run: [Stage]}}} of every path edge that prima timed, with its own-Liberty
+    run beside it."""
+    found = {}
+    for corner, corner_edges in edges.items():
+        table = read_stages(Path(folder) / corner / "stages.json")
+        found[corner] = {}
+        for edge in corner_edges:
+            if edge.errors.get(PRIMA) is None:
+                continue
+            runs = table.get(edge.path, {}).get(edge.edge, {})
+            missing = [run for run in (OWN, PRIMA_RUN) if run not in runs]
+            if missing:
+                raise ReportError(f"{folder}/{corner}/stages.json holds no {', '.join(missing)} run of {edge.path} "
+                                  f"{edge.edge}, which correlation.csv times under prima")
+            found[corner][(edge.path, edge.edge)] = {run: runs[run] for run in (OWN, PRIMA_RUN)}
+    return found
+
+
+def _part_error(values):
+    spice, sta = values
+    return sta - spice, (100.0 * (sta - spice) / spice if spice > 0 else None)
+
+
+def _pct_text(value):
+    return "n/a" if value is None else f"{value:+.2f}"
+
+
+def prima_lines(edges, corners):
+    """edges: {corner: [PathEdge]}; corners: read_prima's."""
+    lines = ["## Stage split under prima", "",
+             "Each path edge that prima timed, with our own CCS Liberty and the SPEF, split into its stages' cell "
+             "and wire parts beside the dmp_ceff_elmore split of the same Liberty. A sink's slew error is named as "
+             "made at the driver pin, where the receivers' load sets the slew and no calculator of OpenSTA 3.1.0 "
+             "takes more than the pin capacitance, or along the net, which prima's transient of the net carries; "
+             "the larger of the two shares names it.", ""]
+    names = {OWN: "dmp_ceff_elmore", PRIMA_RUN: "prima"}
+    for corner, timed in corners.items():
+        if not timed:
+            lines += [f"At {corner} prima timed no path.", ""]
+            continue
+        chosen = [edge for edge in edges[corner] if (edge.path, edge.edge) in timed]
+        path_edge = max(chosen, key=lambda edge: abs(edge.errors[PRIMA]))
+        runs = timed[(path_edge.path, path_edge.edge)]
+        lines += [f"### Corner {corner}", "",
+                  f"The worst path under prima is {path_edge.path} with a {EDGE_WORDS[path_edge.edge]} input, "
+                  f"{_signed(path_edge.errors[PRIMA])}%, where dmp_ceff_elmore gives "
+                  f"{_signed(path_edge.errors['error_pct'])}%.", ""]
+        rows = []
+        for own, with_prima in zip(runs[OWN], runs[PRIMA_RUN]):
+            dmp, ccs = slew_split(own), slew_split(with_prima)
+            rows.append([f"{own.instance} {own.pin}", f"{own.cell_ps[0]:.2f}", f"{own.cell_ps[1]:.2f}",
+                         f"{with_prima.cell_ps[1]:.2f}", f"{own.wire_ps[0]:.2f}", f"{own.wire_ps[1]:.2f}",
+                         f"{with_prima.wire_ps[1]:.2f}",
+                         f"{dmp.ngspice[0]:.1f} / {dmp.sta[0]:.1f} / {ccs.sta[0]:.1f}",
+                         f"{dmp.ngspice[1]:.1f} / {dmp.sta[1]:.1f} / {ccs.sta[1]:.1f}",
+                         f"{dmp.made_at} / {ccs.made_at}"])
+        lines += _table(["Stage", "Cell ngspice (ps)", "Cell dmp (ps)", "Cell prima (ps)", "Wire ngspice (ps)",
+                         "Wire dmp (ps)", "Wire prima (ps)", "Driver slew ngspice / dmp / prima (ps)",
+                         "Sink slew ngspice / dmp / prima (ps)", "Sink slew error made (dmp / prima)"], rows)
+        lines += ["", f"Over the {_count(len(timed), 'path edge')} at {corner}:", ""]
+        for run, name in names.items():
+            for part in PARTS:
+                found = [(key, stage, _part_error(getattr(stage, f"{part}_ps")))
+                         for key, both in timed.items() for stage in both[run]]
+                (path, edge), stage, (error_ps, error_pct) = max(found, key=lambda item: abs(item[2][0]))
+                widest = max((item for item in found if item[2][1] is not None), key=lambda item: abs(item[2][1]))
+                lines.append(f"- under {name}, the {part} part furthest from ngspice is {path} {edge} "
+                             f"{stage.instance} {stage.pin}, {error_ps:+.2f} ps ({_pct_text(error_pct)}%); the "
+                             f"largest in % is {widest[0][0]} {widest[0][1]} {widest[1].instance} "
+                             f"{widest[1].pin}, {_pct_text(widest[2][1])}%")
+            splits = [slew_split(stage) for both in timed.values() for stage in both[run]]
+            beyond = [split for split in splits if abs(split.sink_error_pct) > SLEW_PCT]
+            at_driver = sum(split.made_at == DRIVER for split in beyond)
+            lines.append(f"- under {name}, {len(beyond)} of {len(splits)} sinks have a slew error beyond "
+                         f"{SLEW_PCT:g}%: {at_driver} made at the driver pin and {len(beyond) - at_driver} along "
+                         f"the net")
         lines.append("")
     return lines

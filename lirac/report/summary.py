@@ -3,7 +3,7 @@
 import statistics
 
 from lirac.paths.figures import GATE_PCT
-from lirac.report.tables import D2M, GATED, KIT, PI, REFERENCE_PCT, RUNS, SDF
+from lirac.report.tables import D2M, GATED, KIT, PI, PRIMA, REFERENCE_PCT, RUNS, SDF
 
 WORST_ARCS = 10
 
@@ -18,6 +18,8 @@ SETTINGS = {
     D2M: "as the shipped Liberty run, with our D2M wire delays read from SDF (reported, not gated)",
     PI: "as gated, with the reduced SPEF of our pi models and Elmore delays in place of the detailed one, set again "
         "for both edges by set_pi_model and set_elmore (gated at 10% as well)",
+    PRIMA: "as gated, with our own Liberty's CCS current tables and OpenSTA's prima calculator, checked to have "
+           "timed every stage itself (gated at 10% as well)",
 }
 EDGE_WORDS = {"rise": "rising", "fall": "falling"}
 STAGE_HEADER = ["Stage", "Cell ngspice (ps)", "Cell shipped (ps)", "Cell own (ps)", "Wire ngspice (ps)",

@@ -17,12 +17,13 @@ KIT = "kit_error_pct"
 SDF = "sdf_error_pct"
 D2M = "d2m_error_pct"
 PI = "pi_error_pct"
+PRIMA = "prima_error_pct"
 RUNS = {GATED: "gated (own Liberty)", KIT: "shipped Liberty", "case_only_error_pct": "case only",
         "two_pole_error_pct": "two-pole", "arnoldi_error_pct": "Arnoldi", SDF: "SDF", D2M: "D2M SDF",
-        PI: "pi model"}
+        PI: "pi model", PRIMA: "prima (own CCS Liberty)"}
 
 # our own Liberty's columns, empty where own_liberty_reason says why it did not time the path
-OWN_COLUMNS = ("sta_ps", GATED, "worst_stage", "worst_stage_ps", PI)
+OWN_COLUMNS = ("sta_ps", GATED, "worst_stage", "worst_stage_ps", PI, PRIMA)
 
 # in and the first cell's input pin are one node
 INPUT_STEP_PS = 1e-6
@@ -73,6 +74,7 @@ class Stage:
     wire_ps: tuple  # (ngspice, OpenSTA), output pin to the next stage's input pin or out
     slew_ps: tuple  # (ngspice, OpenSTA) at the output pin
     input_slew_ps: tuple = None  # (ngspice, OpenSTA) at the input pin
+    sink_slew_ps: tuple = None  # (ngspice, OpenSTA) at the next stage's input pin or out
 
 
 @dataclass
@@ -211,7 +213,7 @@ def read_correlation(path, corner):
             return None if reason else _number(row[column], where, column)
 
         # the pi run reads our own Liberty too
-        errors = {column: own(column) if column in (GATED, PI) else _number(row[column], where, column)
+        errors = {column: own(column) if column in (GATED, PI, PRIMA) else _number(row[column], where, column)
                   for column in RUNS}
         edges.append(PathEdge(row["path"], corner, row["edge"], row["stages"],
                               _number(row["ngspice_ps"], where, "ngspice_ps"), own("sta_ps"), errors,
@@ -366,7 +368,8 @@ def _stages(pins, where):
             raise ReportError(f"{where}: {names[start]} and {names[start + 1]} are not the pins of one cell")
         found.append(Stage(instance, pin, step(start, start + 1), step(start + 1, start + 2),
                            (pins[start + 1]["ngspice_slew_ps"], pins[start + 1]["sta_slew_ps"]),
-                           (pins[start]["ngspice_slew_ps"], pins[start]["sta_slew_ps"])))
+                           (pins[start]["ngspice_slew_ps"], pins[start]["sta_slew_ps"]),
+                           (pins[start + 2]["ngspice_slew_ps"], pins[start + 2]["sta_slew_ps"])))
     return found
 
 

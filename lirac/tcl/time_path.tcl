@@ -49,10 +49,48 @@ proc report_wires {file} {
     close $out
 }
 
+# The load on every driver pin with a net, as report_net totals it over both edges' pin capacitance.
+proc report_loads {file} {
+    set out [open $file w]
+    foreach net [get_nets *] {
+        foreach pin [get_pins -of_objects $net] {
+            if {[get_property $pin direction] != "output"} {
+                continue
+            }
+            sta::redirect_string_begin
+            report_net -digits 7 [get_full_name $net]
+            set text [sta::redirect_string_end]
+            if {![regexp {Total capacitance: ([-+.\deE]+)-([-+.\deE]+)} $text -> low high]} {
+                regexp {Total capacitance: ([-+.\deE]+)} $text -> low
+                set high $low
+            }
+            puts $out "[get_full_name $pin] $low $high"
+        }
+    }
+    close $out
+}
+
+# The prima run times with our own CCS Liberty alone. OpenSTA 3.1.0 falls back to dmp_ceff_elmore
+# without a word, so its ccs_dcalc debug lines go to the log, where each driver pin that prima
+# simulated is named, and the loads go beside them for the check of prima's conditions (N29).
+if {[info exists ::env(LIRAC_PRIMA)]} {
+    set calculators {prima}
+    report_loads loads.txt
+} else {
+    set calculators {dmp_ceff_elmore dmp_ceff_two_pole arnoldi}
+}
+
 # report_edges prints with -digits 7, where the JSON keeps four significant digits, too few for the
 # 0.08 ps of 10 um of Metal4 (N11).
-foreach calculator {dmp_ceff_elmore dmp_ceff_two_pole arnoldi} {
+foreach calculator $calculators {
     set_delay_calculator $calculator
+    # Level 3 is the first to list the pins of each net that prima builds. The delays are found here,
+    # outside the reports' redirections, which would take the debug lines in too.
+    if {$calculator == "prima"} {
+        sta::set_debug ccs_dcalc 3
+        sta::find_delays
+        sta::set_debug ccs_dcalc 0
+    }
     report_wires wires.$calculator.txt
     report_path $calculator
 }

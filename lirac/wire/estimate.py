@@ -19,7 +19,7 @@ class EstimateError(ValueError):
     pass
 
 
-CALCULATORS = ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi")
+CALCULATORS = ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi", "prima")
 PATHS = "paths"
 SWEEP = "sweep"
 
@@ -27,7 +27,8 @@ SWEEP = "sweep"
 @dataclass
 class Row:
     """One sink of one net at one corner, of the path set or the length sweep; times in ps, the pin in fF.
-    OpenSTA's wire delays are from the run with Lirac's own Liberty and the SPEF, one pair per calculator."""
+    OpenSTA's wire delays are from the runs with Lirac's own Liberty and the SPEF, one pair per calculator,
+    prima's from the prima run of the same path."""
 
     corner: str
     group: str
@@ -53,6 +54,8 @@ class Row:
     sta_dmp_ceff_two_pole_fall_ps: float
     sta_arnoldi_rise_ps: float
     sta_arnoldi_fall_ps: float
+    sta_prima_rise_ps: float
+    sta_prima_fall_ps: float
 
 
 # estimate -> [(reference column, estimate column)]

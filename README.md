@@ -2,18 +2,18 @@
 
 Lirac (Ladder and Interconnect RC Correlator) is the kit our library team runs before each IHP sg13g2_stdcell release. It characterises cells of the ihp-sg13g2 kit into Liberty from its own ngspice runs, and asks whether OpenSTA's path delays through real RC nets agree with ngspice at transistor level.
 
-This release characterises six cells at the tt, ss and ff corners: sg13g2_inv_4, sg13g2_buf_8, sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_mux2_1 and sg13g2_xor2_1, with a conditional arc for every side state of the multi-input cells. Each ngspice run parses a cell once and then runs one transient for each of its points. Yosys maps a 4-bit ALU onto each written library, through plain gates and a techmap built from the cells that library holds, and proves it equal to its source. The written libraries are committed under `liberty/`, and their figures are in `doc/results.rst`. The combinational study characterises one cell of each of the 27 logic functions of the kit's combinational cells at the same three corners, outside CI: in run `20261221T124015Z-35b0604` every one of the 81 cell corners met the bound and `signoff run signoff/combinational.toml` ended in SIGNOFF PASS, and the kit's shipped tables lie 0.87% to 6.03% from ours at the median, cell by cell (`doc/results.rst`, "The combinational study").
+This release characterises six cells at the tt, ss and ff corners: sg13g2_inv_4, sg13g2_buf_8, sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_mux2_1 and sg13g2_xor2_1, with a conditional arc for every side state of the multi-input cells, and CCS current tables (`output_current_rise` and `output_current_fall`) on every arc. Each ngspice run parses a cell once and then runs one transient for each of its points. Yosys maps a 4-bit ALU onto each written library, through plain gates and a techmap built from the cells that library holds, and proves it equal to its source. The written libraries are committed under `liberty/`, and their figures are in `doc/results.rst`. The combinational study characterises one cell of each of the 27 logic functions of the kit's combinational cells at the same three corners, outside CI: in run `20261221T124015Z-35b0604` every one of the 81 cell corners met the bound and `signoff run signoff/combinational.toml` ended in SIGNOFF PASS, and the kit's shipped tables lie 0.87% to 6.03% from ours at the median, cell by cell (`doc/results.rst`, "The combinational study").
 
-A seeded set of 24 paths of three to five stages, with a ladder or branched RC net after every stage, and two hand-drawn cases are timed by OpenSTA from Liberty and SPEF and simulated by ngspice with the same R and C, at tt, ss and ff (`doc/paths.rst`). With the Liberty that Lirac wrote, the worst whole-path error must be within 10%. The same paths are timed with the kit's shipped Liberty too, and each path on which the shipped tables miss 10% is a finding for the kit, listed in `signoff/pending` with its worst stage. The wire check holds our Elmore engine, which also writes the paths' SDF, to the first moment that ngspice measures on 50 seeded trees and 10 ladders, within 1% (`doc/wires.rst`). A second SDF carries the D2M delay of each sink, ln 2 m1² / √m2 from the first two moments, held on the wire check's trees to the bound of 0.980 Elmore. A third run times the paths with our own Liberty and a reduced SPEF, each net's pi model from three admittance moments with its Elmore delays, and is held to the same 10%; each pi is also played back in ngspice against the whole net behind its own driver. The wire-estimate report sets 0.38 r c L², the loaded-line form, Elmore, D2M and OpenSTA's own wire delay (three delay calculators, with our own Liberty) beside the delay each of them estimates, for every sink of the path nets and for a length sweep on each layer from 10 µm to the longest length legal at ss, and names the shortest length on each layer where each estimate falls short; it also splits each own-Liberty path error into its stages' cell and wire parts. What is not built yet, and each figure not yet met, stands in `signoff/pending`.
+A seeded set of 24 paths of three to five stages, with a ladder or branched RC net after every stage, and two hand-drawn cases are timed by OpenSTA from Liberty and SPEF and simulated by ngspice with the same R and C, at tt, ss and ff (`doc/paths.rst`). With the Liberty that Lirac wrote, the worst whole-path error must be within 10%. The same paths are timed with the kit's shipped Liberty too, and each path on which the shipped tables miss 10% is a finding for the kit, listed in `signoff/pending` with its worst stage. The wire check holds our Elmore engine, which also writes the paths' SDF, to the first moment that ngspice measures on 50 seeded trees and 10 ladders, within 1% (`doc/wires.rst`). A second SDF carries the D2M delay of each sink, ln 2 m1² / √m2 from the first two moments, held on the wire check's trees to the bound of 0.980 Elmore. A further run times the paths and the length sweep with our own Liberty's current tables under OpenSTA's `prima` calculator, checks that `prima` itself timed every stage, and is held to the same 10% (`prima_path_error_pct`): in run `20261221T171728Z` it reads +10.53% at tt, −7.35% at ss and +16.81% at ff, within 10% on every path edge but p11's rising one, which stands on `signoff/pending`, and beyond 1000 µm its wire delays are within 5.1% of ngspice where dmp_ceff_elmore reads up to 12.5% low. A third run times the paths with our own Liberty and a reduced SPEF, each net's pi model from three admittance moments with its Elmore delays, and is held to the same 10%; each pi is also played back in ngspice against the whole net behind its own driver. The wire-estimate report sets 0.38 r c L², the loaded-line form, Elmore, D2M and OpenSTA's own wire delay (three delay calculators, with our own Liberty) beside the delay each of them estimates, for every sink of the path nets and for a length sweep on each layer from 10 µm to the longest length legal at ss, and names the shortest length on each layer where each estimate falls short; it also splits each own-Liberty path error into its stages' cell and wire parts. What is not built yet, and each figure not yet met, stands in `signoff/pending`.
 
 ## Set-up
 
 ```
 make run     # characterise the default study, studies/release.toml, into build/lib/, and run its path set and wire check
-make test    # pytest, the characterisation, the path set, the wire check, the sign-off, the report and the pending check, as CI runs them
+make test    # pytest, the characterisation of the study's sample, the path set, the wire check, the sign-off, the report and the pending check, as CI runs them
 ```
 
-`make library` runs the combinational study outside CI: one cell of each of the 27 logic functions of the kit's combinational cells (`studies/combinational.toml`) at tt, ss and ff, characterised into `build/combinational/<corner>/`, signed off by `signoff run signoff/combinational.toml`, and reported by `lirac library-report`, which writes `reports/<run-id>/combinational.md` and the committed summary `doc/combinational.json`. `JOBS=8 make library` sets the local workers. With `SCHEDULER=ADDRESS` (`lirac characterise STUDY --scheduler ADDRESS`) the runs go through joblib's Dask backend to a `dask.distributed` scheduler instead, with `build/spice` on a path that every worker reads; the runs and the Liberty are the local pool's. CI keeps the six cells of `studies/release.toml` as its fixed sample.
+`make library` runs the combinational study outside CI: one cell of each of the 27 logic functions of the kit's combinational cells (`studies/combinational.toml`) at tt, ss and ff, characterised into `build/combinational/<corner>/`, signed off by `signoff run signoff/combinational.toml`, and reported by `lirac library-report`, which writes `reports/<run-id>/combinational.md` and the committed summary `doc/combinational.json`. `JOBS=8 make library` sets the local workers. With `SCHEDULER=ADDRESS` (`lirac characterise STUDY --scheduler ADDRESS`) the runs go through joblib's Dask backend to a `dask.distributed` scheduler instead, with `build/spice` on a path that every worker reads; the runs and the Liberty are the local pool's. CI characterises the fixed sample of `studies/release.toml` afresh (inv_4, buf_8, nand3_1 and a21oi_2, `[characterise] sample`) and writes mux2_1 and xor2_1 as the committed Liberty holds them (`lirac characterise studies/release.toml --committed liberty`), so that signoff's `rebuilt` check compares the written Liberty with the committed one and its `arcs` check simulates all six cells again; `make run` characterises all six.
 
 Both create `.venv` and install Lirac into it. They need `PDK_ROOT` to hold ihp-sg13g2, and ngspice, OpenSTA (`sta`), Yosys and `signoff` on PATH. Within the venv, `lirac paths STUDY` runs the path set alone, `lirac bench paths --corner tt` prints its sign-off figures, `lirac wires STUDY` and `lirac bench wires` do the same for the wire check, and `lirac report` writes `reports/<run-id>/` with a summary, histograms and the tables `wire_estimate.csv` and `stage_split.csv`. `.ci/run` checks for these tools and stops with the missing tool's name.
 
