@@ -2,7 +2,7 @@ import pytest
 
 from lirac import cli
 from lirac.paths import correlate, figures, sweep, timing
-from lirac.paths.runs import KIT, OWN, PI, SDF
+from lirac.paths.runs import KIT, OWN, PI, PRIMA, SDF
 from path_n5 import n5_path
 
 
@@ -282,3 +282,41 @@ def test_no_pi_change_without_the_own_run():
     for edge in timing.EDGES:
         result.edges[edge].sta[PI] = 1.03e-9
     assert figures.figures([result])["pi_change_pct"] is None
+
+
+# Stage parts under prima
+
+def prima_edge(arrivals):
+    """An edge whose prima run reads each pin of n5 at the given OpenSTA arrivals in ps, against ngspice
+    arrivals 100 ps a pin apart."""
+    path = n5_path()
+    pins = path.pins()
+    table = [(pin, k * 1e-10, arrivals[k] * 1e-12, 5e-11, 5e-11) for k, pin in enumerate(pins)]
+    return path, figures.EdgeResult("rise", 1e-9, {PRIMA: arrivals[-1] * 1e-12}, {PRIMA: table})
+
+
+def test_stage_parts_by_hand_and_the_worst_in_both_orders():
+    path, edge = prima_edge([0, 0, 110, 200, 300, 400, 500, 600, 700, 800, 900, 1000])
+    parts = edge.parts(PRIMA)
+    assert len(parts) == 10
+    # u0's cell part: 110 ps against 100 ps; its wire part: 90 ps against 100 ps
+    assert parts[0][:2] == (0, "cell") and parts[0][4] == pytest.approx(10.0)
+    assert parts[1][:2] == (0, "wire") and parts[1][4] == pytest.approx(-10.0)
+    result = figures.PathResult(path)
+    result.edges["rise"] = edge
+    assert figures.figures([result])["prima_stage_error_pct"] == pytest.approx(10.0)
+
+    _, other = prima_edge([0, 0, 100, 200, 300, 400, 500, 600, 700, 788, 900, 1000])
+    result.edges["rise"] = other
+    assert figures.figures([result])["prima_stage_error_pct"] == pytest.approx(-12.0)
+
+
+def test_a_part_that_ngspice_reads_at_zero_or_below_has_no_error_and_no_crash():
+    path, edge = prima_edge([0, 0, 100, 200, 300, 400, 500, 600, 700, 800, 900, 1000])
+    # u1's output reached in ngspice with its input, as a swapped edge would read it
+    edge.stages[PRIMA][4] = (edge.stages[PRIMA][4][0], 3e-10, *edge.stages[PRIMA][4][2:])
+    parts = edge.parts(PRIMA)
+    assert parts[2][1] == "cell" and parts[2][2] == 0.0 and parts[2][4] is None
+    result = figures.PathResult(path)
+    result.edges["rise"] = edge
+    assert figures.figures([result])["prima_stage_error_pct"] is not None

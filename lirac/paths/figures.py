@@ -45,8 +45,8 @@ class EdgeResult:
 
     def parts(self, run):
         """Each stage's cell part (input pin to output pin) and wire part (output pin to the next input
-        pin or out) in a run, against ngspice: (stage number, part, ngspice s, OpenSTA s, error %).
-        None where the run did not time the path."""
+        pin or out) in a run, against ngspice: (stage number, part, ngspice s, OpenSTA s, error %), the
+        error None where ngspice's part is not above zero. Empty where the run did not time the path."""
         if run not in self.stages:
             return []
         stages = self.stages[run]
@@ -56,10 +56,8 @@ class EdgeResult:
                                        ("wire", (2 + 2 * number, 3 + 2 * number))):
                 spice_part = stages[end][1] - stages[start][1]
                 sta_part = stages[end][2] - stages[start][2]
-                if not spice_part > 0:
-                    raise spice.SpiceError(f"the {part} part of stage {number} is {spice_part} s in ngspice; "
-                                           f"a delay must be above zero")
-                found.append((number, part, spice_part, sta_part, 100.0 * (sta_part - spice_part) / spice_part))
+                error = 100.0 * (sta_part - spice_part) / spice_part if spice_part > 0 else None
+                found.append((number, part, spice_part, sta_part, error))
         return found
 
     def cell_delay(self, run, number):
