@@ -6,7 +6,7 @@ import pytest
 from lirac.cli import main
 from lirac.paths.figures import COLUMNS
 from lirac.report import ReportError, summary, tables, write_report
-from lirac.report import estimates
+from lirac.report import estimates, stages
 from lirac.report import wires as wire_report
 from lirac.wire import check as wire_check
 from lirac.paths import playback as playback_rows
@@ -1008,3 +1008,23 @@ def test_pi_miss_just_past_the_gate_is_listed():
 
 def test_no_pi_run_is_said_so():
     assert summary.pi_lines([pi_edge("p00", 2.0, None)]) == ["No path was timed with our pi models.", ""]
+
+
+# The stage split under prima
+
+def test_slew_error_is_named_by_the_larger_share_in_both_orders():
+    # driver pin 10 ps fast, growth along the net 2 ps slow: made at the driver pin
+    at_driver = stages.SlewSplit((100.0, 150.0), (90.0, 142.0))
+    assert (at_driver.driver_error_ps, at_driver.net_error_ps) == pytest.approx((-10.0, 2.0))
+    assert at_driver.made_at == stages.DRIVER
+    assert at_driver.sink_error_pct == pytest.approx(100 * (142 - 150) / 150)
+    # driver pin 2 ps slow, growth 10 ps fast: made along the net
+    along = stages.SlewSplit((100.0, 150.0), (102.0, 142.0))
+    assert along.made_at == stages.NET
+
+
+def test_summary_holds_the_stage_split_under_prima(inputs):
+    text = (write_report(*inputs, RUN_ID) / "summary.md").read_text()
+    assert "## Stage split under prima" in text
+    assert "Sink slew error made (dmp / prima)" in text
+    assert "sinks have a slew error beyond 10%" in text

@@ -1,12 +1,4 @@
-"""The check that OpenSTA's prima calculator timed every path stage itself.
-
-OpenSTA 3.1.0 falls back to dmp_ceff_elmore without a word where a stage's arc has no current
-vectors, the library's voltage_map has no VDD, the driver has no parasitic net, or the slew into the
-stage or its load lies outside the vectors' axes. Equal digits against the dmp run prove nothing
-after the first stage, because the slews into later stages differ between the runs (N29), so each of
-those conditions is checked for every stage and edge, and the stage must also appear in prima's own
-debug lines.
-"""
+"""The check that OpenSTA's prima calculator timed every path stage itself (N29)."""
 
 import re
 from dataclasses import dataclass
