@@ -105,7 +105,12 @@ def test_decks_carry_options_and_step(characteriser, monkeypatch):
     assert not any(line.startswith(".tran") for line in deck)
     for point in plan.points:
         assert f"tran 1p {spice_number(point.end)} 0 {spice_number(point.max_step)}" in deck
-        assert point.max_step == step_for_edge(min(characteriser.shipped_transitions("A", slew, point.load)))
+        edge = min(characteriser.shipped_transitions("A", slew, point.load))
+        # a point of the CCS grid also keeps its step below a twentieth of that edge
+        expected = step_for_edge(edge)
+        if (slew, point.load) in characteriser.current_points:
+            expected = min(expected, edge / transition.CURRENT_STEPS_PER_EDGE)
+        assert point.max_step == expected
         assert 0.5e-12 < point.max_step < 100e-12
     assert len({point.max_step for point in plan.points}) == 3
 
