@@ -42,8 +42,8 @@ class Part:
 COLUMNS = [item.name for item in fields(Part)] + ["error_ps", "error_pct"]
 
 
-def split(edge, stages):
-    """The parts of one PathEdge of correlation.csv from its own-Liberty stages of stages.json."""
+def parts_of(edge, stages):
+    """The parts of one PathEdge of correlation.csv from one run's stages of stages.json."""
     cells = stage_cells(edge.stages, f"{edge.path} {edge.corner} {edge.edge}")
     if [pin for _, pin in cells] != [stage.pin for stage in stages]:
         raise ReportError(f"{edge.path} {edge.corner} {edge.edge}: the stages {edge.stages!r} are not those of "
@@ -54,6 +54,12 @@ def split(edge, stages):
             spice, sta = getattr(stage, f"{name}_ps")
             parts.append(Part(edge.path, edge.corner, edge.edge, stage.instance, cell, stage.pin, name, spice, sta,
                               *slew))
+    return parts
+
+
+def split(edge, stages):
+    """The parts of one PathEdge from its own-Liberty stages, which must add up to its error."""
+    parts = parts_of(edge, stages)
     difference = edge.sta_ps - edge.ngspice_ps
     total = sum(part.error_ps for part in parts)
     if abs(total - difference) > ROUNDING_PS:
@@ -107,6 +113,17 @@ def _name(part):
     return f"{part.stage} {part.cell} {part.pin} {part.part}"
 
 
+def _furthest(parts, name, under=""):
+    """A line naming the part of kind name furthest from ngspice in ps, and the largest in %."""
+    chosen = [part for part in parts if part.part == name]
+    most = worst(chosen)
+    widest = max((part for part in chosen if part.error_pct is not None), key=lambda part: abs(part.error_pct),
+                 default=None)
+    return (f"- {under}the {name} part furthest from ngspice is {most.path} {most.edge} {_name(most)}, "
+            f"{most.error_ps:+.2f} ps ({_pct(most)}% of {most.ngspice_ps:.2f} ps); the largest in % is "
+            f"{widest.path} {widest.edge} {_name(widest)}, {_pct(widest)}% ({widest.error_ps:+.2f} ps)")
+
+
 def summary_lines(edges, corners):
     """edges: {corner: [PathEdge]}; corners: {corner: {(path, edge): [Part]}}."""
     lines = ["## Stage split of the own-Liberty paths", "",
@@ -135,14 +152,7 @@ def summary_lines(edges, corners):
                   "part's error comes from its table or from the slew that reaches it.", ""]
         every = [part for found in split_edges.values() for part in found]
         lines += [f"Over the {_count(len(split_edges), 'path edge')} at {corner}:", ""]
-        for name in PARTS:
-            chosen = [part for part in every if part.part == name]
-            most = worst(chosen)
-            pct = [part for part in chosen if part.error_pct is not None]
-            widest = max(pct, key=lambda part: abs(part.error_pct), default=None)
-            lines.append(f"- the {name} part furthest from ngspice is {most.path} {most.edge} {_name(most)}, "
-                         f"{most.error_ps:+.2f} ps ({_pct(most)}% of {most.ngspice_ps:.2f} ps); the largest in % is "
-                         f"{widest.path} {widest.edge} {_name(widest)}, {_pct(widest)}% ({widest.error_ps:+.2f} ps)")
+        lines += [_furthest(every, name) for name in PARTS]
         lines.append("")
     return lines
 
@@ -201,15 +211,6 @@ def read_prima(folder, edges):
     return found
 
 
-def _part_error(values):
-    spice, sta = values
-    return sta - spice, (100.0 * (sta - spice) / spice if spice > 0 else None)
-
-
-def _pct_text(value):
-    return "n/a" if value is None else f"{value:+.2f}"
-
-
 def prima_lines(edges, corners):
     """edges: {corner: [PathEdge]}; corners: read_prima's."""
     lines = ["## Stage split under prima", "",
@@ -244,15 +245,8 @@ def prima_lines(edges, corners):
                          "Sink slew ngspice / dmp / prima (ps)", "Sink slew error made (dmp / prima)"], rows)
         lines += ["", f"Over the {_count(len(timed), 'path edge')} at {corner}:", ""]
         for run, name in names.items():
-            for part in PARTS:
-                found = [(key, stage, _part_error(getattr(stage, f"{part}_ps")))
-                         for key, both in timed.items() for stage in both[run]]
-                (path, edge), stage, (error_ps, error_pct) = max(found, key=lambda item: abs(item[2][0]))
-                widest = max((item for item in found if item[2][1] is not None), key=lambda item: abs(item[2][1]))
-                lines.append(f"- under {name}, the {part} part furthest from ngspice is {path} {edge} "
-                             f"{stage.instance} {stage.pin}, {error_ps:+.2f} ps ({_pct_text(error_pct)}%); the "
-                             f"largest in % is {widest[0][0]} {widest[0][1]} {widest[1].instance} "
-                             f"{widest[1].pin}, {_pct_text(widest[2][1])}%")
+            parts = [part for edge in chosen for part in parts_of(edge, timed[(edge.path, edge.edge)][run])]
+            lines += [_furthest(parts, part, f"under {name}, ") for part in PARTS]
             splits = [slew_split(stage) for both in timed.values() for stage in both[run]]
             beyond = [split for split in splits if abs(split.sink_error_pct) > SLEW_PCT]
             at_driver = sum(split.made_at == DRIVER for split in beyond)
