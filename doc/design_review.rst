@@ -22,7 +22,8 @@ reduced nets before the release that gates them, and N24 to N26 were found while
 in which the pi run moved from the kit's shipped Liberty to our own. N30 comes from the review of the ff
 corner, the combinational cells and CCS, and was built with the ff corner; N31 comes from the same review
 and was built with the combinational study. N27 to N29 and N32 come from the same review and were built
-with the current tables and the prima run, while which R38 to R44 were found. A part that is not built yet
+with the current tables and the prima run, while which R38 to R44 were found. R45 came from a filed case of
+the path gate and was built with the driver waveform. A part that is not built yet
 names
 the pending row that holds it, and its test comes with the part.
 
@@ -302,7 +303,8 @@ reported) or *cost* (time or cores beyond the budget).
        shipped one as ``kit_path_error_pct`` in both orders of the two, and a run whose own Liberty timed no
        path prints no figure and fails; a kit miss just past 10% is listed with its worst stage's three cell
        delays. ``tests/test_pending.py``: a kit miss without its row fails, a row whose path no longer
-       misses fails, and a garbled ``kit:`` row fails. ``kit:path:p09`` stands on the list.
+       misses fails, and a garbled ``kit:`` row fails. ``kit:path:p09`` stood on the list until ``in`` made
+       the driver waveform's edge (R45).
    * - R23
      - Found by reasoning before the deck was written: a deck that measured only the edge each pin is
        expected to make would change with every change to the sense logic, missing the cache, and a wrong
@@ -323,9 +325,9 @@ reported) or *cost* (time or cores beyond the budget).
        run at tt and ss by every ``lirac paths``. Its file names the a21oi_2 and xor2_1 outputs under
        ``slews``, and a shipped slew beyond 10% of ngspice's at one of them stands on the list as
        ``kit:slew:<path>:<pin>``, held both ways by ``lirac pending --check``.
-     - ``tests/test_path_simulation.py``: the gated run's slews at both pins, corners and edges within 10%;
-       the shipped run's the same, with tt input rise at u0/Y a strict expected failure.
-       ``kit:slew:n5_a21oi_xor2_nand3:u0/Y`` stands on the list.
+     - ``tests/test_path_simulation.py``: the gated run's slews at both pins, corners and edges within 10%,
+       and the shipped run's the same since ``in`` makes the driver waveform's edge (R45); before, tt input
+       rise at u0/Y missed and stood on the list as ``kit:slew:n5_a21oi_xor2_nand3:u0/Y``.
    * - R25
      - Found by a probe of the 24 release paths at tt against OpenSTA's ``write_path_spice`` decks
        (``lirac/paths/second.py``): every rising edge agreed within 0.015%, but the falling edges of
@@ -400,8 +402,8 @@ reported) or *cost* (time or cores beyond the budget).
      - wrong
      - The π is judged only against the whole net in the same bench, with the same ramp and the same
        capacitors for the pins. The bench's delays are never set beside the path's.
-     - ``tests/test_playback.py``: the first stage, whose input is the same ideal ramp in both, within 5% of
-       the path; a one-section net equal to its own π; a 1500 µm Metal2 line apart from its π.
+     - ``tests/test_playback.py``: the first stage, whose input is a ramp in the bench and the driver
+       waveform's edge of the same slew in the path, within 5% of the path; a one-section net equal to its own π; a 1500 µm Metal2 line apart from its π.
    * - R32
      - Found by reasoning while the path gate was landed: the cache key followed a relative ``.include`` of a
        deck from the Python process's working folder, while ngspice opens it from the run folder and then
@@ -496,11 +498,11 @@ reported) or *cost* (time or cores beyond the budget).
        committed Liberty of both corners was written afresh. Its largest timing change is +14.12 ps (3.31%)
        on mux2_1 A1 (A0 = 0, S = 1) at tt, at the largest slew. a21oi_2, mux2_1 and xor2_1 moved by 6.3 to
        14.1 ps at both corners, and inv_4, buf_8 and nand3_1 by at most 1.98 ps (``doc/results.rst``).
-     - ``tests/test_dc_start.py``: at slew 0.3 ns and 50 fF, the a21oi_2 A1 delays at ss and the mux2_1 A0
-       delays and slews at tt, both input edges, within 0.5 ps of a one-instance deck from DC (a21oi_2
-       −0.02 ps falling, mux2_1 −0.38 ps). The a21oi_2 slews there read 0.84 ps (input rise) and 0.60 ps
-       (input fall) high through bilinear interpolation, while the grid point above agrees within 0.06 ps; they are strict
-       expected failures, listed as ``miss:n13:a21oi_2_ss_slew``. ``tests/test_simulation.py``: both
+     - ``tests/test_dc_start.py``: at slew 0.3 ns and 50 fF, the a21oi_2 A1 slews at ss and the mux2_1 A0
+       delays and slews at tt, both input edges, within 0.5 ps of a one-instance deck from DC. The a21oi_2
+       delays there read 0.75 ps (input rise) and 0.53 ps (input fall) low through bilinear interpolation,
+       while the grid point above agrees within 0.5 ps; they are strict expected failures, listed as
+       ``miss:n13:a21oi_2_ss_delay``. ``tests/test_simulation.py``: both
        sources start at their DC level and each instance measures one edge.
    * - N14
      - Most of a short characterisation run was ngspice start-up. At tt the a21oi_2 row at slew 0.1353 ns
@@ -830,5 +832,12 @@ reported) or *cost* (time or cores beyond the budget).
        2.507 ns.
      - wrong
      - Seven slews by six loads, each Liberty under 1.5 MB (1.47 MB at most). ``prima_path_error_pct`` is a
-       stretch row while p11 misses, and p11 stands on ``signoff/pending`` as ``miss:prima:p11``.
+       stretch row while a path edge misses, and those that miss stand on ``signoff/pending`` as
+       ``miss:prima:paths``.
      - The path run ``20261221T171728Z``: every other path edge within 10% at every corner.
+   * - R45
+     - Five a21oi_2 B1 stages into branched Metal2 read −13.85% at ss: tables made under straight ramps
+       miss the RC tail of a net's edge.
+     - wrong
+     - Tables, signoff and ``in`` under one driver waveform, ``normalized_driver_waveform``.
+     - ``case_path_error_pct``, run ``20261222T022557Z``.

@@ -37,6 +37,37 @@ leakage power unit are all read from the shipped header. A header that lacks one
 of them stops the run. Energy is written in voltage unit times capacitance unit,
 which is pJ.
 
+Driver waveform
+---------------
+
+Every point is characterised under one shape of input edge, the one that each
+written Liberty names in its ``normalized_driver_waveform`` on the slews of its
+grid, and that signoff's ``[models] waveform`` drives in its arcs check. The
+shape is a ramp through one RC pole whose time constant is half the ramp's
+duration (``lirac/cells/waveform.py``). It is sampled at sixteen levels of the
+swing (0, 1, 5, 10 to 90 by tens, 95, 98, 99 and 100%) and drawn as straight
+lines between them, the rail at the time the pole comes within 0.1% of it.
+Scaled so that it takes the slew times ``slew_derate_from_library`` between the
+slew thresholds, the edge crosses 50% 0.460 slews after 20%, reaches 80% 0.540
+slews later, 99% 1.741 slews after that and the rail at 4.689 slews from its
+start. A straight ramp takes 0.5, 0.5 and 0.317 slews and reaches the rail at
+1.667.
+
+OpenSTA hands a cell the slew of its input and nothing more of its edge. An
+edge that reaches a pin over a net ends in an RC tail that a straight ramp of
+the same slew lacks, and a cell switches later on it. Under straight ramps the
+chains of sg13g2_a21oi_2 into 1500 µm of branched Metal2 (the cases
+``w1_a21oi2_metal2_1500um`` and ``w3_a21oi2_metal2_1500um``) read up to
+−13.85% at ss with our own Liberty, each stage about a fifth short (R45 in
+``doc/design_review.rst``). The pole's time constant was chosen among none, half
+and a whole ramp duration on a second draw of the path set, seed 20261223, which
+the gate does not time, and on the cases. With a whole duration, and ``in``
+still driven by a straight ramp, that draw read up to +17.4% at tt (Liberty of
+run ``20261222T020514Z``); with half, and ``in`` on the same shape, up to +5.9%
+at tt and +6.3% at ss (Liberty of run ``20261222T022210Z``), against −5.8% and
+−5.7% under straight ramps. The path decks drive ``in`` with the same shape
+(``doc/paths.rst``).
+
 Arcs and side states
 --------------------
 
@@ -73,15 +104,15 @@ Transition runs
 A point is one input slew and one load. One ngspice run covers a list of points
 of one cell and corner. It holds two instances for every related pin and every
 side state of that pin, one driven by a rising source and one by a falling
-source. The input is a straight ramp whose 20 to 80% time is the slew, so the
-full swing takes slew / 0.6. Each instance has its related pin on its ramp, its
+source. The input makes one edge of the driver waveform (below) whose 20 to 80%
+time is the slew. Each instance has its related pin on that edge, its
 other inputs tied to the rails of its side state, its own load capacitor, and
 its own 0 V sense sources in series with its input and its supply, so charge
 and energy are read for that instance and that edge alone. sg13g2_a21oi_2 is
 ten instances: A1, A2 and the three states of B1, each on both sources.
 
 The deck's ``.control`` block runs one transient for each point in turn.
-Before each transient it sets both ramps and all the load capacitors with
+Before each transient it sets both input edges and all the load capacitors with
 ``alter`` and then runs ``tran`` with that point's own stop time and maximum
 step. The netlist itself holds placeholders (a source standing at its starting
 level and loads of 0 F), so every transient, the first one included, takes its
@@ -98,7 +129,7 @@ failure is always named by its cell, corner, slew and load.
 
 Every measured edge starts from its own DC operating point. For every transient
 ngspice solves the operating point at t = 0 with the rising source at 0 V and
-the falling source at VDD, and both ramps start there. We used to run one
+the falling source at VDD, and both edges start there. We used to run one
 instance per state with a source that rose, held and fell, and read the fall
 after the rise. Stack nodes that nothing drives then keep the charge the rise
 left on them, and a fall after a rise read up to 8.9 ps faster than a fall from
@@ -106,7 +137,7 @@ the quiet state (mux2_1 A0 with A1 = S = 0, N13). OpenSTA's ``write_path_spice``
 decks start each edge from DC too, as do our path decks, so the tables and both
 kinds of deck share one convention.
 
-The window of a point lasts its full ramp plus twice the shipped delay plus
+The window of a point lasts its full input edge plus twice the shipped delay plus
 transition at that point, the largest over the cell's pins, and the transient
 runs 20 ps beyond it. Where an output has not come within 1% of its rail by the
 end of the window, that point alone is run again in a run of its own with its
@@ -162,8 +193,8 @@ tables at that slew and load, t. With τ = t / ln 4 and a crossing error of 0.05
    h = √(8 · 0.05 ps · τ) = 0.537 √(t · 1 ps),
 
 bounded to 0.5 ps to 100 ps. A 10 ps edge gets 1.7 ps, a 100 ps edge 5.4 ps and
-a 1 ns edge 17 ps. The input ramp sets no step of its own, because it is
-straight and ngspice lands on its corners as breakpoints. The rule is held by
+a 1 ns edge 17 ps. The input edge sets no step of its own, because it is
+straight between its points and ngspice lands on its corners as breakpoints. The rule is held by
 a test that repeats one point at half its step and requires every delay and
 slew to agree within 0.2 ps, at three corners of the grid of inv_4 at tt.
 
@@ -172,10 +203,10 @@ transient is ``tran 1p <stop> 0 <h>``. The path and playback decks also set
 ``minbreak=10f``, because ngspice otherwise stopped two runs with "Timestep too
 small" exactly at a ramp corner (R20). The transition deck cannot: the ``tran``
 command of the control language copies every option of ``.options`` into its
-analysis except ``minbreak`` (N18). Its ramps therefore start at t = 0, right
+analysis except ``minbreak`` (N18). Its input edges therefore start at t = 0, right
 from the operating point, so that no time step has to land on their first
-corner, where the mux2_1 run of R20 stopped. The corner at the end of each ramp
-is still reached by the solver's own steps, and a stall there would stop the
+corner, where the mux2_1 run of R20 stopped. The later corners of each edge
+are still reached by the solver's own steps, and a stall there would stop the
 build with the point named. The measures are
 control-language ``meas`` lines, because ngspice refuses ``.meas`` in batch mode
 when a raw file is requested, and spicelib always asks for one.
@@ -271,7 +302,7 @@ with (``doc/paths.rst``, "The prima run"). Each holds one ``vector`` for every
 point of its own grid, the output current into the load against time at one
 input slew and load, in the driving sign: positive for a rising output and
 negative for a falling one. ``reference_time`` is the time at which the input
-ramp crosses its delay threshold, so prima's delay is the time of the output's
+edge crosses its delay threshold, so prima's delay is the time of the output's
 threshold on the vector's voltage less ``reference_time``. The header gains
 ``voltage_map`` for ``VDD`` and ``VSS`` and the ``output_current_template``
 ``ccs_current`` on ``input_net_transition``, ``total_output_net_capacitance``
@@ -311,7 +342,7 @@ xor2_1 output at ff dips below its rail before its own edge. The levels close
 in on the far rail, where the current decays, so that a trapezoid over the
 samples still gives the load's charge. The vector ends at 99.9% or where the
 current has fallen to 0.1% of its peak: under a slow input the output creeps
-over its last levels as the input ends its ramp, with a current at the
+over its last levels as the input ends its edge, with a current at the
 solver's noise, and OpenSTA takes the last sample as the far rail in any case.
 A vector whose times do not rise or whose currents change sign fails the run,
 since OpenSTA integrates it into a voltage that must rise.

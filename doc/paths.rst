@@ -196,10 +196,11 @@ the net with the cell's current, which it takes from CCS tables
 transient. The prima run times the paths and the cases that the gated run
 times, with the same Liberty, SPEF and SDC, under ``set_delay_calculator prima``
 alone. Its worst path error is ``prima_path_error_pct``, held to the 10% of
-``path_error_pct``. It is a stretch row while p11 misses it, because OpenSTA
-3.1.0's ``prima`` drives the net by the current that the vectors give against
-the driver's voltage alone, which a slow input into a two-stage cell does not
-follow (``doc/results.rst``, "Current tables and the prima run").
+``path_error_pct``. It is a stretch row while four path edges miss it, p13
+and p18 at tt and p11 and p10 at ff, because OpenSTA 3.1.0's ``prima`` drives
+the net by the current that the vectors give against the driver's voltage
+alone, which a slow input into a two-stage cell does not follow
+(``doc/results.rst``, "Current tables and the prima run").
 
 OpenSTA 3.1.0 falls back to dmp_ceff_elmore without a message wherever
 ``prima`` cannot run. Its numbers then look like prima's, and after the first
@@ -239,8 +240,12 @@ ngspice
 
 The path deck instantiates the kit's cells from its schematic netlist, writes
 every resistor and capacitor of the SPEF as an element, ties each side port to
-its rail, puts the ``set_load`` capacitor on ``out`` and drives ``in`` with an
-ideal straight ramp whose 20 to 80% time is the SDC's transition. Each edge of
+its rail, puts the ``set_load`` capacitor on ``out`` and drives ``in`` with the
+edge of the driver waveform that our Liberty names in its
+``normalized_driver_waveform`` (``doc/method.rst``, "Driver waveform"), whose
+20 to 80% time is the SDC's transition. The kit's shipped Liberty names no
+driver waveform, which Liberty reads as a straight ramp, so the shipped run's
+first stage sees a longer tail than its tables were made under. Each edge of
 the input has a run of its own, which starts from the DC operating point with
 ``in`` at the level before that edge. The input makes that edge, the path
 settles, and the input makes the opposite edge. The correlation reads each
@@ -260,7 +265,7 @@ than a failed measure, which is what the planted xor2 path fault needs (N12).
 The inputs of the load inverters are measured the same way, for the
 wire-estimate report (``doc/wires.rst``), which takes each pin's edge from the
 run in which the pin makes that edge first. Each half of a run lasts the full
-ramp plus twice the sum of OpenSTA's path delay and its slowest slew on the
+input edge plus twice the sum of OpenSTA's path delay and its slowest slew on the
 path. Where a pin misses a crossing, or has not come within 1% of a rail when
 the input turns or the run ends, the window is doubled, at most three times.
 The maximum step follows the quickest slew on the path by the rule of the
@@ -297,6 +302,7 @@ after checking ``SIGNOFF_VDD`` and ``SIGNOFF_TEMP`` against the corner table:
 Figure                        Worst absolute error over paths and edges of   Sign-off row
 ============================  =============================================  ==================
 ``path_error_pct``            the gated run, over the paths it timed         at most 10
+``case_path_error_pct``       the gated run, over the cases of the corner    at most 10
 ``kit_path_error_pct``        the shipped run                                stretch, 10
 ``case_only_path_error_pct``  the case-only run                              stretch, 10
 ``sdf_path_error_pct``        the SDF run                                    stretch, 10
@@ -314,10 +320,13 @@ The bench runs the same flow as ``lirac paths``, so ``make test`` runs the
 path set first and the bench finds every ngspice and OpenSTA run in its
 cache.
 
-In path run ``20261221T064718Z-784d9fa`` the gate holds at every corner. ``path_error_pct``
-reads −6.38% at tt, −6.17% at ss (both p22 rising) and −6.81% at ff (p05
-falling), and ``pi_path_error_pct`` −6.36%, −6.17% and −6.81%. The shipped
-Liberty misses on p09 at all three corners, worst +12.90% at ff.
+In path run ``20261222T022557Z`` the gate holds at every corner. ``path_error_pct``
+reads −5.33% at tt (p06 falling), +5.75% at ss (p18 falling) and −6.54% at ff
+(p06 falling), and ``pi_path_error_pct`` −5.33%, +5.69% and −6.54%.
+``case_path_error_pct`` reads +3.04% at tt and +4.01% at ss (both the N5 case
+rising) and −4.56% at ff (R6 rising); the chains of sg13g2_a21oi_2 into
+branched Metal2 read −2.48% at tt, −0.81% at ss and −3.12% at ff at worst. The
+shipped Liberty is within 10% on every path, worst +9.99% at ss (p09 rising).
 ``doc/results.rst`` gives the medians, the other runs and the stages behind
 them.
 
@@ -342,9 +351,8 @@ The kit's misses
 Each ``kit_misses`` entry of ``run.json`` is one path edge at one corner on
 which the shipped run lies beyond 10%, from the release set or a case. It
 names the worst stage of the shipped run and gives that stage's cell delay
-and output slew from ngspice, from the shipped tables and from ours. For p09
-at tt with the input rising, for example, the first buf_8 reads 62.2 ps
-shipped, 51.0 ps own and 51.2 ps in ngspice. A case file may also name cell
+and output slew from ngspice, from the shipped tables and from ours. In run
+``20261222T022557Z`` there is none. A case file may also name cell
 outputs under ``slews``. Where the shipped run's slew at such a pin lies beyond
 10% of ngspice's, the pin goes to ``kit_slew_misses``. The N5 case names the
 a21oi_2 and xor2_1 outputs whose slews N5 was about.
@@ -371,8 +379,10 @@ its case files, from the project's root, in ``cases`` under ``[paths]``.
 design at every corner of the study as it does a draw, and times and simulates
 it at each of its own corners into ``build/paths/cases/<corner>/``, with the
 same files and tables as the set. The figures of each case, corner and edge go
-to ``cases`` in ``run.json`` and to the report's "Cases" section. Cases are not
-gated. The path takes the file's name, and its nets are cut into the study's
+to ``cases`` in ``run.json`` and to the report's "Cases" section. The worst
+error of the gated run over the cases of a corner is ``case_path_error_pct``,
+held to the same 10% as the path set; the other runs of a case are not gated.
+The path takes the file's name, and its nets are cut into the study's
 sections:
 
 .. code-block:: toml
@@ -422,11 +432,15 @@ N5 case has its second net branched to one load:
 
 A file that cannot be read, a key that is not known, a stage, net or corner
 that the study does not hold, or shares and taps that do not fit stop the run
-before any case is timed. The release study holds two cases:
+before any case is timed. The release study holds four cases:
 
-==========================================  =================================
-case file                                   path
-==========================================  =================================
-``tests/cases/r6_buf8_metal2_2000um.toml``  the long Metal2 net of R6, at ss and ff
-``tests/cases/n5_a21oi_xor2_nand3.toml``    the probe path of N5, at tt, ss and ff
-==========================================  =================================
+==============================================  ====================================================
+case file                                       path
+==============================================  ====================================================
+``tests/cases/r6_buf8_metal2_2000um.toml``      the long Metal2 net of R6, at ss and ff
+``tests/cases/n5_a21oi_xor2_nand3.toml``        the probe path of N5, at tt, ss and ff
+``tests/cases/w1_a21oi2_metal2_1500um.toml``    five sg13g2_a21oi_2 B1 stages, each into 1500 µm of
+                                                Metal2 branched to one load, at tt, ss and ff (R45)
+``tests/cases/w3_a21oi2_metal2_1500um.toml``    the same five stages, each net branched to three
+                                                loads, at tt, ss and ff (R45)
+==============================================  ====================================================

@@ -18,6 +18,60 @@ The third corner, ff, came with commit ``784d9fa``, and its figures are in
 outside CI, came with commit ``35b0604``; its figures are in "The combinational
 study".
 
+The driver waveform
+-------------------
+
+Every table is characterised under the driver waveform (``doc/method.rst``,
+"Driver waveform"), each Liberty names it in its ``normalized_driver_waveform``,
+and the path decks drive ``in`` with it. The characterisation run
+``20261222T022210Z`` (7 workers, 518.3 s, 1027 runs and 34,786 instance
+transients) wrote the release Liberty: 1,476,883 bytes at tt, 1,468,295 at ss
+and 1,469,652 at ff. The sections after this one give the figures of earlier
+runs, whose tables were characterised under straight ramps and whose path
+decks drove ``in`` with a straight ramp; the rows of ``signoff/pending`` they
+name are those of their time.
+
+The path run ``20261222T022557Z`` timed the path set, the four cases and the
+length sweep with that Liberty:
+
+==============================  ========  ========  ========
+Figure                          tt        ss        ff
+==============================  ========  ========  ========
+``path_error_pct``              −5.33%    +5.75%    −6.54%
+``case_path_error_pct``         +3.04%    +4.01%    −4.56%
+``pi_path_error_pct``           −5.33%    +5.69%    −6.54%
+``kit_path_error_pct``          +9.00%    +9.99%    +9.52%
+``case_only_path_error_pct``    +18.82%   +20.86%   +17.74%
+``sdf_path_error_pct``          +10.16%   +9.99%    +14.35%
+``sdf_d2m_path_error_pct``      +8.46%    +9.64%    +8.58%
+``prima_path_error_pct``        +11.60%   +8.56%    +13.02%
+``sta_wire_error_pct``          +31.62%   +36.63%   +25.26%
+``prima_wire_error_pct``        +31.76%   +36.63%   +27.45%
+==============================  ========  ========  ========
+
+The worst own-Liberty path is p06 falling at tt and ff and p18 falling at ss.
+The cases of the chains of sg13g2_a21oi_2 B1 into 1500 µm of branched Metal2
+read, rising and falling:
+
+===============================  ================  ================  ================
+Case                             tt                ss                ff
+===============================  ================  ================  ================
+``w1_a21oi2_metal2_1500um``      −2.48%, −2.42%    −0.81%, −0.13%    −1.29%, −1.84%
+``w3_a21oi2_metal2_1500um``      −1.82%, −2.25%    −0.29%, −0.13%    −2.64%, −3.12%
+===============================  ================  ================  ================
+
+The shipped Liberty names no driver waveform, which Liberty reads as a
+straight ramp, so its run's first stage sees a longer tail than its tables
+were made under. It is within 10% on every path, edge and corner, p09 closest
+at +9.99% rising at ss, and the shipped slews that the N5 case names are within
+10% of ngspice. The Elmore SDF run misses on p03, now at tt too
+(``miss:sdf:p03``), and ``prima`` on four path edges (``miss:prima:paths``).
+Two checks of our own moved with the tables: the a21oi_2 A1 delays at ss read
+0.75 ps and 0.53 ps below a one-instance deck at 0.3 ns and 50 fF, past the
+0.5 ps of N13, where the slews that missed before now agree
+(``miss:n13:a21oi_2_ss_delay``), and the CCS vector of inv_4 at tt into 1 fF
+holds 4.1% more charge than the load (``miss:ccs:inv_4_tt_charge``).
+
 Current tables and the prima run
 --------------------------------
 
@@ -67,8 +121,8 @@ buf_8 sees a 1.195 ns input at tt, between the current grid's 0.952 and
 2.507 ns slews, and ``prima`` puts its cell part +35.1% at tt and +76.5% at ff.
 OpenSTA 3.1.0's ``prima`` drives the net by the current that the vectors give
 against the driver's voltage alone, and a slow input into a two-stage cell
-does not follow that. The row is a stretch row while p11 misses
-(``miss:prima:p11``).
+does not follow that. The row was a stretch row while p11 missed
+(``miss:prima:p11`` then).
 
 On the long wires ``prima`` does what the table calculators cannot: beyond
 1000 µm its wire delay is within +3.53% at tt, +5.14% at ss and +5.09% at ff
@@ -417,8 +471,8 @@ OpenSTA against 409.3 ps in ngspice: the buf_8 switches early, −47.72 ps
 The shipped Liberty misses 10% at ff on p09 only, +12.90% rising and +10.23%
 falling, where ours gives −4.22% and −1.76%. Rising, the first buf_8 is again
 the stage at fault (45.3 ps shipped, 37.4 ps own, 37.6 ps in ngspice); falling,
-it is u1 a21oi_2 B1 (56.9, 53.3 and 49.6 ps). Both edges stand under
-``kit:path:p09``. On the N5 case the shipped a21oi_2 B1 slew misses at ff as at
+it is u1 a21oi_2 B1 (56.9, 53.3 and 49.6 ps). Both edges stood under
+``kit:path:p09``. On the N5 case the shipped a21oi_2 B1 slew missed at ff as at
 tt, +18.73% (85.72 ps against 72.20 ps, 70.76 ps in ours), under
 ``kit:slew:n5_a21oi_xor2_nand3:u0/Y``. The N5 case's gated errors at ff are
 −3.74% and −1.70%.
@@ -430,7 +484,7 @@ path reads +7.48% and +9.91% at tt and +4.45% and +6.33% at ss in the SDF run.
 Elmore, the first moment, overstates the 50% point of a long net behind a
 strong driver (R6). The R6 case itself reads +19.95% and +21.72% in the SDF
 run at ff, against +13.52% and +15.68% at ss, and −2.75% and −3.33% gated. D2M
-takes it to within 0.81%. The p03 miss stands as ``miss:sdf:p03_ff``.
+takes it to within 0.81%. The p03 miss stood as ``miss:sdf:p03_ff``.
 
 Played back in ngspice, three pi models miss 5% or 2 ps on the driver's slew
 at ff, all behind a buf_8 on a long net: p03 n1 (−8.29% rising), p03 out
@@ -747,7 +801,7 @@ The two a21oi_2 slews read 0.60 ps (input fall) and 0.84 ps (input rise) high.
 That is bilinear interpolation, because at the four grid points around (0.2517
 and 0.3294 ns, 46.8 and 62.4 fF) the same slews agree with the deck within
 0.09 ps, and the miss is inside the characteriser's split rule of 2.5% or
-1 ps. Both are strict expected failures and stand on ``signoff/pending`` as
+1 ps. Both were strict expected failures and stood on ``signoff/pending`` as
 ``miss:n13:a21oi_2_ss_slew``. At the grid point above the off-grid one
 (0.3294 ns with 62.4 fF for a21oi_2 and 51.9 fF for mux2_1), every delay and
 slew of both arcs agrees within 0.08 ps.
@@ -891,7 +945,7 @@ a21oi_2 B1 with A1 = 0 and A2 = 1, buf_8 A, on nets of 26, 57 and 30 µm, input
 slew 23.5 ps, load 12 fF), on both edges at both corners: +12.25% and +10.99%
 at tt, +12.54% and +10.87% at ss. Our own Liberty gives −4.12%, −1.78%, −3.06%
 and −1.46% on the same edges. Every other path edge is within 7.24% with the
-shipped Liberty (p19 at tt). p09 stands on ``signoff/pending`` as
+shipped Liberty (p19 at tt). p09 stood on ``signoff/pending`` as
 ``kit:path:p09``. Its stages at tt, input rising, from
 ``build/paths/tt/stages.json``, cell delay from input pin to output pin:
 
@@ -916,7 +970,7 @@ the same run. Its gated errors are −4.24% and −1.80% at tt and −4.31% and
 −2.02% at ss, and its shipped errors +3.66%, +1.58%, +2.87% and +1.43%. Of the
 output slews it names, the shipped Liberty misses 10% once: a21oi_2 B1 (u0/Y)
 at tt with the input rising, 111.2 ps against 97.07 ps in ngspice, where our
-own Liberty gives 97.28 ps (R24). That stands on the list as
+own Liberty gives 97.28 ps (R24). That stood on the list as
 ``kit:slew:n5_a21oi_xor2_nand3:u0/Y``.
 
 A probe asked whether the kit's tables come from the extracted layout. It put

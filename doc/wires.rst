@@ -203,9 +203,10 @@ pin for both input edges, and ``pi_playback.csv`` in each corner folder holds
 them with the error (pi − whole net) / whole net. A net of one section is its
 own pi, and there both drivers read the same to 10⁻⁴. Because the bench drives
 with a ramp and loads with capacitors, its whole-net delay is not the path's
-own: at the first stage, where both see the same ideal ramp, they agree within
-5%, and further down, where the path's input edge has the long tail of an RC
-net, the bench read up to 30% faster.
+own: at the first stage, whose input is the driver waveform's edge in the path
+and a ramp of the same slew in the bench, they agree within 5%, and further
+down, where the path's input edge has the long tail of an RC net, the bench
+read up to 30% faster.
 
 The driver pin's 50% delay and its slew with the pi must agree with the whole
 net's within 5% or 2 ps, whichever is larger. ``lirac paths`` and the bench

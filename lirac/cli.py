@@ -19,7 +19,7 @@ from lirac.wire.tree import TreeError
 
 BENCH_FIGURES = ("path_error_pct", "kit_path_error_pct", "case_only_path_error_pct", "sdf_path_error_pct",
                  "sdf_d2m_path_error_pct", "pi_path_error_pct", "pi_change_pct", "prima_path_error_pct",
-                 "prima_stage_error_pct")
+                 "prima_stage_error_pct", "case_path_error_pct")
 
 
 def main(argv=None):
@@ -215,6 +215,10 @@ def _bench(arguments):
     if found["path_error_pct"] is None:
         print(f"lirac bench paths: the written Liberty of {corner} timed no path, so there is no path_error_pct",
               file=sys.stderr)
+        return 1
+    if found["case_path_error_pct"] is None and any(line.startswith("case ") for line in untimed):
+        print(f"lirac bench paths: the written Liberty of {corner} timed no case, so there is no "
+              "case_path_error_pct", file=sys.stderr)
         return 1
     return 0
 

@@ -12,8 +12,8 @@ NAME = "lirac"
 # signoff's name of the combinational study's configuration, signoff/combinational.toml
 LIBRARY_NAME = "combinational"
 GATED_CHECKS = ("arcs", "reference")
-ACCURACY_SPECS = ("path_error_pct", "elmore_moment_error_pct", "t50_over_elmore_count", "pi_path_error_pct",
-                  "d2m_over_bound_count")
+ACCURACY_SPECS = ("path_error_pct", "case_path_error_pct", "elmore_moment_error_pct", "t50_over_elmore_count",
+                  "pi_path_error_pct", "d2m_over_bound_count")
 _PRESENT = re.compile(rf"^{NAME}:liberty:([^/]+)/([^/]+)/present$")
 KIT = "kit"
 _KIT_PATH = re.compile(r"^kit:path:([A-Za-z_]\w*)$")

@@ -15,7 +15,8 @@ from path_cases import RELEASE, ROOT
 from path_n5 import N5_CASE, n5_path
 
 R6 = ROOT / "tests/cases/r6_buf8_metal2_2000um.toml"
-CASES = ("tests/cases/r6_buf8_metal2_2000um.toml", "tests/cases/n5_a21oi_xor2_nand3.toml")
+CASES = ("tests/cases/r6_buf8_metal2_2000um.toml", "tests/cases/n5_a21oi_xor2_nand3.toml",
+         "tests/cases/w1_a21oi2_metal2_1500um.toml", "tests/cases/w3_a21oi2_metal2_1500um.toml")
 
 GOOD = """\
 corner = "tt"
@@ -120,7 +121,9 @@ def test_n5_case_is_the_n5_path(study, functions):
 def test_release_cases_are_legal(study):
     cases = correlate.read_cases(study, Kit())
     assert [(case.path.name, case.corners) for case in cases] == [("r6_buf8_metal2_2000um", ("ss", "ff")),
-                                                                  ("n5_a21oi_xor2_nand3", ("tt", "ss", "ff"))]
+                                                                  ("n5_a21oi_xor2_nand3", ("tt", "ss", "ff")),
+                                                                  ("w1_a21oi2_metal2_1500um", ("tt", "ss", "ff")),
+                                                                  ("w3_a21oi2_metal2_1500um", ("tt", "ss", "ff"))]
 
 
 def test_release_study_names_the_cases(study):
@@ -132,6 +135,22 @@ def edge_result(path, edge, ngspice, error_pct):
     pins = path.pins()
     stages = [(pin, k * ngspice / len(pins), k * ngspice / len(pins), 5e-11, 5e-11) for k, pin in enumerate(pins)]
     return figures.EdgeResult(edge, ngspice, sta, {runs.OWN: stages, runs.KIT: stages})
+
+
+@pytest.mark.parametrize("errors", [(4.0, -7.0), (-7.0, 4.0)], ids=["larger_last", "larger_first"])
+def test_case_figure_is_the_worst_case_edge(study, functions, errors):
+    cases = [read_case(R6, study, functions), read_case(N5_CASE, study, functions)]
+    results = []
+    for case, error in zip(cases, errors):
+        result = figures.PathResult(case.path)
+        for edge in timing.EDGES:
+            result.edges[edge] = edge_result(case.path, edge, 1e-9, error if edge == "fall" else 1.0)
+        results.append(result)
+    assert correlate.case_figures(results) == {"case_path_error_pct": pytest.approx(-7.0)}
+
+
+def test_case_figure_of_no_case_is_none():
+    assert correlate.case_figures([]) == {"case_path_error_pct": None}
 
 
 def test_cases_run_at_each_of_their_corners(monkeypatch, tmp_path, study, functions, capsys):
@@ -152,7 +171,8 @@ def test_cases_run_at_each_of_their_corners(monkeypatch, tmp_path, study, functi
         return results
 
     monkeypatch.setattr(correlate, "correlate_corner", correlate_corner)
-    found, kit_misses, slew_misses, played = correlate.run_cases(study, None, cases, out=tmp_path / "cases")
+    found, kit_misses, slew_misses, played, by_corner = correlate.run_cases(study, None, cases,
+                                                                            out=tmp_path / "cases")
 
     assert calls == [("tt", ["n5_a21oi_xor2_nand3"]), ("ss", ["r6_buf8_metal2_2000um", "n5_a21oi_xor2_nand3"]),
                      ("ff", ["r6_buf8_metal2_2000um", "n5_a21oi_xor2_nand3"])]
@@ -165,6 +185,7 @@ def test_cases_run_at_each_of_their_corners(monkeypatch, tmp_path, study, functi
     assert n5["corners"]["tt"]["edges"]["rise"]["path_error_pct"] == pytest.approx(5.0)
     assert list(found["r6_buf8_metal2_2000um"]["corners"]) == ["ss", "ff"]
     assert kit_misses == [] and slew_misses == []
+    assert by_corner == {corner: {"case_path_error_pct": pytest.approx(5.0)} for corner in ("tt", "ss", "ff")}
     assert played == [f"r6_buf8_metal2_2000um/n1 {corner} (u0 buf_8): input rise: delay +10.00% (146.30 ps "
                       "against 133.00 ps); beyond 5% or 2 ps" for corner in ("ss", "ff")]
 

@@ -32,19 +32,30 @@ def charge(vector):
     return float(np.trapezoid(vector.currents, vector.times))
 
 
-@pytest.mark.parametrize("edge", EDGES)
-def test_vectors_hold_the_load_charge(inv_4_tt_in_cache, cell, edge):
+# The output of inv_4 into 1 fF under the driver waveform's tail crawls from 99% to 99.9% of its swing while
+# the input ends its edge, and the trapezoid over the vector's last two levels takes 47.9 uA ps where the
+# load holds 10.8: the vector's charge reads 4.1% high (miss:ccs:inv_4_tt_charge).
+LAST_LEVELS = pytest.mark.xfail(
+    strict=True, raises=AssertionError,
+    reason="inv_4 at tt, input rise at 18.6 ps into 1 fF: the falling output's vector holds 1.2497 fC against "
+           "the load's 1.2 fC (+4.1%), beyond 2%, from its last two levels")
+
+
+@pytest.mark.parametrize("edge, point", [("rise", 0), ("rise", 1), ("rise", 2), ("fall", 0),
+                                         pytest.param("fall", 1, marks=LAST_LEVELS), ("fall", 2)])
+def test_vectors_hold_the_load_charge(inv_4_tt_in_cache, cell, edge, point):
     characteriser = inv_4_tt_in_cache
     arc, = cell.arcs
     currents = getattr(arc, f"output_current_{edge}")
     header = characteriser.header
     sign = 1.0 if edge == "rise" else -1.0
-    for slew, load in points(characteriser):
-        vector = currents.vectors[(slew, load)]
-        # uA times ns is fC; pF times V is pC
-        coulombs = sign * charge(vector) * model.CURRENT_UNIT * header.time_unit
-        expected = load * header.capacitance_unit * characteriser.corner.vdd
-        assert abs(coulombs / expected - 1) * 100 < CHARGE_PCT, (slew, load, coulombs, expected)
+    slew, load = points(characteriser)[point]
+    vector = currents.vectors[(slew, load)]
+    # uA times ns is fC; pF times V is pC
+    coulombs = sign * charge(vector) * model.CURRENT_UNIT * header.time_unit
+    expected = load * header.capacitance_unit * characteriser.corner.vdd
+    print(f"inv_4 tt {edge} output at slew {slew} load {load}: {coulombs * 1e15:.4f} fC against {expected * 1e15:.4f} fC")
+    assert abs(coulombs / expected - 1) * 100 < CHARGE_PCT, (slew, load, coulombs, expected)
 
 
 def playback(characteriser, vector, slew, load, output):

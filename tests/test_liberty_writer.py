@@ -166,8 +166,20 @@ def test_written_file_reads_back(written, library):
     assert parsed["nom_voltage"] == pytest.approx(1.2)
     assert parsed["nom_temperature"] == 25
     assert parsed.get_group("operating_conditions").args == [library.name]
-    assert [group.args for group in parsed.get_groups("lu_table_template")] == [["delay_3x4"]]
+    assert [group.args for group in parsed.get_groups("lu_table_template")] == [["delay_3x4"], ["driver_waveform"]]
     assert [group.args for group in parsed.get_groups("power_lut_template")] == [["energy_3x4"]]
+
+    # the driver waveform on the library's slews: at each, 20 to 80% of the swing takes the slew
+    (shape,) = parsed.get_groups("normalized_driver_waveform")
+    assert shape.args == ["driver_waveform"]
+    slews = [float(item) for item in text(shape["index_1"][0]).split(",")]
+    levels = [float(item) for item in text(shape["index_2"][0]).split(",")]
+    assert slews == sorted({slew for cell in library.cells for arc in cell.arcs for slew in arc.cell_rise.index_1})
+    assert levels[0] == 0 and levels[-1] == 1 and levels.index(0.2) < levels.index(0.5) < levels.index(0.8)
+    for slew, values in zip(slews, shape["values"]):
+        times = [float(item) for item in text(values).split(",")]
+        assert times[0] == 0 and times == sorted(times)
+        assert times[levels.index(0.8)] - times[levels.index(0.2)] == pytest.approx(slew, rel=1e-5)
 
     assert [group.args[0] for group in parsed.get_groups("cell")] == ["sg13g2_inv_4", "sg13g2_buf_8"]
     for cell in library.cells:
@@ -250,10 +262,22 @@ def test_garbled_table_fails_before_writing(tmp_path, library, garble):
     assert not path.parent.exists()
 
 
-def drop_last_value(text):
-    start = text.index('"', text.index("values ("))
+def drop_last_value(text, after="cell ("):
+    start = text.index('"', text.index("values (", text.index(after)))
     end = text.index('"', start + 1)
     return text[:start] + text[start:end].rsplit(",", 1)[0] + text[end:]
+
+
+def drop_last_time(text):
+    return drop_last_value(text, after="normalized_driver_waveform (")
+
+
+def stretch_waveform(text):
+    """The driver waveform's first row with every time doubled: a shape whose 20 to 80% time is twice the slew."""
+    start = text.index('"', text.index("values (", text.index("normalized_driver_waveform (")))
+    end = text.index('"', start + 1)
+    doubled = ", ".join(f"{2 * float(item):g}" for item in text[start + 1:end].split(","))
+    return text[:start + 1] + doubled + text[end:]
 
 
 def swap_rise_fall(text):
@@ -263,6 +287,8 @@ def swap_rise_fall(text):
 @pytest.mark.parametrize("garble, where", [
     (drop_last_value, "sg13g2_inv_4/Y/timing 0/cell_rise/values"),
     (swap_rise_fall, "sg13g2_inv_4/Y/timing 0/cell_rise/values"),
+    (drop_last_time, "normalized_driver_waveform/values"),
+    (stretch_waveform, "normalized_driver_waveform/values"),
 ])
 def test_read_back_mismatch_raises(tmp_path, library, monkeypatch, garble, where):
     path = tmp_path / "lirac_tt.lib"

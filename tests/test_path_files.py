@@ -4,6 +4,7 @@ import re
 
 import pytest
 
+from lirac.cells import waveform
 from lirac.kit import Kit
 from lirac.paths import generate, runs, timing
 from lirac.paths.simulate import LEAD_TIME, PathRun
@@ -138,6 +139,10 @@ def test_deck_measures_follow_the_header(kit, path, files, tmp_path):
 
 # Each edge of in from its own operating point
 
+def flat(points):
+    return [value for point in points for value in point]
+
+
 @pytest.mark.parametrize("first, before, after", [("rise", 0, 1), ("fall", 1, 0)])
 def test_each_run_starts_from_its_first_edge(kit, path, files, tmp_path, first, before, after):
     vdd = kit.corner("tt").vdd
@@ -146,11 +151,22 @@ def test_each_run_starts_from_its_first_edge(kit, path, files, tmp_path, first, 
     wave = input_wave(run.deck)
 
     assert run.deck.splitlines()[0].startswith(f"* lirac path run: hand3, corner tt, in makes its {first} first")
+    # in holds its level, makes the first edge of the driver waveform, holds the other level, and comes back
+    back = "fall" if first == "rise" else "rise"
+    count = len(run.edges[first]) - 1
     assert wave[0] == (0.0, before)
     assert wave[1] == pytest.approx((LEAD_TIME, before))
-    assert wave[2] == pytest.approx((LEAD_TIME + getattr(run, f"ramp_{first}"), after))
-    assert wave[3] == pytest.approx((run.middle, after))
-    assert wave[4][1] == before and wave[-1] == pytest.approx((run.stop, before))
+    assert flat(wave[2:2 + count]) == pytest.approx(flat((LEAD_TIME + time, before + share * (after - before))
+                                                         for time, share in run.edges[first][1:]))
+    assert wave[1 + count] == pytest.approx((LEAD_TIME + run.edges[first][-1][0], after))
+    assert wave[2 + count] == pytest.approx((run.middle, after))
+    assert flat(wave[3 + count:-1]) == pytest.approx(flat((run.middle + time, after + share * (before - after))
+                                                          for time, share in run.edges[back][1:]))
+    assert wave[-2][1] == before and wave[-1] == pytest.approx((run.stop, before))
+
+    # 20 to 80% of the swing in the SDC's transition at the kit's thresholds
+    rising = run.edges["rise"]
+    assert waveform.time_at(rising, 0.8) - waveform.time_at(rising, 0.2) == pytest.approx(path.input_slew * 1e-9)
 
     assert not re.search(r"^\.tran .*\buic\b", run.deck, re.M | re.I)
 

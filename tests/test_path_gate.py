@@ -58,7 +58,7 @@ def bench_found(own, kit):
             "pi_change_pct": -0.4, "pi_playback_miss_count": 0,
             "pi_playback_delay_error_pct": None, "pi_playback_slew_error_pct": None, "sta_wire_error_pct": 31.45,
             "two_pole_wire_error_pct": -100.0, "arnoldi_wire_error_pct": 30.3, "prima_path_error_pct": -5.5,
-            "prima_stage_error_pct": -21.0, "prima_wire_error_pct": 12.25}
+            "prima_stage_error_pct": -21.0, "prima_wire_error_pct": 12.25, "case_path_error_pct": -2.5}
 
 
 def printed_figure(lines, name):
@@ -80,6 +80,23 @@ def test_bench_prints_a_figure_just_past_the_limit_above_it(monkeypatch, capsys)
     printed = capsys.readouterr().out.splitlines()
     assert printed_figure(printed, "path_error_pct") > 10
     assert "# not timed with the written Liberty: p01 (reason)" in printed
+
+
+@pytest.mark.parametrize("case", [-10.001, 10.001])
+def test_bench_prints_the_case_figure_as_a_magnitude(monkeypatch, capsys, case):
+    found = {**bench_found(4.0, 4.0), "case_path_error_pct": case}
+    monkeypatch.setattr(correlate, "bench", lambda *arguments: (found, [], [], []))
+    assert cli.main(["bench", "paths", "--corner", "tt"]) == 0
+    assert printed_figure(capsys.readouterr().out.splitlines(), "case_path_error_pct") == pytest.approx(10.001)
+
+
+def test_bench_whose_cases_the_own_liberty_did_not_time_fails(monkeypatch, capsys):
+    found = {**bench_found(4.0, 4.0), "case_path_error_pct": None}
+    monkeypatch.setattr(correlate, "bench", lambda *arguments: (found, ["case w1 (reason)"], [], []))
+    assert cli.main(["bench", "paths", "--corner", "tt"]) != 0
+    captured = capsys.readouterr()
+    assert not any(line.startswith("case_path_error_pct =") for line in captured.out.splitlines())
+    assert "timed no case" in captured.err
 
 
 def test_bench_that_timed_no_path_with_the_own_liberty_fails(monkeypatch, capsys):

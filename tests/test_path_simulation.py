@@ -57,12 +57,6 @@ def n5_results(n5_folder):
 # the a21oi_2 and xor2_1 outputs that the case file names
 SLEW_PINS = [(corner, edge, pin) for corner in ("tt", "ss") for edge in ("rise", "fall") for pin in n5_case().slews]
 
-SHIPPED_A21OI_MISS = pytest.mark.xfail(
-    strict=True, raises=AssertionError,
-    reason="the shipped a21oi_2 B1 fall table reads 14.5% slow at tt (111.2 ps against ngspice's 97.1 ps); "
-           "the written Liberty gives 97.35 ps on the same net")
-
-
 def slew_error_pct(result, edge, pin, run):
     table = result.edges[edge].stages[run]
     spice_slew, sta_slew = {name: (a, b) for name, _, _, a, b in table}[pin]
@@ -76,8 +70,7 @@ def test_n5_output_slews_follow_ngspice(n5_results, corner, edge, pin):
     assert abs(slew_error_pct(results[corner], edge, pin, runs.OWN)) <= TOLERANCE_PCT
 
 
-@pytest.mark.parametrize("corner, edge, pin", [
-    pytest.param(*item, marks=SHIPPED_A21OI_MISS) if item == ("tt", "rise", "u0/Y") else item for item in SLEW_PINS])
+@pytest.mark.parametrize("corner, edge, pin", SLEW_PINS)
 def test_n5_shipped_slews_follow_ngspice(n5_results, corner, edge, pin):
     # the same with the kit's shipped Liberty, whose misses stand as kit:slew rows
     results, _ = n5_results
@@ -122,8 +115,8 @@ def test_each_edge_keeps_its_own_deck(n5_folder, n5_results):
 def test_left_out_cell_still_gives_the_gated_figure(tmp_path, capsys):
     study = tmp_path / "study.toml"
     text = (ROOT / "studies/release.toml").read_text()
-    for old, new in (('corners = ["tt", "ss", "ff"]', 'corners = ["tt"]'), ("count = 24", "count = 4"),
-                     ("stages = [3, 5]", "stages = [4, 5]")):
+    # the study keeps its three corners, at which its cases run, and the bench times tt
+    for old, new in (("count = 24", "count = 4"), ("stages = [3, 5]", "stages = [4, 5]")):
         assert old in text, f"the release study no longer holds {old}"
         text = text.replace(old, new)
     study.write_text(text)
@@ -138,4 +131,8 @@ def test_left_out_cell_still_gives_the_gated_figure(tmp_path, capsys):
     assert untimed and all("sg13g2_xor2_1 not in the written Liberty of tt" in line for line in untimed)
     paths, _ = runs.generate_set(read_study(study), Kit())
     with_xor = {path.name for path in paths if "sg13g2_xor2_1" in path.cells()}
-    assert {line.split(": ", 1)[1].split()[0] for line in untimed} == with_xor
+    names = [line.split(": ", 1)[1].split()[:2] for line in untimed]
+    assert {name for name, *_ in names if name != "case"} == with_xor
+    # of the cases at tt, the N5 probe holds xor2_1; the chains of a21oi_2 still give the case figure
+    assert [rest for name, *rest in names if name == "case"] == [["n5_a21oi_xor2_nand3"]]
+    assert "\ncase_path_error_pct = " in "\n" + printed

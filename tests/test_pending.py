@@ -20,12 +20,17 @@ def slew_miss(path, pin, kit_ps, spice_ps, corner="tt", edge="rise"):
     return {"path": path, "pin": pin, "corner": corner, "edge": edge, "kit_slew_ps": kit_ps, "ngspice_slew_ps": spice_ps}
 
 
-# What the last release path run found: the shipped Liberty misses on p09 at every corner, and its
-# a21oi_2 B1 fall slew on the N5 case at tt and ff.
-RELEASE_RUN = {"kit_misses": [path_miss("p09", 12.25, "tt"), path_miss("p09", 12.54, "ss"),
+# What the last release path run found (20261222T022557Z): the shipped Liberty within 10% on every path, and
+# on every slew that a case names.
+RELEASE_RUN = {"kit_misses": [], "kit_slew_misses": []}
+# A run in which the shipped Liberty misses on p09 at every corner, and its a21oi_2 B1 fall slew on the N5
+# case at tt and ff.
+MISSING_RUN = {"kit_misses": [path_miss("p09", 12.25, "tt"), path_miss("p09", 12.54, "ss"),
                               path_miss("p09", 12.90, "ff")],
                "kit_slew_misses": [slew_miss("n5_a21oi_xor2_nand3", "u0/Y", 111.2, 97.1),
                                    slew_miss("n5_a21oi_xor2_nand3", "u0/Y", 85.7, 72.2, "ff")]}
+P09_ROW = "kit:path:p09    the shipped buf_8 tables read slow"
+N5_ROW = "kit:slew:n5_a21oi_xor2_nand3:u0/Y    the shipped a21oi_2 B1 fall table reads slow"
 
 
 def write_run(folder, run):
@@ -74,6 +79,7 @@ def test_committed_list_passes(files, capsys):
     "lirac:arcs:sg13g2_inv_4/tt",
     "lirac:reference",
     "lirac:spec:path_error_pct",
+    "lirac:spec:case_path_error_pct",
     "lirac:spec:elmore_moment_error_pct",
     "lirac:spec:pi_path_error_pct",
     "lirac:spec:d2m_over_bound_count",
@@ -173,15 +179,25 @@ def test_kit_miss_without_its_row_fails_and_with_it_passes(files, capsys, run, k
     assert run_check(files) == 0
 
 
+def test_kit_rows_of_a_missing_run_pass(files):
+    add_row(files, P09_ROW)
+    add_row(files, N5_ROW)
+    write_run(files, MISSING_RUN)
+    assert run_check(files) == 0
+
+
 def test_kit_row_whose_path_no_longer_misses_fails(files, capsys):
     # p09 at 9.99%: the run lists no miss, so the row must go
-    write_run(files, {"kit_misses": [], "kit_slew_misses": RELEASE_RUN["kit_slew_misses"]})
+    add_row(files, P09_ROW)
+    add_row(files, N5_ROW)
+    write_run(files, {"kit_misses": [], "kit_slew_misses": MISSING_RUN["kit_slew_misses"]})
 
     assert run_check(files) != 0
     assert "kit:path:p09: the shipped Liberty no longer misses" in capsys.readouterr().err
 
 
 def test_kit_row_of_one_path_does_not_stand_for_another(files):
+    add_row(files, P09_ROW)
     write_run(files, {**RELEASE_RUN, "kit_misses": [path_miss("p10", 12.0)]})
     _, found = pending.check(files / "pending", files / "left_out.json", STUDY_CELLS,
                              files / "lirac.limits.toml", files / "run.json", files / "combinational.json")

@@ -36,8 +36,9 @@ def test_every_stage_and_edge_is_played_back(played):
 
 
 def test_first_stage_delay_is_the_path_s_own(played):
-    """The first stage sees the same ideal ramp in the bench and in the path, so its delay into the
-    whole net agrees with the path run's; an output read at the wrong edge would be far out."""
+    """The first stage's input is the driver waveform's edge in the path and a ramp of the same slew in the
+    bench, so its delay into the whole net agrees with the path run's within 5%; an output read at the
+    wrong edge would be far out."""
     path, result = played
     pins = path.pins()
     for row in result.playback:

@@ -140,8 +140,10 @@ def test_each_point_sets_its_ramps_and_loads_before_its_transient(a21oi_2):
         block = deck[deck.index(f"echo {transition.POINT_MARK} {n}"):]
         block = block[:block.index("destroy all") + 1]
         assert point.start == 0
-        assert block[1] == f"alter @vrise[pwl] = [ 0 0 {spice_number(point.ramp['rise'])} {vdd} ]"
-        assert block[2] == f"alter @vfall[pwl] = [ 0 {vdd} {spice_number(point.ramp['fall'])} 0 ]"
+        assert block[1] == f"alter @vrise[pwl] = [ {point.wave('rise', a21oi_2.corner.vdd)} ]"
+        assert block[2] == f"alter @vfall[pwl] = [ {point.wave('fall', a21oi_2.corner.vdd)} ]"
+        assert block[1].startswith("alter @vrise[pwl] = [ 0 0 ") and block[1].endswith(f" {vdd} ]")
+        assert block[2].startswith(f"alter @vfall[pwl] = [ 0 {vdd} ") and block[2].endswith(" 0 ]")
         farads = spice_number(point.load * a21oi_2.header.capacitance_unit)
         assert block[3:13] == [f"alter cload{k}{edge[0]} = {farads}" for k in range(5) for edge in EDGES]
         assert block[13] == f"tran 1p {spice_number(point.stop + transition.TAIL_TIME)} 0 {spice_number(point.max_step)}"
@@ -191,16 +193,16 @@ def test_halved_max_step_moves_no_delay_or_slew(characteriser, slew_at, load_at)
 
 
 def delayed(plan, lead):
-    """The deck of a one-point run with both ramps started lead seconds after the operating point."""
+    """The deck of a one-point run with both input edges started lead seconds after the operating point."""
     point, = plan.points
     vdd = plan.cell.corner.vdd
     deck = plan.deck
     for edge, (low, high) in (("rise", (0.0, vdd)), ("fall", (vdd, 0.0))):
-        ramp = (f"alter @v{edge}[pwl] = [ 0 {spice_number(low)} {spice_number(point.ramp[edge])} "
-                f"{spice_number(high)} ]")
-        assert ramp in deck
-        deck = deck.replace(ramp, f"alter @v{edge}[pwl] = [ 0 {spice_number(low)} {spice_number(lead)} "
-                                  f"{spice_number(low)} {spice_number(lead + point.ramp[edge])} {spice_number(high)} ]")
+        wave = f"alter @v{edge}[pwl] = [ {point.wave(edge, vdd)} ]"
+        assert wave in deck
+        later = " ".join(f"{spice_number(lead + time)} {spice_number(low + share * (high - low))}"
+                         for time, share in point.edges[edge])
+        deck = deck.replace(wave, f"alter @v{edge}[pwl] = [ 0 {spice_number(low)} {later} ]")
     stop = f"tran 1p {spice_number(point.end)} "
     assert stop in deck
     return deck.replace(stop, f"tran 1p {spice_number(point.end + lead)} ")

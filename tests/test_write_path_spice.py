@@ -59,3 +59,40 @@ def test_wire_delays_agree_with_opensta_deck(second_runs):
     print("\n".join(lines))
     assert len(lines) == 2 * (len(path.stages) - 1)
     assert not misses, "\n".join(misses)
+
+
+class Header:
+    time_unit = 1e-9
+    slew_derate = 1.0
+    slew_lower_rise = slew_lower_fall = 0.2
+    slew_upper_rise = slew_upper_fall = 0.8
+
+
+class Drawn:
+    input_slew = 0.1
+
+
+RAMP = "* deck\nv1 in 0 pwl(\n+0.000e+00 0.000e+00\n+1.667e-10 1.200e+00\n+2.000e-09 1.200e+00\n+)\n.end\n"
+
+
+def test_opensta_ramp_becomes_the_driver_waveform():
+    text = second.driver_edge(RAMP, Drawn(), "rise", 1.2, Header())
+    numbers = [float(value) for line in text.splitlines() if line.startswith("+") and line != "+)"
+               for value in line[1:].split()]
+    points = list(zip(numbers[::2], numbers[1::2]))
+    assert points[0] == (0.0, 0.0) and points[-1] == (2e-9, 1.2)
+    # 20 to 80% in the slew, 0.1 ns, where the ramp it replaces took 0.1 ns too
+    times = dict((round(volts / 1.2, 6), time) for time, volts in points)
+    assert times[0.8] - times[0.2] == pytest.approx(0.1e-9, rel=1e-6)
+    assert len(points) == 17 and text.endswith(")\n.end\n")
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("v1 in 0", "v1 out 0"),
+    lambda text: text.replace("+1.667e-10 1.200e+00\n", "+1.667e-10 1.2x00\n"),
+    lambda text: text.replace("+0.000e+00 0.000e+00\n", "+0.000e+00 1.200e+00\n"),
+    lambda text: text.replace("+2.000e-09", "+3.000e-10"),
+], ids=["no_source", "garbled_number", "wrong_level", "ends_too_soon"])
+def test_garbled_opensta_source_fails(garble):
+    with pytest.raises(second.SecondError):
+        second.driver_edge(garble(RAMP), Drawn(), "rise", 1.2, Header())

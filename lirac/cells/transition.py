@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 
 from lirac import spice
-from lirac.cells import model
+from lirac.cells import model, waveform
 
 SETTLE_FRACTION = 0.01
 WINDOW_DOUBLINGS = 3
@@ -93,29 +93,29 @@ class Vector:
 
 
 class Transient:
-    """One point (input slew, load) of a run: its ramps, window, stop time and maximum step.
+    """One point (input slew, load) of a run: its input edges, window, stop time and maximum step.
 
-    The window holds the ramp and twice the shipped tables' delay plus transition, and the step
-    follows the quickest output edge that the shipped tables expect, over the run's pins. The ramps
-    start at t = 0, right from the operating point, and the transient runs TAIL_TIME past the window.
+    The input edges are the driver waveform's at the slew. The window holds the whole edge and twice the
+    shipped tables' delay plus transition, and the step follows the quickest output edge that the shipped
+    tables expect, over the run's pins. The edges start at t = 0, right from the operating point, and the
+    transient runs TAIL_TIME past the window.
     """
 
     def __init__(self, cell, pins, slew, load, window_scale=1, step_scale=1):
         header = cell.header
         self.slew, self.load = slew, load
         self.currents = (slew, load) in getattr(cell, "current_points", ())
-        self.ramp = {
-            "rise": slew * header.time_unit * header.slew_derate / (header.slew_upper_rise - header.slew_lower_rise),
-            "fall": slew * header.time_unit * header.slew_derate / (header.slew_upper_fall - header.slew_lower_fall),
-        }
+        # each edge of the driver waveform, scaled so that its time between the slew thresholds is the slew
+        self.edges = waveform.edges(header, slew * header.time_unit * header.slew_derate)
+        self.duration = {edge: points[-1][0] for edge, points in self.edges.items()}
         settle = max(cell.shipped_settle(pin, slew, load) for pin in pins)
-        self.window = window_scale * (max(self.ramp.values()) + SETTLE_FACTOR * settle)
+        self.window = window_scale * (max(self.duration.values()) + SETTLE_FACTOR * settle)
         self.start = 0.0
         self.stop = self.window
         self.end = self.stop + TAIL_TIME
 
-        # The input ramps are straight, so their crossings need no step of their own, and ngspice
-        # lands on their corners as breakpoints.
+        # The input edges are straight between their points, so their crossings need no step of their own,
+        # and ngspice lands on their corners as breakpoints.
         edge = min(min(cell.shipped_transitions(pin, slew, load)) for pin in pins)
         self.max_step = step_scale * step_for_edge(edge)
 
@@ -129,13 +129,15 @@ class Transient:
         return self.slew, self.load
 
     def reference_time(self, edge, header):
-        """When the input ramp of edge crosses its delay threshold."""
-        return self.ramp[edge] * (header.input_rise if edge == "rise" else 1.0 - header.input_fall)
+        """When the input edge crosses its delay threshold."""
+        share = header.input_rise if edge == "rise" else 1.0 - header.input_fall
+        return waveform.time_at(self.edges[edge], share)
 
     def wave(self, edge, vdd):
-        """The ramp from the operating point's level, which holds at the other rail after its one corner."""
+        """The input edge from the operating point's level, which holds at the other rail after its last point."""
         low, high = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
-        return f"0 {spice_number(low)} {spice_number(self.ramp[edge])} {spice_number(high)}"
+        return " ".join(f"{spice_number(time)} {spice_number(low + share * (high - low))}"
+                        for time, share in self.edges[edge])
 
 
 class TransitionRun:
@@ -144,7 +146,7 @@ class TransitionRun:
     The run holds two instances for every side state, one on a rising source and one on a falling
     source. Both start from the DC operating point and make their one edge, so no edge carries the
     charge that an earlier edge left on a stack node. Before each transient the control block sets
-    both ramps and every load with alter, so the circuit is parsed once.
+    both input edges and every load with alter, so the circuit is parsed once.
     """
 
     def __init__(self, cell, points, states=None, window_scale=1, step_scale=1):
@@ -364,7 +366,7 @@ class TransitionRun:
         currents = [values[f"ci{name}_{n}_{j}"] for j in range(len(CURRENT_LEVELS))]
         sign = 1.0 if output == "rise" else -1.0
 
-        # Under a slow input the output's last levels are reached as the input ends its ramp, with a
+        # Under a slow input the output's last levels are reached as the input ends its edge, with a
         # current at the solver's noise, so the vector ends where the current has decayed to
         # SETTLED_CURRENT of its peak; OpenSTA takes its last sample as the far rail.
         peak = max(sign * current for current in currents)

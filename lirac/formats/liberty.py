@@ -9,12 +9,14 @@ import numpy as np
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
+from lirac.cells import waveform
 from lirac.cells.model import CURRENT_UNIT, Arc, Cell, Currents, Leakage, Pin, Table, Vector
 
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 CURRENT_TABLES = ("output_current_rise", "output_current_fall")
 CURRENT_TEMPLATE = "ccs_current"
+WAVEFORM_TEMPLATE = "driver_waveform"
 CURRENT_UNITS = {1e-6: "1uA", 1e-3: "1mA"}
 
 CAPACITANCE_UNITS = {1e-12: "pf", 1e-15: "ff"}
@@ -273,6 +275,7 @@ def build_groups(library) -> Group:
                for shape, table in delay.items()]
     groups += [template_group("power_lut_template", energy_template(shape), "input_transition_time", table)
                for shape, table in power.items()]
+    groups += waveform_groups(library)
     if has_currents(library):
         groups.append(Group("output_current_template", [CURRENT_TEMPLATE], attributes=[
             Attribute("variable_1", "input_net_transition"),
@@ -282,6 +285,43 @@ def build_groups(library) -> Group:
 
     groups += [cell_group(cell) for cell in library.cells]
     return Group("library", [library.name], attributes=attributes, groups=groups)
+
+
+def waveform_slews(library):
+    """Every input slew of the library's delay tables, in its time unit, in rising order."""
+    return sorted({slew for cell in library.cells for arc in cell.arcs for _, table in arc_tables(arc, DELAY_TABLES)
+                   for slew in table.index_1})
+
+
+def waveform_times(header, slews):
+    """The driver waveform's times at each of its levels, for each slew, in the library's time unit: the
+    edge under which every table was characterised. One table serves both edges, so their slew thresholds
+    must mirror each other."""
+    lower, upper = header.slew_lower_rise, header.slew_upper_rise
+    if abs(lower - (1.0 - header.slew_upper_fall)) > 1e-9 or abs(upper - (1.0 - header.slew_lower_fall)) > 1e-9:
+        raise LibertyWriteError("one normalized_driver_waveform needs fall slew thresholds that mirror the rise's")
+    return [[time for time, _ in waveform.scaled(waveform.SHAPE, lower, upper, slew * header.slew_derate)]
+            for slew in slews]
+
+
+def waveform_groups(library):
+    """The template and the library's normalized_driver_waveform, which names the shape of the input edge
+    that every table point was characterised under."""
+    slews = waveform_slews(library)
+    levels = [share for _, share in waveform.SHAPE]
+    template = Group("lu_table_template", [WAVEFORM_TEMPLATE], attributes=[
+        Attribute("variable_1", "input_net_transition"),
+        Attribute("variable_2", "normalized_voltage"),
+        Attribute("index_1", [quoted(row(slews))]),
+        Attribute("index_2", [quoted(row(levels))]),
+    ])
+    times = waveform_times(library.header, slews)
+    table = Group("normalized_driver_waveform", [WAVEFORM_TEMPLATE], attributes=[
+        Attribute("index_1", [quoted(row(slews))]),
+        Attribute("index_2", [quoted(row(levels))]),
+        Attribute("values", [quoted(row(values)) for values in times]),
+    ])
+    return [template, table]
 
 
 def has_currents(library):
@@ -410,6 +450,20 @@ def check_pin(where, group, cell, pin, templates):
     check_arcs(where, group, arcs, "internal_power", POWER_TABLES, templates["power_lut_template"])
 
 
+def check_waveform(parsed, library):
+    """The one normalized_driver_waveform, on the library's slews and the shape's levels, at the shape's times."""
+    groups = parsed.get_groups("normalized_driver_waveform")
+    if len(groups) != 1:
+        raise LibertyWriteError(f"library: {len(groups)} normalized_driver_waveform groups, not 1")
+    group = groups[0]
+    slews = waveform_slews(library)
+    times = waveform_times(library.header, slews)
+    for key, model in (("index_1", [slews]), ("index_2", [[share for _, share in waveform.SHAPE]]),
+                       ("values", times)):
+        compare_numbers(f"normalized_driver_waveform/{key}",
+                        array_of(group.get(key), f"normalized_driver_waveform/{key}"), model)
+
+
 def check_library(parsed, library):
     compare_text("library", parsed.args[0] if parsed.args else None, library.name)
     names = [text_of(group.args[0]) for group in parsed.get_groups("cell")]
@@ -417,6 +471,7 @@ def check_library(parsed, library):
         raise LibertyWriteError(f"read back cells {names}, model {[cell.name for cell in library.cells]}")
     templates = {kind: {text_of(group.args[0]) for group in parsed.get_groups(kind)}
                  for kind in ("lu_table_template", "power_lut_template")}
+    check_waveform(parsed, library)
 
     for cell in library.cells:
         group = one_group(parsed, "cell", cell.name, "library")

@@ -186,8 +186,20 @@ def bench(study, corner_name, jobs=2, own_folder=BUILD_LIB, out=BUILD_PATHS):
     write_estimates(Path(out) / corner_name, results, sweep_rows)
     untimed = [f"{result.path.name} ({result.own_reason})" for result in results if result.own_reason]
     played = [row for result in results for row in result.playback]
-    return ({**figures(results), **sweep_figures(sweep_rows)}, untimed + sweep_untimed, kit_misses(results, corner_name),
-            playback.describe_misses(played))
+
+    # the study's cases that run at this corner, timed as the path set is
+    chosen = [case.path for case in read_cases(study, kit) if corner_name in case.corners]
+    case_results = correlate_corner(study, kit, corner_name, chosen, jobs, own_folder=Path(own_folder),
+                                    out=Path(out) / CASES) if chosen else []
+    untimed += [f"case {result.path.name} ({result.own_reason})" for result in case_results if result.own_reason]
+    found = {**figures(results), **sweep_figures(sweep_rows), **case_figures(case_results)}
+    return found, untimed + sweep_untimed, kit_misses(results, corner_name), playback.describe_misses(played)
+
+
+def case_figures(results):
+    """The worst error, with our own Liberty, over every edge of the cases timed at one corner; None where
+    the written Liberty timed none of them."""
+    return {"case_path_error_pct": figures(results)["path_error_pct"] if results else None}
 
 
 def read_cases(study, kit, cost=None):
@@ -213,16 +225,18 @@ def read_cases(study, kit, cost=None):
 
 def run_cases(study, kit, cases, jobs=2, cost=None, out=BUILD_PATHS / CASES):
     """Time and simulate every case at each of its corners: the figures of each edge by case and corner, the
-    kit's path misses, its slew misses and the nets whose pi misses its playback limit."""
+    kit's path misses, its slew misses, the nets whose pi misses its playback limit, and case_figures by
+    corner."""
     # The folder holds this run's cases only, so that the report finds none of a case since dropped.
     shutil.rmtree(out, ignore_errors=True)
     found = {case.path.name: {"file": case.file, "stages": describe(case.path), "corners": {}} for case in cases}
-    kit_found, slews, played = [], [], []
+    kit_found, slews, played, by_corner = [], [], [], {}
     for corner in study.corners:
         chosen = [case for case in cases if corner in case.corners]
         if not chosen:
             continue
         results = correlate_corner(study, kit, corner, [case.path for case in chosen], jobs, out=out, cost=cost)
+        by_corner[corner] = case_figures(results)
         kit_found += kit_misses(results, corner)
         slews += kit_slew_misses(results, corner, {case.path.name: case.slews for case in chosen})
         played += playback.describe_misses([row for result in results for row in result.playback])
@@ -231,7 +245,7 @@ def run_cases(study, kit, cases, jobs=2, cost=None, out=BUILD_PATHS / CASES):
                 "edges": {edge_name: {"ngspice_ns": edge.ngspice * 1e9,
                                       **{figure: edge.error_pct(name) for figure, name in RUN_NAMES.items()}}
                           for edge_name, edge in result.edges.items()}}
-    return found, kit_found, slews, played
+    return found, kit_found, slews, played, by_corner
 
 
 def run_study(study, jobs=2, run_id="", progress=None):
@@ -265,7 +279,10 @@ def run_study(study, jobs=2, run_id="", progress=None):
                                      if result.own_reason]
         if progress:
             progress(f"{corner}: {len(results)} paths timed and simulated")
-    report["cases"], case_misses, report["kit_slew_misses"], case_played = run_cases(study, kit, cases, jobs, cost)
+    report["cases"], case_misses, report["kit_slew_misses"], case_played, case_found = run_cases(study, kit, cases,
+                                                                                               jobs, cost)
+    for corner, found in case_found.items():
+        report["figures"][corner].update(found)
     report["kit_misses"] += case_misses
     # the cases' nets are listed as well, after the path set's; the bench's count holds the path set alone
     report["pi_playback_misses"] += case_played

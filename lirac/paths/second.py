@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from lirac import spice
+from lirac.cells import waveform
 from lirac.cells.transition import spice_number
 from lirac.paths import generate, simulate, timing
 from lirac.paths.runs import BUILD_STA, PinCapacitance, generated_by, path_files
@@ -74,6 +75,8 @@ def ngspice_deck(text, path, edge, kit, corner, header):
         raise SecondError(f"the deck of in {edge} has no single line {models}")
     text = text.replace(models, f'.lib "{kit.models}" {corner.section}')
 
+    text = driver_edge(text, path, edge, vdd, header)
+
     ending = re.search(r"^\.end\s*\Z", text, re.M)
     if ending is None:
         raise SecondError(f"the deck of in {edge} does not end in .end")
@@ -106,6 +109,31 @@ def ngspice_deck(text, path, edge, kit, corner, header):
         ".endc",
     ]
     return text[:ending.start()] + "\n".join(added) + "\n.end\n"
+
+
+_SOURCE = re.compile(r"^v1 in 0 pwl\(\n((?:\+[^\n]*\n)+?)\+\)\n", re.M)
+
+
+def driver_edge(text, path, edge, vdd, header):
+    """OpenSTA's deck with its source on in, a straight ramp whatever the Liberty's normalized_driver_waveform,
+    made the edge of the driver waveform that our own decks give in, held to the ramp's last time."""
+    found = _SOURCE.findall(text)
+    if len(found) != 1:
+        raise SecondError(f"the deck of in {edge} has no single source v1 on in")
+    try:
+        points = [tuple(float(value) for value in line[1:].split()) for line in found[0].splitlines()]
+    except ValueError:
+        raise SecondError(f"the deck of in {edge} has a source on in that cannot be read") from None
+    before, after = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    if len(points) < 2 or any(len(point) != 2 for point in points) or points[0] != (0.0, before) or \
+            abs(points[-1][1] - after) > 1e-3:
+        raise SecondError(f"the deck of in {edge} has a source on in that does not go from {before} to {after} V")
+    shape = waveform.edges(header, path.input_slew * header.time_unit * header.slew_derate)[edge]
+    if shape[-1][0] >= points[-1][0]:
+        raise SecondError(f"the deck of in {edge} ends before the driver waveform's edge does")
+    wave = [(time, before + share * (after - before)) for time, share in shape] + [(points[-1][0], after)]
+    lines = "".join(f"+{spice_number(time)} {spice_number(volts)}\n" for time, volts in wave)
+    return _SOURCE.sub(lambda _: f"v1 in 0 pwl(\n{lines}+)\n", text)
 
 
 @dataclass

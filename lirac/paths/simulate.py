@@ -1,6 +1,7 @@
 """ngspice runs of the paths: the deck, with the same R and C as the SPEF, and each pin's crossings."""
 
 from lirac import spice
+from lirac.cells import waveform
 from lirac.cells.transition import SETTLE_FRACTION, spice_number, step_for_edge
 from lirac.load import LOAD_OUTPUT
 from lirac.paths.timing import EDGES
@@ -66,9 +67,10 @@ class PathRun:
         # estimate: (longest in-to-out delay, longest and shortest slew on the path), in seconds
         delay, slowest, quickest = estimate
         unit = header.time_unit * header.slew_derate
-        self.ramp_rise = path.input_slew * unit / (header.slew_upper_rise - header.slew_lower_rise)
-        self.ramp_fall = path.input_slew * unit / (header.slew_upper_fall - header.slew_lower_fall)
-        self.window = window_scale * (max(self.ramp_rise, self.ramp_fall) + SETTLE_FACTOR * (delay + slowest))
+        # in makes each edge of the driver waveform that the written Liberty declares, as signoff drives a cell
+        self.edges = waveform.edges(header, path.input_slew * unit)
+        duration = max(points[-1][0] for points in self.edges.values())
+        self.window = window_scale * (duration + SETTLE_FACTOR * (delay + slowest))
         self.start = LEAD_TIME
         self.middle = self.start + self.window
         self.stop = self.middle + self.window
@@ -76,9 +78,12 @@ class PathRun:
 
         # in, from its level before the first edge
         before, after = (0, vdd) if first == "rise" else (vdd, 0)
-        ramp, back = (self.ramp_rise, self.ramp_fall) if first == "rise" else (self.ramp_fall, self.ramp_rise)
-        wave = [(0, before), (self.start, before), (self.start + ramp, after), (self.middle, after),
-                (self.middle + back, before), (self.stop, before)]
+        back = "fall" if first == "rise" else "rise"
+        wave = [(0, before), (self.start, before)]
+        wave += [(self.start + time, before + share * (after - before)) for time, share in self.edges[first][1:]]
+        wave.append((self.middle, after))
+        wave += [(self.middle + time, after + share * (before - after)) for time, share in self.edges[back][1:]]
+        wave.append((self.stop, before))
         self.nodes = self._nodes(trees)
         self.deck = spice.render(
             "path", path=path.name, first=first, corner=corner.name,

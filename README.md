@@ -4,7 +4,7 @@ Lirac (Ladder and Interconnect RC Correlator) is the kit our library team runs b
 
 This release characterises six cells at the tt, ss and ff corners: sg13g2_inv_4, sg13g2_buf_8, sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_mux2_1 and sg13g2_xor2_1, with a conditional arc for every side state of the multi-input cells, and CCS current tables (`output_current_rise` and `output_current_fall`) on every arc. Each ngspice run parses a cell once and then runs one transient for each of its points. Yosys maps a 4-bit ALU onto each written library, through plain gates and a techmap built from the cells that library holds, and proves it equal to its source. The written libraries are committed under `liberty/`, and their figures are in `doc/results.rst`. The combinational study characterises one cell of each of the 27 logic functions of the kit's combinational cells at the same three corners, outside CI: in run `20261221T124015Z-35b0604` every one of the 81 cell corners met the bound and `signoff run signoff/combinational.toml` ended in SIGNOFF PASS, and the kit's shipped tables lie 0.87% to 6.03% from ours at the median, cell by cell (`doc/results.rst`, "The combinational study").
 
-A seeded set of 24 paths of three to five stages, with a ladder or branched RC net after every stage, and two hand-drawn cases are timed by OpenSTA from Liberty and SPEF and simulated by ngspice with the same R and C, at tt, ss and ff (`doc/paths.rst`). With the Liberty that Lirac wrote, the worst whole-path error must be within 10%. The same paths are timed with the kit's shipped Liberty too, and each path on which the shipped tables miss 10% is a finding for the kit, listed in `signoff/pending` with its worst stage. The wire check holds our Elmore engine, which also writes the paths' SDF, to the first moment that ngspice measures on 50 seeded trees and 10 ladders, within 1% (`doc/wires.rst`). A second SDF carries the D2M delay of each sink, ln 2 m1² / √m2 from the first two moments, held on the wire check's trees to the bound of 0.980 Elmore. A further run times the paths and the length sweep with our own Liberty's current tables under OpenSTA's `prima` calculator, checks that `prima` itself timed every stage, and is held to the same 10% (`prima_path_error_pct`): in run `20261221T171728Z` it reads +10.53% at tt, −7.35% at ss and +16.81% at ff, within 10% on every path edge but p11's rising one, which stands on `signoff/pending`, and beyond 1000 µm its wire delays are within 5.1% of ngspice where dmp_ceff_elmore reads up to 12.5% low. A third run times the paths with our own Liberty and a reduced SPEF, each net's pi model from three admittance moments with its Elmore delays, and is held to the same 10%; each pi is also played back in ngspice against the whole net behind its own driver. The wire-estimate report sets 0.38 r c L², the loaded-line form, Elmore, D2M and OpenSTA's own wire delay (three delay calculators, with our own Liberty) beside the delay each of them estimates, for every sink of the path nets and for a length sweep on each layer from 10 µm to the longest length legal at ss, and names the shortest length on each layer where each estimate falls short; it also splits each own-Liberty path error into its stages' cell and wire parts. What is not built yet, and each figure not yet met, stands in `signoff/pending`.
+A seeded set of 24 paths of three to five stages, with a ladder or branched RC net after every stage, and four hand-drawn cases are timed by OpenSTA from Liberty and SPEF and simulated by ngspice with the same R and C, at tt, ss and ff (`doc/paths.rst`). With the Liberty that Lirac wrote, the worst whole-path error over the set, and over the cases, must be within 10%. The tables are characterised, signoff simulates them again, and the path decks drive their input, under one driver waveform, a ramp through one RC pole, that each Liberty names in its `normalized_driver_waveform` (`doc/method.rst`, "Driver waveform"). The same paths are timed with the kit's shipped Liberty too, and each path on which the shipped tables miss 10% is a finding for the kit, listed in `signoff/pending` with its worst stage. The wire check holds our Elmore engine, which also writes the paths' SDF, to the first moment that ngspice measures on 50 seeded trees and 10 ladders, within 1% (`doc/wires.rst`). A second SDF carries the D2M delay of each sink, ln 2 m1² / √m2 from the first two moments, held on the wire check's trees to the bound of 0.980 Elmore. A further run times the paths and the length sweep with our own Liberty's current tables under OpenSTA's `prima` calculator, checks that `prima` itself timed every stage, and is held to the same 10% (`prima_path_error_pct`): in run `20261222T022557Z` it reads +11.60% at tt, +8.56% at ss and +13.02% at ff, within 10% on every path edge but four, which stand on `signoff/pending`, and beyond 1000 µm its wire delays are within 5.4% of ngspice where dmp_ceff_elmore reads up to 12.2% low. A third run times the paths with our own Liberty and a reduced SPEF, each net's pi model from three admittance moments with its Elmore delays, and is held to the same 10%; each pi is also played back in ngspice against the whole net behind its own driver. The wire-estimate report sets 0.38 r c L², the loaded-line form, Elmore, D2M and OpenSTA's own wire delay (three delay calculators, with our own Liberty) beside the delay each of them estimates, for every sink of the path nets and for a length sweep on each layer from 10 µm to the longest length legal at ss, and names the shortest length on each layer where each estimate falls short; it also splits each own-Liberty path error into its stages' cell and wire parts. What is not built yet, and each figure not yet met, stands in `signoff/pending`.
 
 ## Set-up
 
@@ -21,7 +21,7 @@ Both create `.venv` and install Lirac into it. They need `PDK_ROOT` to hold ihp-
 
 `signoff` is a tool the project needs: `make test` runs `signoff run signoff/lirac.toml` on what it has just built. Only a last line of `SIGNOFF PASS` is signed off. Its verdict covers the checks it makes. The parts not built yet stand in `signoff/pending` under keys of the project's own, and while that list holds a row no release is cut.
 
-Use case 1's 10% is met with Lirac's own Liberty: the worst path reads −6.38% at tt, −6.17% at ss and −6.81% at ff, and with each net reduced to its pi model −6.36%, −6.17% and −6.81% (run `20261221T064718Z-784d9fa`, `doc/results.rst`). It is missed with the kit's shipped Liberty on one path, p09, at +12.25% at tt, +12.54% at ss and +12.90% at ff, because the shipped sg13g2_buf_8 tables read 10 to 16 ps slower than the kit's own netlist (R22 in `doc/design_review.rst`). That miss stands on `signoff/pending` as `kit:path:p09`, and the shipped a21oi_2 B1 slew on the N5 case as a `kit:slew` row, so no library release is cut while they stand.
+Use case 1's 10% is met with Lirac's own Liberty: the worst path reads −5.33% at tt, +5.75% at ss and −6.54% at ff, and with each net reduced to its pi model −5.33%, +5.69% and −6.54%; over the four cases, among them chains of sg13g2_a21oi_2 into 1500 µm of branched Metal2, the worst reads +3.04% at tt, +4.01% at ss and −4.56% at ff (run `20261222T022557Z`, `doc/results.rst`). With the kit's shipped Liberty every path is within 10% too, worst +9.99% at ss on p09, and the shipped slews that the N5 case names are within 10% of ngspice, so no `kit:` row stands on `signoff/pending`.
 
 ## Documents
 
