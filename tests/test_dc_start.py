@@ -72,7 +72,7 @@ def dc_run(kit, root, cell, corner_name, pin, sides, slew, load, edge, output_ed
         settle = shipped(kit, cell, corner_name).shipped_settle(pin, slew, load)
     start = 20e-12
     stop = start + points[-1][0] + settle
-    wave = [(0, low)] + [(start + time, low + share * (high - low)) for time, share in points] + [(stop, high)]
+    wave = [(0, low)] + waveform.volts(points, low, high, start) + [(stop, high)]
     nets = {"VDD": "vdd", "VSS": "0", pin: "in", **{side: ("vdd" if value else "0") for side, value in sides.items()}}
     output, = [port for port in kit.ports(cell) if port not in nets]
     nets[output] = "out"

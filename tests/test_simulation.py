@@ -5,7 +5,7 @@ from dataclasses import asdict
 import pytest
 
 from lirac import cli, spice
-from lirac.cells import measures, transition
+from lirac.cells import measures, transition, waveform
 from lirac.cells.transition import EDGES, TransitionRun, spice_number, step_for_edge
 
 CELL = "sg13g2_inv_4"
@@ -200,8 +200,8 @@ def delayed(plan, lead):
     for edge, (low, high) in (("rise", (0.0, vdd)), ("fall", (vdd, 0.0))):
         wave = f"alter @v{edge}[pwl] = [ {point.wave(edge, vdd)} ]"
         assert wave in deck
-        later = " ".join(f"{spice_number(lead + time)} {spice_number(low + share * (high - low))}"
-                         for time, share in point.edges[edge])
+        later = " ".join(f"{spice_number(time)} {spice_number(volts)}"
+                         for time, volts in waveform.volts(point.edges[edge], low, high, lead))
         deck = deck.replace(wave, f"alter @v{edge}[pwl] = [ 0 {spice_number(low)} {later} ]")
     stop = f"tran 1p {spice_number(point.end)} "
     assert stop in deck

@@ -136,8 +136,8 @@ class Transient:
     def wave(self, edge, vdd):
         """The input edge from the operating point's level, which holds at the other rail after its last point."""
         low, high = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
-        return " ".join(f"{spice_number(time)} {spice_number(low + share * (high - low))}"
-                        for time, share in self.edges[edge])
+        return " ".join(f"{spice_number(time)} {spice_number(volts)}"
+                        for time, volts in waveform.volts(self.edges[edge], low, high))
 
 
 class TransitionRun:

@@ -74,6 +74,11 @@ def scaled(shape, lower, upper, seconds):
     return tuple((time * scale, share) for time, share in shape)
 
 
+def volts(edge, start_level, end_level, start=0.0):
+    """(time, volts) of an edge from edges(), which leaves start_level at time start for end_level."""
+    return [(start + time, start_level + share * (end_level - start_level)) for time, share in edge]
+
+
 def edges(header, seconds, shape=SHAPE):
     """The rising and the falling edge of shape, each taking seconds between the header's slew thresholds:
     (time, share of the swing) from the starting rail."""

@@ -10,7 +10,7 @@ from pathlib import Path
 from lirac.kit import Kit
 from lirac.paths import generate, playback, prima, simulate, timing
 from lirac.paths.figures import (RUN_NAMES, PathResult, describe, edge_result, figures, kit_misses,
-                                 kit_slew_misses, misses, wire_rows, write_estimates, write_tables)
+                                 kit_slew_misses, misses, wire_rows, worst, write_estimates, write_tables)
 from lirac.paths.runs import (BUILD_LIB, BUILD_PATHS, D2M, OWN, PI, PRIMA, SDF, Legality, PinCapacitance,
                               cell_functions, generate_set, generated_by, own_liberty, own_pi_files, path_files,
                               pi_run, prima_run, sdf_run, sta_run)
@@ -199,7 +199,7 @@ def bench(study, corner_name, jobs=2, own_folder=BUILD_LIB, out=BUILD_PATHS):
 def case_figures(results):
     """The worst error, with our own Liberty, over every edge of the cases timed at one corner; None where
     the written Liberty timed none of them."""
-    return {"case_path_error_pct": figures(results)["path_error_pct"] if results else None}
+    return {"case_path_error_pct": worst(edge.error_pct(OWN) for result in results for edge in result.edges.values())}
 
 
 def read_cases(study, kit, cost=None):

@@ -131,7 +131,7 @@ def driver_edge(text, path, edge, vdd, header):
     shape = waveform.edges(header, path.input_slew * header.time_unit * header.slew_derate)[edge]
     if shape[-1][0] >= points[-1][0]:
         raise SecondError(f"the deck of in {edge} ends before the driver waveform's edge does")
-    wave = [(time, before + share * (after - before)) for time, share in shape] + [(points[-1][0], after)]
+    wave = waveform.volts(shape, before, after) + [(points[-1][0], after)]
     lines = "".join(f"+{spice_number(time)} {spice_number(volts)}\n" for time, volts in wave)
     return _SOURCE.sub(lambda _: f"v1 in 0 pwl(\n{lines}+)\n", text)
 

@@ -80,9 +80,9 @@ class PathRun:
         before, after = (0, vdd) if first == "rise" else (vdd, 0)
         back = "fall" if first == "rise" else "rise"
         wave = [(0, before), (self.start, before)]
-        wave += [(self.start + time, before + share * (after - before)) for time, share in self.edges[first][1:]]
+        wave += waveform.volts(self.edges[first][1:], before, after, self.start)
         wave.append((self.middle, after))
-        wave += [(self.middle + time, after + share * (before - after)) for time, share in self.edges[back][1:]]
+        wave += waveform.volts(self.edges[back][1:], after, before, self.middle)
         wave.append((self.stop, before))
         self.nodes = self._nodes(trees)
         self.deck = spice.render(
