@@ -23,7 +23,7 @@ in which the pi run moved from the kit's shipped Liberty to our own. N30 comes f
 corner, the combinational cells and CCS, and was built with the ff corner; N31 comes from the same review
 and was built with the combinational study. N27 to N29 and N32 come from the same review and were built
 with the current tables and the prima run, while which R38 to R44 were found. R45 came from a filed case of
-the path gate and was built with the driver waveform. A part that is not built yet
+the path gate and was built with the driver waveform, and R46 from a filed case of the README. A part that is not built yet
 names
 the pending row that holds it, and its test comes with the part.
 
@@ -841,3 +841,9 @@ reported) or *cost* (time or cores beyond the budget).
      - wrong
      - Tables, signoff and ``in`` under one driver waveform, ``normalized_driver_waveform``.
      - ``case_path_error_pct``, run ``20261222T022557Z``.
+   * - R46
+     - The README's figures read as holding under case analysis alone, which merges switched-off
+       arcs' slews (N5): xor2_1 paths held at A = 0 or B = 0 read slower.
+     - wrong
+     - The README names the gated run's disabled arcs.
+     - README, "Sign-off".

@@ -21,7 +21,7 @@ Both create `.venv` and install Lirac into it. They need `PDK_ROOT` to hold ihp-
 
 `signoff` is a tool the project needs: `make test` runs `signoff run signoff/lirac.toml` on what it has just built. Only a last line of `SIGNOFF PASS` is signed off. Its verdict covers the checks it makes. The parts not built yet stand in `signoff/pending` under keys of the project's own, and while that list holds a row no release is cut.
 
-Use case 1's 10% is met with Lirac's own Liberty: the worst path reads −5.33% at tt, +5.75% at ss and −6.54% at ff, and with each net reduced to its pi model −5.33%, +5.69% and −6.54%; over the four cases, among them chains of sg13g2_a21oi_2 into 1500 µm of branched Metal2, the worst reads +3.04% at tt, +4.01% at ss and −4.56% at ff (run `20261222T022557Z`, `doc/results.rst`). With the kit's shipped Liberty every path is within 10% too, worst +9.99% at ss on p09, and the shipped slews that the N5 case names are within 10% of ngspice, so no `kit:` row stands on `signoff/pending`.
+Use case 1's 10% is met with Lirac's own Liberty in the gated run, which after `read_sdc` disables every arc that the tied side inputs switch off (`doc/paths.rst`, "OpenSTA"): the worst path reads −5.33% at tt, +5.75% at ss and −6.54% at ff, and with each net reduced to its pi model −5.33%, +5.69% and −6.54%; over the four cases, among them chains of sg13g2_a21oi_2 into 1500 µm of branched Metal2, the worst reads +3.04% at tt, +4.01% at ss and −4.56% at ff (run `20261222T022557Z`, `doc/results.rst`). They are not figures of case analysis alone, under which OpenSTA merges the slews of the switched-off arcs into each output (N5), and paths through xor2_1 held at A = 0 or B = 0 read slower. With the kit's shipped Liberty every path is within 10% too, worst +9.99% at ss on p09, and the shipped slews that the N5 case names are within 10% of ngspice, so no `kit:` row stands on `signoff/pending`.
 
 ## Documents
 
