@@ -13,6 +13,7 @@ from string import Template
 import pytest
 
 from lirac import spice
+from lirac.cells import waveform
 from lirac.cells.transition import spice_number
 from lirac.kit import Kit
 from lirac.paths import timing
@@ -87,11 +88,13 @@ def ngspice_slew(receiver_ff, root):
     kit = Kit()
     corner, header = kit.corner("tt"), kit.header("tt")
     vdd = corner.vdd
-    ramp = INPUT_SLEW_NS * header.time_unit * header.slew_derate / (header.slew_upper_rise - header.slew_lower_rise)
+    edge = waveform.edges(header, INPUT_SLEW_NS * header.time_unit * header.slew_derate)["rise"]
+    input_wave = " ".join(f"{spice_number(time)} {spice_number(volts)}"
+                          for time, volts in waveform.volts(edge, 0.0, vdd))
     deck = Template((CASES / "receivers_load.sp").read_text()).substitute(
         receiver_load=spice_number(receiver_ff * 1e-15), corner=corner.name, models=kit.models,
         section=corner.section, cells=kit.cell_netlist, temp=spice_number(corner.temp), vdd=spice_number(vdd),
-        ramp=spice_number(ramp), wire_half=spice_number(LENGTH_UM * FF_PER_UM * 1e-15 / 2),
+        input_wave=input_wave, wire_half=spice_number(LENGTH_UM * FF_PER_UM * 1e-15 / 2),
         resistance=spice_number(LENGTH_UM * OHM_PER_UM), stop=spice_number(4e-9), max_step=spice_number(1e-12),
         slew_from=spice_number(header.slew_upper_fall * vdd), slew_to=spice_number(header.slew_lower_fall * vdd),
         done=spice.DONE_MARK)

@@ -107,7 +107,7 @@ def test_energy_matches_bank_droop(characteriser):
     plan = TransitionRun(characteriser, [(ENERGY_SLEW, load) for load in loads])
     state, = characteriser.states["A"]
 
-    # the characteriser's ramps from the operating point, and each point's own window
+    # the characteriser's input edges from the operating point, and each point's own window
     first = plan.points[0]
     stop = max(point.end for point in plan.points)
     sources = [f"v{edge} in_{edge} 0 pwl({first.wave(edge, vdd)})" for edge in EDGES]

@@ -64,7 +64,7 @@ def settled(plan):
 
 
 def one_point_deck(plan):
-    """The deck of a one-point run with its ramps and loads written into the netlist and no alter."""
+    """The deck of a one-point run with its input edges and loads written into the netlist and no alter."""
     point, = plan.points
     vdd = plan.cell.corner.vdd
     deck = plan.deck
@@ -282,7 +282,7 @@ def test_side_state_capacitance_same_with_every_state_or_one(a21oi_2):
     [(1.263, 0.001), (0.1353, 0.001)],
 ], ids=["one_slew_three_loads", "two_slews_one_load"])
 def test_points_of_one_run_agree_with_one_point_decks(a21oi_2, points):
-    # second simulation: each point alone, its ramps and load written into the netlist
+    # second simulation: each point alone, its input edges and load written into the netlist
     many = settled(TransitionRun(a21oi_2, points))
     apart = {"time": 0.0, "charge": 0.0}
     for point in points:

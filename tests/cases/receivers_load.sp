@@ -6,7 +6,8 @@
 .param vdd=$vdd
 
 vsupply vdd 0 {vdd}
-vinput in 0 pwl(0 0 $ramp {vdd})
+* the driver waveform's rising edge, as the Liberty's tables were characterised under
+vinput in 0 pwl($input_wave)
 x0 y in_a in vdd_c vdd 0 sg13g2_nand3_1
 vtie_a in_a 0 {vdd}
 vtie_c vdd_c 0 {vdd}
